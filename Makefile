@@ -1,0 +1,50 @@
+# canary-therm build
+
+PYTHON ?= python3
+IVERILOG ?= iverilog
+SIGNOFF ?= signoff
+RTL_BUILD := build/rtl
+COSIM_SOURCES := rtl/canary_therm_cosim.sv rtl/canary_therm_ctrl.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl synth gmid transfer pytest signoff test convert clean
+
+all: rtl synth
+
+rtl: $(RTL_BUILD)/canary_therm_cosim.vvp
+
+# Compile the logic for d_cosim
+$(RTL_BUILD)/canary_therm_cosim.vvp: $(COSIM_SOURCES)
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim -o $@ $(COSIM_SOURCES)
+
+# Check that the logic synthesises
+synth: $(RTL_BUILD)/canary_therm_ctrl.synth.v
+
+$(RTL_BUILD)/canary_therm_ctrl.synth.v: rtl/canary_therm_ctrl.sv
+	mkdir -p $(RTL_BUILD)
+	yosys -q -p "read_slang $<; synth -top canary_therm_ctrl; write_verilog $@" > $(RTL_BUILD)/synth.log
+
+# Device tables and the core's transfer sweep
+gmid:
+	$(PYTHON) scripts/gmid_tables.py
+
+transfer:
+	$(PYTHON) scripts/transfer_sweep.py
+
+pytest:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# Sign-off of every configuration, then the open items
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: all pytest signoff
+
+# One conversion at the typical corner
+convert: rtl
+	$(SIGNOFF) sim signoff/canary_therm.toml convert --corner tt
+
+clean:
+	rm -rf build

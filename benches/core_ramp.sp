@@ -1,0 +1,36 @@
+core_ramp: core and start-up alone on a 1 ms supply ramp
+
+* supply through its source impedance, ramped from zero
+vsupply supply 0 dc {vdd} pwl(0 0 1m {vdd} 1.2m {vdd})
+rsupply supply feed 10
+lsupply feed vdd 1n
+
+xcore vdd 0 va vb pg stack core
+xarray vdd 0 pg stack low low low low low low low high high high high high high high high low mirror_array
+xstart vdd 0 va stack pg startup
+xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
+* comparator inputs as load
+cva va 0 100f
+cvb vb 0 100f
+.nodeset v(stack)=1.3 v(va)=0.6
+
+.control
+set num_threads=1
+save i(vsupply) v(va) v(vb) v(stack)
+
+* operating point at full supply as the reference
+* the nodeset starts the solver in the conducting state, never in the zero-current one
+op
+let reference = -i(vsupply) * 1e6
+echo "reference_ua = $&reference"
+set reference_value = $&reference
+
+* ramp from zero and compare over the last 20 us
+tran 100n 1.2m uic
+meas tran final avg i(vsupply) from=1.18m to=1.2m
+let final_ua = -final * 1e6
+let error = 100 * abs(final_ua - $reference_value) / $reference_value
+echo "final_ua = $&final_ua"
+echo "current_error_pct = $&error"
+.endc
+.end

@@ -1,0 +1,37 @@
+core_zero: core and start-up alone, started with no current at full supply
+
+* supply through its source impedance, at full value from the start
+vsupply supply 0 {vdd}
+rsupply supply feed 10
+lsupply feed vdd 1n
+
+xcore vdd 0 va vb pg stack core
+xarray vdd 0 pg stack low low low low low low low high high high high high high high high low mirror_array
+xstart vdd 0 va stack pg startup
+xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
+* comparator inputs as load
+cva va 0 100f
+cvb vb 0 100f
+.ic v(stack)=0 v(va)=0 v(vb)=0 v(xcore.d2)=0 v(xstart.sense)=0 v(pg)={vdd} v(xcore.casc)={vdd} v(vdd)={vdd} v(feed)={vdd}
+.nodeset v(stack)=1.3 v(va)=0.6
+
+.control
+set num_threads=1
+save i(vsupply) v(va) v(vb) v(stack)
+
+* operating point at full supply as the reference
+* the nodeset starts the solver in the conducting state, never in the zero-current one
+op
+let reference = -i(vsupply) * 1e6
+echo "reference_ua = $&reference"
+set reference_value = $&reference
+
+* start every node of the core at zero, the mirror line at the supply, and compare after 200 us
+tran 20n 200u uic
+meas tran final avg i(vsupply) from=180u to=200u
+let final_ua = -final * 1e6
+let error = 100 * abs(final_ua - $reference_value) / $reference_value
+echo "final_ua = $&final_ua"
+echo "current_error_pct = $&error"
+.endc
+.end

@@ -1,0 +1,77 @@
+ripple: eight conversions, then eight more with supply ripple
+
+.include ../spice/canary_therm.sp
+
+* supply through its source impedance
+vsupply supply ripple {vdd}
+* 50 mV peak-to-peak at 10 MHz with 5 ns edges, on from the ninth conversion
+vripple ripple 0 pulse(-25m 25m 289u 5n 5n 45n 100n)
+rsupply supply feed 10
+lsupply feed vdd 1n
+
+* clock and enable through kit inverters
+* clk rises at 1.5 us and every microsecond after, enable at 2.2 us
+vclock clock_source 0 pulse({vdd} 0 0.5u 5n 5n 495n 1u)
+xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+venable enable_source 0 pwl(0 {vdd} 2.2u {vdd} 2.205u 0)
+xenable enable_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
+
+* default offset 80 from tie cells
+xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
+
+xdut vdd 0 clk en low low low low high low high low
++ code0 code1 code2 code3 code4 code5 code6
++ raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 valid canary_therm
+
+* result readers on the bench side
+bcode code_value 0 v = (v(code0)>{vdd/2}) + 2*(v(code1)>{vdd/2}) + 4*(v(code2)>{vdd/2})
++ + 8*(v(code3)>{vdd/2}) + 16*(v(code4)>{vdd/2}) + 32*(v(code5)>{vdd/2}) + 64*(v(code6)>{vdd/2})
+braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2})
++ + 8*(v(raw3)>{vdd/2}) + 16*(v(raw4)>{vdd/2}) + 32*(v(raw5)>{vdd/2})
++ + 64*(v(raw6)>{vdd/2}) + 128*(v(raw7)>{vdd/2})
+
+.control
+set num_threads=1
+save code_value raw_value valid
+tran 20n 547u
+meas tran valid_at when v(valid)=0.8 rise=1
+let at0 = valid_at + 0.5u
+meas tran raw0 find raw_value at=at0
+let at1 = valid_at + 32.5u
+meas tran raw1 find raw_value at=at1
+let at2 = valid_at + 64.5u
+meas tran raw2 find raw_value at=at2
+let at3 = valid_at + 96.5u
+meas tran raw3 find raw_value at=at3
+let at4 = valid_at + 128.5u
+meas tran raw4 find raw_value at=at4
+let at5 = valid_at + 160.5u
+meas tran raw5 find raw_value at=at5
+let at6 = valid_at + 192.5u
+meas tran raw6 find raw_value at=at6
+let at7 = valid_at + 224.5u
+meas tran raw7 find raw_value at=at7
+let at8 = valid_at + 256.5u
+meas tran raw8 find raw_value at=at8
+let at9 = valid_at + 288.5u
+meas tran raw9 find raw_value at=at9
+let at10 = valid_at + 320.5u
+meas tran raw10 find raw_value at=at10
+let at11 = valid_at + 352.5u
+meas tran raw11 find raw_value at=at11
+let at12 = valid_at + 384.5u
+meas tran raw12 find raw_value at=at12
+let at13 = valid_at + 416.5u
+meas tran raw13 find raw_value at=at13
+let at14 = valid_at + 448.5u
+meas tran raw14 find raw_value at=at14
+let at15 = valid_at + 480.5u
+meas tran raw15 find raw_value at=at15
+let quiet_mean = (raw0 + raw1 + raw2 + raw3 + raw4 + raw5 + raw6 + raw7) / 8
+let ripple_mean = (raw8 + raw9 + raw10 + raw11 + raw12 + raw13 + raw14 + raw15) / 8
+let mean_shift_lsb = abs(ripple_mean - quiet_mean)
+echo "quiet_mean = $&quiet_mean"
+echo "ripple_mean = $&ripple_mean"
+echo "mean_shift_lsb = $&mean_shift_lsb"
+.endc
+.end

@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Temperature sweep of the whole converter at one corner"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.rawfile import read_raw  # noqa: E402
+from measure.temperature import temp_error, worst  # noqa: E402
+
+TEMPS = [27, -20, 0, 20, 40, 60, 80, 100]
+BATCH_SLOPE_C = 0.9375
+STOP_US = 68
+JOBS = 4
+
+
+def fixture():
+    """The convert bench's circuit between its include and its control block."""
+    text = (ROOT / "benches" / "convert.sp").read_text()
+    start = text.index("* supply through")
+    end = text.index(".control")
+    return text[start:end]
+
+
+def local_top(folder):
+    """Copies of the top and the logic wrapper with the project's root filled in."""
+    for name in ("canary_therm.sp", "canary_therm_ctrl.sp"):
+        text = (ROOT / "spice" / name).read_text().replace("$ROOT", str(ROOT))
+        (folder / name).write_text(text.replace(f"{ROOT}/spice/", ""))
+
+
+def deck(header, netlist, temp):
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    header = re.sub(r"^\.temp .*$", f".temp {temp}", header, flags=re.MULTILINE)
+    return "\n".join([
+        f"sweep at {temp} C",
+        header,
+        f".include {netlist}",
+        f".include {kit}",
+        ".include canary_therm.sp",
+        fixture(),
+        ".control",
+        "set num_threads=1",
+        "save raw_value valid",
+        f"tran 20n {STOP_US}u",
+        f"write sweep_{temp}.raw",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def simulate(folder, header, netlist, temp):
+    name = f"sweep_{temp}"
+    (folder / f"{name}.sp").write_text(deck(header, netlist, temp))
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout, re.MULTILINE):
+        raise RuntimeError(f"ngspice failed at {temp} C, see {folder / name}.log")
+    return first_raw(read_raw(folder / f"{name}.raw")[0], temp)
+
+
+def first_raw(plot, temp):
+    """Raw code half a microsecond after valid first rises."""
+    time = plot.scale.real
+    valid = plot["v(valid)"].real
+    high = valid > 0.5 * valid.max() if valid.max() > 0.8 else None
+    if high is None or not high.any():
+        raise RuntimeError(f"valid never rose at {temp} C")
+    at = time[high.argmax()] + 0.5e-6
+    if at > time[-1]:
+        raise RuntimeError(f"the run at {temp} C ends before the first code settles")
+    return float(plot["raw_value"].real[time.searchsorted(at)])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    local_top(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+
+    # power up at every temperature
+    print(f"sweep: {os.environ.get('SIGNOFF_CORNER')} at {TEMPS} C", flush=True)
+    with ThreadPoolExecutor(JOBS) as pool:
+        raws = list(pool.map(lambda t: simulate(folder, header, netlist, t), TEMPS))
+    for temp, raw in zip(TEMPS, raws):
+        print(f"raw_{'m' if temp < 0 else ''}{abs(temp)}c = {raw:.0f}")
+
+    # one-point trim at 27 C and the batch slope
+    errors = temp_error(TEMPS, raws, BATCH_SLOPE_C)
+    value, index = worst(errors)
+    print(f"sweep: worst error {value:+.2f} C at {TEMPS[index]} C")
+    print(f"temp_error_c = {abs(value):.3f}")
+    print(f"raw_margin = {min(min(raws), 255 - max(raws)):.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Measurements for the canary-therm benches."""

@@ -1,0 +1,38 @@
+* canary-therm top
+
+.include $ROOT/spice/canary_therm_ctrl.sp
+
+.subckt canary_therm VDD VSS CLK EN OFF0 OFF1 OFF2 OFF3 OFF4 OFF5 OFF6 OFF7
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RAW0 RAW1 RAW2 RAW3 RAW4 RAW5 RAW6 RAW7 VALID
+
+* temperature core, array and start-up
+XCORE VDD VSS VA VB PG STACK core
+XARRAY VDD VSS PG STACK A0 A1 A2 A3 A4 A5 A6 A7 A0B A1B A2B A3B A4B A5B A6B A7B mirror_array
+XSTART VDD VSS VA STACK PG startup
+
+* comparator and trim
+* the latch decides on the falling clk edge, half a cycle before the logic samples it
+XCLOCK CLK VSS VSS VDD VDD LATCH_CLK sky130_fd_sc_hd__inv_2
+XCOMP VDD VSS VA VB LATCH_CLK SWAP SHORT TRIMP TRIMN BIAS COMP comparator
+XTRIM VDD VSS T0 T1 T2 T3 T4 T5 TRIMP TRIMN BIAS offset_trim
+
+* search logic with its kit drivers
+XLOGIC VDD VSS CLK EN COMP OFF0 OFF1 OFF2 OFF3 OFF4 OFF5 OFF6 OFF7
++ A0 A1 A2 A3 A4 A5 A6 A7 A0B A1B A2B A3B A4B A5B A6B A7B T0 T1 T2 T3 T4 T5 SWAP SHORT
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RAW0 RAW1 RAW2 RAW3 RAW4 RAW5 RAW6 RAW7 VALID canary_therm_ctrl
+
+* MOS decoupling from kit cells
+XDECAP0 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
+XDECAP1 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
+XDECAP2 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
+XDECAP3 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
+XDECAP4 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
+XDECAP5 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
+XDECAP6 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
+XDECAP7 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
+
+* wire estimates
+CWVA2 VA VSS 30f
+CWVB2 VB VSS 30f
+CWCOMP COMP VSS 5f
+.ends canary_therm

@@ -1,0 +1,84 @@
+* canary-therm search logic, cosimulated
+
+.subckt canary_therm_ctrl VDD VSS CLK EN COMP
++ OFF0 OFF1 OFF2 OFF3 OFF4 OFF5 OFF6 OFF7
++ A0 A1 A2 A3 A4 A5 A6 A7
++ A0B A1B A2B A3B A4B A5B A6B A7B
++ T0 T1 T2 T3 T4 T5
++ SWAP SHORT
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
++ RAW0 RAW1 RAW2 RAW3 RAW4 RAW5 RAW6 RAW7
++ VALID
+
+* Sample the inputs
+aincoming [%vd(CLK VSS) %vd(EN VSS) %vd(COMP VSS)
++ %vd(OFF7 VSS) %vd(OFF6 VSS) %vd(OFF5 VSS) %vd(OFF4 VSS)
++ %vd(OFF3 VSS) %vd(OFF2 VSS) %vd(OFF1 VSS) %vd(OFF0 VSS)]
++ [clk_d en_d comp_d off7_d off6_d off5_d off4_d off3_d off2_d off1_d off0_d] ctrl_sense
+
+* Run the logic in Icarus
+* Each list follows the bit order of the vectors in canary_therm_cosim,
+* leftmost bit first.
+alogic [clk_d en_d comp_d off7_d off6_d off5_d off4_d off3_d off2_d off1_d off0_d]
++ [a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
++ t5_d t4_d t3_d t2_d t1_d t0_d swap_d short_d
++ code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ raw7_d raw6_d raw5_d raw4_d raw3_d raw2_d raw1_d raw0_d valid_d] ctrl_logic
+
+* Drive the analog controls
+aanalog [a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
++ t5_d t4_d t3_d t2_d t1_d t0_d swap_d short_d]
++ [%vd(a7_l VSS) %vd(a6_l VSS) %vd(a5_l VSS) %vd(a4_l VSS)
++ %vd(a3_l VSS) %vd(a2_l VSS) %vd(a1_l VSS) %vd(a0_l VSS)
++ %vd(t5_l VSS) %vd(t4_l VSS) %vd(t3_l VSS) %vd(t2_l VSS)
++ %vd(t1_l VSS) %vd(t0_l VSS) %vd(swap_l VSS) %vd(short_l VSS)] ctrl_drive
+
+* Drive the digital outputs
+aresult [code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ raw7_d raw6_d raw5_d raw4_d raw3_d raw2_d raw1_d raw0_d valid_d]
++ [%vd(CODE6 VSS) %vd(CODE5 VSS) %vd(CODE4 VSS) %vd(CODE3 VSS)
++ %vd(CODE2 VSS) %vd(CODE1 VSS) %vd(CODE0 VSS)
++ %vd(RAW7 VSS) %vd(RAW6 VSS) %vd(RAW5 VSS) %vd(RAW4 VSS)
++ %vd(RAW3 VSS) %vd(RAW2 VSS) %vd(RAW1 VSS) %vd(RAW0 VSS)
++ %vd(VALID VSS)] ctrl_drive
+
+* Array code
+* The smallest kit cells are used because a code changes at most once a
+* clock cycle and the switch gates settle within nanoseconds. The complement
+* is taken from the bridge, so A*B switch one stage before A*.
+xarray7 a7_l VSS VSS VDD VDD A7 sky130_fd_sc_hd__buf_1
+xarray6 a6_l VSS VSS VDD VDD A6 sky130_fd_sc_hd__buf_1
+xarray5 a5_l VSS VSS VDD VDD A5 sky130_fd_sc_hd__buf_1
+xarray4 a4_l VSS VSS VDD VDD A4 sky130_fd_sc_hd__buf_1
+xarray3 a3_l VSS VSS VDD VDD A3 sky130_fd_sc_hd__buf_1
+xarray2 a2_l VSS VSS VDD VDD A2 sky130_fd_sc_hd__buf_1
+xarray1 a1_l VSS VSS VDD VDD A1 sky130_fd_sc_hd__buf_1
+xarray0 a0_l VSS VSS VDD VDD A0 sky130_fd_sc_hd__buf_1
+xcomplement7 a7_l VSS VSS VDD VDD A7B sky130_fd_sc_hd__inv_1
+xcomplement6 a6_l VSS VSS VDD VDD A6B sky130_fd_sc_hd__inv_1
+xcomplement5 a5_l VSS VSS VDD VDD A5B sky130_fd_sc_hd__inv_1
+xcomplement4 a4_l VSS VSS VDD VDD A4B sky130_fd_sc_hd__inv_1
+xcomplement3 a3_l VSS VSS VDD VDD A3B sky130_fd_sc_hd__inv_1
+xcomplement2 a2_l VSS VSS VDD VDD A2B sky130_fd_sc_hd__inv_1
+xcomplement1 a1_l VSS VSS VDD VDD A1B sky130_fd_sc_hd__inv_1
+xcomplement0 a0_l VSS VSS VDD VDD A0B sky130_fd_sc_hd__inv_1
+
+* Trim code and comparator switches
+xtrim5 t5_l VSS VSS VDD VDD T5 sky130_fd_sc_hd__buf_1
+xtrim4 t4_l VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
+xtrim3 t3_l VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
+xtrim2 t2_l VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
+xtrim1 t1_l VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
+xtrim0 t0_l VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
+xswap swap_l VSS VSS VDD VDD SWAP sky130_fd_sc_hd__buf_1
+xshort short_l VSS VSS VDD VDD SHORT sky130_fd_sc_hd__buf_1
+
+* Bridge models
+* Thresholds sit at half the supply with no band between them, because an
+* unknown level on CLK would reach Icarus as two rising edges.
+.model ctrl_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model ctrl_logic d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/rtl/canary_therm_cosim.vvp"]
+.model ctrl_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ t_rise=100p t_fall=100p
+.ends

@@ -1,0 +1,34 @@
+# Design notes
+
+This file keeps every design failure met while building canary-therm, with its cause and fix, and the record of the transfer decision. Figures name the run that made them. All of them come from the schematic.
+
+## Transfer decision
+
+The transfer sweep (`make transfer`, `scripts/transfer_sweep.py`) holds the core, the mirror array and the start-up circuit at one array code and sweeps temperature from -20 to 100 C, at every array code and at tt, ss, ff, sf and fs. The gates it is held to are at least 0.5 mV per LSB, a slope within 1.4 % of typical at ss and ff, curvature within 1 C at typical after the best straight line, a code that rises with temperature, and a change of VA - VB of at most 0.25 mV for 1.595 to 2.005 V.
+
+### Attempt 1: VB from a pfet_01v8_lvt diode
+
+This is the pair of the plan: VA from the nfet_01v8 stack node and VB from a pfet_01v8_lvt diode (gate and drain on VSS) fed by a cascoded copy of the MN2 branch. A DC sweep of a parameterised core with the array as one device of variable width (scratch runs, tt) gave a temperature slope of VA - VB between 1.3 and 2.0 mV/K at a fixed array ratio M, while M moved VA - VB by only 21 to 34 mV for each factor e of M. The crossing therefore needs M to change by a factor of more than 100 over -20 to 100 C. No sizing of 96 random draws (MN5 from 1 to 16 um wide, VB diode from 1 to 16 um, copy ratio from 0.5 to 3) crossed inside an 8-bit array range at every temperature.
+
+The reason is that the array is the output side of the loop mirror. A step of M moves VA and VB together, because the VB copy follows MN2's current, so only about one thermal voltage of VA - VB is left for each factor e of M. That sensitivity (about 35 to 55 mV per factor e) sets the volts per LSB as 35 to 55 mV divided by the number of conducting units, and the number of units must be several hundred for the code to stay near linear. The plan's 0.5 mV per LSB would need fewer than about 100 conducting units.
+
+### Attempt 2: pfet_01v8_lvt diode in strong inversion
+
+A narrow, long VB diode (0.42/4 to 0.42/10) lowers the temperature slope of VA - VB to 0.2 to 0.6 mV/K, but VB rises to 1.0 to 1.7 V, above the comparator's common-mode range and VA by 0.4 V or more. No crossing was found.
+
+### Attempt 3: VB from an nfet_01v8_lvt diode (chosen)
+
+The plan's fallback pair, nfet_01v8 against nfet_01v8_lvt, has a threshold slope difference of about 0.2 mV/K (gm/ID tables: -1.07 against -0.86 mV/K at L = 2 um), and the VB diode's inversion level tunes the temperature slope of VA - VB between -0.17 and +0.64 mV/K. That slope fits the array's sensitivity. A scan of 140 draws kept the sizing with the least curvature: MN1 and MN5 at 16/1, MN2 at 0.5/10, VB diode 2/0.5 fed with 1.5 times MN2's current. With 264 units in MP4 and a fixed bank of 302 units, the transfer sweep gives at tt:
+
+| figure | value | gate |
+|---|---|---|
+| crossing codes at -20, 27, 100 C | 94, about 131, 222 | inside 0 to 255 |
+| slope | 0.935 C per LSB | 0.9375 C per LSB |
+| curvature after the best line | 8.3 C | 1 C |
+| volts per LSB | 0.096 to 0.099 mV | 0.5 mV |
+| code rises with temperature | yes | yes |
+| VA - VB change, 1.595 to 2.005 V, codes 0, 128, 255 | 0.34, 0.08, 0.68 mV | 0.25 mV |
+
+At the other corners the 27 C crossing moves by about +120 codes (ss, fs) and -90 codes (ff, sf), because the two nfet thresholds do not move together in the kit's corner models, and VA - VB shifts by about 11 mV against 0.1 mV per LSB. The raw code clips at 255 above about 30 C at ss and fs, and at 0 below about -10 C at ff and sf. The slope ratios cannot be taken there.
+
+No pair meets every gate after three attempts. This one is kept because it is the only one that converts over the whole range at typical. The rows that depend on volts per LSB, curvature and process spread (temp_error, supply_code_change, ripple_code_shift) stay pending. The next step is to raise the array's leverage on VA - VB, for example by feeding VB from a current that falls as M rises, which the plan has not yet been reviewed for.

@@ -1,0 +1,12 @@
+# Test cases
+
+The raw files here are written by ngspice from `rawfiles.sp`. To make them again, run `ngspice -b rawfiles.sp` in this folder.
+
+| file | contents |
+|---|---|
+| dc_binary.raw, dc_ascii.raw | DC sweep of a 1k/1k divider, vin from 0 to 1.2 V in 0.1 V steps |
+| ac_binary.raw, ac_ascii.raw | AC of the divider with 1 nF on its output, 1 kHz to 1 MHz |
+| two_plots.raw, two_plots_ascii.raw | the DC and AC plots in one file |
+| bus_tran.raw | valid and a 3-bit bus (b0 to b2) at 1.8 V, linearized to 20 ns steps |
+
+The bus holds 5 from 0.5 us, valid rises at 1 us, and the bus changes to 6 at 3 us. Every edge takes 100 ns and starts on a sample, so a linear interpolation finds each crossing exactly.

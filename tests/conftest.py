@@ -1,4 +1,16 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+# Write the raw-file cases afresh, because raw files are never committed
+CASES = ROOT / "build" / "test_cases"
+shutil.rmtree(CASES, ignore_errors=True)
+CASES.mkdir(parents=True)
+shutil.copy(Path(__file__).parent / "cases" / "rawfiles.sp", CASES)
+_result = subprocess.run(["ngspice", "-b", "rawfiles.sp"], cwd=CASES, capture_output=True, text=True)
+if _result.returncode != 0:
+    raise RuntimeError(f"ngspice could not write the raw-file cases:\n{_result.stdout}{_result.stderr}")

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from measure.codes import CodeError, codes_after_valid, edges, levels, read_bus
+from conftest import CASES
 from measure.rawfile import RawFileError, read_raw
 
 SUPPLY = 1.8
@@ -14,7 +15,7 @@ BITS = ["v(b0)", "v(b1)", "v(b2)"]
 
 @pytest.fixture(scope="module")
 def bus():
-    return read_raw(Path(__file__).parent / "cases" / "bus_tran.raw")[0]
+    return read_raw(CASES / "bus_tran.raw")[0]
 
 
 def test_levels():

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import CASES
 from measure.crossing import CrossingError, code_crossing, crossing
 from measure.rawfile import read_raw
 
@@ -62,7 +63,7 @@ def test_bad_input():
 
 
 def test_divider_from_raw_file():
-    plot = read_raw(Path(__file__).parent / "cases" / "dc_binary.raw")[0]
+    plot = read_raw(CASES / "dc_binary.raw")[0]
     assert crossing(plot.scale, plot["v(out)"] - 0.3, 1) == pytest.approx(0.6, abs=1e-9)
     assert crossing(plot.scale, plot["i(vin)"] + 0.25e-3, -1) == pytest.approx(0.5, abs=1e-9)
 

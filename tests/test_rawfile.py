@@ -7,7 +7,7 @@ import pytest
 
 from measure.rawfile import RawFileError, read_raw
 
-CASES = Path(__file__).parent / "cases"
+from conftest import CASES
 
 
 def single(name):

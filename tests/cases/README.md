@@ -1,6 +1,6 @@
 # Test cases
 
-The raw files here are written by ngspice from `rawfiles.sp`. To make them again, run `ngspice -b rawfiles.sp` in this folder.
+The raw files are written by ngspice from `rawfiles.sp` into build/test_cases at the start of every pytest run, because raw files are never committed.
 
 | file | contents |
 |---|---|

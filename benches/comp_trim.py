@@ -12,9 +12,10 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 COMMON_MODE = 0.55
 SEARCH_READ_US = 32.4
-STAIR_START_MV = -2.0
-STAIR_STEP_MV = 0.125
-STAIR_LEVELS = 33
+# From -1 to +1 mV in 0.25 mV steps: a trip point outside is already above the 1 mV limit
+STAIR_START_MV = -1.0
+STAIR_STEP_MV = 0.25
+STAIR_LEVELS = 9
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
@@ -91,15 +92,26 @@ def simulate(deck_text, name, folder):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
     text = log.read_text()
-    if done.returncode != 0 or re.search(r"(?m)^\s*Error|simulation\(s\) aborted|Timestep too small", text):
+    if done.returncode != 0 or re.search(
+            r"(?m)^\s*Error|simulation\(s\) aborted|Timestep too small|Unable to open|mismatched XSPICE", text):
         raise RuntimeError(f"{name}: ngspice failed, see {log}")
     return log
 
 
-def rooted_netlist(netlist, folder):
-    """Copy of the cells with $ROOT filled in, for the logic's d_cosim model."""
-    text = Path(netlist).read_text().replace("$ROOT", str(ROOT))
-    path = Path(folder) / "cells_rooted.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+
+def kit_cells():
+    """The kit's standard-cell netlist, for the bench's inverters and buffers."""
+    if not KIT_CELLS.is_file():
+        raise RuntimeError(f"no standard-cell netlist at {KIT_CELLS}")
+    return KIT_CELLS
+
+
+def rooted_wrapper(folder):
+    """Copy of the logic's d_cosim wrapper with $ROOT filled in."""
+    text = (ROOT / "spice" / "canary_therm_ctrl.sp").read_text().replace("$ROOT", str(ROOT))
+    path = Path(folder) / "canary_therm_ctrl.sp"
     path.write_text(text)
     return path
 
@@ -107,11 +119,14 @@ def rooted_netlist(netlist, folder):
 def search(header, netlist, folder, vdd):
     report("comp_trim: trim search with the logic")
     text = fill(BENCHES / "comp_trim_search.sp", {
-        "HEADER": header, "NETLIST": netlist, "VCM": COMMON_MODE,
+        "HEADER": header, "NETLIST": netlist, "KIT": kit_cells(), "CTRL": rooted_wrapper(folder),
+        "VCM": COMMON_MODE,
         "STOP": SEARCH_READ_US + 0.1, "READ": SEARCH_READ_US})
     log = simulate(text, "search", folder)
-    names = [f"level_bit{bit}" for bit in range(6)] + ["level_short"]
+    names = [f"level_bit{bit}" for bit in range(6)] + ["level_short", "short_peak"]
     levels = read_figures(log, names)
+    if levels["short_peak"] < vdd / 2:
+        raise RuntimeError("search: SHORT never rose, so the logic did not run the trim search")
     if levels["level_short"] > vdd / 2:
         raise RuntimeError(f"search: SHORT still high at {SEARCH_READ_US} us, the search did not finish")
     return trim_code([levels[f"level_bit{bit}"] for bit in range(6)], vdd)
@@ -130,7 +145,7 @@ def measure(header, netlist, folder, code):
         measures.append(f"meas tran decision{k} find v(comp) at={k + 1.4:g}u")
         measures.append(f'echo "decision{k} = $&decision{k}"')
     text = fill(BENCHES / "comp_trim_measure.sp", {
-        "HEADER": header, "NETLIST": netlist, "STAIR_A": side_a, "STAIR_B": side_b,
+        "HEADER": header, "NETLIST": netlist, "KIT": kit_cells(), "STAIR_A": side_a, "STAIR_B": side_b,
         "CODE_SOURCES": "\n".join(sources), "MEASURES": "\n".join(measures),
         "STOP": STAIR_LEVELS + 0.5})
     log = simulate(text, "measure", folder)
@@ -146,7 +161,7 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = rooted_netlist(os.environ["SIGNOFF_NETLIST"], folder)
+    netlist = os.environ["SIGNOFF_NETLIST"]
     try:
         searched = search(header, netlist, folder, vdd)
         applied = min(63, max(0, searched + options.step_off))

@@ -1,6 +1,7 @@
 comparator trip point with the trim code held
 .include @HEADER@
 .include @NETLIST@
+.include @KIT@
 
 * comparator and trim
 * Keep these two instances first, in the same order as in the search deck, so that a

@@ -1,6 +1,8 @@
 comparator trim search
 .include @HEADER@
 .include @NETLIST@
+.include @KIT@
+.include @CTRL@
 
 * comparator and trim
 * Keep these two instances first, in the same order as in the measurement deck, so that a
@@ -54,6 +56,8 @@ echo "level_bit2 = $&bit2"
 echo "level_bit3 = $&bit3"
 echo "level_bit4 = $&bit4"
 echo "level_bit5 = $&bit5"
+meas tran peak max v(short)
 echo "level_short = $&shorted"
+echo "short_peak = $&peak"
 .endc
 .end

@@ -75,8 +75,8 @@ XCK2 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * StrongARM latch
 * pfet inputs, because the preamplifier outputs sit near 0.35 V; outputs reset low while CLK is low
 XLT LTAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XLA LNODEA TRIMP LTAIL VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XLB LNODEB TRIMN LTAIL VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLA LNODEA TRIMP LTAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLB LNODEB TRIMN LTAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLC DECIDEA DECIDEB LNODEA VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLD DECIDEB DECIDEA LNODEB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLE DECIDEA DECIDEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

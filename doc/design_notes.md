@@ -32,3 +32,29 @@ The plan's fallback pair, nfet_01v8 against nfet_01v8_lvt, has a threshold slope
 At the other corners the 27 C crossing moves by about +120 codes (ss, fs) and -90 codes (ff, sf), because the two nfet thresholds do not move together in the kit's corner models, and VA - VB shifts by about 11 mV against 0.1 mV per LSB. The raw code clips at 255 above about 30 C at ss and fs, and at 0 below about -10 C at ff and sf. The slope ratios cannot be taken there.
 
 No pair meets every gate after three attempts. This one is kept because it is the only one that converts over the whole range at typical. The rows that depend on volts per LSB, curvature and process spread (temp_error, supply_code_change, ripple_code_shift) stay pending. The next step is to raise the array's leverage on VA - VB, for example by feeding VB from a current that falls as M rises, which the plan has not yet been reviewed for.
+
+## Narrow mirror fingers do not scale with width
+
+Failure: in an early mirror array every bit was one device of width 0.42 um times its weight, and a lone W = 0.42 um device carried about 9.5 units of current instead of one (operating-point run of the core with the array at code 1, tt). The kit's narrow-width model bins give a 0.42 um device a different threshold and mobility from a wide one, so a 1-unit device and a 128-unit device of other widths do not keep a binary ratio.
+Fix: every mirror device (the loop diode MP4, the copy MPB, the fixed bank and the bits) is built from the same 0.42/4 um finger, and a bit of weight 2^k is 2^k fingers, so all units sit in one bin.
+
+## Source follower in the loop rang
+
+Failure: the plan lifts MN2's drain with an nfet_01v8 source follower that drives the loop diode's gate. In the first cut this version settled into a second operating point with several times the designed current at tt and rang after every array step (transient of the core with a 64-code step, tt). The follower's output pole, on the gate capacitance of 264 loop fingers and the whole array, sat close to the loop's own pole.
+Fix: the loop diode MP4 is a pfet_01v8_lvt connected as a plain diode on MN2's drain. Its lower threshold keeps VSG near 0.6 V, so MN2 keeps its headroom without the follower. The follower stays out until it can be given its own pole budget. This departs from the plan's core and from the specification's nfet_01v8/pfet_01v8 core devices, and stays listed in `signoff/pending`.
+
+## Start-up stalled at zero current
+
+Failure: core_zero (tt), started from the zero-current state at full supply, stayed at a few percent of the operating-point current. The injector pulled current into the stack node, but PG, the loop mirror's gate line, stayed near VDD, so the mirror never turned on.
+Fix: a long nfet_01v8 (1/4 um) in the start-up circuit, gated by the same sense node, pulls PG down until VA rises. The run then gave a current error of 0.34 % (core_zero, tt) and 0.017 % after a 1 ms ramp (core_ramp, tt).
+
+## Decisions followed the integrator, not the input
+
+Failure: with the default reltol of 1e-3, the trim search of comp_trim ended at code 0 and a held staircase of -2 to +2 mV gave decisions that changed from level to level at random; an alternating input of +-0.3, +-1 and +-0.1 mV was decided wrongly in 5 of 12 cycles, though the preamplifier output split by the expected +-1.2, +-4 and +-0.4 mV (scratch transient of comparator and trim, tt, no mismatch). The StrongARM latch resolves within about 5 ns of the clock edge, and a 4 mV preamplifier output is about 0.2 % of the node swing, below the default tolerance of the time step, so each decision followed the step history of the run. The convert bench's two successive codes (51 and 48) disagreed for the same reason.
+Fix: `reltol=1e-4` for every simulation, in the sign-off configuration's [spice] options. The same alternating input was then decided correctly in 12 of 12 cycles, at about twice the run time. A preamplifier with more gain would make the decision robust at the default tolerance; that is not built yet.
+
+## The comparator bench passed without its logic
+
+Failure: in a new checkout the compiled logic for d_cosim was missing. ngspice printed "Unable to open input file" and "mismatched XSPICE/co-simulator input counts", ran on with the logic's outputs at 0, and comp_trim's first check (SHORT low at the end of the search) held, because SHORT had never risen.
+Fix: comp_trim fails on either message and requires SHORT to have risen during the search. The decks that need the logic (convert, startup, supply, ripple, sweep) fail when valid never rises. The Makefile builds the logic before any bench.
+

@@ -75,7 +75,7 @@ def first_raw(plot, temp):
     at = time[high.argmax()] + 0.5e-6
     if at > time[-1]:
         raise RuntimeError(f"the run at {temp} C ends before the first code settles")
-    return float(plot["raw_value"].real[time.searchsorted(at)])
+    return float(plot["v(raw_value)"].real[time.searchsorted(at)])
 
 
 def main():

@@ -58,3 +58,8 @@ Fix: `reltol=1e-4` for every simulation, in the sign-off configuration's [spice]
 Failure: in a new checkout the compiled logic for d_cosim was missing. ngspice printed "Unable to open input file" and "mismatched XSPICE/co-simulator input counts", ran on with the logic's outputs at 0, and comp_trim's first check (SHORT low at the end of the search) held, because SHORT had never risen.
 Fix: comp_trim fails on either message and requires SHORT to have risen during the search. The decks that need the logic (convert, startup, supply, ripple, sweep) fail when valid never rises. The Makefile builds the logic before any bench.
 
+
+## The sweep bench read a vector by the wrong name
+
+Failure: in the first whole sign-off run (CI on a clean clone of commit a7e19d1) the sweep command stopped at every corner with "no vector raw_value". ngspice writes a saved node as v(raw_value) in the raw file, and the script looked for the bare name.
+Fix: the script reads v(raw_value), as it already read v(valid).

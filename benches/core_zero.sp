@@ -12,7 +12,7 @@ xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 * comparator inputs as load
 cva va 0 100f
 cvb vb 0 100f
-.ic v(stack)=0 v(va)=0 v(vb)=0 v(xcore.d2)=0 v(xstart.sense)=0 v(pg)={vdd} v(xcore.casc)={vdd} v(vdd)={vdd} v(feed)={vdd}
+.ic v(stack)=0 v(va)=0 v(vb)=0 v(xstart.sense)=0 v(pg)={vdd} v(xcore.casc)={vdd} v(vdd)={vdd} v(feed)={vdd}
 .nodeset v(stack)=1.3 v(va)=0.6
 
 .control

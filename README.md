@@ -48,19 +48,20 @@ All figures are from the schematic. The corner figures come from the first whole
 | supply_current | 19.7 uA | (tt only) | (tt only) | at most 60 uA | current |
 | first_code_time | 61.6 us | 61.5 us | 61.7 us | at most 150 us | startup |
 | core_ramp_start | 9.3e-5 % | 2.3e-4 % | 4.3e-5 % | at most 1 % | core_ramp |
-| core_zero_start | 9.3e-5 % | 2.3e-4 % | 4.3e-5 % | at most 1 % | core_zero |
+| core_zero_start | 9.3e-5 % | not read | not read | at most 1 % | core_zero voided in the CI run (an initial condition on a removed node); `signoff sim ... core_zero --corner tt` after the fix |
 | return_map, codes 0, 128, 255 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | exactly 1 | returnmap |
 | core_loop_gain, codes 0, 128, 255 | 0.254, 0.248, 0.247 | 0.212, 0.208, 0.204 | 0.323, 0.313, 0.306 | at most 0.9 | returnmap |
 | supply_code_change, -20 and 100 C | 1, 0 LSB | 8, 0 LSB | 1, 0 LSB | at most 1 LSB | supply |
+| ripple_code_shift | 3 to 7 LSB over the three corners, largest at ff_hot | | | at most 1 LSB | ripple |
 | comparator_offset, 30 samples | largest 0.625 mV | | | at most 1.0 mV | comp_trim (samples at tt) |
 | comparator_noise (stretch) | 0.097 mV rms | | | at most 0.3 mV rms | `signoff sim ... noise --corner tt` |
 | temp_error | 12.2 C (raw 94 at -20 C to 222 at 100 C, 131 at 27 C, margin 33) | not read | not read | at most 3.0 C | `signoff sim ... sweep --corner tt`, after the vector-name fix |
 
-At ss_cold and ff_hot the code clips (127 and 0 at some temperatures), because the chosen transfer pair moves the crossing by about 100 codes between corners; those figures say little about the supply until the transfer is fixed. The sweep command stopped at every corner in that run on a misnamed vector (design notes); the ripple figures are not in this table yet, and the sweep was then run at tt alone.
+At ss_cold and ff_hot the code clips (127 and 0 at some temperatures), because the chosen transfer pair moves the crossing by about 100 codes between corners; those figures say little about the supply until the transfer is fixed. The sweep command stopped at every corner in that run on a misnamed vector (design notes); the sweep was then run at tt alone.
 
 The transfer sweep (`make transfer`, core, array and start-up at fixed codes) gives at tt crossings at codes 94 and 222 at -20 and 100 C, 0.935 C per LSB, 0.096 to 0.099 mV per LSB, 8.3 C of curvature after the best line and a VA - VB change of up to 0.68 mV for 1.595 to 2.005 V. The chosen pair and the three attempts are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`.
 
-The CPU and wall time of the whole signoff run are not recorded yet: the first run was still in its ripple bench more than 50 minutes after it started. A convert run alone takes about 4.8 CPU-minutes at tt with reltol=1e-4, so the run is far above the 90 CPU-minute budget (pending: ci_time).
+The whole signoff run in `.ci/run` on a clean clone of commit a7e19d1 took 72 minutes of wall time and 369 CPU-minutes (user time of the whole CI run, 8 cores), against the 90 CPU-minute budget (pending: ci_time). Its verdict was SIGNOFF OPEN and `.ci/run` exited 0. The sweep and core_zero fixes of the next commits were run only at tt with `signoff sim`, not in a whole run.
 
 ## Set-up and use
 

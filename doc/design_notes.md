@@ -63,3 +63,8 @@ Fix: comp_trim fails on either message and requires SHORT to have risen during t
 
 Failure: in the first whole sign-off run (CI on a clean clone of commit a7e19d1) the sweep command stopped at every corner with "no vector raw_value". ngspice writes a saved node as v(raw_value) in the raw file, and the script looked for the bare name.
 Fix: the script reads v(raw_value), as it already read v(valid).
+
+## core_zero set a node that no longer exists
+
+Failure: in the first whole sign-off run (CI on a clean clone of commit a7e19d1) every core_zero run was voided by the warning "IC on non-existent node - xcore.d2". The node was the follower's output, removed with the follower.
+Fix: the initial conditions name only nodes of the present core and start-up. `signoff sim ... core_zero --corner tt` then gave 9.3e-5 %.

@@ -1,31 +1,76 @@
 * canary-therm temperature core
 
-.subckt core VDD VSS VA VB PG STACK
+.subckt core VDD VSS VA VB DUMP PG VCASC STACK
 
-* stacked diodes
-* wide and short for weak inversion, so VA keeps the nfet_01v8 threshold slope and the stack stays low
-XMN5 VA VA VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN1 STACK STACK VA VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* threshold stack
+* weak inversion at 16/1; MN1 sits in deep n-well with its body on its source, which
+* lowers the stack by about 0.15 V so the copies' cascodes fit at ss, -20 C and 1.595 V
+XMN5 S1 S1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN1 STACK STACK S1 S1 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * threshold-referenced branch
-* long and narrow, so its overdrive is about one threshold at 1 to 2 uA
-XMN2 PG STACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* strong inversion at one threshold of overdrive; MB is built of the same 0.5/10 finger
+XMN2 D2 STACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cascode holds MN2's drain against the supply; weak inversion so it costs little headroom at X
+XMNC X VBN D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* loop diode
-* pfet_01v8_lvt, so that MN2's drain sits one low VSG under VDD and MN2 stays saturated at 1.595 V
-* MP4 is 264 array units of 0.42/4, which sets 0.94 C per array unit at tt
-XMP4 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=110.88 l=4 nf=264 ad=32.16 as=32.16 pd=222.3 ps=222.3
+* loop mirror
+* 24 array units each, so the array step is I_T / 24
+XMP4 X PG VDD VDD sky130_fd_pr__pfet_01v8 w=20.16 l=20 nf=24 ad=5.85 as=5.85 pd=54.24 ps=54.24
+XMP3 STACK PG VDD VDD sky130_fd_pr__pfet_01v8 w=20.16 l=20 nf=24 ad=5.85 as=5.85 pd=54.24 ps=54.24
 
-* VB copy and diode
-* copy at 1.5 times MP4, cascoded with its gate on VSS to hold the copy's VDS against the supply
-XMPB CASC PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=166.32 l=4 nf=396 ad=48.23 as=48.23 pd=333.2 ps=333.2
-XMPC VB VSS CASC VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* nfet_01v8_lvt diode in moderate inversion sets VB a gap below VA with a 0.1 mV/K smaller slope
-XMDB VB VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror line follower
+* lifts X one nfet VGS above PG, so MN2 and its cascode keep headroom under the unit's 1.27 V VSG
+XMF VDD X PG PG sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sink of four MN5 fingers, about 4 I_T, sets the follower's pole on the mirror line
+XMFS PG S1 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
+* X is the dominant pole: tied to VDD, so X and PG ride on supply ripple together
+XCX X VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* cascode bias for MN2
+* I_T from an MN5 copy, mirrored by wide pfets that need little headroom, into a 0.5/20
+* diode whose VGS sits above the stack, leaving MN2 about 0.15 V above its VDsat
+XMBS BD S1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBD BD BD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBN VBN BD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* cascode bias for the copies
+* a 1.5/1 diode on I_T sits about 0.35 V of VSG above the short steering cascodes,
+* which is the VSD left to every unit
+XMCS VCASC S1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCD VCASC VCASC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* VA copy cascode bias
+* the same diode on its own line, so the array's steering kicks on VCASC never reach VA
+XMCAS VCASA S1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCAD VCASA VCASA VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCVA VCASA VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* VA copy
+* 14 units and their cascode, built like the array, into a stack of four MN5 fingers a side:
+* density 14 / 24 / 4 = 0.146 of the core's stack
+XMPA AS PG VDD VDD sky130_fd_pr__pfet_01v8 w=11.76 l=20 nf=14 ad=3.41 as=3.41 pd=31.8 ps=31.8
+XMPAC VA VCASA AS VDD sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 nf=14 ad=1.705 as=1.705 pd=19.88 ps=19.88
+XMA2 A1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
+XMA1 VA VA A1 A1 sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
+
+* VB diode
+* sixteen fingers of MN2's 0.5/10, so VB tracks MN2's threshold and overdrive at every corner
+XMB VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=10 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
+
+* dump
+* twice MB's width, so it stays near VB while it takes the units not steered to VB
+XMD DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=10 nf=32 ad=4.64 as=4.64 pd=50.56 ps=50.56
 
 * wire estimates
-CWPG PG VSS 60f
+CWPG PG VSS 100f
+CWX X VSS 20f
 CWST STACK VSS 20f
-CWVA VA VSS 15f
-CWVB VB VSS 15f
+CWS1 S1 VSS 20f
+CWVA VA VSS 20f
+CWVB VB VSS 30f
+CWDU DUMP VSS 30f
+CWVC VCASC VSS 40f
+CWVCA VCASA VSS 10f
 .ends core

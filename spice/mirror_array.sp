@@ -1,57 +1,107 @@
 * canary-therm mirror array
 
-.subckt mirror_array VDD VSS PG STACK A0 A1 A2 A3 A4 A5 A6 A7 A0B A1B A2B A3B A4B A5B A6B A7B
+.subckt mirror_array VDD VSS PG VCASC VB DUMP A0 A1 A2 A3 A4 A5 A6 A7 A0B A1B A2B A3B A4B A5B A6B A7B
 
 * fixed bank
-* 302 units of 0.42/4 place the 27 C crossing near code 128 at tt
-XFIX STACK PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=126.84 l=4 nf=302 ad=36.78 as=36.78 pd=254.3 ps=254.3
+* 27 units always steered to VB place the 27 C crossing near code 160 at tt
+XFIX FS PG VDD VDD sky130_fd_pr__pfet_01v8 w=22.68 l=20 nf=27 ad=6.58 as=6.58 pd=60.96 ps=60.96
+XFIXC VB VCASC FS VDD sky130_fd_pr__pfet_01v8 w=11.34 l=0.15 nf=27 ad=3.289 as=3.289 pd=38.34 ps=38.34
 
-* switched bits
-* each bit is one device of its summed unit area, so it draws its own mismatch
-* every mirror device is built of 0.42 um fingers, so all of them sit in one model bin
-XU0 STACK G0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU1 STACK G1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 nf=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XU2 STACK G2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 nf=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XU3 STACK G3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=4 nf=8 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XU4 STACK G4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.72 l=4 nf=16 ad=1.949 as=1.949 pd=14.02 ps=14.02
-XU5 STACK G5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.44 l=4 nf=32 ad=3.898 as=3.898 pd=27.46 ps=27.46
-XU6 STACK G6 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=26.88 l=4 nf=64 ad=7.795 as=7.795 pd=54.34 ps=54.34
-XU7 STACK G7 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=53.76 l=4 nf=128 ad=15.59 as=15.59 pd=108.1 ps=108.1
+* units
+* pfet_01v8 0.84/20 at about 50 nA: 1.5 % current sigma (60 fixed-seed samples at tt) and 0.25 V
+* of VDsat; bit k is one device of 2^k unit fingers, so each bit draws its own mismatch
+* steering pair
+* the side whose gate sits on VCASC is the unit's cascode, the other side's gate is at VDD;
+* minimum fingers, because every step swings their gates by about 1 V against VCASC
+XU0 S0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=20 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSB0 VB GB0 S0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSD0 DUMP GD0 S0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU1 S1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=20 nf=2 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XSB1 VB GB1 S1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XSD1 DUMP GD1 S1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XU2 S2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=20 nf=4 ad=0.9744 as=0.9744 pd=9.04 ps=9.04
+XSB2 VB GB2 S2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XSD2 DUMP GD2 S2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XU3 S3 PG VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=20 nf=8 ad=1.949 as=1.949 pd=18.08 ps=18.08
+XSB3 VB GB3 S3 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
+XSD3 DUMP GD3 S3 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
+XU4 S4 PG VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=20 nf=16 ad=3.898 as=3.898 pd=36.16 ps=36.16
+XSB4 VB GB4 S4 VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=16 ad=1.949 as=1.949 pd=22.72 ps=22.72
+XSD4 DUMP GD4 S4 VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=16 ad=1.949 as=1.949 pd=22.72 ps=22.72
+XU5 S5 PG VDD VDD sky130_fd_pr__pfet_01v8 w=26.88 l=20 nf=32 ad=7.795 as=7.795 pd=72.32 ps=72.32
+XSB5 VB GB5 S5 VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44
+XSD5 DUMP GD5 S5 VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44
+XU6 S6 PG VDD VDD sky130_fd_pr__pfet_01v8 w=53.76 l=20 nf=64 ad=15.59 as=15.59 pd=144.6 ps=144.6
+XSB6 VB GB6 S6 VDD sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 nf=64 ad=7.795 as=7.795 pd=90.88 ps=90.88
+XSD6 DUMP GD6 S6 VDD sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 nf=64 ad=7.795 as=7.795 pd=90.88 ps=90.88
+XU7 S7 PG VDD VDD sky130_fd_pr__pfet_01v8 w=107.5 l=20 nf=128 ad=31.18 as=31.18 pd=289.3 ps=289.3
+XSB7 VB GB7 S7 VDD sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 nf=128 ad=15.59 as=15.59 pd=181.8 ps=181.8
+XSD7 DUMP GD7 S7 VDD sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 nf=128 ad=15.59 as=15.59 pd=181.8 ps=181.8
 
-* gate switches
-* a transmission gate passes PG while the bit is set, a pull-up parks the gate at VDD otherwise
-XTN0 PG A0 G0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP0 PG A0B G0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOFF0 G0 A0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN1 PG A1 G1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP1 PG A1B G1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOFF1 G1 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN2 PG A2 G2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP2 PG A2B G2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOFF2 G2 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN3 PG A3 G3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP3 PG A3B G3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOFF3 G3 A3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN4 PG A4 G4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP4 PG A4B G4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOFF4 G4 A4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN5 PG A5 G5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP5 PG A5B G5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOFF5 G5 A5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN6 PG A6 G6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP6 PG A6B G6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOFF6 G6 A6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTN7 PG A7 G7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP7 PG A7B G7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOFF7 G7 A7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* steering gate drivers
+* a fast nfet passes VCASC to the selected side and a slow pfet parks the other side at VDD,
+* so the newly selected side turns on before the old one turns off and the unit's drain never floats
+XNB0 GB0 A0 VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB0 GB0 A0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND0 GD0 A0B VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD0 GD0 A0B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB1 GB1 A1 VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB1 GB1 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND1 GD1 A1B VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD1 GD1 A1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB2 GB2 A2 VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB2 GB2 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND2 GD2 A2B VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD2 GD2 A2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB3 GB3 A3 VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB3 GB3 A3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND3 GD3 A3B VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD3 GD3 A3B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB4 GB4 A4 VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB4 GB4 A4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND4 GD4 A4B VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD4 GD4 A4B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB5 GB5 A5 VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB5 GB5 A5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND5 GD5 A5B VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD5 GD5 A5B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB6 GB6 A6 VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB6 GB6 A6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND6 GD6 A6B VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD6 GD6 A6B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB7 GB7 A7 VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB7 GB7 A7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND7 GD7 A7B VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD7 GD7 A7B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire estimates
-CWG0 G0 VSS 5f
-CWG1 G1 VSS 7f
-CWG2 G2 VSS 9f
-CWG3 G3 VSS 11f
-CWG4 G4 VSS 13f
-CWG5 G5 VSS 15f
-CWG6 G6 VSS 17f
-CWG7 G7 VSS 19f
+CWS0 S0 VSS 4f
+CWB0 GB0 VSS 4f
+CWD0 GD0 VSS 4f
+CWS1 S1 VSS 6f
+CWB1 GB1 VSS 6f
+CWD1 GD1 VSS 6f
+CWS2 S2 VSS 8f
+CWB2 GB2 VSS 8f
+CWD2 GD2 VSS 8f
+CWS3 S3 VSS 10f
+CWB3 GB3 VSS 10f
+CWD3 GD3 VSS 10f
+CWS4 S4 VSS 12f
+CWB4 GB4 VSS 12f
+CWD4 GD4 VSS 12f
+CWS5 S5 VSS 14f
+CWB5 GB5 VSS 14f
+CWD5 GD5 VSS 14f
+CWS6 S6 VSS 16f
+CWB6 GB6 VSS 16f
+CWD6 GD6 VSS 16f
+CWS7 S7 VSS 18f
+CWB7 GB7 VSS 18f
+CWD7 GD7 VSS 18f
+CWFS FS VSS 10f
+
+* VCASC reservoir
+* tied to VDD, because VCASC is referred to it; takes the steering gates' charge at each step
+XCV VCASC VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 .ends mirror_array

@@ -1,6 +1,7 @@
 ctrl_smoke: search logic against a comparator stand-in
 
-.include ../spice/canary_therm_ctrl.sp
+.include $ROOT/spice/canary_therm_ctrl.sp
+.include $ROOT/benches/correction_table.inc
 
 * Supply through its source impedance
 vsupply supply 0 {vdd}
@@ -8,7 +9,7 @@ rsupply supply feed 10
 lsupply feed vdd 1n
 
 * Clock and enable through kit inverters
-* The clock source is inverted once, so clk rises at 1.5 us and every
+* The clock source is inverted once, so clk rises at 0.5 us and every
 * microsecond after. Enable rises at 3.2 us, between two clock edges.
 vclock clock_source 0 pulse({vdd} 0 0.5u 5n 5n 495n 1u)
 xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
@@ -16,12 +17,12 @@ xlatch_clock clk 0 0 vdd vdd latch_clock sky130_fd_sc_hd__inv_1
 venable enable_source 0 pwl(0 {vdd} 3.2u {vdd} 3.205u 0)
 xenable enable_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 
-* Offset 101 from tie cells
+* Offset 150 from tie cells
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 
 * Logic under test
 xctrl vdd 0 clk en comp
-+ high low high low low high high low
++ low high high low high low low high
 + a0 a1 a2 a3 a4 a5 a6 a7
 + a0b a1b a2b a3b a4b a5b a6b a7b
 + t0 t1 t2 t3 t4 t5
@@ -30,11 +31,26 @@ xctrl vdd 0 clk en comp
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7
 + valid canary_therm_ctrl
 
+* Crossing and input offset of the stand-in, in array codes
+* Each pair of conversions has one crossing and both signs of the offset.
+* A value changes at 26.25 us plus 16 us a conversion, after the last
+* decision of one conversion and before the first of the next.
+vcrossing crossing 0 pwl(0 1.6
++ 58.25u 1.6 58.251u 127.6 90.25u 127.6 90.251u 191.6
++ 122.25u 191.6 122.251u 254.6 154.25u 254.6 154.251u 128.8
++ 186.25u 128.8 186.251u 0.5 202.25u 0.5 202.251u 255.5)
+voffset input_offset 0 pwl(0 1.3
++ 42.25u 1.3 42.251u -1.3 58.25u -1.3 58.251u 1.3
++ 74.25u 1.3 74.251u -1.3 90.25u -1.3 90.251u 1.3
++ 106.25u 1.3 106.251u -1.3 122.25u -1.3 122.251u 1.3
++ 138.25u 1.3 138.251u -1.3 154.25u -1.3 154.251u 1.3
++ 170.25u 1.3 170.251u -1.3 186.25u -1.3 186.251u 0.3
++ 202.25u 0.3 202.251u -0.3)
+
 * Comparator stand-in
-* The crossing is placed at array code 150.7 with half an LSB of offset,
-* and the output is high above it, as VA - VB rises with the array code.
-* so the straight search ends at 150, the swapped one at 151, and raw is
-* their rounded mean, 151. With the inputs shorted the trim settles at 37.
+* The output is high when VA - VB plus the offset is positive, and VA - VB
+* rises with the array code. Swapping the inputs turns the sign of VA - VB
+* but not of the offset. With the inputs shorted the trim settles at 37.
 * A kit flip-flop on the inverted clock holds each decision from the middle
 * of the cycle, as the comparator's output latch does.
 barray array_code 0 v = (v(a0)>{vdd/2}) + 2*(v(a1)>{vdd/2}) + 4*(v(a2)>{vdd/2})
@@ -43,7 +59,8 @@ barray array_code 0 v = (v(a0)>{vdd/2}) + 2*(v(a1)>{vdd/2}) + 4*(v(a2)>{vdd/2})
 btrim trim_code 0 v = (v(t0)>{vdd/2}) + 2*(v(t1)>{vdd/2}) + 4*(v(t2)>{vdd/2})
 + + 8*(v(t3)>{vdd/2}) + 16*(v(t4)>{vdd/2}) + 32*(v(t5)>{vdd/2})
 bdecision decision 0 v = {vdd} * (v(short) > {vdd/2} ? (v(trim_code) < 37.5)
-+ : (v(swap) > {vdd/2} ? (150.7 - v(array_code) > -0.5) : (v(array_code) - 150.7 > -0.5)))
++ : (v(swap) > {vdd/2} ? (v(crossing) - v(array_code) + v(input_offset) > 0)
++ : (v(array_code) - v(crossing) + v(input_offset) > 0)))
 xdecision latch_clock decision 0 0 vdd vdd comp sky130_fd_sc_hd__dfxtp_1
 
 * Complements and results read back
@@ -57,25 +74,76 @@ bcode code_value 0 v = (v(code0)>{vdd/2}) + 2*(v(code1)>{vdd/2}) + 4*(v(code2)>{
 + + 8*(v(code3)>{vdd/2}) + 16*(v(code4)>{vdd/2}) + 32*(v(code5)>{vdd/2})
 + + 64*(v(code6)>{vdd/2})
 bvalid valid_value 0 v = v(valid) > {vdd/2}
+boffset offset_value 0 v = (v(low)>{vdd/2}) + 2*(v(high)>{vdd/2}) + 4*(v(high)>{vdd/2})
++ + 8*(v(low)>{vdd/2}) + 16*(v(high)>{vdd/2}) + 32*(v(low)>{vdd/2})
++ + 64*(v(low)>{vdd/2}) + 128*(v(high)>{vdd/2})
+
+* Expected code from the generated correction table
+bdistance distance 0 v = v(raw_value) - v(offset_value)
+xtable distance table_code correction_table
 
 .control
 set num_threads=1
-save array_code trim_code complement_code raw_value code_value valid_value
-tran 5n 70u
+save array_code trim_code complement_code raw_value code_value valid_value table_code
++ crossing input_offset v(en) v(swap)
+tran 5n 230u
 
-* Report the state after the first conversion
+* Check that en low clears the outputs
+meas tran reset_peak max v(raw_value) from=0 to=3u
+meas tran reset_code_peak max v(code_value) from=0 to=3u
+meas tran reset_valid_peak max v(valid_value) from=0 to=3u
+let reset_error = reset_peak + reset_code_peak + reset_valid_peak
+
+* Time the first code and the conversions
+meas tran en_at when v(en)=0.9 rise=1
+meas tran valid_at when v(valid_value)=0.5 rise=1
+meas tran swap_first when v(swap)=0.9 fall=1
+meas tran swap_last when v(swap)=0.9 fall=12
+let first_code_us = (valid_at - en_at) / 1u
+let first_code_clocks = floor(first_code_us) + 1
+let conversion_clocks = (swap_last - swap_first) / 11 / 1u
+
+* Read each conversion's stand-in while it runs and its result 8 us after
+* The expected raw code is the rounded mean of the straight result,
+* floor(crossing - offset), and the swapped one, floor(crossing + offset),
+* each clipped to 0 and 255.
+compose expected_raw values 1 1 127 127 191 191 254 254 129 129 0 255
+let raw_error = 0
+let code_error = 0
+let conversion = 0
+repeat 12
+  let running_at = 34.5u + 16u * conversion
+  let result_at = running_at + 16u
+  meas tran crossing_read find v(crossing) at=$&running_at
+  meas tran offset_read find v(input_offset) at=$&running_at
+  meas tran raw_read find v(raw_value) at=$&result_at
+  meas tran code_read find v(code_value) at=$&result_at
+  meas tran table_read find v(table_code) at=$&result_at
+  let raw_read = floor(raw_read + 0.5)
+  let code_read = floor(code_read + 0.5)
+  let table_read = floor(table_read + 0.5)
+  let expected = expected_raw[conversion]
+  let raw_error = max(raw_error, abs(raw_read - expected))
+  let code_error = max(code_error, abs(code_read - table_read))
+  echo "conversion $&conversion: crossing $&crossing_read offset $&offset_read raw $&raw_read expected $&expected code $&code_read table $&table_read"
+  let conversion = conversion + 1
+end
+
+* Report the figures
 let last = length(time) - 1
-let raw = raw_value[last]
-let code = code_value[last]
 let trim = trim_code[last]
 let valid = valid_value[last]
-let raw_error = abs(raw - 151)
+let trim_error = abs(trim - 37)
 let complement_error = abs(array_code[last] + complement_code[last] - 255)
-echo "raw = $&raw"
-echo "code = $&code"
-echo "trim = $&trim"
-echo "valid = $&valid"
 echo "raw_error = $&raw_error"
+echo "code_error = $&code_error"
+echo "trim = $&trim"
+echo "trim_error = $&trim_error"
+echo "valid = $&valid"
+echo "reset_error = $&reset_error"
 echo "complement_error = $&complement_error"
+echo "conversion_clocks = $&conversion_clocks"
+echo "first_code_us = $&first_code_us"
+echo "first_code_clocks = $&first_code_clocks"
 .endc
 .end

@@ -7,9 +7,7 @@
 // first node in each d_cosim list is the leftmost bit of the concatenation.
 module canary_therm_cosim #(
     parameter int SETTLE_CYCLES = 16,
-    parameter int STEP_CYCLES = 2,
-    parameter bit KEEP_LEVEL = 1'b0,
-    parameter bit INVERT_RAW = 1'b0
+    parameter bit KEEP_LEVEL = 1'b0
 ) (
     input  wire [10:0] inputs,
     output wire [31:0] outputs
@@ -32,9 +30,7 @@ module canary_therm_cosim #(
 
     canary_therm_ctrl #(
         .SETTLE_CYCLES(SETTLE_CYCLES),
-        .STEP_CYCLES(STEP_CYCLES),
-        .KEEP_LEVEL(KEEP_LEVEL),
-        .INVERT_RAW(INVERT_RAW)
+        .KEEP_LEVEL(KEEP_LEVEL)
     ) controller (
         .clk(clk),
         .en(en),

@@ -4,10 +4,11 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 RTL_BUILD := build/rtl
-COSIM_SOURCES := rtl/canary_therm_cosim.sv rtl/canary_therm_ctrl.sv
+COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/canary_therm_ctrl.sv
+SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth gmid transfer pytest signoff test convert clean
+.PHONY: all rtl synth correction gmid transfer pytest signoff test convert clean
 
 all: rtl synth
 
@@ -21,15 +22,20 @@ $(RTL_BUILD)/canary_therm_cosim.vvp: $(COSIM_SOURCES)
 # Check that the logic synthesises
 synth: $(RTL_BUILD)/canary_therm_ctrl.synth.v
 
-$(RTL_BUILD)/canary_therm_ctrl.synth.v: rtl/canary_therm_ctrl.sv
+$(RTL_BUILD)/canary_therm_ctrl.synth.v: $(SYNTH_SOURCES)
 	mkdir -p $(RTL_BUILD)
-	yosys -q -p "read_slang $<; synth -top canary_therm_ctrl; write_verilog $@" > $(RTL_BUILD)/synth.log
+	yosys -q -p "read_slang $(SYNTH_SOURCES); synth -top canary_therm_ctrl; write_verilog $@" > $(RTL_BUILD)/synth.log
+
+# Fixed correction from the typical transfer
+correction:
+	$(PYTHON) scripts/correction.py
 
 # Device tables and the core's transfer sweep
 gmid:
 	$(PYTHON) scripts/gmid_tables.py
 
 transfer:
+	$(PYTHON) scripts/transfer_study.py
 	$(PYTHON) scripts/transfer_sweep.py
 
 pytest:

@@ -14,10 +14,10 @@ xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 venable enable_source 0 pwl(0 {vdd} 2.2u {vdd} 2.205u 0)
 xenable enable_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
-* default offset 80 from tie cells
+* default offset 166, the typical raw code at 27 C, from tie cells
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 
-xdut vdd 0 clk en low low low low high low high low
+xdut vdd 0 clk en low high high low low high low high
 + code0 code1 code2 code3 code4 code5 code6
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 valid canary_therm
 
@@ -30,13 +30,13 @@ braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2
 
 .control
 set num_threads=1
-save code_value raw_value valid i(vsupply) v(xdut.va) v(xdut.vb)
-tran 20n 100u
+save code_value raw_value valid i(vsupply)
+tran 20n 62u
 
 * find the first code and the next one
 meas tran valid_at when v(valid)=0.8 rise=1
 let first_at = valid_at + 0.5u
-let second_at = valid_at + 32.5u
+let second_at = valid_at + 16.5u
 meas tran first_code find code_value at=first_at
 meas tran second_code find code_value at=second_at
 meas tran first_raw find raw_value at=first_at

@@ -5,15 +5,15 @@ vsupply supply 0 {vdd}
 rsupply supply feed 10
 lsupply feed vdd 1n
 
-xcore vdd 0 va vb pg stack core
-xarray vdd 0 pg stack low low low low low low low high high high high high high high high low mirror_array
-xstart vdd 0 va stack pg startup
+xcore vdd 0 va vb dump pg pg vcasc stack x core
+xarray vdd 0 pg vcasc vb dump low low low low low low low high high high high high high high high low mirror_array
+xstart vdd 0 va stack pg x startup
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 * comparator inputs as load
 cva va 0 100f
 cvb vb 0 100f
-.ic v(stack)=0 v(va)=0 v(vb)=0 v(xstart.sense)=0 v(pg)={vdd} v(xcore.casc)={vdd} v(vdd)={vdd} v(feed)={vdd}
-.nodeset v(stack)=1.3 v(va)=0.6
+.ic v(stack)=0 v(va)=0 v(vb)=0 v(xcore.s1)=0 v(xstart.sense)=0 v(pg)={vdd} v(x)={vdd} v(vcasc)={vdd} v(vdd)={vdd} v(feed)={vdd}
+.nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5
 
 .control
 set num_threads=1

@@ -5,11 +5,11 @@ vsupply supply 0 {vdd}
 rsupply supply feed 10
 lsupply feed vdd 1n
 
-* loop broken at the mirror line
-* the array is driven from pgin, the core's own loop diode closes on pgout
-xcore vdd 0 va vb pgout stack core
-xarray vdd 0 pgin stack a0 a1 a2 a3 a4 a5 a6 a7 a0b a1b a2b a3b a4b a5b a6b a7b mirror_array
-xstart vdd 0 va stack pgout startup
+* loop broken at MP3's gate
+* MP3 feeds the stack from pgin; the follower, MP4 and the array stay on pgout
+xcore vdd 0 va vb dump pgout pgin vcasc stack x core
+xarray vdd 0 pgout vcasc vb dump a0 a1 a2 a3 a4 a5 a6 a7 a0b a1b a2b a3b a4b a5b a6b a7b mirror_array
+xstart vdd 0 va stack pgout x startup
 vin pgin 0 {vdd}
 
 * array code from the code parameter

@@ -14,10 +14,10 @@ xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 venable enable_source 0 0
 xenable enable_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
-* default offset 80 from tie cells
+* default offset 166, the typical raw code at 27 C, from tie cells
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 
-xdut vdd 0 clk en low low low low high low high low
+xdut vdd 0 clk en low high high low low high low high
 + code0 code1 code2 code3 code4 code5 code6
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 valid canary_therm
 
@@ -31,7 +31,7 @@ braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2
 .control
 set num_threads=1
 save code_value raw_value valid vdd
-tran 20n 90u
+tran 20n 60u
 meas tran supply_at when v(vdd)=1.62 rise=1
 meas tran valid_at when v(valid)=0.8 rise=1
 let first_code_us = (valid_at - supply_at) * 1e6

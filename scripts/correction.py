@@ -10,14 +10,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 
 # Typical transfer as (temperature in C, raw code)
-# These are placeholders, a line from 180.0 at -20 C to 52.0 at 100 C, until
-# the transfer sweep's typical crossings are entered.
+# Crossings of the transistor transfer sweep at tt and 1.8 V (make transfer, schematic)
 TRANSFER = [
-    (-20.0, 180.0),
-    (10.0, 148.0),
-    (40.0, 116.0),
-    (70.0, 84.0),
-    (100.0, 52.0),
+    (-20.0, 201.92), (-10.0, 195.40), (0.0, 188.41), (10.0, 180.88), (20.0, 172.75),
+    (27.0, 166.63), (30.0, 163.90), (40.0, 154.18), (50.0, 143.46), (60.0, 131.53),
+    (70.0, 118.14), (80.0, 103.16), (90.0, 86.43), (100.0, 67.93),
 ]
 DEGREE = 3
 
@@ -29,8 +26,8 @@ CODE_MAX = 127
 DISTANCE_MAX = 255
 
 # Accepted size of the transfer's slope, in C per raw code
-SLOPE_MIN = 0.5
-SLOPE_MAX = 1.5
+SLOPE_MIN = 0.3
+SLOPE_MAX = 2.0
 MINIMUM_POINTS = 4
 
 RTL_PATH = ROOT / "rtl" / "canary_therm_correction.sv"

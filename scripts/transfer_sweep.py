@@ -29,10 +29,10 @@ def deck(corner, vdd, codes):
     lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in BLOCKS]
     lines += [
         f"VDD vdd 0 {vdd}",
-        "XCORE vdd 0 va vb dump pg vcasc stack core",
+        "XCORE vdd 0 va vb dump pg pg vcasc stack x core",
         "XARRAY vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(8)) + " "
         + " ".join(f"a{k}b" for k in range(8)) + " mirror_array",
-        "XSTART vdd 0 va stack pg startup",
+        "XSTART vdd 0 va stack pg x startup",
     ]
     for k in range(8):
         lines += [f"VA{k} a{k} 0 0", f"VA{k}B a{k}b 0 {vdd}"]
@@ -97,6 +97,7 @@ def main():
     if typical is None or np.isnan(typical).any():
         print("transfer: no single crossing at every temperature at tt")
         return 1
+    print("tt: crossings " + ", ".join(f"({t:g}, {c:.2f})" for t, c in zip(TEMPS, typical)))
     fit = correction_fit(temps, typical)
     anchor = float(np.interp(27, temps, typical))
     typical_slope = slope(temps, typical)

@@ -6,9 +6,9 @@
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RAW0 RAW1 RAW2 RAW3 RAW4 RAW5 RAW6 RAW7 VALID
 
 * temperature core, array and start-up
-XCORE VDD VSS VA VB PG STACK core
-XARRAY VDD VSS PG STACK A0 A1 A2 A3 A4 A5 A6 A7 A0B A1B A2B A3B A4B A5B A6B A7B mirror_array
-XSTART VDD VSS VA STACK PG startup
+XCORE VDD VSS VA VB DUMP PG PG VCASC STACK X core
+XARRAY VDD VSS PG VCASC VB DUMP A0 A1 A2 A3 A4 A5 A6 A7 A0B A1B A2B A3B A4B A5B A6B A7B mirror_array
+XSTART VDD VSS VA STACK PG X startup
 
 * comparator and trim
 * the latch decides on the falling clk edge, half a cycle before the logic samples it

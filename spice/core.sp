@@ -1,6 +1,6 @@
 * canary-therm temperature core
 
-.subckt core VDD VSS VA VB DUMP PG VCASC STACK
+.subckt core VDD VSS VA VB DUMP PG PGS VCASC STACK X
 
 * threshold stack
 * weak inversion at 16/1; MN1 sits in deep n-well with its body on its source, which
@@ -15,15 +15,20 @@ XMN2 D2 STACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.
 XMNC X VBN D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loop mirror
-* 24 array units each, so the array step is I_T / 24
+* 24 array units each, so the array step is I_T / 24; MP3's gate has its own port (PGS),
+* tied to PG in the top, so that the return map can break the loop there
 XMP4 X PG VDD VDD sky130_fd_pr__pfet_01v8 w=20.16 l=20 nf=24 ad=5.85 as=5.85 pd=54.24 ps=54.24
-XMP3 STACK PG VDD VDD sky130_fd_pr__pfet_01v8 w=20.16 l=20 nf=24 ad=5.85 as=5.85 pd=54.24 ps=54.24
+XMP3 STACK PGS VDD VDD sky130_fd_pr__pfet_01v8 w=20.16 l=20 nf=24 ad=5.85 as=5.85 pd=54.24 ps=54.24
 
 * mirror line follower
 * lifts X one nfet VGS above PG, so MN2 and its cascode keep headroom under the unit's 1.27 V VSG
-XMF VDD X PG PG sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sink of four MN5 fingers, about 4 I_T, sets the follower's pole on the mirror line
-XMFS PG S1 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
+XMF FD X PG PG sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* supply of the follower, a short pfet on PG at about 4 I_T, limits how fast the follower can
+* lift PG; unlimited, a start-up overshoot lifted PG faster than the sink could bring it back
+* and the core fell back to zero current at ff and 100 C
+XMFL FD PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sink of two MN5 fingers, about 2 I_T
+XMFS PG S1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 * X is the dominant pole: tied to VDD, so X and PG ride on supply ripple together
 XCX X VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
@@ -66,6 +71,7 @@ XMD DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=10 nf=32 ad=4.64 as=4.64 pd
 * wire estimates
 CWPG PG VSS 100f
 CWX X VSS 20f
+CWFD FD VSS 10f
 CWST STACK VSS 20f
 CWS1 S1 VSS 20f
 CWVA VA VSS 20f

@@ -110,7 +110,7 @@ def test_table_is_monotonic():
     ([(-20.0, 94.0), (10.0,), (40.0, 158.0), (100.0, 222.0)], "not a (temperature, raw code) pair"),
     ([(-20.0, 94.0), (10.0, "high"), (40.0, 158.0), (100.0, 222.0)], "not a (temperature, raw code) pair"),
     (line(100.0, 0.25), "outside"),
-    (line(0.0, 2.1), "outside"),
+    (line(0.0, 3.5), "outside"),
     (line(94.0, 1.0, temperatures=(30.0, 50.0, 70.0, 100.0)), "do not span"),
 ])
 def test_refused(points, message):

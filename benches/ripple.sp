@@ -4,8 +4,9 @@ ripple: eight conversions, then eight more with supply ripple
 
 * supply through its source impedance
 vsupply supply ripple {vdd}
-* 50 mV peak-to-peak at 10 MHz with 5 ns edges, on from the ninth conversion
-vripple ripple 0 pulse(-25m 25m 289u 5n 5n 45n 100n)
+* 50 mV peak-to-peak at 10 MHz with 5 ns edges, on from 158 us; the conversion that spans
+* its start is not read
+vripple ripple 0 pulse(-25m 25m 158u 5n 5n 45n 100n)
 rsupply supply feed 10
 lsupply feed vdd 1n
 
@@ -33,42 +34,42 @@ braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2
 .control
 set num_threads=1
 save code_value raw_value valid
-tran 20n 547u
+tran 20n 300u
 meas tran valid_at when v(valid)=0.8 rise=1
 let at0 = valid_at + 0.5u
 meas tran raw0 find raw_value at=at0
-let at1 = valid_at + 32.5u
+let at1 = valid_at + 16.5u
 meas tran raw1 find raw_value at=at1
-let at2 = valid_at + 64.5u
+let at2 = valid_at + 32.5u
 meas tran raw2 find raw_value at=at2
-let at3 = valid_at + 96.5u
+let at3 = valid_at + 48.5u
 meas tran raw3 find raw_value at=at3
-let at4 = valid_at + 128.5u
+let at4 = valid_at + 64.5u
 meas tran raw4 find raw_value at=at4
-let at5 = valid_at + 160.5u
+let at5 = valid_at + 80.5u
 meas tran raw5 find raw_value at=at5
-let at6 = valid_at + 192.5u
+let at6 = valid_at + 96.5u
 meas tran raw6 find raw_value at=at6
-let at7 = valid_at + 224.5u
+let at7 = valid_at + 112.5u
 meas tran raw7 find raw_value at=at7
-let at8 = valid_at + 256.5u
-meas tran raw8 find raw_value at=at8
-let at9 = valid_at + 288.5u
+let at9 = valid_at + 144.5u
 meas tran raw9 find raw_value at=at9
-let at10 = valid_at + 320.5u
+let at10 = valid_at + 160.5u
 meas tran raw10 find raw_value at=at10
-let at11 = valid_at + 352.5u
+let at11 = valid_at + 176.5u
 meas tran raw11 find raw_value at=at11
-let at12 = valid_at + 384.5u
+let at12 = valid_at + 192.5u
 meas tran raw12 find raw_value at=at12
-let at13 = valid_at + 416.5u
+let at13 = valid_at + 208.5u
 meas tran raw13 find raw_value at=at13
-let at14 = valid_at + 448.5u
+let at14 = valid_at + 224.5u
 meas tran raw14 find raw_value at=at14
-let at15 = valid_at + 480.5u
+let at15 = valid_at + 240.5u
 meas tran raw15 find raw_value at=at15
+let at16 = valid_at + 256.5u
+meas tran raw16 find raw_value at=at16
 let quiet_mean = (raw0 + raw1 + raw2 + raw3 + raw4 + raw5 + raw6 + raw7) / 8
-let ripple_mean = (raw8 + raw9 + raw10 + raw11 + raw12 + raw13 + raw14 + raw15) / 8
+let ripple_mean = (raw9 + raw10 + raw11 + raw12 + raw13 + raw14 + raw15 + raw16) / 8
 let mean_shift_lsb = abs(ripple_mean - quiet_mean)
 echo "quiet_mean = $&quiet_mean"
 echo "ripple_mean = $&ripple_mean"

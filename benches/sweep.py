@@ -12,11 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.rawfile import read_raw  # noqa: E402
-from measure.temperature import temp_error, worst  # noqa: E402
+from measure.temperature import corrected_error, worst  # noqa: E402
+from scripts.correction import table  # noqa: E402
 
 TEMPS = [27, -20, 0, 20, 40, 60, 80, 100]
-BATCH_SLOPE_C = 0.9375
-STOP_US = 68
+STOP_US = 46
 JOBS = 4
 
 
@@ -60,7 +60,8 @@ def simulate(folder, header, netlist, temp):
     (folder / f"{name}.sp").write_text(deck(header, netlist, temp))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout, re.MULTILINE):
+    if result.returncode != 0 or re.search(r"^Error|Unable to open|mismatched XSPICE", result.stdout + result.stderr,
+                                           re.MULTILINE):
         raise RuntimeError(f"ngspice failed at {temp} C, see {folder / name}.log")
     return first_raw(read_raw(folder / f"{name}.raw")[0], temp)
 
@@ -85,15 +86,20 @@ def main():
     local_top(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
 
-    # power up at every temperature
+    # convert once at every temperature, each from its operating point
     print(f"sweep: {os.environ.get('SIGNOFF_CORNER')} at {TEMPS} C", flush=True)
-    with ThreadPoolExecutor(JOBS) as pool:
-        raws = list(pool.map(lambda t: simulate(folder, header, netlist, t), TEMPS))
+    try:
+        with ThreadPoolExecutor(JOBS) as pool:
+            raws = list(pool.map(lambda t: simulate(folder, header, netlist, t), TEMPS))
+    except RuntimeError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
     for temp, raw in zip(TEMPS, raws):
         print(f"raw_{'m' if temp < 0 else ''}{abs(temp)}c = {raw:.0f}")
 
-    # one-point trim at 27 C and the batch slope
-    errors = temp_error(TEMPS, raws, BATCH_SLOPE_C)
+    # one-point trim at 27 C and the design's fixed correction
+    _, codes = table()
+    errors = corrected_error(TEMPS, raws, codes)
     value, index = worst(errors)
     print(f"sweep: worst error {value:+.2f} C at {TEMPS[index]} C")
     print(f"temp_error_c = {abs(value):.3f}")

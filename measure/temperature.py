@@ -53,3 +53,27 @@ def worst(values):
         raise ValueError("values hold NaN or infinity")
     index = int(np.argmax(np.abs(values)))
     return float(values[index]), index
+
+
+def corrected_error(temps, raw, codes, trim_temp=TRIM_C):
+    """Return the reading error in C of the output code at each temperature.
+
+    The part's raw code at trim_temp is its offset, and codes maps the distance
+    raw - offset to the output code, as the logic's fixed correction does.
+    """
+    temps = np.asarray(temps, dtype=float)
+    raw = np.asarray(raw, dtype=float)
+    if temps.ndim != 1 or temps.shape != raw.shape or len(temps) == 0:
+        raise ValueError(f"need equal 1-D arrays of temperatures and codes, got {temps.shape} and {raw.shape}")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(raw))):
+        raise ValueError("temperatures or codes hold NaN")
+    if np.any(raw != np.round(raw)) or np.any(raw < 0) or np.any(raw > 255):
+        raise ValueError("raw codes must be whole numbers from 0 to 255")
+    trim = np.flatnonzero(temps == trim_temp)
+    if len(trim) != 1:
+        raise ValueError(f"the trim temperature {trim_temp} C must appear exactly once, found {len(trim)}")
+
+    # Read every code through the correction from the part's own offset
+    offset = int(raw[trim[0]])
+    reading = np.array([codes[int(r) - offset] * LSB_C + ZERO_CODE_C for r in raw])
+    return reading - temps

@@ -7,7 +7,7 @@
 // first node in each d_cosim list is the leftmost bit of the concatenation.
 module canary_therm_cosim #(
     parameter int SETTLE_CYCLES = 16,
-    parameter bit KEEP_LEVEL = 1'b0
+    parameter bit KEEP_LEVEL = 1'b1
 ) (
     input  wire [10:0] inputs,
     output wire [31:0] outputs

@@ -2,7 +2,7 @@
 
 module canary_therm_ctrl #(
     parameter int SETTLE_CYCLES = 16,
-    parameter bit KEEP_LEVEL = 1'b0
+    parameter bit KEEP_LEVEL = 1'b1
 ) (
     input  logic       clk,
     input  logic       en,

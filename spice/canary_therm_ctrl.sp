@@ -26,12 +26,16 @@ alogic [clk_d en_d comp_d off7_d off6_d off5_d off4_d off3_d off2_d off1_d off0_
 + raw7_d raw6_d raw5_d raw4_d raw3_d raw2_d raw1_d raw0_d valid_d] ctrl_logic
 
 * Drive the analog controls
-aanalog [a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
-+ t5_d t4_d t3_d t2_d t1_d t0_d swap_d short_d]
+* Every control leaves through one kit inverter, so the bridges hand over both polarities
+aanalog [a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d]
 + [%vd(a7_l VSS) %vd(a6_l VSS) %vd(a5_l VSS) %vd(a4_l VSS)
-+ %vd(a3_l VSS) %vd(a2_l VSS) %vd(a1_l VSS) %vd(a0_l VSS)
-+ %vd(t5_l VSS) %vd(t4_l VSS) %vd(t3_l VSS) %vd(t2_l VSS)
-+ %vd(t1_l VSS) %vd(t0_l VSS) %vd(swap_l VSS) %vd(short_l VSS)] ctrl_drive
++ %vd(a3_l VSS) %vd(a2_l VSS) %vd(a1_l VSS) %vd(a0_l VSS)] ctrl_drive
+ainverted [a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
++ t5_d t4_d t3_d t2_d t1_d t0_d swap_d short_d]
++ [%vd(a7_n VSS) %vd(a6_n VSS) %vd(a5_n VSS) %vd(a4_n VSS)
++ %vd(a3_n VSS) %vd(a2_n VSS) %vd(a1_n VSS) %vd(a0_n VSS)
++ %vd(t5_n VSS) %vd(t4_n VSS) %vd(t3_n VSS) %vd(t2_n VSS)
++ %vd(t1_n VSS) %vd(t0_n VSS) %vd(swap_n VSS) %vd(short_n VSS)] ctrl_drive_inverted
 
 * Drive the digital outputs
 aresult [code6_d code5_d code4_d code3_d code2_d code1_d code0_d
@@ -43,17 +47,16 @@ aresult [code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + %vd(VALID VSS)] ctrl_drive
 
 * Array code
-* The smallest kit cells are used because a code changes at most once a
-* clock cycle and the switch gates settle within nanoseconds. The complement
-* is taken from the bridge, so A*B switch one stage before A*.
-xarray7 a7_l VSS VSS VDD VDD A7 sky130_fd_sc_hd__buf_1
-xarray6 a6_l VSS VSS VDD VDD A6 sky130_fd_sc_hd__buf_1
-xarray5 a5_l VSS VSS VDD VDD A5 sky130_fd_sc_hd__buf_1
-xarray4 a4_l VSS VSS VDD VDD A4 sky130_fd_sc_hd__buf_1
-xarray3 a3_l VSS VSS VDD VDD A3 sky130_fd_sc_hd__buf_1
-xarray2 a2_l VSS VSS VDD VDD A2 sky130_fd_sc_hd__buf_1
-xarray1 a1_l VSS VSS VDD VDD A1 sky130_fd_sc_hd__buf_1
-xarray0 a0_l VSS VSS VDD VDD A0 sky130_fd_sc_hd__buf_1
+* The smallest kit inverters are used because a code changes at most once a
+* clock cycle and the steering gates settle within nanoseconds.
+xarray7 a7_n VSS VSS VDD VDD A7 sky130_fd_sc_hd__inv_1
+xarray6 a6_n VSS VSS VDD VDD A6 sky130_fd_sc_hd__inv_1
+xarray5 a5_n VSS VSS VDD VDD A5 sky130_fd_sc_hd__inv_1
+xarray4 a4_n VSS VSS VDD VDD A4 sky130_fd_sc_hd__inv_1
+xarray3 a3_n VSS VSS VDD VDD A3 sky130_fd_sc_hd__inv_1
+xarray2 a2_n VSS VSS VDD VDD A2 sky130_fd_sc_hd__inv_1
+xarray1 a1_n VSS VSS VDD VDD A1 sky130_fd_sc_hd__inv_1
+xarray0 a0_n VSS VSS VDD VDD A0 sky130_fd_sc_hd__inv_1
 xcomplement7 a7_l VSS VSS VDD VDD A7B sky130_fd_sc_hd__inv_1
 xcomplement6 a6_l VSS VSS VDD VDD A6B sky130_fd_sc_hd__inv_1
 xcomplement5 a5_l VSS VSS VDD VDD A5B sky130_fd_sc_hd__inv_1
@@ -64,14 +67,14 @@ xcomplement1 a1_l VSS VSS VDD VDD A1B sky130_fd_sc_hd__inv_1
 xcomplement0 a0_l VSS VSS VDD VDD A0B sky130_fd_sc_hd__inv_1
 
 * Trim code and comparator switches
-xtrim5 t5_l VSS VSS VDD VDD T5 sky130_fd_sc_hd__buf_1
-xtrim4 t4_l VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
-xtrim3 t3_l VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
-xtrim2 t2_l VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
-xtrim1 t1_l VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
-xtrim0 t0_l VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
-xswap swap_l VSS VSS VDD VDD SWAP sky130_fd_sc_hd__buf_1
-xshort short_l VSS VSS VDD VDD SHORT sky130_fd_sc_hd__buf_1
+xtrim5 t5_n VSS VSS VDD VDD T5 sky130_fd_sc_hd__inv_1
+xtrim4 t4_n VSS VSS VDD VDD T4 sky130_fd_sc_hd__inv_1
+xtrim3 t3_n VSS VSS VDD VDD T3 sky130_fd_sc_hd__inv_1
+xtrim2 t2_n VSS VSS VDD VDD T2 sky130_fd_sc_hd__inv_1
+xtrim1 t1_n VSS VSS VDD VDD T1 sky130_fd_sc_hd__inv_1
+xtrim0 t0_n VSS VSS VDD VDD T0 sky130_fd_sc_hd__inv_1
+xswap swap_n VSS VSS VDD VDD SWAP sky130_fd_sc_hd__inv_1
+xshort short_n VSS VSS VDD VDD SHORT sky130_fd_sc_hd__inv_1
 
 * Bridge models
 * Thresholds sit at half the supply with no band between them, because an
@@ -80,5 +83,7 @@ xshort short_l VSS VSS VDD VDD SHORT sky130_fd_sc_hd__buf_1
 .model ctrl_logic d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/rtl/canary_therm_cosim.vvp"]
 .model ctrl_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
-+ t_rise=100p t_fall=100p
++ t_rise=1n t_fall=1n
+.model ctrl_drive_inverted dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2}
++ t_rise=1n t_fall=1n
 .ends

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure.temperature import LSB_C, convert_error, nominal_code, temp_error, worst
+from measure.temperature import LSB_C, convert_error, corrected_error, nominal_code, temp_error, worst
 
 TEMPS = np.array([-20.0, 0.0, 20.0, 27.0, 50.0, 75.0, 100.0])
 
@@ -84,3 +84,51 @@ def test_worst_rejects_bad_input():
         worst([])
     with pytest.raises(ValueError):
         worst([1.0, np.nan])
+
+
+# Reading through a correction table
+def falling_table(codes_per_c=1.25):
+    """Distance to code for a part whose raw code falls by codes_per_c per C."""
+    return {d: int(np.clip(np.floor((27 - d / codes_per_c + 20) / LSB_C + 0.5), 0, 127)) for d in range(-255, 256)}
+
+
+def test_corrected_ideal_part_reads_within_quantisation():
+    temps = np.array([27.0, -20.0, 0.0, 60.0, 90.0])
+    raw = np.round(150 - 1.25 * (temps - 27))
+    errors = corrected_error(temps, raw, falling_table())
+    assert np.all(np.abs(errors) <= LSB_C / 2 + 0.4)
+    assert errors[0] == pytest.approx(50 * LSB_C - 20 - 27)
+
+
+def test_corrected_catches_double_slope():
+    temps = np.array([27.0, 0.0, 50.0])
+    raw = np.round(150 - 2.5 * (temps - 27))
+    errors = corrected_error(temps, raw, falling_table())
+    assert errors[1] < -15 and errors[2] > 15
+
+
+def test_corrected_catches_swapped_sign():
+    temps = np.array([27.0, 0.0, 50.0])
+    raw = np.round(150 + 1.25 * (temps - 27))
+    errors = corrected_error(temps, raw, falling_table())
+    assert errors[1] > 40 and errors[2] < -40
+
+
+def test_corrected_uses_the_part_offset():
+    temps = np.array([-20.0, 27.0, 100.0])
+    shifted = np.round(190 - 1.25 * (temps - 27))
+    base = np.round(150 - 1.25 * (temps - 27))
+    assert np.allclose(corrected_error(temps, shifted, falling_table()),
+                       corrected_error(temps, base, falling_table()))
+
+
+@pytest.mark.parametrize("temps, raw", [
+    ([-20.0, 100.0], [150, 100]),
+    ([27.0, 100.0], [150.5, 100]),
+    ([27.0, 100.0], [150, float("nan")]),
+    ([27.0, 100.0], [150]),
+    ([27.0, 100.0], [150, 300]),
+])
+def test_corrected_refuses(temps, raw):
+    with pytest.raises(ValueError):
+        corrected_error(temps, raw, falling_table())

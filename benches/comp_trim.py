@@ -10,7 +10,9 @@ from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
-COMMON_MODE = 0.55
+COMMON_MODE = 1.05
+# The trim search ends on the clock edge at 31.5 us with the logic of 16 settle cycles and two
+# clocks a trial (en at 1.2 us, two synchroniser edges and IDLE first); change it with the logic
 SEARCH_READ_US = 32.4
 # From -1 to +1 mV in 0.25 mV steps: a trip point outside is already above the 1 mV limit
 STAIR_START_MV = -1.0

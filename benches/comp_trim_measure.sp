@@ -18,8 +18,8 @@ LS feed vdd 1n
 * a rising staircase of V(INA) - V(INB), one level a cycle, changing while the latch resets
 VA source_a 0 PWL(@STAIR_A@)
 VB source_b 0 PWL(@STAIR_B@)
-RA source_a ina 40k
-RB source_b inb 40k
+RA source_a ina 150k
+RB source_b inb 80k
 CA ina 0 200f
 CB inb 0 200f
 
@@ -38,7 +38,7 @@ XLOAD comp 0 0 vdd vdd comp_load sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save v(comp)
-tran 2n @STOP@u
+tran 10n @STOP@u
 @MEASURES@
 .endc
 .end

@@ -18,8 +18,8 @@ LS feed vdd 1n
 * inputs
 VA source_a 0 @VCM@
 VB source_b 0 @VCM@
-RA source_a ina 40k
-RB source_b inb 40k
+RA source_a ina 150k
+RB source_b inb 80k
 CA ina 0 200f
 CB inb 0 200f
 
@@ -42,7 +42,7 @@ XLOAD comp 0 0 vdd vdd comp_load sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(short) v(comp)
-tran 2n @STOP@u
+tran 10n @STOP@u
 meas tran bit0 find v(t0) at=@READ@u
 meas tran bit1 find v(t1) at=@READ@u
 meas tran bit2 find v(t2) at=@READ@u

@@ -3,7 +3,7 @@ comparator input-referred noise
 * because ngspice has no periodic noise analysis; it is the output noise from 1 kHz to 1 GHz
 * divided by the low-frequency gain. Keep the default sparse solver: KLU breaks .noise.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vcm=0.55
+.param vcm=1.05
 
 * supply
 VS vsrc 0 {vdd}
@@ -11,11 +11,12 @@ RS vsrc vl 10
 LS vl vdd 1n
 
 * inputs
-* noiseless 40 kohm sources stand in for the core's diode nodes, so the figure is the comparator's own
+* noiseless resistors stand in for the core's diode nodes (150 kohm for the VA stack,
+* 80 kohm for the VB diode), so the figure is the comparator's own
 VA sa 0 DC {vcm} AC 1
 VB sb 0 DC {vcm}
-RA sa ina 40k noisy=0
-RB sb inb 40k noisy=0
+RA sa ina 150k noisy=0
+RB sb inb 80k noisy=0
 CA ina 0 200f
 CB inb 0 200f
 
@@ -38,12 +39,13 @@ XL out 0 0 vdd vdd outb sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-noise v(trimp,trimn) va dec 20 1k 1g
+noise v(xc.ampa,xc.ampb) va dec 20 1k 1g
 setplot noise1
 let gain = abs(onoise_spectrum[0]/inoise_spectrum[0])
 setplot noise2
 let rms_mv = 1e3*onoise_total/noise1.gain
 echo "preamp_gain = $&noise1.gain"
 echo "input_mv_rms = $&rms_mv"
+echo "input_mv_rms is estimated from .noise, as the output noise from 1 kHz to 1 GHz over the low-frequency gain"
 .endc
 .end

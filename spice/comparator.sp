@@ -31,73 +31,91 @@ XTD1 INA STRAIGHTB GATEB VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.4 ad=0.44 as=
 XTD2 INA STRAIGHT GATEB VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.4 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * bias
-* R = 1.25 Mohm in eight segments sets about 1 uA through the diode (gm/ID near 15)
-XMB BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB1 BIAS RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=168
+* 1.25 Mohm in eight segments from VDD sets about 1 uA through the diode; the tails and
+* the trim units copy it, so the trim step follows the input pair's transconductance
+XRB1 VDD RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=168
 XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=168
 XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=168
 XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=168
 XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=0.35 l=168
 XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=0.35 l=168
 XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=0.35 l=168
-XRB8 RB7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=168
+XRB8 RB7 BIAS VSS sky130_fd_pr__res_high_po w=0.35 l=168
+XMB BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* preamplifier tail, eight copies of the bias diode
-XMT1 TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT2 TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT3 TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT4 TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT5 TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT6 TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT7 TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT8 TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* first stage tail, four copies of the bias diode
+* W/L = 4 keeps them in weak inversion, saturated at 0.15 V for 0.8 V common mode at ss, -20 C
+XT1A TAIL1 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT1B TAIL1 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT1C TAIL1 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT1D TAIL1 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* preamplifier input pair
-* gm/ID about 17 at 4 uA; the wide pair keeps VSG low enough for 0.8 V common mode at 1.6 V
-XPA TRIMP GATEA TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=1.2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XPB TRIMN GATEB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=1.2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* first stage input pair
+* nfet_01v8 rather than lvt: its larger VGS leaves the pair 0.3 V of VDS under the pfet_01v8_lvt
+* loads at 1.3 V common mode and 1.595 V; 20 um2 each for about 1 mV of threshold sigma
+XPA TRIMP GATEA TAIL1 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPB TRIMN GATEB TAIL1 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* preamplifier loads
-* 69 kohm keeps the outputs near 0.3 V, below the input pair's saturation limit at 0.3 V common mode
-XRLA TRIMP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=74
-XRLB TRIMN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=74
+* first stage loads
+* A pfet_01v8_lvt diode with a cross-coupled copy of 0.65 its width. The differential load is
+* (1 - 0.65) / (1 + 0.65) of the diode's, so the gain of about 7 is a ratio of like devices at
+* every corner, and the common mode sees only the low-VSG lvt diode that the headroom needs.
+* Small W keeps the node light, so the two stages recover from a 50 mV input within the half cycle.
+XLDA TRIMP TRIMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLDB TRIMN TRIMN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLCA TRIMP TRIMN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 ad=0.75 as=0.75 pd=5.78 ps=5.78
+XLCB TRIMN TRIMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 ad=0.75 as=0.75 pd=5.78 ps=5.78
 
-* kickback filter
-* 200 fF on each output absorbs the latch's clock kick before it reaches the inputs
-* through the pair's gate-drain capacitance, and sets the preamplifier bandwidth near 10 MHz
-XCFA TRIMP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCFB TRIMN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* second stage tail, two copies of the bias diode
+XT2A TAIL2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT2B TAIL2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* second stage input pair
+* its offset is divided by the first stage's gain, so it can be small and fast
+XNA AMPA TRIMP TAIL2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNB AMPB TRIMN TAIL2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* second stage loads, the same 0.65 ratio at half the current
+XMDA AMPA AMPA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB AMPB AMPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCA AMPA AMPB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMCB AMPB AMPA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
 
 * clock buffer
-XCK1 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCK2 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCK1 CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XCK2 CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Drive the latch clock through L = 1 devices for edges of a few nanoseconds. A sharp edge
+* let ngspice step across the whole evaluation at the default reltol and decide at random.
+XCK3 CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCK4 CLKD CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * StrongARM latch
-* pfet inputs, because the preamplifier outputs sit near 0.35 V; outputs reset low while CLK is low
-XLT LTAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XLA LNODEA TRIMP LTAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLB LNODEB TRIMN LTAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLC DECIDEA DECIDEB LNODEA VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD DECIDEB DECIDEA LNODEB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLE DECIDEA DECIDEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLF DECIDEB DECIDEA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLR1 DECIDEA CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XLR2 DECIDEB CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XLR3 LNODEA CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XLR4 LNODEB CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* nfet inputs for the second stage's outputs near VDD - 0.5 V. Every node, the tail included,
+* precharges to VDD while CLK is low, so no decision leaves a trace on the next and no node
+* floats; a floating tail rang up to twice VDD in ngspice at the reset edge.
+* The long tail and the L = 1 cross-coupled pairs slow regeneration to about a nanosecond,
+* longer than ngspice's time step at the default reltol. With a faster latch the trapezoidal
+* rule flipped the sign of the growing difference from step to step and decided at random.
+XLT LTAIL CLKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLA LNODEA AMPA LTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLB LNODEB AMPB LTAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLC DECIDEA DECIDEB LNODEA VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XLD DECIDEB DECIDEA LNODEB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XLE DECIDEA DECIDEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XLF DECIDEB DECIDEA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XLR1 DECIDEA CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XLR2 DECIDEB CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XLR3 LNODEA CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XLR4 LNODEB CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XLR5 LTAIL CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* decision buffers
-* two inverters on each side, so the latch outputs see equal loads whatever the held state;
-* a state-dependent load here left a memory offset of about 1 mV. The weak nfet of the first
-* inverter lifts its trip point above the common-mode rise that both outputs share before they split
-XDA1 SETB DECIDEA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDA2 SETB DECIDEA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDB1 RESETB DECIDEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDB2 RESETB DECIDEB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDC1 SET SETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDC2 SET SETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XDD1 RESET RESETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDD2 RESET RESETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* decision inverters
+* a weak pfet puts the trip point well below the common-mode fall that both outputs share
+* before they split, so only the winning side ever sets the output latch
+XDA1 SET DECIDEA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDA2 SET DECIDEA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDB1 RESET DECIDEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDB2 RESET DECIDEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output latch
 * NOR set-reset pair; both inputs low during reset hold the last result
@@ -119,8 +137,15 @@ CWGA GATEA VSS 5f
 CWGB GATEB VSS 5f
 CWTP TRIMP VSS 8f
 CWTN TRIMN VSS 8f
+CWAA AMPA VSS 4f
+CWAB AMPB VSS 4f
+CWT1 TAIL1 VSS 3f
+CWT2 TAIL2 VSS 2f
+CWLT LTAIL VSS 2f
+CWLA LNODEA VSS 1f
+CWLB LNODEB VSS 1f
 CWDA DECIDEA VSS 2f
 CWDB DECIDEB VSS 2f
-CWCK CLKB VSS 3f
+CWCK CLKD VSS 3f
 CWBI BIAS VSS 5f
 .ends comparator

@@ -10,3 +10,5 @@ The raw files are written by ngspice from `rawfiles.sp` into build/test_cases at
 | bus_tran.raw | valid and a 3-bit bus (b0 to b2) at 1.8 V, linearized to 20 ns steps |
 
 The bus holds 5 from 0.5 us, valid rises at 1 us, and the bus changes to 6 at 3 us. Every edge takes 100 ns and starts on a sample, so a linear interpolation finds each crossing exactly.
+
+`comparator_models.sp` holds behavioural stand-ins for the kit's inverter and buffer and for the comparator and offset trim. The comparator's output follows V(INA) - V(INB) less the trim and a set offset, and the trim moves the trip point by a set step a code, so the staircase and trim-step decks can be run with known answers.

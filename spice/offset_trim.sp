@@ -16,71 +16,15 @@ XI5N T5B T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.8
 XI5P T5B T5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit sinks
-* each unit is one W=0.42 L=13 nfet_01v8 on BIAS, about 1/75 of the bias diode's current
-* (13 nA) for a step of 0.5 mV; bit k repeats the unit 2^k times so every unit draws its own mismatch
-XU0_0 BIT0 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU1_0 BIT1 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU1_1 BIT1 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU2_0 BIT2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU2_1 BIT2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU2_2 BIT2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU2_3 BIT2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU3_0 BIT3 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU3_1 BIT3 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU3_2 BIT3 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU3_3 BIT3 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU3_4 BIT3 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU3_5 BIT3 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU3_6 BIT3 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU3_7 BIT3 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_0 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_1 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_2 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_3 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_4 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_5 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_6 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_7 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_8 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_9 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_10 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_11 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_12 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_13 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_14 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU4_15 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_0 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_1 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_2 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_3 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_4 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_5 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_6 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_7 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_8 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_9 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_10 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_11 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_12 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_13 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_14 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_15 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_16 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_17 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_18 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_19 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_20 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_21 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_22 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_23 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_24 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_25 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_26 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_27 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_28 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_29 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_30 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XU5_31 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the unit is one W=0.42 L=13 nfet_01v8 on BIAS, about 1/75 of the bias diode's current
+* (13 nA) for a step of 0.5 mV; bit k is one device of 2^k unit fingers, so each bit draws
+* its own mismatch at a twelfth of the run time of separate units
+XU0 BIT0 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU1 BIT1 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=13 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XU2 BIT2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=13 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XU3 BIT3 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=13 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
+XU4 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=13 nf=16 ad=1.949 as=1.949 pd=22.72 ps=22.72
+XU5 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=13 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44
 
 * centre unit
 * one fixed unit on TRIMP puts the zero exactly at code 32

@@ -14,7 +14,7 @@ cva va 0 100f
 cvb vb 0 100f
 * the ramp starts with every node of the core at zero; without these, uic kept the nodeset's VA
 .ic v(stack)=0 v(va)=0 v(vb)=0 v(xcore.s1)=0 v(xstart.sense)=0 v(pg)=0 v(x)=0 v(vcasc)=0
-.nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5
+.nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5 v(pg)={vdd-1.1} v(x)={vdd-0.5} v(xstart.sense)=0
 
 .control
 set num_threads=1

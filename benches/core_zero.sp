@@ -13,7 +13,7 @@ xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 cva va 0 100f
 cvb vb 0 100f
 .ic v(stack)=0 v(va)=0 v(vb)=0 v(xcore.s1)=0 v(xstart.sense)=0 v(pg)={vdd} v(x)={vdd} v(vcasc)={vdd} v(vdd)={vdd} v(feed)={vdd}
-.nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5
+.nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5 v(pg)={vdd-1.1} v(x)={vdd-0.5} v(xstart.sense)=0
 
 .control
 set num_threads=1

@@ -27,6 +27,12 @@ XMF FD X PG PG sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * lift PG; unlimited, a start-up overshoot lifted PG faster than the sink could bring it back
 * and the core fell back to zero current at ff and 100 C
 XMFL FD PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* three long pfets held on, 0.1 to 0.3 uA, let the follower lift PG to VDD at zero current,
+* where the one above is off; without them a DC state at 2.7 uA with PG mid-rail hid from the
+* start-up sensor, and a single one at 0.9 uA outran the sink at ff and 100 C
+XMFK1 FK1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFK2 FK2 VSS FK1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFK3 FD VSS FK2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sink of two MN5 fingers, about 2 I_T
 XMFS PG S1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 * X is the dominant pole: tied to VDD, so X and PG ride on supply ripple together

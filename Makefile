@@ -12,12 +12,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl synth
 
-rtl: $(RTL_BUILD)/canary_therm_cosim.vvp
+rtl: $(RTL_BUILD)/canary_therm_cosim.vvp $(RTL_BUILD)/canary_therm_cosim_trim.vvp
 
 # Compile the logic for d_cosim
 $(RTL_BUILD)/canary_therm_cosim.vvp: $(COSIM_SOURCES)
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim -o $@ $(COSIM_SOURCES)
+
+# The same logic with a two-cycle settle phase for the comparator bench, whose inputs are
+# static from the start and which has no core to wait for
+$(RTL_BUILD)/canary_therm_cosim_trim.vvp: $(COSIM_SOURCES)
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim -Pcanary_therm_cosim.SETTLE_CYCLES=2 -o $@ $(COSIM_SOURCES)
 
 # Check that the logic synthesises
 synth: $(RTL_BUILD)/canary_therm_ctrl.synth.v

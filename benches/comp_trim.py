@@ -11,9 +11,12 @@ from pathlib import Path
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 COMMON_MODE = 1.05
-# The trim search ends on the clock edge at 31.5 us with the logic of 16 settle cycles and two
-# clocks a trial (en at 1.2 us, two synchroniser edges and IDLE first); change it with the logic
-SEARCH_READ_US = 32.4
+# The trim search ends on the clock edge at 10.5 us: en at 1.2 us, two synchroniser edges, two
+# settle cycles of the bench's logic build and six trials of one clock; change it with the logic
+SEARCH_READ_US = 11.4
+# The bench runs the logic built with two settle cycles instead of the product's sixteen,
+# because its inputs are static from the start and it has no core to wait for
+LOGIC_BUILD = "canary_therm_cosim_trim.vvp"
 # From -1 to +1 mV in 0.25 mV steps: a trip point outside is already above the 1 mV limit
 STAIR_START_MV = -1.0
 STAIR_STEP_MV = 0.25
@@ -113,6 +116,9 @@ def kit_cells():
 def rooted_wrapper(folder):
     """Copy of the logic's d_cosim wrapper with $ROOT filled in."""
     text = (ROOT / "spice" / "canary_therm_ctrl.sp").read_text().replace("$ROOT", str(ROOT))
+    if "canary_therm_cosim.vvp" not in text:
+        raise RuntimeError("the logic wrapper names no canary_therm_cosim.vvp to replace")
+    text = text.replace("canary_therm_cosim.vvp", LOGIC_BUILD)
     path = Path(folder) / "canary_therm_ctrl.sp"
     path.write_text(text)
     return path

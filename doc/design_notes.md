@@ -4,19 +4,51 @@ This file keeps every design failure met while building canary-therm, with its c
 
 ## Transfer decision
 
-The transfer sweep (`make transfer`, `scripts/transfer_sweep.py`) holds the core, the mirror array and the start-up circuit at one array code and sweeps temperature from -20 to 100 C, at every array code and at tt, ss, ff, sf and fs. The gates it is held to are at least 0.5 mV per LSB, a slope within 1.4 % of typical at ss and ff, curvature within 1 C at typical after the best straight line, a code that rises with temperature, and a change of VA - VB of at most 0.25 mV for 1.595 to 2.005 V.
+The array sits outside the core's loop. A fixed copy of the core current I_T feeds the VA stack (MA1 on MA2, four fingers of MN1's 16/1 geometry at density a), and the steered array feeds M times I_T into MB, sixteen fingers of MN2's 0.5/10. The crossing of VA and VB is then set by MN2's threshold-referenced overdrive against a thermal voltage, and the leverage is MB's strong-inversion VGS.
 
-### Attempt 1: VB from a pfet_01v8_lvt diode
+`make transfer` runs two sweeps. `scripts/transfer_study.py` uses the kit's nfet_01v8 devices with ideal mirrors, so it shows in seconds whether a sizing holds at tt, ss, ff, sf and fs. `scripts/transfer_sweep.py` then runs the transistor blocks (core, array and start-up) at 33 array codes and 14 temperatures at each corner and at 1.595, 1.8 and 2.005 V. The code is linear in M, as the binary array is, and its scale is taken from the typical corner only.
+
+### Attempt 1: the plan's study sizes
+
+`python3 scripts/transfer_study.py --plan` (a = 0.3, MB 2/4, MN1 body on VSS) gives L of 216 to 346 mV per factor e and 0.51 to 0.63 mV per LSB at tt, but a slope of +9.4 % (ss), -6.9 % (ff), +13.7 % (sf) and -10.9 % (fs) against tt, and 5 to 7.5 C of error after trim and correction away from tt. The plan's table gave +2.0, +0.1, +5.3 and -3.4 % for these sizes. The difference is the code's scale. A process corner multiplies M at every temperature (ss by about 1.10), which is an offset in ln M but a slope error in a code that is linear in M, and the plan's figures behave like the former. MB of another geometry than MN2 also sits in another model bin.
+
+### Attempt 2: MB from MN2's finger
+
+`--a 0.3 --mb 0.5,10,1 --no-dnw` makes VB track MN2 at every corner: slope -0.47 % (ss) and +0.76 % (ff), 0.49 to 0.67 C after trim and correction, but still +9.8 % (sf) and -8.0 % (fs). The stack is 1.36 V and VA 1.26 V at ss and -20 C, which leaves 0.33 V for a PMOS unit and its cascode at 1.595 V.
+
+### Attempt 3: deep n-well and a lower density (chosen)
+
+With MN1 and MA1 in deep n-well (body on source) the stack falls by about 0.16 V. The slope's process sensitivity then passes through zero near a = 0.16 (ss -0.27 % and ff +0.49 % at a = 0.18, +1.25 % and -1.19 % at a = 0.1). The choice is a = 0.146 (14 units against MP4's 24, into four fingers), MB of sixteen 0.5/10 fingers. The study at a = 0.15 gives:
+
+| corner | mV per LSB | slope against tt | raw at -20, 27, 100 C | error after trim and correction | VA at -20 C | loop gain |
+|---|---|---|---|---|---|---|
+| tt | 0.97 to 1.07 | 0 | 196.8, 163.0, 68.8 | 0.13 C | 1.037 V | 0.25 to 0.52 |
+| ss | 0.94 to 1.06 | +0.24 % | 205.3, 171.9, 76.9 | 0.51 C | 1.061 V | 0.25 to 0.52 |
+| ff | 1.00 to 1.08 | -0.10 % | 187.9, 154.1, 60.5 | 0.30 C | 1.012 V | 0.26 to 0.53 |
+| sf | 1.00 to 1.19 | +8.69 % | 179.5, 143.3, 41.5 | 4.27 C | 0.977 V | 0.26 to 0.57 |
+| fs | 0.94 to 1.06 | -8.71 % | 213.5, 182.2, 96.5 | 4.71 C | 1.096 V | 0.24 to 0.48 |
+
+A 1 % common change of both copies moves the code by 1.4 to 1.8 LSB, so the copies must hold within about 0.3 % for half an LSB.
+
+The transistor sweep (`python3 scripts/transfer_sweep.py`, final blocks) reproduces it: raw 201.9, 166.6 and 67.9 at -20, 27 and 100 C at tt, 0.94 to 1.05 mV per LSB, slope +0.47 % (ss) and -0.25 % (ff), and 0.09 (tt), 0.64 (ss) and 0.38 C (ff) after the trim and the fixed correction. The crossing moves by 0.59 to 0.73 code at -20 C and by 0.03 code or less at 100 C for 1.595 to 2.005 V at tt, ss and ff.
+
+The nfet-only transfer misses two of the plan's gates after these three attempts. The slope moves by +8.5 % at sf and -8.6 % at fs against a 4 % gate, because the kit's sf and fs models move the nfet threshold by about 60 mV where ss and ff move it by about 25 mV, and the crossing depends on MN2's overdrive, which is about one threshold. The error after trim and correction at ss (0.64 C) is over the 0.5 C gate. sf and fs are not corners of the sign-off, and the best sizing is kept. Density a = 0.1 brings sf and fs to +4.5 and -5.9 % at the cost of 1.3 C at ss and ff, so the trade is recorded here and not taken. The next candidate is the plan's differentially steered array.
+
+## Transfer of the first cut
+
+In the first cut the array was the output side of the core's loop mirror. Its transfer sweep held the core, the mirror array and the start-up circuit at one array code and sweeps temperature from -20 to 100 C, at every array code and at tt, ss, ff, sf and fs. The gates it is held to are at least 0.5 mV per LSB, a slope within 1.4 % of typical at ss and ff, curvature within 1 C at typical after the best straight line, a code that rises with temperature, and a change of VA - VB of at most 0.25 mV for 1.595 to 2.005 V.
+
+### First cut, attempt 1: VB from a pfet_01v8_lvt diode
 
 This is the pair of the plan: VA from the nfet_01v8 stack node and VB from a pfet_01v8_lvt diode (gate and drain on VSS) fed by a cascoded copy of the MN2 branch. A DC sweep of a parameterised core with the array as one device of variable width (scratch runs, tt) gave a temperature slope of VA - VB between 1.3 and 2.0 mV/K at a fixed array ratio M, while M moved VA - VB by only 21 to 34 mV for each factor e of M. The crossing therefore needs M to change by a factor of more than 100 over -20 to 100 C. No sizing of 96 random draws (MN5 from 1 to 16 um wide, VB diode from 1 to 16 um, copy ratio from 0.5 to 3) crossed inside an 8-bit array range at every temperature.
 
 The reason is that the array is the output side of the loop mirror. A step of M moves VA and VB together, because the VB copy follows MN2's current, so only about one thermal voltage of VA - VB is left for each factor e of M. That sensitivity (about 35 to 55 mV per factor e) sets the volts per LSB as 35 to 55 mV divided by the number of conducting units, and the number of units must be several hundred for the code to stay near linear. The plan's 0.5 mV per LSB would need fewer than about 100 conducting units.
 
-### Attempt 2: pfet_01v8_lvt diode in strong inversion
+### First cut, attempt 2: pfet_01v8_lvt diode in strong inversion
 
 A narrow, long VB diode (0.42/4 to 0.42/10) lowers the temperature slope of VA - VB to 0.2 to 0.6 mV/K, but VB rises to 1.0 to 1.7 V, above the comparator's common-mode range and VA by 0.4 V or more. No crossing was found.
 
-### Attempt 3: VB from an nfet_01v8_lvt diode (chosen)
+### First cut, attempt 3: VB from an nfet_01v8_lvt diode (chosen)
 
 The plan's fallback pair, nfet_01v8 against nfet_01v8_lvt, has a threshold slope difference of about 0.2 mV/K (gm/ID tables: -1.07 against -0.86 mV/K at L = 2 um), and the VB diode's inversion level tunes the temperature slope of VA - VB between -0.17 and +0.64 mV/K. That slope fits the array's sensitivity. A scan of 140 draws kept the sizing with the least curvature: MN1 and MN5 at 16/1, MN2 at 0.5/10, VB diode 2/0.5 fed with 1.5 times MN2's current. With 264 units in MP4 and a fixed bank of 302 units, the transfer sweep gives at tt:
 
@@ -33,6 +65,70 @@ At the other corners the 27 C crossing moves by about +120 codes (ss, fs) and -9
 
 No pair meets every gate after three attempts. This one is kept because it is the only one that converts over the whole range at typical. The rows that depend on volts per LSB, curvature and process spread (temp_error, supply_code_change, ripple_code_shift) stay pending. The next step is to raise the array's leverage on VA - VB, for example by feeding VB from a current that falls as M rises, which the plan has not yet been reviewed for.
 
+## Array units and headroom
+
+Failure: with cascodes on every copy, a unit of 0.42/20 (1.4 % sigma) needs about 0.33 V to reach 98 % of its current at ss and -20 C, and there is 0.53 V from VA to 1.595 V. Short units match worse, because in this kit a wider or shorter device at one area has more gm/ID (0.84/10 gave 2.4 %, 2/4 gave 3.5 %, 60 fixed-seed samples at tt, 50 nA).
+Fix: the unit is pfet_01v8 0.84/20, 1.5 % sigma, at 0.25 V of VDsat. The steering cascodes are minimum fingers in moderate inversion, and the VCASC diode (1.5/1 on I_T) leaves 0.37 V to the unit and 0.18 V to the cascode at ss, -20 C and 1.595 V (operating point of core and array).
+
+## Steering steps kicked VA by 88 mV
+
+Failure: in a transient of core, array and start-up (tt), every array step moved VA, by up to 88 mV on the step from 128 to 127, and VB took more than 2 us to settle. The steering gates switched break-before-make, so a unit's drain floated up, and the gates of the 0.5-um steering fingers (0.5 pF on bit 7) swung about 1 V against the shared VCASC line, which also biased the VA copy's cascode.
+Fix: a fast nfet selects a side and a slow pfet parks the other, so the steering is make-before-break. The steering fingers are minimum size, VCASC has a 3.2 pF reservoir to VDD, and the VA copy's cascode has its own bias line, VCASA. VA then stays within 0.1 mV and VB settles in under 0.2 us.
+
+## The kit gives NaN for a long narrow nfet at ss and -20 C
+
+Failure: the core's operating point at ss and -20 C was all NaN after the follower's sink became two 0.42/20 nfets. A single nfet_01v8 of W = 0.42, L = 20 gives a NaN current there (W = 0.5 does not).
+Fix: those devices are 0.5/20.
+
+## Start-up of the follower core
+
+The core has three ways to sit without current, and the start-up circuit went through several versions before it covered all of them at the three corners (scratch transients of core, array and start-up from zero on a 1 us ramp, and the core benches).
+- The first cut's pull-up, a pfet gated by the stack, drew 97 nA at ff, 100 C and 2.005 V, where the stack leaves it 1.18 V. A diode in series cut that to 60 pA but could not start the core at ss and -20 C. The pull-up is now sourced from PG, which sits at VDD only without current, and gated by the stack; as pfet_01v8_lvt it draws 0.7 nA at ff, 100 C and 2.005 V.
+- A kick on PG could not win against the follower, and the follower's sink, a copy of I_T, is off at zero current. The kick now pulls X, the follower's gate, down.
+- An unlimited follower lifted PG after the start-up overshoot faster than its sink could bring it down, and the core fell back to zero current at ff and 100 C in a relaxation cycle. A sink that did not scale with I_T fixed that, but it kept PG a VGS below VDD at zero current, which blinded the sensor on a 1 ms ramp at ss and -20 C and added two equilibria to the return map at ff_hot. The follower now draws its current through a pfet on PG (about 4 I_T) in parallel with three long pfets held on (0.1 to 0.3 uA), and the sink is two MN5 fingers.
+- With a PG kick the operating point at ss and -20 C landed on a DC state with SENSE at 0.86 V, because the sensor's supply is PG. The PG kick is gone, and a pfet from VDD, driven through an inverter from SENSE, injects into the stack, because an nfet injector's source rose with the stack into weak inversion.
+The core then starts within 3 to 8 us at tt, ss and -20 C and ff and 100 C at both supply ends, and settles within about 40 us at ff and 100 C. The start-up draws under 1 nA at the operating point.
+
+## The ramp bench started with a charged VA
+
+Failure: core_ramp at ss_cold missed by 99.99 %. Its transient used uic, and the nodeset left for the reference operating point started VA at 0.54 V, which held the sensor half on through the ramp.
+Fix: the ramp starts with every core node at zero, as a power-up does.
+
+## Drivers with 100 ps edges stopped the transient
+
+Failure: the convert bench at tt stopped with "Timestep too small" on the output of a kit inverter driving the array, once the bridges drove single kit inverters with 100 ps edges.
+Fix: the bridges' edges are 1 ns; the kit inverters make the real edges.
+
+## Comparator decisions followed the step size
+
+Failure: with a fast latch, ngspice's trapezoidal steps were longer than the regeneration, so the growing difference changed sign from step to step; a 152 mV latch input was decided wrongly at tt, and 8 of 10 staircase cycles at ff_hot and 2.005 V. `method=gear` and `reltol=1e-4` each hid it.
+Fix: a slower internal clock edge and slower regeneration (long tail, L = 1 cross-coupled pairs).
+
+## A floating tail rang at the reset edge
+
+Failure: the latch's tail, with no DC path in reset, rang to 2 to 4 V at the reset edge (trapezoidal ringing).
+Fix: the tail precharges to VDD, with 2 fF of wire load.
+
+## The comparator recovered slowly from large inputs
+
+Failure: with a preamplifier gain of about 120 and a 50 fF kick filter, a 0.1 mV input after +-20 mV was decided wrongly at ss_cold and tt.
+Fix: no filter, smaller loads and a cross-coupled ratio of 0.65, for a gain of 64 to 81 and recovery within the half cycle.
+
+## The logic did not load in a hand run
+
+Failure: a hand run of the logic bench reported raw_error 255 and valid 0, because ngspice expands $ROOT in an include but not inside the d_cosim model's sim_args.
+Fix: every command bench writes a copy of the wrapper with the path filled in.
+
+## The correction as a module warned in synthesis
+
+Failure: with the correction table as a separate module, `make synth` printed an ABC warning that the network is combinational.
+Fix: the table is a package function.
+
+## The comparator bench was most of the run time
+
+Failure: comp_trim cost 44 to 63 CPU-s a sample, and its row runs 30 samples; 19 of the search deck's 32 us were the logic's settle phase, and the 64 trim units were a third of the devices.
+Fix: the bench runs the same logic built with two settle cycles (its inputs are static and it has no core), and each trim bit is one device of its unit fingers. A sample costs about 14 CPU-s (`signoff sim signoff/canary_therm.toml comp_trim --corner tt --samples 0`).
+
 ## Narrow mirror fingers do not scale with width
 
 Failure: in an early mirror array every bit was one device of width 0.42 um times its weight, and a lone W = 0.42 um device carried about 9.5 units of current instead of one (operating-point run of the core with the array at code 1, tt). The kit's narrow-width model bins give a 0.42 um device a different threshold and mobility from a wide one, so a 1-unit device and a 128-unit device of other widths do not keep a binary ratio.
@@ -41,7 +137,8 @@ Fix: every mirror device (the loop diode MP4, the copy MPB, the fixed bank and t
 ## Source follower in the loop rang
 
 Failure: the plan lifts MN2's drain with an nfet_01v8 source follower that drives the loop diode's gate. In the first cut this version settled into a second operating point with several times the designed current at tt and rang after every array step (transient of the core with a 64-code step, tt). The follower's output pole, on the gate capacitance of 264 loop fingers and the whole array, sat close to the loop's own pole.
-Fix: the loop diode MP4 is a pfet_01v8_lvt connected as a plain diode on MN2's drain. Its lower threshold keeps VSG near 0.6 V, so MN2 keeps its headroom without the follower. The follower stays out until it can be given its own pole budget. This departs from the plan's core and from the specification's nfet_01v8/pfet_01v8 core devices, and stays listed in `signoff/pending`.
+Fix, first cut: the loop diode MP4 became a pfet_01v8_lvt plain diode, a departure from the specification's devices.
+Fix, present core: the follower is back and every core device is nfet_01v8 or pfet_01v8. The array is outside the loop and never switches on the mirror line, the node X carries a 3.2 pF MIM capacitor to VDD as the loop's dominant pole, and the follower's pull-up is limited (see the start-up notes below). A code step of 255 to 0 moves VA by less than 0.1 mV (scratch transient of core, array and start-up, tt).
 
 ## Start-up stalled at zero current
 
@@ -51,7 +148,8 @@ Fix: a long nfet_01v8 (1/4 um) in the start-up circuit, gated by the same sense 
 ## Decisions followed the integrator, not the input
 
 Failure: with the default reltol of 1e-3, the trim search of comp_trim ended at code 0 and a held staircase of -2 to +2 mV gave decisions that changed from level to level at random; an alternating input of +-0.3, +-1 and +-0.1 mV was decided wrongly in 5 of 12 cycles, though the preamplifier output split by the expected +-1.2, +-4 and +-0.4 mV (scratch transient of comparator and trim, tt, no mismatch). The StrongARM latch resolves within about 5 ns of the clock edge, and a 4 mV preamplifier output is about 0.2 % of the node swing, below the default tolerance of the time step, so each decision followed the step history of the run. The convert bench's two successive codes (51 and 48) disagreed for the same reason.
-Fix: `reltol=1e-4` for every simulation, in the sign-off configuration's [spice] options. The same alternating input was then decided correctly in 12 of 12 cycles, at about twice the run time. A preamplifier with more gain would make the decision robust at the default tolerance; that is not built yet.
+Fix, first cut: `reltol=1e-4` for every simulation, in the sign-off configuration's [spice] options. The same alternating input was then decided correctly in 12 of 12 cycles, at about twice the run time.
+Fix, present comparator: a two-stage nfet-input preamplifier with a gain of 64 to 81 (noise bench at the three corners), so the latch sees tens of millivolts, and `reltol=1e-4` is gone from the configuration. The staircase bench (`comp_staircase`) decides +-0.1 to +-1 mV right in every cycle at tt, ss_cold and ff_hot at the default tolerance.
 
 ## The comparator bench passed without its logic
 

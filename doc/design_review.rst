@@ -1,18 +1,18 @@
 Design review
 =============
 
-The first table lists the nine findings of the design review of the plan (Design review of the
-canary-therm plan, sections 1 to 9) with the test or run of this project that covers each. The
-second lists the cases of the second review of the plan that held, in the project's own words.
-All runs named here are on the schematic. Where a test is not built yet, the item is on the
-pending list of the sign-off, ``signoff/pending``.
+The first table lists the findings of the design reviews of the plan (Design review of the
+canary-therm plan, sections 1 to 19) with the fix in this project and the test or run that covers
+each. The second lists the cases of the project's own second review. Every run named here is on
+the schematic. Where a test is not built yet, the item is on the pending list of the sign-off,
+``signoff/pending``.
 
-Findings of the first review
-----------------------------
+Findings of the reviews
+-----------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 28 9 30 29
+   :widths: 4 26 9 31 30
 
    * - #
      - failing case
@@ -22,37 +22,39 @@ Findings of the first review
    * - 1
      - nfet_01v8 against pfet_01v8 carries almost no threshold signal
      - blocker
-     - three pairs tried; nfet_01v8 against an nfet_01v8_lvt diode kept (design notes, Transfer
-       decision); it still misses the volts-per-LSB, curvature and corner gates
-     - ``make transfer`` (transfer sweep at tt, ss, ff, sf, fs); sweep bench; convert bench
+     - VA from a weak-inversion nfet_01v8 stack, VB from a strong-inversion nfet_01v8 diode of
+       MN2's finger; the temperature comes from inversion level (design notes, Transfer decision)
+     - ``make transfer`` (study and transistor sweep at tt, ss, ff, sf, fs); sweep bench
    * - 2
      - a 7-bit search has no range for process offset
      - blocker
-     - 8-bit raw search, static offset input, code = clip(raw - offset, 0, 127)
-     - sweep bench prints raw codes and raw_margin at each temperature; transfer sweep prints
-       the crossings; at ss, ff, sf and fs the raw code still clips (pending: temp_error)
+     - 8-bit raw search, offset input holding the part's raw code at 27 C, code from the distance
+     - sweep bench prints the raw codes and raw_margin; the transfer sweep prints the raw codes
+       at -20, 27 and 100 C at five corners (41 to 220)
    * - 3
      - MN2 falls into triode at the low supply
      - blocker
-     - MP4 is a pfet_01v8_lvt diode, VSG near 0.6 V, instead of the follower (design notes)
-     - headroom operating point not built yet (pending: headroom_check)
+     - nfet_01v8 follower lifts MN2's drain, nfet_01v8 cascode on MN2, deep n-well stack
+     - ``make headroom`` (VDS - VDsat of every device at ss, -20 C, 1.595 V); returnmap,
+       core_zero, core_ramp at three corners
    * - 4
      - the supply budget does not close
      - blocker
-     - cascoded copy MPB, loop devices at L of at least 1 um, supply row in one run
-     - transfer sweep prints the VA - VB change for 1.595 to 2.005 V (0.68 mV at tt, over the
-       0.25 mV gate); supply bench at -20 and 100 C
+     - cascodes on every copy, MN2 cascode, copies built alike so VA and VB see equal drains
+     - transfer sweep prints the crossing shift for 1.595 to 2.005 V (0.59 to 0.73 code at
+       -20 C); supply bench at -20 and 100 C
    * - 5
      - the trim residual re-lands at each power-up
      - major
      - each conversion is a straight and a swapped search, raw their rounded mean
-     - comp_trim bench (``--step-off`` option applies the searched code plus N); the convert run
-       with the trim forced one step off is not built yet (pending: trim_step_off)
+     - comp_trim (``--step-off``); the convert run with the trim forced one step off is not
+       built yet (pending: trim_step_off)
    * - 6
      - the slope-spread gate was too loose
      - major
-     - the transfer sweep gates the slope at 1.4 % of typical at ss and ff
-     - transfer sweep; sweep bench at ss_cold and ff_hot in the sign-off run
+     - transfer gates at 1.5 % (ss, ff) and 4 % (sf, fs)
+     - transfer study and sweep; sweep bench at ss_cold and ff_hot; sf and fs miss (pending:
+       transfer_sf_fs)
    * - 7
      - the code is unknown after reset
      - major
@@ -62,13 +64,68 @@ Findings of the first review
    * - 8
      - the CI run time exceeds its budget
      - major
-     - supply and ripple in single runs, bits as finger devices
-     - the whole sign-off run in ``.ci/run``; its time is not recorded yet (pending: ci_time)
+     - see findings 11 and 19
+     - the whole sign-off run's CPU time, printed by ``.ci/run``
    * - 9
      - SAR settling is unbudgeted
      - minor
-     - first-cut settling of a 64-code step measured below 1 us at tt (scratch run)
-     - single-step transient at ss_cold not built yet (pending: settling_transient)
+     - array outside the loop, units never switch off, steering make-before-break
+     - ``make settling`` (single trials at ss, -20 C, 1.62 V)
+   * - 10
+     - the array inside the loop leaves 0.1 mV per LSB
+     - blocker
+     - steered array outside the loop into MB; 0.94 to 1.05 mV per LSB
+     - ``make transfer``; temp_error, supply_code_change, ripple_code_shift at three corners
+   * - 11
+     - the whole CI run would not land on a 2-core machine
+     - blocker
+     - default tolerance, one clock a trial, merged bit devices, sweep from the operating point,
+       short settle build for the comparator bench
+     - ``.ci/run`` prints the run's CPU and wall time; the README records them
+   * - 12
+     - the preamplifier's gain of 4 forces reltol=1e-4
+     - major
+     - two-stage nfet-input preamplifier, gain 64 to 81; reltol=1e-4 removed
+     - comp_staircase at the default tolerance; comparator_offset over 30 samples; noise
+   * - 13
+     - the core departs from the specification's devices
+     - major
+     - core in nfet_01v8 and pfet_01v8 with the nfet_01v8 follower and a MIM capacitor on X
+     - ``make headroom``; returnmap; ``make settling``
+   * - 14
+     - the first review's tests are not all built
+     - major
+     - headroom and settling runs built; trim forced off, power-on reset and ripple phase not yet
+     - pending: trim_step_off, por, ripple_phase
+   * - 15
+     - a correction read in absolute raw acts as a slope error
+     - blocker
+     - code = correction table of (raw - offset), generated from the typical transfer by
+       ``scripts/correction.py``, never refitted
+     - ``tests/test_correction.py``; sweep bench reads through the same table at three corners
+   * - 16
+     - PMOS cascodes do not fit under a 1.3 V stack at ss_cold
+     - blocker
+     - deep n-well MN1 and MA1 and a = 0.146 bring VA to 1.06 V; unit VSD 0.37 V and cascode
+       0.18 V at ss, -20 C, 1.595 V
+     - ``make headroom``; transfer sweep supply lines; supply bench
+   * - 17
+     - MN2's drain follows the supply one for one
+     - major
+     - nfet_01v8 cascode on MN2 from a ground-referenced diode bias
+     - transfer sweep supply lines; returnmap and start-up benches
+   * - 18
+     - switched array units cannot match, settle and start up together
+     - blocker
+     - every unit always on, steered by a pfet pair that is also its cascode; unit 0.84/20 at
+       1.5 % sigma
+     - ``make settling``; the mismatch run of core and array is not built yet (pending:
+       array_mismatch)
+   * - 19
+     - the CI budget needs shorter simulated time
+     - major
+     - 16-clock conversions, sweep temperatures from their operating point in parallel
+     - ``.ci/run`` CPU time
 
 Cases of the second review
 --------------------------
@@ -82,30 +139,20 @@ Cases of the second review
      - state
    * - 1
      - Only en low resets the logic. On silicon en can rise with the supply, so the flip-flops
-       never see a reset while powered and may hold valid high or an unused state; a slow ramp
-       can also finish the trim below 1.62 V. The startup bench hides this, because Icarus is
-       alive at 0 V and sees en low until the inverter output rises.
-     - not built yet: a transistor power-on reset combined with en, released once VDD can
-       support a conversion, and a startup run from arbitrary register states (pending: por)
+       never see a reset while powered.
+     - not built yet: a power-on reset or a stated integration requirement with its run
+       (pending: por)
    * - 2
-     - One clock of settling after a 64-code step leaves a few percent of the step, so a
-       crossing within about 2 codes below a major code (such as 190.2 below 192) is resolved
-       to the major code, in both searches alike. Seven temperatures can miss it.
-     - not built yet: a second settling cycle for every bit and a transistor conversion with the
-       crossing just below code 192 (pending: settle_two_cycles)
+     - One clock of settling after a 64-code step leaves a few percent of the step.
+     - changed by the new array: a step moves only VB, which settles in under 0.2 us at tt
+       (design notes); ``make settling`` shows it at ss and -20 C
    * - 3
-     - With a 1 MHz clock and 10 MHz ripple every decision meets the ripple at the same phase,
-       so the ripple bench tests one phase only.
-     - not built yet: the ripple's delay stepped through its 100 ns period in at least eight
-       steps, reporting the largest mean shift (pending: ripple_phase)
+     - With a 1 MHz clock and 10 MHz ripple every decision meets the ripple at the same phase.
+     - not built yet (pending: ripple_phase)
    * - 4
-     - VA follows one threshold and VB another, and tt, ss and ff move them together; the
-       skewed corners sf and fs can change the slope by several percent and clip the raw code.
-     - already handled: the transfer sweep runs sf and fs with the other corners and shows the
-       27 C crossing moving by +120 (fs) and -90 (sf) codes; the rows it affects are pending
+     - The skewed corners sf and fs can change the slope by several percent.
+     - measured: +8.5 % (sf) and -8.6 % (fs) in the transfer sweep (pending: transfer_sf_fs)
    * - 5
-     - The array's drains sit on the ground-referred stack, so their VDS follows the supply
-       while MP4's hardly moves, and the mirror ratio changes by much more than the half LSB
-       divided by the conducting units that it may.
-     - still open and listed: MP4's drain does not yet track the stack node, and the ratio
-       change has no separate budget or run (pending: mirror_ratio_supply)
+     - The array's drains follow the supply while MP4's hardly moves.
+     - every copy is cascoded from a VDD-referred bias, so the units' drains hold their VSD; the
+       crossing moves 0.59 to 0.73 code at -20 C over 1.595 to 2.005 V (transfer sweep)

@@ -8,7 +8,7 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth correction gmid transfer pytest signoff test convert clean
+.PHONY: all rtl synth correction gmid transfer headroom settling pytest signoff test convert clean
 
 all: rtl synth
 
@@ -37,6 +37,13 @@ gmid:
 transfer:
 	$(PYTHON) scripts/transfer_study.py
 	$(PYTHON) scripts/transfer_sweep.py
+
+# Headroom at ss, -20 C, 1.595 V and settling of single array steps at ss, -20 C
+headroom:
+	$(PYTHON) scripts/headroom.py
+
+settling:
+	$(PYTHON) scripts/settling.py
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -31,7 +31,7 @@ braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2
 .control
 set num_threads=1
 save code_value raw_value valid i(vsupply)
-tran 20n 62u
+tran 20n 58.5u
 
 * find the first code and the next one
 meas tran valid_at when v(valid)=0.8 rise=1

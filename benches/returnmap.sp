@@ -35,7 +35,7 @@ va7b a7b 0 {vdd*(1-(floor(code/128)-2*floor(code/256)))}
 set num_threads=1
 save v(pgin) v(pgout) v(va) v(stack)
 * sweep from the zero-current end down to a mirror line far below any equilibrium
-dc vin 1.98 0.2 -1m
+dc vin 1.98 0.2 -5m
 write returnmap.raw
 .endc
 .end

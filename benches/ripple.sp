@@ -4,9 +4,10 @@ ripple: eight conversions, then eight more with supply ripple
 
 * supply through its source impedance
 vsupply supply ripple {vdd}
-* 50 mV peak-to-peak at 10 MHz with 5 ns edges, on from 158 us; the conversion that spans
-* its start is not read
-vripple ripple 0 pulse(-25m 25m 158u 5n 5n 45n 100n)
+* 50 mV peak-to-peak at 10 MHz with 5 ns edges, on from 153.3 us, 0.2 us before the ninth
+* conversion begins; the logic's timing puts valid at 41.5 us at every corner, and the bench
+* prints no figure when it does not
+vripple ripple 0 pulse(-25m 25m 153.3u 5n 5n 45n 100n)
 rsupply supply feed 10
 lsupply feed vdd 1n
 
@@ -34,7 +35,7 @@ braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2
 .control
 set num_threads=1
 save code_value raw_value valid
-tran 20n 300u
+tran 20n 283u
 meas tran valid_at when v(valid)=0.8 rise=1
 let at0 = valid_at + 0.5u
 meas tran raw0 find raw_value at=at0
@@ -52,6 +53,8 @@ let at6 = valid_at + 96.5u
 meas tran raw6 find raw_value at=at6
 let at7 = valid_at + 112.5u
 meas tran raw7 find raw_value at=at7
+let at8 = valid_at + 128.5u
+meas tran raw8 find raw_value at=at8
 let at9 = valid_at + 144.5u
 meas tran raw9 find raw_value at=at9
 let at10 = valid_at + 160.5u
@@ -66,13 +69,16 @@ let at14 = valid_at + 224.5u
 meas tran raw14 find raw_value at=at14
 let at15 = valid_at + 240.5u
 meas tran raw15 find raw_value at=at15
-let at16 = valid_at + 256.5u
-meas tran raw16 find raw_value at=at16
 let quiet_mean = (raw0 + raw1 + raw2 + raw3 + raw4 + raw5 + raw6 + raw7) / 8
-let ripple_mean = (raw9 + raw10 + raw11 + raw12 + raw13 + raw14 + raw15 + raw16) / 8
+let ripple_mean = (raw8 + raw9 + raw10 + raw11 + raw12 + raw13 + raw14 + raw15) / 8
 let mean_shift_lsb = abs(ripple_mean - quiet_mean)
 echo "quiet_mean = $&quiet_mean"
 echo "ripple_mean = $&ripple_mean"
-echo "mean_shift_lsb = $&mean_shift_lsb"
+* the ninth conversion must begin after the ripple starts
+if valid_at > 41.4u & valid_at < 41.6u
+  echo "mean_shift_lsb = $&mean_shift_lsb"
+else
+  echo "ripple: valid rose at $&valid_at s, not at 41.5 us, so the ripple does not start with a conversion"
+end
 .endc
 .end

@@ -31,7 +31,7 @@ braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2
 .control
 set num_threads=1
 save code_value raw_value valid vdd
-tran 20n 60u
+tran 20n 45u
 meas tran supply_at when v(vdd)=1.62 rise=1
 meas tran valid_at when v(valid)=0.8 rise=1
 let first_code_us = (valid_at - supply_at) * 1e6

@@ -31,7 +31,7 @@ braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2
 .control
 set num_threads=1
 save code_value raw_value valid
-tran 20n 78u
+tran 20n 74.5u
 meas tran valid_at when v(valid)=0.8 rise=1
 let low_at = valid_at + 0.5u
 let high_at = valid_at + 32.5u

@@ -16,7 +16,7 @@ from measure.temperature import corrected_error, worst  # noqa: E402
 from scripts.correction import table  # noqa: E402
 
 TEMPS = [27, -20, 0, 20, 40, 60, 80, 100]
-STOP_US = 46
+STOP_US = 42.5
 JOBS = 4
 
 
@@ -76,7 +76,10 @@ def first_raw(plot, temp):
     at = time[high.argmax()] + 0.5e-6
     if at > time[-1]:
         raise RuntimeError(f"the run at {temp} C ends before the first code settles")
-    return float(plot["v(raw_value)"].real[time.searchsorted(at)])
+    value = float(plot["v(raw_value)"].real[time.searchsorted(at)])
+    if abs(value - round(value)) > 0.01:
+        raise RuntimeError(f"the raw code at {temp} C reads {value}, between two codes")
+    return round(value)
 
 
 def main():

@@ -45,6 +45,8 @@ SKIPPED = {
     "core.XMFK1": LEAK,
     "core.XMFK2": LEAK,
     "core.XMFK3": LEAK,
+    "core.XMFL": "limits the follower's lift of PG and sits in triode at the operating point, "
+                 "because its sink draws about half of what it can pass",
     **{f"array.X{side}{k}": "gate switch of a steering pair" for side in ("NB", "PB", "ND", "PD") for k in range(8)},
 }
 

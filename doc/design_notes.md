@@ -166,3 +166,13 @@ Fix: the script reads v(raw_value), as it already read v(valid).
 
 Failure: in the first whole sign-off run (CI on a clean clone of commit a7e19d1) every core_zero run was voided by the warning "IC on non-existent node - xcore.d2". The node was the follower's output, removed with the follower.
 Fix: the initial conditions name only nodes of the present core and start-up. `signoff sim ... core_zero --corner tt` then gave 9.3e-5 %.
+
+## Parallel runs shared a .spiceinit
+
+Failure: the settling check ran its steps as parallel ngspice processes in one folder, and rewriting `.spiceinit` while another run was starting lost `ng_nomodcheck`; the kit's BSIM4 parameter check then aborted the step from 127 to 128.
+Fix: one folder for every run. `make settling` then gives 5 to 72 ns to half an LSB for every step at ss, -20 C and 1.62 V, against the 495 ns half clock. The loop rings with a period of about 2 us after a step, so VA - VB still moves 0.32 mV at 495 ns after the step from 127 to 128, inside the 0.70 mV band.
+
+## The return map took a third of the sign-off run
+
+Failure: the first whole sign-off run of this revision took 102 CPU-minutes (6029 s user, 17 minutes on 8 cores), and the return map alone took 640 CPU-s a corner, because it swept the mirror line in 1 mV steps at three codes.
+Fix: 5 mV steps give the same loop gain (0.3268 at tt) in 143 CPU-s. Each transient now ends just after its last read, and the ripple starts with the ninth conversion instead of one conversion later.

@@ -41,7 +41,7 @@ Findings of the reviews
      - the supply budget does not close
      - blocker
      - cascodes on every copy, MN2 cascode, copies built alike so VA and VB see equal drains
-     - transfer sweep prints the crossing shift for 1.595 to 2.005 V (0.59 to 0.73 code at
+     - transfer sweep prints the crossing shift for 1.595 to 2.005 V (0.54 to 0.68 code at
        -20 C); supply bench at -20 and 100 C
    * - 5
      - the trim residual re-lands at each power-up
@@ -151,8 +151,8 @@ Cases of the second review
      - not built yet (pending: ripple_phase)
    * - 4
      - The skewed corners sf and fs can change the slope by several percent.
-     - measured: +8.5 % (sf) and -8.6 % (fs) in the transfer sweep (pending: transfer_sf_fs)
+     - measured: +8.6 % (sf) and -8.6 % (fs) in the transfer sweep (pending: transfer_sf_fs)
    * - 5
      - The array's drains follow the supply while MP4's hardly moves.
      - every copy is cascoded from a VDD-referred bias, so the units' drains hold their VSD; the
-       crossing moves 0.59 to 0.73 code at -20 C over 1.595 to 2.005 V (transfer sweep)
+       crossing moves 0.54 to 0.68 code at -20 C over 1.595 to 2.005 V (transfer sweep)

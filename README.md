@@ -59,7 +59,30 @@ After en rises the logic waits two synchroniser edges and 16 settle cycles, sear
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic. The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 91abc5f with an empty HOME (8 cores); its verdict was SIGNOFF OPEN, with every failed item on the pending list, and `.ci/run` exited 0.
+
+| row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| convert_typical | 0.13 LSB (code 50, raw 166) | (tt only) | (tt only) | at most 8 LSB |
+| convert_valid | 1 (50, 50) | 1 (0, 0; raw 211) | 1 (127, 127; raw 60) | at least 1 |
+| temp_error | 0.94 C | 0.94 C | 0.94 C | at most 3.0 C (stretch 2.0 C) |
+| supply_code_change, -20 and 100 C | 1, 0 LSB | 1, 0 LSB | 0, 0 LSB | at most 1 LSB |
+| ripple_code_shift | 0 LSB | 1 LSB | 1 LSB | at most 1 LSB |
+| supply_current | 33.7 uA | (tt only) | (tt only) | at most 60 uA |
+| first_code_time | 38.6 us | 38.5 us | 38.7 us | at most 150 us |
+| core_ramp_start | 7.6e-5 % | 1.3e-4 % | 9.0e-5 % | at most 1 % |
+| core_zero_start | 1.1e-4 % | 1.3e-4 % | 9.0e-5 % | at most 1 % |
+| return_map, codes 0, 128, 255 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | exactly 1 |
+| core_loop_gain | 0.327 | 0.265 | 0.544 | at most 0.9 |
+| comparator_offset, 30 samples at tt | largest 0.625 mV | | | at most 1.0 mV |
+| comparator_noise (stretch, an estimate from .noise) | 0.126 mV rms | 0.119 mV rms | 0.148 mV rms | at most 0.3 mV rms |
+| model_agreement and the logic's rows | not built (pending) | | | |
+
+The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. The raw codes run from 201 to 67 at tt, 211 to 75 at ss_cold and 193 to 60 at ff_hot, at least 44 codes from either end. The largest error is the output code's own rounding, including 100 C, which reads as code 127 (99.06 C). The supply and ripple rows compare raw codes, because the output code clips at both temperature ends. supply_code_change and ripple_code_shift meet their limit with no margin at ss_cold and ff_hot.
+
+The whole run took 4932 CPU-seconds (82 CPU-minutes: 4862 s user and 70 s system, the CPU time of `make test` that `.ci/run` prints) and 17.6 minutes of wall time on 8 cores, against the 90 CPU-minute budget. A whole converter costs about 1.1 CPU-seconds per simulated microsecond at tt (convert), and about 2 under the ripple's 5 ns edges.
+
+The transfer sweep (`make transfer`, commit 91abc5f, schematic) gives 0.92 to 1.05 mV per LSB, a slope within +0.46 % (ss) and -0.23 % (ff) of typical, and 0.10, 0.64 and 0.35 C after the trim and correction at tt, ss and ff. At sf and fs the slope is +8.6 and -8.6 %, which the plan's gate does not allow (pending). The crossing moves by 0.54 to 0.68 code at -20 C for 1.595 to 2.005 V. `make headroom` finds every unit at least 0.15 V and MN2 0.14 V above VDsat at ss, -20 C and 1.595 V, and three places under the 0.1 V margin (pending). `make settling` finds every single trial settled to half an LSB within 72 ns at ss, -20 C and 1.62 V. The transfer choice, its three attempts and every design failure are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`; what is open is in `signoff/pending`.
 
 ## Set-up and use
 

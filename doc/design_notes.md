@@ -30,9 +30,9 @@ With MN1 and MA1 in deep n-well (body on source) the stack falls by about 0.16 V
 
 A 1 % common change of both copies moves the code by 1.4 to 1.8 LSB, so the copies must hold within about 0.3 % for half an LSB.
 
-The transistor sweep (`python3 scripts/transfer_sweep.py`, final blocks) reproduces it: raw 201.9, 166.6 and 67.9 at -20, 27 and 100 C at tt, 0.94 to 1.05 mV per LSB, slope +0.47 % (ss) and -0.25 % (ff), and 0.09 (tt), 0.64 (ss) and 0.38 C (ff) after the trim and the fixed correction. The crossing moves by 0.59 to 0.73 code at -20 C and by 0.03 code or less at 100 C for 1.595 to 2.005 V at tt, ss and ff.
+The transistor sweep (`python3 scripts/transfer_sweep.py`, the blocks of commit 91abc5f) reproduces it: raw 201.8, 166.6 and 67.9 at -20, 27 and 100 C at tt, 0.92 to 1.05 mV per LSB, slope +0.46 % (ss) and -0.23 % (ff), and 0.10 (tt), 0.64 (ss) and 0.35 C (ff) after the trim and the fixed correction. The crossing moves by 0.54 to 0.68 code at -20 C and by 0.03 code or less at 100 C for 1.595 to 2.005 V at tt, ss and ff. The typical crossings typed into `scripts/correction.py` come from the same sweep run before the last start-up changes, and differ from these by 0.07 code or less.
 
-The nfet-only transfer misses two of the plan's gates after these three attempts. The slope moves by +8.5 % at sf and -8.6 % at fs against a 4 % gate, because the kit's sf and fs models move the nfet threshold by about 60 mV where ss and ff move it by about 25 mV, and the crossing depends on MN2's overdrive, which is about one threshold. The error after trim and correction at ss (0.64 C) is over the 0.5 C gate. sf and fs are not corners of the sign-off, and the best sizing is kept. Density a = 0.1 brings sf and fs to +4.5 and -5.9 % at the cost of 1.3 C at ss and ff, so the trade is recorded here and not taken. The next candidate is the plan's differentially steered array.
+The nfet-only transfer misses two of the plan's gates after these three attempts. The slope moves by +8.6 % at sf and -8.6 % at fs against a 4 % gate, because the kit's sf and fs models move the nfet threshold by about 60 mV where ss and ff move it by about 25 mV, and the crossing depends on MN2's overdrive, which is about one threshold. The error after trim and correction at ss (0.64 C) is over the 0.5 C gate. sf and fs are not corners of the sign-off, and the best sizing is kept. Density a = 0.1 brings sf and fs to +4.5 and -5.9 % at the cost of 1.3 C at ss and ff, so the trade is recorded here and not taken. The next candidate is the plan's differentially steered array.
 
 ## Transfer of the first cut
 

@@ -16,6 +16,17 @@ def convert_error(code, temp=TRIM_C):
     return np.abs(np.asarray(code, dtype=float) - nominal_code(temp))
 
 
+def _readings(temps, raw):
+    """Temperatures and codes as equal, finite 1-D arrays."""
+    temps = np.asarray(temps, dtype=float)
+    raw = np.asarray(raw, dtype=float)
+    if temps.ndim != 1 or temps.shape != raw.shape or len(temps) == 0:
+        raise ValueError(f"need equal 1-D arrays of temperatures and codes, got {temps.shape} and {raw.shape}")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(raw))):
+        raise ValueError("temperatures or codes hold NaN")
+    return temps, raw
+
+
 def temp_error(temps, raw, slope, trim_temp=TRIM_C, whole_offset=True):
     """Return the reading error in C at each temperature after a one-point trim.
 
@@ -23,12 +34,7 @@ def temp_error(temps, raw, slope, trim_temp=TRIM_C, whole_offset=True):
     With whole_offset the trim offset is rounded to an integer, as the offset
     input holds, so its quantisation is part of the error.
     """
-    temps = np.asarray(temps, dtype=float)
-    raw = np.asarray(raw, dtype=float)
-    if temps.ndim != 1 or temps.shape != raw.shape or len(temps) == 0:
-        raise ValueError(f"need equal 1-D arrays of temperatures and codes, got {temps.shape} and {raw.shape}")
-    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(raw))):
-        raise ValueError("temperatures or codes hold NaN")
+    temps, raw = _readings(temps, raw)
     if not slope > 0:
         raise ValueError(f"batch slope must be positive, not {slope}")
     trim = np.flatnonzero(temps == trim_temp)
@@ -61,12 +67,7 @@ def corrected_error(temps, raw, codes, trim_temp=TRIM_C):
     The part's raw code at trim_temp is its offset, and codes maps the distance
     raw - offset to the output code, as the logic's fixed correction does.
     """
-    temps = np.asarray(temps, dtype=float)
-    raw = np.asarray(raw, dtype=float)
-    if temps.ndim != 1 or temps.shape != raw.shape or len(temps) == 0:
-        raise ValueError(f"need equal 1-D arrays of temperatures and codes, got {temps.shape} and {raw.shape}")
-    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(raw))):
-        raise ValueError("temperatures or codes hold NaN")
+    temps, raw = _readings(temps, raw)
     if np.any(raw != np.round(raw)) or np.any(raw < 0) or np.any(raw > 255):
         raise ValueError("raw codes must be whole numbers from 0 to 255")
     trim = np.flatnonzero(temps == trim_temp)

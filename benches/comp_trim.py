@@ -10,6 +10,10 @@ from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
+sys.path.insert(0, str(ROOT))
+
+from scripts.kit import rooted_netlists, standard_cells  # noqa: E402
+
 COMMON_MODE = 1.05
 # The trim search ends on the clock edge at 10.5 us: en at 1.2 us, two synchroniser edges, two
 # settle cycles of the bench's logic build and six trials of one clock; change it with the logic
@@ -103,31 +107,10 @@ def simulate(deck_text, name, folder):
     return log
 
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-
-
-def kit_cells():
-    """The kit's standard-cell netlist, for the bench's inverters and buffers."""
-    if not KIT_CELLS.is_file():
-        raise RuntimeError(f"no standard-cell netlist at {KIT_CELLS}")
-    return KIT_CELLS
-
-
-def rooted_wrapper(folder):
-    """Copy of the logic's d_cosim wrapper with $ROOT filled in."""
-    text = (ROOT / "spice" / "canary_therm_ctrl.sp").read_text().replace("$ROOT", str(ROOT))
-    if "canary_therm_cosim.vvp" not in text:
-        raise RuntimeError("the logic wrapper names no canary_therm_cosim.vvp to replace")
-    text = text.replace("canary_therm_cosim.vvp", LOGIC_BUILD)
-    path = Path(folder) / "canary_therm_ctrl.sp"
-    path.write_text(text)
-    return path
-
-
 def search(header, netlist, folder, vdd):
     report("comp_trim: trim search with the logic")
     text = fill(BENCHES / "comp_trim_search.sp", {
-        "HEADER": header, "NETLIST": netlist, "KIT": kit_cells(), "CTRL": rooted_wrapper(folder),
+        "HEADER": header, "NETLIST": netlist, "KIT": standard_cells(), "CTRL": rooted_netlists(folder, LOGIC_BUILD, top=False),
         "VCM": COMMON_MODE,
         "STOP": SEARCH_READ_US + 0.1, "READ": SEARCH_READ_US})
     log = simulate(text, "search", folder)
@@ -153,7 +136,7 @@ def measure(header, netlist, folder, code):
         measures.append(f"meas tran decision{k} find v(comp) at={k + 1.4:g}u")
         measures.append(f'echo "decision{k} = $&decision{k}"')
     text = fill(BENCHES / "comp_trim_measure.sp", {
-        "HEADER": header, "NETLIST": netlist, "KIT": kit_cells(), "STAIR_A": side_a, "STAIR_B": side_b,
+        "HEADER": header, "NETLIST": netlist, "KIT": standard_cells(), "STAIR_A": side_a, "STAIR_B": side_b,
         "CODE_SOURCES": "\n".join(sources), "MEASURES": "\n".join(measures),
         "STOP": STAIR_LEVELS + 0.5})
     log = simulate(text, "measure", folder)

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from measure.rawfile import read_raw  # noqa: E402
 from measure.temperature import corrected_error, worst  # noqa: E402
 from scripts.correction import table  # noqa: E402
+from scripts.kit import rooted_netlists, standard_cells  # noqa: E402
 
 TEMPS = [27, -20, 0, 20, 40, 60, 80, 100]
 STOP_US = 42.5
@@ -28,15 +29,8 @@ def fixture():
     return text[start:end]
 
 
-def local_top(folder):
-    """Copies of the top and the logic wrapper with the project's root filled in."""
-    for name in ("canary_therm.sp", "canary_therm_ctrl.sp"):
-        text = (ROOT / "spice" / name).read_text().replace("$ROOT", str(ROOT))
-        (folder / name).write_text(text.replace(f"{ROOT}/spice/", ""))
-
-
 def deck(header, netlist, temp):
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    kit = standard_cells()
     header = re.sub(r"^\.temp .*$", f".temp {temp}", header, flags=re.MULTILINE)
     return "\n".join([
         f"sweep at {temp} C",
@@ -86,7 +80,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    local_top(folder)
+    rooted_netlists(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
 
     # convert once at every temperature, each from its operating point

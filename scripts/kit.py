@@ -38,3 +38,30 @@ def model_header(corner):
 
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+def standard_cells():
+    """Return the kit's standard-cell SPICE netlist, for the benches' drivers."""
+    if "PDK_ROOT" not in os.environ:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise RuntimeError(f"no standard-cell netlist at {path}")
+    return path
+
+
+def rooted_netlists(folder, logic_build="canary_therm_cosim.vvp", top=True):
+    """Write the logic wrapper, and the top if asked, with the project's root filled in.
+
+    ngspice fills $ROOT in an include but not inside the d_cosim model's sim_args, so a
+    command bench simulates these copies. Returns the wrapper's path.
+    """
+    folder = Path(folder)
+    wrapper = (ROOT / "spice" / "canary_therm_ctrl.sp").read_text().replace("$ROOT", str(ROOT))
+    if "canary_therm_cosim.vvp" not in wrapper:
+        raise RuntimeError("the logic wrapper names no canary_therm_cosim.vvp")
+    (folder / "canary_therm_ctrl.sp").write_text(wrapper.replace("canary_therm_cosim.vvp", logic_build))
+    if top:
+        text = (ROOT / "spice" / "canary_therm.sp").read_text().replace("$ROOT", str(ROOT))
+        (folder / "canary_therm.sp").write_text(text.replace(f"{ROOT}/spice/", ""))
+    return folder / "canary_therm_ctrl.sp"

@@ -2,7 +2,6 @@
 """Settling of VA - VB after one array step"""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.checks import CheckError, NotSettled, half_lsb, peak_deviation, settling_time, worst  # noqa: E402
 from measure.rawfile import RawFileError, read_raw  # noqa: E402
-from scripts.kit import SPICEINIT, model_header  # noqa: E402
+from scripts.kit import SPICEINIT, model_header, standard_cells  # noqa: E402
 
 CORNER = "ss"
 TEMP = -20
@@ -34,19 +33,10 @@ def report(message):
     print(message, flush=True)
 
 
-def kit_cells():
-    if "PDK_ROOT" not in os.environ:
-        raise RuntimeError("PDK_ROOT is not set")
-    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise RuntimeError(f"no standard-cell netlist at {path}")
-    return path
-
-
 def circuit(title, drivers):
     """Core, array and start-up behind the supply's source impedance, bits through kit inverters."""
     lines = [title] + model_header(CORNER)
-    lines.append(f".include {kit_cells()}")
+    lines.append(f".include {standard_cells()}")
     lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in BLOCKS]
     lines += [
         f"VSUPPLY supply 0 {VDD}",

@@ -86,7 +86,8 @@ Findings of the reviews
      - the preamplifier's gain of 4 forces reltol=1e-4
      - major
      - two-stage nfet-input preamplifier, gain 64 to 81; reltol=1e-4 removed
-     - comp_staircase at the default tolerance; comparator_offset over 30 samples; noise
+     - comp_staircase at the default tolerance (``signoff sim``; no row of the sign-off uses it);
+       comparator_offset over 30 samples; noise
    * - 13
      - the core departs from the specification's devices
      - major

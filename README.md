@@ -55,7 +55,7 @@ This revision is on transistors at tt, ss_cold and ff_hot. Nothing is drawn yet,
 | raw[7:0] | out | the search result before the trim and correction; it falls as temperature rises |
 | valid | out | high once a code is ready, low while en is low |
 
-After en rises the logic waits two synchroniser edges and 16 settle cycles, searches the trim in 6 clocks and then converts every 16 clocks. The first code is valid 40 clocks after en.
+After en rises the logic waits two synchroniser edges and 16 settle cycles, searches the trim in 6 clocks and then converts every 16 clocks, so the first code is valid on the 40th clock edge after en (39.3 us in the logic smoke deck `benches/ctrl_smoke.sp`, schematic kit cells with the logic in Icarus).
 
 ## Results
 

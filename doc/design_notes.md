@@ -176,3 +176,13 @@ Fix: one folder for every run. `make settling` then gives 5 to 72 ns to half an 
 
 Failure: the first whole sign-off run of this revision took 102 CPU-minutes (6029 s user, 17 minutes on 8 cores), and the return map alone took 640 CPU-s a corner, because it swept the mirror line in 1 mV steps at three codes.
 Fix: 5 mV steps give the same loop gain (0.3268 at tt) in 143 CPU-s. Each transient now ends just after its last read, and the ripple starts with the ninth conversion instead of one conversion later.
+
+## The array search ran the wrong way
+
+Failure: the first whole-converter run of this revision (convert, tt, with the first cut's comparator) gave raw 0 and code 127, because the logic kept a trial bit when the comparator output was low, and the comparator's output is high when VA is above VB, that is when the code is still below the crossing.
+Fix: the logic's KEEP_LEVEL is 1. The same run then gave raw 167 and code 49, and with the present comparator raw 166 and code 50.
+
+## The sweep stopped on a raw code of 210.9999999998
+
+Failure: in the first whole sign-off run of this revision the sweep stopped at ss_cold with "raw codes must be whole numbers", because ngspice wrote the raw code's reader output at -20 C as 210.9999999998.
+Fix: the sweep rounds each raw code and fails only when it lies more than 0.01 from a whole code. The sweep at ss_cold then gave 0.94 C (`signoff sim signoff/canary_therm.toml sweep --corner ss_cold`).

@@ -80,7 +80,7 @@ All figures come from the schematic. The corner figures come from the whole `sig
 
 The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. The raw codes run from 201 to 67 at tt, 211 to 75 at ss_cold and 193 to 60 at ff_hot, at least 44 codes from either end. The largest error is the output code's own rounding, including 100 C, which reads as code 127 (99.06 C). The supply and ripple rows compare raw codes, because the output code clips at both temperature ends. supply_code_change and ripple_code_shift meet their limit with no margin at ss_cold and ff_hot.
 
-The whole run took 4932 CPU-seconds (82 CPU-minutes: 4862 s user and 70 s system, the CPU time of `make test` that `.ci/run` prints) and 17.6 minutes of wall time on 8 cores, against the 90 CPU-minute budget. A second run of `.ci/run` on a clean clone of commit c37f6d4, which changes only documents and a measurement helper's input checks, gave the same figure for every row in 4391 CPU-seconds (73 CPU-minutes) and 15 minutes. A whole converter costs about 1.1 CPU-seconds per simulated microsecond at tt (convert), and about 2 under the ripple's 5 ns edges.
+The whole run took 4932 CPU-seconds (82 CPU-minutes: 4862 s user and 70 s system, the CPU time of `make test` that `.ci/run` prints) and 17.6 minutes of wall time on 8 cores, against the 90 CPU-minute budget. A second run of `.ci/run` on a clean clone of commit c37f6d4, which changes only documents and a measurement helper's input checks, gave the same figure for every row in 4391 CPU-seconds (73 CPU-minutes) and 15 minutes. A third, on a clean clone of commit 7ec56a8 (one helper for the logic wrapper, and documents), gave the same figures again but took 5493 CPU-seconds (92 CPU-minutes) and 17.6 minutes, over the budget. The same benches thus vary by a quarter in CPU time from run to run on this machine, and the budget is not met with any margin (pending: ci_time). A whole converter costs about 1.1 CPU-seconds per simulated microsecond at tt (convert), and about 2 under the ripple's 5 ns edges.
 
 The transfer sweep (`make transfer`, commit 91abc5f, schematic) gives 0.92 to 1.05 mV per LSB, a slope within +0.46 % (ss) and -0.23 % (ff) of typical, and 0.10, 0.64 and 0.35 C after the trim and correction at tt, ss and ff. At sf and fs the slope is +8.6 and -8.6 %, which the plan's gate does not allow (pending). The crossing moves by 0.54 to 0.68 code at -20 C for 1.595 to 2.005 V. `make headroom` finds every unit at least 0.15 V and MN2 0.14 V above VDsat at ss, -20 C and 1.595 V, and three places under the 0.1 V margin (pending). `make settling` finds every single trial settled to half an LSB within 72 ns at ss, -20 C and 1.62 V. The transfer choice, its three attempts and every design failure are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`; what is open is in `signoff/pending`.
 

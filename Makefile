@@ -8,22 +8,33 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth correction gmid transfer headroom settling pytest signoff test convert clean
+.PHONY: all rtl synth correction gmid transfer headroom settling trim_step_off pytest signoff test convert clean
 
 all: rtl synth
 
-rtl: $(RTL_BUILD)/canary_therm_cosim.vvp $(RTL_BUILD)/canary_therm_cosim_trim.vvp
+rtl: $(RTL_BUILD)/canary_therm_cosim.vvp $(RTL_BUILD)/canary_therm_cosim_settled.vvp
 
 # Compile the logic for d_cosim
 $(RTL_BUILD)/canary_therm_cosim.vvp: $(COSIM_SOURCES)
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim -o $@ $(COSIM_SOURCES)
 
-# The same logic with a two-cycle settle phase for the comparator bench, whose inputs are
-# static from the start and which has no core to wait for
-$(RTL_BUILD)/canary_therm_cosim_trim.vvp: $(COSIM_SOURCES)
+# The same logic with a two-cycle settle phase, for the comparator bench and the sweep, which
+# start from the operating point and have no start-up to wait for
+$(RTL_BUILD)/canary_therm_cosim_settled.vvp: $(COSIM_SOURCES)
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim -Pcanary_therm_cosim.SETTLE_CYCLES=2 -o $@ $(COSIM_SOURCES)
+
+# The logic with its trim moved one step after the search, for trim_step_off
+STEP_SOURCES := $(COSIM_SOURCES) benches/canary_therm_cosim_step.sv
+
+$(RTL_BUILD)/canary_therm_cosim_step_up.vvp: $(STEP_SOURCES)
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim_step -Pcanary_therm_cosim_step.STEP=1 -o $@ $(STEP_SOURCES)
+
+$(RTL_BUILD)/canary_therm_cosim_step_down.vvp: $(STEP_SOURCES)
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim_step -Pcanary_therm_cosim_step.STEP=-1 -o $@ $(STEP_SOURCES)
 
 # Check that the logic synthesises
 synth: $(RTL_BUILD)/canary_therm_ctrl.synth.v
@@ -50,6 +61,12 @@ headroom:
 
 settling:
 	$(PYTHON) scripts/settling.py
+
+# Convert with the trim forced one step off, at tt, ss_cold and ff_hot
+trim_step_off: rtl $(RTL_BUILD)/canary_therm_cosim_step_up.vvp $(RTL_BUILD)/canary_therm_cosim_step_down.vvp
+	$(PYTHON) scripts/trim_step_off.py --corner tt
+	$(PYTHON) scripts/trim_step_off.py --corner ss_cold
+	$(PYTHON) scripts/trim_step_off.py --corner ff_hot
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

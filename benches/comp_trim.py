@@ -20,7 +20,7 @@ COMMON_MODE = 1.05
 SEARCH_READ_US = 11.4
 # The bench runs the logic built with two settle cycles instead of the product's sixteen,
 # because its inputs are static from the start and it has no core to wait for
-LOGIC_BUILD = "canary_therm_cosim_trim.vvp"
+LOGIC_BUILD = "canary_therm_cosim_settled.vvp"
 # From -1 to +1 mV in 0.25 mV steps: a trip point outside is already above the 1 mV limit
 STAIR_START_MV = -1.0
 STAIR_STEP_MV = 0.25

@@ -2,12 +2,22 @@ ripple: eight conversions, then eight more with supply ripple
 
 .include ../spice/canary_therm.sp
 
-* supply through its source impedance
-vsupply supply ripple {vdd}
-* 50 mV peak-to-peak at 10 MHz with 5 ns edges, on from 153.3 us, 0.2 us before the ninth
-* conversion begins; the logic's timing puts valid at 41.5 us at every corner, and the bench
-* prints no figure when it does not
-vripple ripple 0 pulse(-25m 25m 153.3u 5n 5n 45n 100n)
+* supply through its source impedance, with the ripple in series
+* 50 mV peak-to-peak at 10 MHz with 5 ns edges, centred on vdd from 153.3 us, 0.2 us before the
+* ninth conversion begins; the logic's timing puts valid at 41.5 us at every corner, and the
+* bench prints no figure when it does not
+vcentre ripple0 0 pulse(0 -25m 153.3u 5n 5n 200u 400u 1)
+* Step the ripple's phase by an eighth of its period from one conversion to the next, so the
+* eight conversions see eight phases. Each train covers one conversion.
+vphase0 ripple1 ripple0 pulse(0 50m {153.3u + 0*12.5n} 5n 5n 45n 100n 160)
+vphase1 ripple2 ripple1 pulse(0 50m {169.3u + 1*12.5n} 5n 5n 45n 100n 160)
+vphase2 ripple3 ripple2 pulse(0 50m {185.3u + 2*12.5n} 5n 5n 45n 100n 160)
+vphase3 ripple4 ripple3 pulse(0 50m {201.3u + 3*12.5n} 5n 5n 45n 100n 160)
+vphase4 ripple5 ripple4 pulse(0 50m {217.3u + 4*12.5n} 5n 5n 45n 100n 160)
+vphase5 ripple6 ripple5 pulse(0 50m {233.3u + 5*12.5n} 5n 5n 45n 100n 160)
+vphase6 ripple7 ripple6 pulse(0 50m {249.3u + 6*12.5n} 5n 5n 45n 100n 160)
+vphase7 ripple8 ripple7 pulse(0 50m {265.3u + 7*12.5n} 5n 5n 45n 100n 160)
+vsupply supply ripple8 {vdd}
 rsupply supply feed 10
 lsupply feed vdd 1n
 
@@ -72,11 +82,24 @@ meas tran raw15 find raw_value at=at15
 let quiet_mean = (raw0 + raw1 + raw2 + raw3 + raw4 + raw5 + raw6 + raw7) / 8
 let ripple_mean = (raw8 + raw9 + raw10 + raw11 + raw12 + raw13 + raw14 + raw15) / 8
 let mean_shift_lsb = abs(ripple_mean - quiet_mean)
+let shift0 = abs(raw8 - quiet_mean)
+let shift1 = abs(raw9 - quiet_mean)
+let shift2 = abs(raw10 - quiet_mean)
+let shift3 = abs(raw11 - quiet_mean)
+let shift4 = abs(raw12 - quiet_mean)
+let shift5 = abs(raw13 - quiet_mean)
+let shift6 = abs(raw14 - quiet_mean)
+let shift7 = abs(raw15 - quiet_mean)
+compose shifts values $&shift0 $&shift1 $&shift2 $&shift3 $&shift4 $&shift5 $&shift6 $&shift7
+let largest_phase_shift_lsb = vecmax(shifts)
+echo "quiet codes: $&raw0 $&raw1 $&raw2 $&raw3 $&raw4 $&raw5 $&raw6 $&raw7"
+echo "ripple codes, phase 0 to 7 eighths: $&raw8 $&raw9 $&raw10 $&raw11 $&raw12 $&raw13 $&raw14 $&raw15"
 echo "quiet_mean = $&quiet_mean"
 echo "ripple_mean = $&ripple_mean"
 * the ninth conversion must begin after the ripple starts
 if valid_at > 41.4u & valid_at < 41.6u
   echo "mean_shift_lsb = $&mean_shift_lsb"
+  echo "largest_phase_shift_lsb = $&largest_phase_shift_lsb"
 else
   echo "ripple: valid rose at $&valid_at s, not at 41.5 us, so the ripple does not start with a conversion"
 end

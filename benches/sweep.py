@@ -17,7 +17,7 @@ from scripts.correction import table  # noqa: E402
 from scripts.kit import rooted_netlists, standard_cells  # noqa: E402
 
 TEMPS = [27, -20, 0, 20, 40, 60, 80, 100]
-STOP_US = 42.5
+STOP_US = 28.5
 JOBS = 4
 
 
@@ -39,9 +39,10 @@ def deck(header, netlist, temp):
         f".include {kit}",
         ".include canary_therm.sp",
         fixture(),
+        "btrim trim_value 0 v = " + " + ".join(f"{1 << k}*(v(xdut.t{k})>{{vdd/2}})" for k in range(6)),
         ".control",
         "set num_threads=1",
-        "save raw_value valid",
+        "save raw_value trim_value valid",
         f"tran 20n {STOP_US}u",
         f"write sweep_{temp}.raw",
         ".endc",
@@ -61,7 +62,7 @@ def simulate(folder, header, netlist, temp):
 
 
 def first_raw(plot, temp):
-    """Raw code half a microsecond after valid first rises."""
+    """Raw and trim codes half a microsecond after valid first rises."""
     time = plot.scale.real
     valid = plot["v(valid)"].real
     high = valid > 0.5 * valid.max() if valid.max() > 0.8 else None
@@ -70,33 +71,42 @@ def first_raw(plot, temp):
     at = time[high.argmax()] + 0.5e-6
     if at > time[-1]:
         raise RuntimeError(f"the run at {temp} C ends before the first code settles")
-    value = float(plot["v(raw_value)"].real[time.searchsorted(at)])
-    if abs(value - round(value)) > 0.01:
-        raise RuntimeError(f"the raw code at {temp} C reads {value}, between two codes")
-    return round(value)
+    values = []
+    for name in ("raw", "trim"):
+        value = float(plot[f"v({name}_value)"].real[time.searchsorted(at)])
+        if abs(value - round(value)) > 0.01:
+            raise RuntimeError(f"the {name} code at {temp} C reads {value}, between two codes")
+        values.append(round(value))
+    return tuple(values)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    rooted_netlists(folder)
+    # Start every temperature from its operating point, so the settle phase of the power-up
+    # has nothing to wait for and the logic built with two settle cycles is simulated
+    rooted_netlists(folder, "canary_therm_cosim_settled.vvp")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
 
     # convert once at every temperature, each from its operating point
     print(f"sweep: {os.environ.get('SIGNOFF_CORNER')} at {TEMPS} C", flush=True)
     try:
         with ThreadPoolExecutor(JOBS) as pool:
-            raws = list(pool.map(lambda t: simulate(folder, header, netlist, t), TEMPS))
+            readings = list(pool.map(lambda t: simulate(folder, header, netlist, t), TEMPS))
     except RuntimeError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
-    for temp, raw in zip(TEMPS, raws):
+    raws = [raw for raw, _ in readings]
+    for temp, (raw, trim) in zip(TEMPS, readings):
+        print(f"sweep: {temp} C, raw {raw}, {raw} from 0 and {255 - raw} from 255, trim {trim}")
         print(f"raw_{'m' if temp < 0 else ''}{abs(temp)}c = {raw:.0f}")
 
     # one-point trim at 27 C and the design's fixed correction
     _, codes = table()
     errors = corrected_error(TEMPS, raws, codes)
+    for temp, error in zip(TEMPS, errors):
+        print(f"sweep: {temp} C reads {error:+.2f} C off after the trim at 27 C and the correction")
     value, index = worst(errors)
     print(f"sweep: worst error {value:+.2f} C at {TEMPS[index]} C")
     print(f"temp_error_c = {abs(value):.3f}")

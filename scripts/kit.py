@@ -9,14 +9,21 @@ RESCAP = {"tt": "typical", "sf": "typical", "fs": "typical", "ss": "high", "ff":
 PARAMETERS = {"typical": "nom", "high": "high", "low": "low"}
 
 
-def model_header(corner):
-    """Return the lines that load the kit's models at one process corner."""
+def model_header(corner, rescap=None):
+    """Return the lines that load the kit's models at one process corner.
+
+    The resistors and capacitors follow the process corner unless rescap names their own
+    corner (typical, high or low).
+    """
+    if rescap is None:
+        rescap = RESCAP[corner]
+    if rescap not in PARAMETERS:
+        raise ValueError(f"unknown resistor and capacitor corner '{rescap}'")
     if "PDK_ROOT" not in os.environ:
         raise RuntimeError("PDK_ROOT is not set")
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     if not kit.is_dir():
         raise RuntimeError(f"no kit models under {kit}")
-    rescap = RESCAP[corner]
     files = [
         f"continuous/parameters_fet_{corner}.spice",
         f"continuous/parameters_res_{PARAMETERS[rescap]}.spice",

@@ -12,3 +12,5 @@ The raw files are written by ngspice from `rawfiles.sp` into build/test_cases at
 The bus holds 5 from 0.5 us, valid rises at 1 us, and the bus changes to 6 at 3 us. Every edge takes 100 ns and starts on a sample, so a linear interpolation finds each crossing exactly.
 
 `comparator_models.sp` holds behavioural stand-ins for the kit's inverter and buffer and for the comparator and offset trim. The comparator's output follows V(INA) - V(INB) less the trim and a set offset, and the trim moves the trip point by a set step a code, so the staircase and trim-step decks can be run with known answers.
+
+`crossings_probe.sp` divides the supply by 1k over 3k, reads the temperature through a B source and drives 1 V into a kit `res_high_po`, so the crossings runner's supply, temperature and resistor corner can be checked against known answers. `crossings_broken.sp` holds a measure that can never succeed, which must fail the run.

@@ -8,7 +8,7 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth correction gmid transfer headroom settling trim_step_off pytest signoff test convert clean
+.PHONY: all rtl synth correction gmid transfer headroom settling trim_step_off crossings pytest signoff test convert clean
 
 all: rtl synth
 
@@ -61,6 +61,10 @@ headroom:
 
 settling:
 	$(PYTHON) scripts/settling.py
+
+# Each block's shortest bench at the crossings outside CI
+crossings: rtl
+	$(PYTHON) scripts/crossings.py
 
 # Convert with the trim forced one step off, at tt, ss_cold and ff_hot
 trim_step_off: rtl $(RTL_BUILD)/canary_therm_cosim_step_up.vvp $(RTL_BUILD)/canary_therm_cosim_step_down.vvp

@@ -9,10 +9,10 @@ lsupply feed vdd 1n
 
 * clock and enable through kit inverters
 * enable is high from the start, so the logic never sees a falling edge until it drops
-* from 30 to 32 us
+* from 45 to 47 us, after the 39.5 us in which a reset logic gives its first code
 vclock clock_source 0 pulse({vdd} 0 0.5u 5n 5n 495n 1u)
 xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-venable enable_source 0 pwl(0 0 30u 0 30.005u {vdd} 32u {vdd} 32.005u 0)
+venable enable_source 0 pwl(0 0 45u 0 45.005u {vdd} 47u {vdd} 47.005u 0)
 xenable enable_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
 * default offset 166, the typical raw code at 27 C, from tie cells
@@ -24,18 +24,20 @@ xdut vdd 0 clk en low high high low low high low high
 
 .control
 set num_threads=1
-save valid en raw0 code0
-tran 20n 75u
+save valid en raw0 code0 xdut.short
+tran 20n 88u
 
 * levels before enable first drops
-meas tran valid_before find v(valid) at=29u
-meas tran raw0_before find v(raw0) at=29u
-meas tran code0_before find v(code0) at=29u
-echo "before enable drops: valid $&valid_before V, raw0 $&raw0_before V, code0 $&code0_before V"
+* registers that en has never reset stay unknown in Icarus, and d_cosim hands them over as low
+meas tran valid_before find v(valid) at=44u
+meas tran short_before find v(xdut.short) at=44u
+meas tran raw0_before find v(raw0) at=44u
+meas tran code0_before find v(code0) at=44u
+echo "before enable drops: valid $&valid_before V, short $&short_before V, raw0 $&raw0_before V, code0 $&code0_before V"
 
 * first code after enable rises again
-meas tran enable_at when v(en)=0.8 rise=1 td=31u
-meas tran valid_at when v(valid)=1.2 rise=1 td=31u
+meas tran enable_at when v(en)=0.8 rise=1 td=46u
+meas tran valid_at when v(valid)=1.2 rise=1 td=46u
 let first_code_after_enable_us = (valid_at - enable_at) * 1e6
 echo "first_code_after_enable_us = $&first_code_after_enable_us"
 .endc

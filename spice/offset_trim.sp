@@ -24,7 +24,15 @@ XU1 BIT1 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=13 nf=2 ad=0.2436 as=0.24
 XU2 BIT2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=13 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
 XU3 BIT3 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=13 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
 XU4 BIT4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=13 nf=16 ad=1.949 as=1.949 pd=22.72 ps=22.72
-XU5 BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=13 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44
+* bit 5 is built of the same devices as bits 0 to 4 and the centre unit, because a merged
+* device of 32 fingers carries a few percent more or less than 32 units at ss and ff, which
+* moved the zero at code 32 by about 0.2 mV
+XU5A BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU5B BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=13 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XU5C BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=13 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XU5D BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=13 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
+XU5E BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=13 nf=16 ad=1.949 as=1.949 pd=22.72 ps=22.72
+XU5F BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * centre unit
 * one fixed unit on TRIMP puts the zero exactly at code 32

@@ -1,0 +1,368 @@
+#!/usr/bin/env python3
+"""Mismatch run of the core, steered array and outputs"""
+
+import argparse
+import math
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.temperature import LSB_C, corrected_error, worst  # noqa: E402
+from scripts.correction import table  # noqa: E402
+from scripts.kit import SPICEINIT, model_header  # noqa: E402
+
+SEEDS = list(range(1, 11))
+TEMPS = [-20, 0, 20, 27, 40, 60, 80, 100]
+TRIM_C = 27
+CORNER = "tt"
+VDD = 1.8
+BITS = 8
+FIXED_UNITS = 27
+JOBS = 4
+UNITS = r"XU\d|XFIX"
+NODES = {"va": "v(va)", "vb": "v(vb)"}
+
+# Void a point on any ngspice error and on a fallback to a transient operating point,
+# which can settle in another of the core's states
+FAILURE = re.compile(r"error|abort|too small|transient op started|no such", re.IGNORECASE)
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+def report(message):
+    print(message, flush=True)
+
+
+def split_fingers(text, names=UNITS):
+    """Return a netlist with the named multi-finger devices split into single-finger instances.
+
+    The kit draws one mismatch per instance, so a bit of 2^k unit fingers written as one
+    device would move all its units together. The split keeps the nets, so the fingers
+    of a bit still share their drain as in the schematic.
+    """
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        fingers = [field for field in fields if field.lower().startswith("nf=")]
+        if not fields or not re.fullmatch(names, fields[0], re.IGNORECASE) or fingers in ([], ["nf=1"]):
+            lines.append(line)
+            continue
+        if not re.fullmatch(r"nf=\d+", fingers[0], re.IGNORECASE):
+            raise ValueError(f"finger count is not a whole number: {line}")
+        count = int(fingers[0][3:])
+        parameters = {}
+        for field in fields[1:]:
+            if "=" in field:
+                key, value = field.split("=", 1)
+                parameters[key.lower()] = value
+        missing = {"w", "l", "ad", "as", "pd", "ps"} - set(parameters)
+        if missing:
+            raise ValueError(f"{fields[0]} gives no {', '.join(sorted(missing))}")
+        nets = [field for field in fields[1:] if "=" not in field]
+        if len(nets) != 5:
+            raise ValueError(f"{fields[0]} does not have four nets and a model")
+
+        # Share width and junctions among fingers
+        single = {key: float(parameters[key]) / count for key in ("w", "ad", "as", "pd", "ps")}
+        for finger in range(count):
+            lines.append(f"{fields[0]}_{finger} {' '.join(nets)} w={single['w']:.6g} l={parameters['l']} nf=1 "
+                         f"ad={single['ad']:.6g} as={single['as']:.6g} pd={single['pd']:.6g} ps={single['ps']:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def search_code(difference, bits=BITS):
+    """Return the code on which an ideal comparator's search ends, from VA - VB at a code.
+
+    A trial bit is kept when VA - VB is above zero, as the comparator's output is high
+    there and the straight search keeps the bit. The code is therefore the last one below
+    the crossing. An exact tie drops the bit here and keeps it in the swapped search, so
+    the converter's rounded mean would read the tie code, one above.
+    """
+    values = {}
+
+    def at(code):
+        if code not in values:
+            value = float(difference(code))
+            if not math.isfinite(value):
+                raise SearchError(f"VA - VB at code {code} is {value}")
+            values[code] = value
+        return values[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if at(trial) > 0:
+            code = trial
+
+    # Check the ends, because inside the range the code was a kept trial and the next one a dropped trial
+    if code == (1 << bits) - 1:
+        raise SearchError(f"VA is above VB at every code, {at(code):+.3g} V at code {code}")
+    if code == 0 and at(0) <= 0:
+        raise SearchError(f"VA is not above VB at code 0 ({at(0):+.3g} V), so the crossing is below the range")
+    return code
+
+
+def array_inl(fixed, bits, fixed_units=FIXED_UNITS):
+    """Return the array's integral nonlinearity in LSB at every code.
+
+    fixed is the current of the fixed bank into MB and bits are the currents of bits 0 up.
+    The LSB is the mean unit current of the whole array, so a common gain error of the
+    array, which the VA copy's ratio and the trim take up, is not counted.
+    """
+    try:
+        currents = np.array([fixed, *bits], dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"currents are not numbers: {fixed!r}, {bits!r}") from None
+    if currents.ndim != 1 or len(currents) < 2:
+        raise ValueError("need the fixed bank's current and at least one bit")
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise ValueError(f"currents must be finite and positive: {currents.tolist()}")
+
+    count = len(currents) - 1
+    lsb = currents.sum() / (fixed_units + 2 ** count - 1)
+    codes = np.arange(2 ** count)
+    steered = (codes[:, None] >> np.arange(count)) & 1
+    total = currents[0] + steered @ currents[1:]
+    return total / lsb - (fixed_units + codes)
+
+
+def largest(values):
+    """Return the largest magnitude and its index."""
+    value, index = worst(values)
+    return abs(value), index
+
+
+class Spice:
+    """One ngspice in pipe mode, holding one mismatch draw for all its operating points."""
+
+    def __init__(self, folder, deck, seed):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / "deck.sp").write_text(deck)
+        self.log = open(self.folder / "session.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+        # Seed before the deck is read, because the draws are made while it is parsed
+        try:
+            self.command([f"setseed {seed}", "source deck.sp"])
+        except RuntimeError:
+            self.close()
+            raise
+
+    def command(self, lines):
+        self.process.stdin.write("\n".join(lines) + "\necho @@end\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise RuntimeError(f"ngspice stopped, see {self.folder / 'session.log'}")
+            self.log.write(line)
+            if line.strip() == "@@end":
+                break
+            output.append(line.rstrip("\n"))
+        failed = [line for line in output if FAILURE.search(line)]
+        if failed:
+            raise RuntimeError(f"ngspice: {failed[0].strip()}, see {self.folder / 'session.log'}")
+        return output
+
+    def point(self, code, temp, probes):
+        """Return the probes' values at one array code and temperature."""
+        commands = []
+        for bit in range(BITS):
+            high = (code >> bit) & 1
+            commands += [f"alter VBIT{bit} dc={VDD * high}", f"alter VBITB{bit} dc={VDD * (1 - high)}"]
+        commands += [f"option temp={temp}", "op"]
+        names = list(probes)
+        for start in range(0, len(names), 20):
+            commands.append("echo values " + " ".join(f"$&{probes[name]}" for name in names[start:start + 20]))
+        commands.append("destroy all")
+
+        # Read the values back in order
+        fields = []
+        for line in self.command(commands):
+            if line.startswith("values "):
+                fields += line.split()[1:]
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise RuntimeError(f"unreadable values at code {code}, {temp} C, "
+                               f"see {self.folder / 'session.log'}") from None
+        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
+            raise RuntimeError(f"{len(values)} of {len(names)} values at code {code}, {temp} C, "
+                               f"see {self.folder / 'session.log'}")
+        return dict(zip(names, values))
+
+    def difference(self, code, temp):
+        values = self.point(code, temp, NODES)
+        return values["va"] - values["vb"]
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        try:
+            self.process.wait(timeout=60)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+
+def unit_names(netlist):
+    """Instance names of the fixed bank's units and of every bit's units in a split array."""
+    pattern = re.compile(rf"({UNITS})(_\d+)?\s", re.IGNORECASE)
+    return [line.split()[0] for line in netlist.splitlines() if pattern.match(line)]
+
+
+def group_units(currents, bits=BITS, fixed_units=FIXED_UNITS):
+    """Sum the units' currents into the fixed bank's and each bit's, checking every unit is there."""
+    fixed, sums, counts = 0.0, [0.0] * bits, [0] * bits
+    fixed_count = 0
+    for name, current in currents.items():
+        match = re.fullmatch(r"XFIX(_\d+)?|XU(\d)(_\d+)?", name, re.IGNORECASE)
+        if not match:
+            raise ValueError(f"{name} is not an array unit")
+        if match.group(0).upper().startswith("XFIX"):
+            fixed += current
+            fixed_count += 1
+        elif int(match.group(2)) < bits:
+            sums[int(match.group(2))] += current
+            counts[int(match.group(2))] += 1
+        else:
+            raise ValueError(f"{name} is past bit {bits - 1}")
+    if fixed_count != fixed_units or counts != [2 ** bit for bit in range(bits)]:
+        raise ValueError(f"found {fixed_count} fixed units and {counts} bit units")
+    return fixed, sums
+
+
+def deck(folder, mismatch):
+    header = model_header(CORNER)
+    if ".param MC_MM_SWITCH=0" not in header:
+        raise RuntimeError("the model header sets no MC_MM_SWITCH")
+    if mismatch:
+        header[header.index(".param MC_MM_SWITCH=0")] = ".param MC_MM_SWITCH=1"
+    units = folder / "mirror_array_units.sp"
+    units.write_text(split_fingers((ROOT / "spice" / "mirror_array.sp").read_text()))
+    lines = [f"* mismatch at {CORNER}, {VDD} V"] + header + [
+        f".include {ROOT / 'spice' / 'core.sp'}",
+        f".include {units}",
+        f".include {ROOT / 'spice' / 'startup.sp'}",
+        f"VDD vdd 0 {VDD}",
+        "XCORE vdd 0 va vb dump pg pg vcasc stack x core",
+        "XARRAY vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(BITS)) + " "
+        + " ".join(f"a{k}b" for k in range(BITS)) + " mirror_array",
+        "XSTART vdd 0 va stack pg x startup",
+    ]
+    lines += [f"VBIT{k} a{k} 0 0\nVBITB{k} a{k}b 0 {VDD}" for k in range(BITS)]
+    lines += [
+        ".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5",
+        # Converge tightly, because at the default reltol one operating point stopped 0.3 mV
+        # from the others, about half an LSB
+        ".option reltol=1e-6",
+        ".save v(va) v(vb)",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_sample(name, seed, folder, mismatch=True):
+    """Raw codes, the array's INL and the unit current sigma at every temperature for one draw."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck(folder, mismatch)
+    probes = {unit: f"@m.xarray.{unit.lower()}.msky130_fd_pr__pfet_01v8[id]"
+              for unit in unit_names((folder / "mirror_array_units.sp").read_text())}
+    spice = Spice(folder, text, seed)
+    raws, profiles, sigmas = [], [], []
+    try:
+        for temp in TEMPS:
+            # Search the crossing as the converter would
+            try:
+                raw = search_code(lambda code: spice.difference(code, temp))
+            except SearchError as error:
+                raise SearchError(f"{name} at {temp} C: {error}") from None
+            raws.append(raw)
+
+            # Read every unit's current at the crossing, which all reaches MB while its bit is steered there
+            currents = spice.point(raw, temp, probes)
+            fixed, bits = group_units(currents)
+            profiles.append(array_inl(fixed, bits))
+            values = np.array(list(currents.values()))
+            sigmas.append(values.std() / values.mean())
+            report(f"{name}: {temp} C raw {raw}, array INL {np.abs(profiles[-1]).max():.3f} LSB, "
+                   f"unit sigma {100 * sigmas[-1]:.2f} %")
+    finally:
+        spice.close()
+    return raws, profiles, sigmas
+
+
+def summary(name, raws, profiles, sigmas, codes):
+    """Per-sample figures: worst error after trim and correction, and the array's own part."""
+    error, at = largest(corrected_error(TEMPS, raws, codes))
+    inl = max(np.abs(profile).max() for profile in profiles)
+    trim = TEMPS.index(TRIM_C)
+    part, _ = largest([profile[raw] - profiles[trim][raws[trim]] for profile, raw in zip(profiles, raws)])
+    report(f"{name}: raw {', '.join(str(raw) for raw in raws)}; worst error {error:.2f} C at {TEMPS[at]} C; "
+           f"array INL {inl:.3f} LSB ({inl * LSB_C:.2f} C), {part:.3f} LSB ({part * LSB_C:.2f} C) "
+           f"at the crossings after the trim; unit sigma {100 * sigmas[trim]:.2f} % at {TRIM_C} C")
+    return error, inl * LSB_C, part * LSB_C
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "mismatch"))
+    parser.add_argument("--seeds", default=",".join(str(seed) for seed in SEEDS))
+    args = parser.parse_args()
+    out = Path(args.out)
+    seeds = [int(seed) for seed in args.seeds.split(",")]
+    _, codes = table()
+
+    # Run the draw-free reference and every seed, one ngspice each
+    runs = [("nominal", 1, False)] + [(f"seed {seed}", seed, True) for seed in seeds]
+    report(f"mismatch: {len(seeds)} seeds at {CORNER}, {VDD} V, {TEMPS} C, {JOBS} at a time")
+
+    def attempt(run):
+        name, seed, mismatch = run
+        try:
+            return run_sample(name, seed, out / name.replace(" ", "_"), mismatch)
+        except (RuntimeError, ValueError) as error:
+            report(f"mismatch: {error}")
+            return None
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        results = list(pool.map(attempt, runs))
+    if any(result is None for result in results):
+        report(f"mismatch: {sum(result is None for result in results)} of {len(runs)} runs failed")
+        return 1
+
+    # Trim, correct and summarise each sample
+    figures = [summary(name, *result, codes) for (name, _, _), result in zip(runs, results)]
+    errors, inls, parts = zip(*figures[1:])
+    error, at = largest(errors)
+    inl, inl_at = largest(inls)
+    part, part_at = largest(parts)
+    report(f"mismatch: worst error at seed {seeds[at]}, largest array INL at seed {seeds[inl_at]}, "
+           f"largest array part after the trim at seed {seeds[part_at]}")
+    report(f"mismatch: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} CPU-seconds in ngspice")
+    report(f"mismatch_temp_error_c = {error:.3f}")
+    report(f"array_inl_c = {inl:.3f}")
+    report(f"array_trimmed_inl_c = {part:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,3 +12,5 @@ The raw files are written by ngspice from `rawfiles.sp` into build/test_cases at
 The bus holds 5 from 0.5 us, valid rises at 1 us, and the bus changes to 6 at 3 us. Every edge takes 100 ns and starts on a sample, so a linear interpolation finds each crossing exactly.
 
 `comparator_models.sp` holds behavioural stand-ins for the kit's inverter and buffer and for the comparator and offset trim. The comparator's output follows V(INA) - V(INB) less the trim and a set offset, and the trim moves the trip point by a set step a code, so the staircase and trim-step decks can be run with known answers.
+
+`mismatch_stub.sp` stands in for the core and the steered array in the mismatch script's tests. VB rises by 1 mV a code, and a bit counts only when its A source is high and its B source low. VA falls by 1 mV a degree, so the crossing sits at code 166.5 at 27 C, 93.5 at 100 C and 213.5 at -20 C.

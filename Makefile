@@ -66,11 +66,11 @@ settling:
 crossings: rtl
 	$(PYTHON) scripts/crossings.py
 
-# Convert with the trim forced one step off, at tt, ss_cold and ff_hot
+# Convert near 27 C with the trim forced one step off, at tt (1.8 V), ss (1.62 V) and ff (1.98 V)
 trim_step_off: rtl $(RTL_BUILD)/canary_therm_cosim_step_up.vvp $(RTL_BUILD)/canary_therm_cosim_step_down.vvp
 	$(PYTHON) scripts/trim_step_off.py --corner tt
-	$(PYTHON) scripts/trim_step_off.py --corner ss_cold
-	$(PYTHON) scripts/trim_step_off.py --corner ff_hot
+	$(PYTHON) scripts/trim_step_off.py --corner ss
+	$(PYTHON) scripts/trim_step_off.py --corner ff
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

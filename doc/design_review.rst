@@ -29,8 +29,9 @@ Findings of the reviews
      - a 7-bit search has no range for process offset
      - blocker
      - 8-bit raw search, offset input holding the part's raw code at 27 C, code from the distance
-     - sweep bench prints the raw codes and raw_margin; the transfer sweep prints the raw codes
-       at -20, 27 and 100 C at five corners (41 to 220)
+     - sweep bench prints the raw code at each temperature and its distance from 0 and 255,
+       and raw_margin; the transfer sweep prints the raw codes at -20, 27 and 100 C at five
+       corners (41 to 220)
    * - 3
      - MN2 falls into triode at the low supply
      - blocker
@@ -47,8 +48,9 @@ Findings of the reviews
      - the trim residual re-lands at each power-up
      - major
      - each conversion is a straight and a swapped search, raw their rounded mean
-     - comp_trim (``--step-off``); the convert run with the trim forced one step off is not
-       built yet (pending: trim_step_off)
+     - ``make trim_step_off``: the trim forced one step up and down moves the mean code by
+       0.375 LSB at tt over eight temperatures an eighth of an LSB apart; the sweep bench prints
+       the trim code at each temperature
    * - 6
      - the slope-spread gate was too loose
      - major
@@ -96,8 +98,9 @@ Findings of the reviews
    * - 14
      - the first review's tests are not all built
      - major
-     - headroom and settling runs built; trim forced off, power-on reset and ripple phase not yet
-     - pending: trim_step_off, por, ripple_phase
+     - headroom, settling, trim forced one step off, power-on case and ripple phase built
+     - ``make headroom``, ``make settling``, ``make trim_step_off``, the power_on bench and
+       the phase-stepped ripple bench
    * - 15
      - a correction read in absolute raw acts as a slope error
      - blocker
@@ -120,8 +123,9 @@ Findings of the reviews
      - blocker
      - every unit always on, steered by a pfet pair that is also its cascode; unit 0.84/20 at
        1.5 % sigma
-     - ``make settling``; the mismatch run of core and array is not built yet (pending:
-       array_mismatch)
+     - ``make settling``; ``make mismatch`` (ten fixed-seed samples at tt, each array unit its
+       own draw): array part at most 0.38 C, 3 sigma estimated at 0.66 C against the plan's
+       0.4 C (pending: array_mismatch)
    * - 19
      - the CI budget needs shorter simulated time
      - major
@@ -141,15 +145,17 @@ Cases of the second review
    * - 1
      - Only en low resets the logic. On silicon en can rise with the supply, so the flip-flops
        never see a reset while powered.
-     - not built yet: a power-on reset or a stated integration requirement with its run
-       (pending: por)
+     - the README states an integration requirement (en low while VDD rises), and the power_on
+       bench shows that with en high from the start no code comes until en falls; the choice is
+       in the design notes
    * - 2
      - One clock of settling after a 64-code step leaves a few percent of the step.
      - changed by the new array: a step moves only VB, which settles in under 0.2 us at tt
        (design notes); ``make settling`` shows it at ss and -20 C
    * - 3
      - With a 1 MHz clock and 10 MHz ripple every decision meets the ripple at the same phase.
-     - not built yet (pending: ripple_phase)
+     - the ripple bench steps the phase by an eighth of the period from one conversion to the
+       next and prints the largest single-phase shift beside the mean
    * - 4
      - The skewed corners sf and fs can change the slope by several percent.
      - measured: +8.6 % (sf) and -8.6 % (fs) in the transfer sweep (pending: transfer_sf_fs)
@@ -157,3 +163,23 @@ Cases of the second review
      - The array's drains follow the supply while MP4's hardly moves.
      - every copy is cascoded from a VDD-referred bias, so the units' drains hold their VSD; the
        crossing moves 0.54 to 0.68 code at -20 C over 1.595 to 2.005 V (transfer sweep)
+
+Notes of the review without a failing case
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - note
+     - state
+   * - the comparator's input switches must conduct at the inputs' common mode at ss, -20 C
+       and at ff, 100 C on the low supply
+     - ``make crossings`` runs comp_staircase at ss, -20 C, 1.62 V and at ff, 100 C, 1.62 V,
+       each also with R and C at the other corner: no wrong decision at any of them
+   * - the preamplifier cannot use pfet_01v8 loads at that common mode
+     - the preamplifier's loads are lvt devices (``spice/comparator.sp``); the noise bench
+       gives a gain of 64 to 81 at the three corners
+   * - the ripple bench's 5 ns edges set the time step of the longest run
+     - the top's 18 pF MOS decoupling damps the 1 nH supply feed, which rang on every edge;
+       see the design notes and the run time in the README

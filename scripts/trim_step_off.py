@@ -17,7 +17,7 @@ from measure.codes import codes_after_valid, edges, read_bus  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 from scripts.kit import SPICEINIT, model_header, rooted_netlists, standard_cells  # noqa: E402
 
-CORNERS = {"tt": ("tt", 27, 1.8), "ss_cold": ("ss", -20, 1.62), "ff_hot": ("ff", 100, 1.98)}
+CORNERS = {"tt": ("tt", 1.8), "ss": ("ss", 1.62), "ff": ("ff", 1.98)}
 CELLS = ["core", "mirror_array", "startup", "comparator", "offset_trim"]
 BUILDS = {0: "canary_therm_cosim.vvp", 1: "canary_therm_cosim_step_up.vvp", -1: "canary_therm_cosim_step_down.vvp"}
 RAW_BITS = [f"v(raw{k})" for k in range(8)]
@@ -42,7 +42,7 @@ def fixture():
 
 
 def deck(corner, temp, folder):
-    process, _, vdd = CORNERS[corner]
+    process, vdd = CORNERS[corner]
     lines = [f"convert at {corner} with the trim moved"] + model_header(process)
     lines += [f".temp {temp}", f".param vdd={vdd}"]
     lines += [f".include {ROOT / 'spice' / (cell + '.sp')}" for cell in CELLS]
@@ -65,7 +65,7 @@ def simulate(corner, temp, step):
     (folder / "convert.log").write_text(log)
     if result.returncode != 0 or re.search(r"(?m)^\s*Error|Unable to open|mismatched XSPICE", log):
         raise RuntimeError(f"ngspice failed at {corner}, {temp} C, trim {step:+d}, see {folder / 'convert.log'}")
-    return readings(read_raw(folder / "convert.raw")[0], CORNERS[corner][2])
+    return readings(read_raw(folder / "convert.raw")[0], CORNERS[corner][1])
 
 
 def readings(plot, supply):

@@ -21,15 +21,10 @@ XLOGIC VDD VSS CLK EN COMP OFF0 OFF1 OFF2 OFF3 OFF4 OFF5 OFF6 OFF7
 + A0 A1 A2 A3 A4 A5 A6 A7 A0B A1B A2B A3B A4B A5B A6B A7B T0 T1 T2 T3 T4 T5 SWAP SHORT
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RAW0 RAW1 RAW2 RAW3 RAW4 RAW5 RAW6 RAW7 VALID canary_therm_ctrl
 
-* MOS decoupling from kit cells
-XDECAP0 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
-XDECAP1 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
-XDECAP2 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
-XDECAP3 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
-XDECAP4 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
-XDECAP5 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
-XDECAP6 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
-XDECAP7 VSS VSS VDD VDD sky130_fd_sc_hd__decap_12
+* MOS decoupling
+* about 18 pF of gate puts sqrt(L/C) of a 1 nH supply feed near 7 ohm, under its series
+* resistance, so edges on the supply do not ring on the die
+XDECAP VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=470 l=5 nf=94 ad=136 as=136 pd=1128 ps=1128
 
 * wire estimates
 CWVA2 VA VSS 30f

@@ -149,7 +149,7 @@ Fix: a long nfet_01v8 (1/4 um) in the start-up circuit, gated by the same sense 
 
 Failure: with the default reltol of 1e-3, the trim search of comp_trim ended at code 0 and a held staircase of -2 to +2 mV gave decisions that changed from level to level at random; an alternating input of +-0.3, +-1 and +-0.1 mV was decided wrongly in 5 of 12 cycles, though the preamplifier output split by the expected +-1.2, +-4 and +-0.4 mV (scratch transient of comparator and trim, tt, no mismatch). The StrongARM latch resolves within about 5 ns of the clock edge, and a 4 mV preamplifier output is about 0.2 % of the node swing, below the default tolerance of the time step, so each decision followed the step history of the run. The convert bench's two successive codes (51 and 48) disagreed for the same reason.
 Fix, first cut: `reltol=1e-4` for every simulation, in the sign-off configuration's [spice] options. The same alternating input was then decided correctly in 12 of 12 cycles, at about twice the run time.
-Fix, present comparator: a two-stage nfet-input preamplifier with a gain of 64 to 81 (noise bench at the three corners), so the latch sees tens of millivolts, and `reltol=1e-4` is gone from the configuration. The staircase bench (`comp_staircase`) decides +-0.1 to +-1 mV right in every cycle at tt, ss_cold and ff_hot at the default tolerance.
+Fix, present comparator: a two-stage nfet-input preamplifier with a gain of 64 to 81 (noise bench at the three corners), so the latch sees tens of millivolts, and `reltol=1e-4` is gone from the configuration. The staircase bench (`comp_staircase`) decides +-0.1 to +-1 mV right in every cycle at tt, ss_cold and ff_hot at the default tolerance. That held until trim bit 5 became one merged device; see "Trim code 32 moved off zero at ss and ff" below.
 
 ## The comparator bench passed without its logic
 
@@ -186,3 +186,36 @@ Fix: the logic's KEEP_LEVEL is 1. The same run then gave raw 167 and code 49, an
 
 Failure: in the first whole sign-off run of this revision the sweep stopped at ss_cold with "raw codes must be whole numbers", because ngspice wrote the raw code's reader output at -20 C as 210.9999999998.
 Fix: the sweep rounds each raw code and fails only when it lies more than 0.01 from a whole code. The sweep at ss_cold then gave 0.94 C (`signoff sim signoff/canary_therm.toml sweep --corner ss_cold`).
+
+## Trim code 32 moved off zero at ss and ff
+
+Failure: the first run of `make crossings` found comp_staircase deciding 6 of its levels wrong at every condition, and `signoff sim` found the same at ss_cold and ff_hot. trim_step put code 32 at +0.23 mV (ss, -20 C) and -0.22 mV (ff, 100 C) from zero, against -0.014 mV at tt. Bit 5 had become one nfet of 32 fingers to save run time, and in the kit's models a device of many narrow fingers does not carry the current of as many separate units, by a ratio that moves with the corner (0.78 of 32 separate units at tt, 0.74 at ss and -20 C, 0.79 at ff and 100 C, scratch operating points). Bit 5 then no longer balanced bits 0 to 4 and the centre unit.
+Fix: bit 5 is built of the same devices as bits 0 to 4 and one more unit. `make crossings` then gives no staircase error at any condition and puts code 32 within -0.013 to -0.016 mV of zero. In the converter the power-up search had absorbed the offset, so no row moved.
+
+## Power-on with en already high
+
+Case 1 of the project's second review: on silicon en can rise with the supply, so the registers would never see a reset while powered. The IP has no power-on reset of its own, and the integration requirement in the README asks for en to be held low while VDD rises, which a CPU register cleared by the die's own power-on reset does. A detector in the IP would add a second threshold that must track 1.62 V over the corners and draw current from the shared supply, for a case that the die's reset already covers.
+The `power_on` bench shows what the IP does without that reset (`signoff sim signoff/canary_therm.toml power_on --corner tt`, schematic). With the supply up and en high from the start, the logic in Icarus never leaves its unknown state, which d_cosim hands over as low, so valid is still low at 44 us, where a reset logic has given its first code at 39.5 us. After en falls and rises the first code comes 39.5 us later. On silicon the registers start at arbitrary values, so the logic could show a stale code with valid high, or stop in a search whose trial bit is zero, until en falls.
+
+## The trim residual after the two searches
+
+`make trim_step_off` converts at eight temperatures an eighth of an LSB apart near 27 C, with the trim as searched and forced one step up and one step down (a bench-side wrapper moves the trim after the search). At tt the mean of the two codes moves by +0.375 LSB on average for either step, and by a whole LSB at one of the eight temperatures (schematic). The straight and swapped searches cancel the residual offset in their sum, but raw rounds an odd sum up, and a residual of d LSB makes the sum odd over a fraction 2|d| of the temperatures, so the mean code rises by |d|. A trim step is about half an LSB, which bounds the change at 0.5 LSB.
+
+## The ripple met every decision at one phase
+
+Case 3 of the project's second review: a 10 MHz ripple on a 1 MHz clock meets every decision at the same phase, so eight conversions under ripple repeat one case. The ripple bench now steps the ripple's phase by an eighth of its period from one conversion to the next and prints the largest single-phase shift beside the mean. Before the change the figure was 0, 1 and 1 LSB at tt, ss_cold and ff_hot (one phase). Stepped, it is 0.375 LSB at each corner, and the largest single-phase shift is 1 LSB at each (`signoff sim signoff/canary_therm.toml ripple --corner C`, schematic, with the kit decoupling cells). With the MOS decoupling of the next note the tt run gives the same sixteen codes.
+
+## Mismatch of the array and the core
+
+`make mismatch` runs the core, the steered array and the outputs at tt and 1.8 V over ten fixed-seed samples, each array unit split into its own instance so that it draws its own mismatch, and finds the raw code at eight temperatures with an ideal comparator. After the one-point trim and the fixed correction the largest error is 1.875 C (seed 4, at 100 C), against 0.94 C without mismatch. The array's own part, its integral nonlinearity at each crossing less that at the 27 C code, is at most 0.38 C over the ten samples, with a unit current sigma of 1.25 to 1.45 % at 27 C (schematic).
+The plan budgets 0.4 C for the array at 3 sigma. From the measured unit sigma, 3 sigma is about 0.43 LSB at the -20 C crossing and 0.59 LSB at the 100 C crossing (variance estimate, not printed by the script). The raw code moves 1.5 C a code near -20 C and 0.55 C a code near 100 C, so that is about 0.66 C and 0.32 C. Meeting 0.4 C at -20 C needs a unit sigma near 0.85 %, about 2.7 times the unit's gate area at its present density. pfet_01v8 is modelled only up to L = 20 um, wider units at the same current gain less because their gm/ID rises, and 2.7 times the array current would take the supply current to about 58 uA against 60. The units are therefore not resized in this revision, and the item stays open.
+The larger part is the core's. A mismatch of the ratio between the VA copy and the array moves the crossing in M, and because the code is linear in M = 27 + code, the one-point trim leaves it as a slope error of about the shift over 193 codes. Seed 4 moves the 27 C code by -5, about 2.6 %, which gives the 1.88 C at 100 C. The plan's accuracy budget has no line for it.
+
+## Supply edges rang on the die
+
+Failure: the ripple bench took about 620 CPU-s a corner and convert about 65 CPU-s at tt. The 10 ohm and 1 nH supply feed against the 0.46 pF of the eight kit decoupling cells forms a resonance near 7 GHz with a Q near 5 (estimate), and every supply and clock edge makes ngspice follow it in picosecond steps. In a scratch run of 40 us of the converter at tt under ripple, 20 pF from VDD to VSS cut the CPU time from 130 s to 79 s.
+Fix: one nfet_01v8 MOS capacitor of 470/5 um (about 18 pF of gate) replaces the cells in the top, so sqrt(L/C) is about 7 ohm, under the feed's 10 ohm. The ripple bench then takes 370 CPU-s at tt and gives the same sixteen codes, and convert takes 29 CPU-s and gives the same codes and 33.7 uA (`signoff sim`, tt, schematic). The supply's RC corner stays near 0.2 ns, so the ripple that reaches the die is not filtered.
+
+## The sweep waited for a settled core
+
+The sweep starts every temperature from its operating point, but the logic still spent its 16 settle cycles before the trim search, a third of each run. The sweep now simulates the logic built with two settle cycles, as comp_trim does. At tt it gives the same eight raw codes in 210 CPU-s instead of about 330 (`signoff sim signoff/canary_therm.toml sweep --corner tt`, schematic).

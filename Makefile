@@ -8,7 +8,7 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth correction gmid transfer headroom settling trim_step_off crossings pytest signoff test convert clean
+.PHONY: all rtl synth correction gmid transfer headroom settling trim_step_off crossings mismatch pytest signoff test convert clean
 
 all: rtl synth
 
@@ -61,6 +61,10 @@ headroom:
 
 settling:
 	$(PYTHON) scripts/settling.py
+
+# Ten fixed-seed mismatch samples of the core, array and outputs at tt and eight temperatures
+mismatch:
+	$(PYTHON) scripts/mismatch.py
 
 # Each block's shortest bench at the crossings outside CI
 crossings: rtl

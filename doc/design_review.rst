@@ -176,7 +176,8 @@ Notes of the review without a failing case
    * - the comparator's input switches must conduct at the inputs' common mode at ss, -20 C
        and at ff, 100 C on the low supply
      - ``make crossings`` runs comp_staircase at ss, -20 C, 1.62 V and at ff, 100 C, 1.62 V,
-       each also with R and C at the other corner: no wrong decision at any of them
+       each also with R and C at the other corner: no wrong decision at any of them; the project's
+       row comparator_staircase holds the same bench at the three CI corners
    * - the preamplifier cannot use pfet_01v8 loads at that common mode
      - the preamplifier's loads are lvt devices (``spice/comparator.sp``); the noise bench
        gives a gain of 64 to 81 at the three corners

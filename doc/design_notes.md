@@ -190,7 +190,7 @@ Fix: the sweep rounds each raw code and fails only when it lies more than 0.01 f
 ## Trim code 32 moved off zero at ss and ff
 
 Failure: the first run of `make crossings` found comp_staircase deciding 6 of its levels wrong at every condition, and `signoff sim` found the same at ss_cold and ff_hot. trim_step put code 32 at +0.23 mV (ss, -20 C) and -0.22 mV (ff, 100 C) from zero, against -0.014 mV at tt. Bit 5 had become one nfet of 32 fingers to save run time, and in the kit's models a device of many narrow fingers does not carry the current of as many separate units, by a ratio that moves with the corner (0.78 of 32 separate units at tt, 0.74 at ss and -20 C, 0.79 at ff and 100 C, scratch operating points). Bit 5 then no longer balanced bits 0 to 4 and the centre unit.
-Fix: bit 5 is built of the same devices as bits 0 to 4 and one more unit. `make crossings` then gives no staircase error at any condition and puts code 32 within -0.013 to -0.016 mV of zero. In the converter the power-up search had absorbed the offset, so no row moved.
+Fix: bit 5 is built of the same devices as bits 0 to 4 and one more unit. `make crossings` then gives no staircase error at any condition and puts code 32 within -0.013 to -0.016 mV of zero. In the converter the power-up search had absorbed the offset, so no row moved. The case is kept as the project's own row, comparator_staircase, which holds the staircase bench to no wrong decision at every corner.
 
 ## Power-on with en already high
 
@@ -208,7 +208,7 @@ Case 3 of the project's second review: a 10 MHz ripple on a 1 MHz clock meets ev
 ## Mismatch of the array and the core
 
 `make mismatch` runs the core, the steered array and the outputs at tt and 1.8 V over ten fixed-seed samples, each array unit split into its own instance so that it draws its own mismatch, and finds the raw code at eight temperatures with an ideal comparator. After the one-point trim and the fixed correction the largest error is 1.875 C (seed 4, at 100 C), against 0.94 C without mismatch. The array's own part, its integral nonlinearity at each crossing less that at the 27 C code, is at most 0.38 C over the ten samples, with a unit current sigma of 1.25 to 1.45 % at 27 C (schematic).
-The plan budgets 0.4 C for the array at 3 sigma. From the measured unit sigma, 3 sigma is about 0.43 LSB at the -20 C crossing and 0.59 LSB at the 100 C crossing (variance estimate, not printed by the script). The raw code moves 1.5 C a code near -20 C and 0.55 C a code near 100 C, so that is about 0.66 C and 0.32 C. Meeting 0.4 C at -20 C needs a unit sigma near 0.85 %, about 2.7 times the unit's gate area at its present density. pfet_01v8 is modelled only up to L = 20 um, wider units at the same current gain less because their gm/ID rises, and 2.7 times the array current would take the supply current to about 58 uA against 60. The units are therefore not resized in this revision, and the item stays open.
+The plan budgets 0.4 C for the array at 3 sigma. From the measured unit sigma, 3 sigma is about 0.43 LSB at the -20 C crossing and 0.59 LSB at the 100 C crossing (variance estimate, not printed by the script). The raw code moves 1.5 C a code near -20 C and 0.55 C a code near 100 C, so that is about 0.66 C and 0.32 C. Meeting 0.4 C at -20 C needs a unit sigma near 0.85 %, about 2.7 times the unit's gate area at its present density. pfet_01v8 is modelled only up to L = 20 um, wider units at the same current gain less because their gm/ID rises, and 2.7 times the array current would take the supply current to about 58 uA against 60. A unit of two 0.84/20 devices in series was tried in a scratch study (tt, 50 nA, 60 fixed-seed pairs): its current sigma is 0.69 % against 1.54 % for the single unit, and at ss, -20 C it reaches 98 % of its current at 0.24 V against 0.21 V. Its VSG is about 90 mV higher, though, and the loop diode must be built alike to keep the copies' gain, so PG, the follower and MN2's cascode all move down by that much, and MN2's 0.14 V of margin at ss, -20 C and 1.595 V would fall to about 0.05 V. The units are therefore not resized in this revision, and the item stays open; a stacked unit with a lower follower threshold is the next candidate.
 The larger part is the core's. A mismatch of the ratio between the VA copy and the array moves the crossing in M, and because the code is linear in M = 27 + code, the one-point trim leaves it as a slope error of about the shift over 193 codes. Seed 4 moves the 27 C code by -5, about 2.6 %, which gives the 1.88 C at 100 C. The plan's accuracy budget has no line for it.
 
 ## Supply edges rang on the die

@@ -42,6 +42,8 @@ meas tran high_code find code_value at=high_at
 let code_change_lsb = abs(high_raw - low_raw)
 echo "low_code = $&low_code"
 echo "high_code = $&high_code"
+echo "low_raw = $&low_raw"
+echo "high_raw = $&high_raw"
 echo "code_change_lsb = $&code_change_lsb"
 .endc
 .end

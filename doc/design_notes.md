@@ -219,3 +219,8 @@ Fix: one nfet_01v8 MOS capacitor of 470/5 um (about 18 pF of gate) replaces the 
 ## The sweep waited for a settled core
 
 The sweep starts every temperature from its operating point, but the logic still spent its 16 settle cycles before the trim search, a third of each run. The sweep now simulates the logic built with two settle cycles, as comp_trim does. At tt it gives the same eight raw codes in 210 CPU-s instead of about 330 (`signoff sim signoff/canary_therm.toml sweep --corner tt`, schematic).
+
+## The start-up bench timed the ramp on the die
+
+Failure: after the MOS decoupling went in, the first clean-clone run of `.ci/run` gave first_code_time as 16.0 us at ss_cold against 38.5 us at the other corners, with valid at the same 39.5 us. The bench timed the ramp where VDD reaches 1.62 V on the die. At ss_cold the ramp ends at exactly 1.62 V, and the die settles 0.4 mV lower, the current's drop across the 10 ohm feed, so the crossing came from a later glitch at 23.5 us. Before, the feed's ringing had carried the die over 1.62 V at the end of the ramp.
+Fix: the bench times the ramp at the source side of the feed, where it reaches 1.62 V at 1 us at ss_cold. `signoff sim signoff/canary_therm.toml startup --corner ss_cold` then gives 38.5 us.

@@ -49,8 +49,8 @@ Findings of the reviews
      - major
      - each conversion is a straight and a swapped search, raw their rounded mean
      - ``make trim_step_off``: the trim forced one step up and down moves the mean code by
-       0.375 LSB at tt over eight temperatures an eighth of an LSB apart; the sweep bench prints
-       the trim code at each temperature
+       0.375 LSB at tt and 0.25 LSB at ss and ff over eight temperatures an eighth of an LSB
+       apart; the sweep bench prints the trim code at each temperature
    * - 6
      - the slope-spread gate was too loose
      - major

@@ -63,15 +63,15 @@ en is the logic's only reset. You must hold en low while VDD rises and until VDD
 
 ## Results
 
-All figures come from the schematic. The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 91abc5f with an empty HOME (8 cores); its verdict was SIGNOFF OPEN, with every failed item on the pending list, and `.ci/run` exited 0.
+All figures come from the schematic. The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 3ce997d with an empty HOME (8 cores). Its verdict was SIGNOFF OPEN with every failed item on the pending list, and `.ci/run` exited 0.
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | convert_typical | 0.13 LSB (code 50, raw 166) | (tt only) | (tt only) | at most 8 LSB |
-| convert_valid | 1 (50, 50) | 1 (0, 0; raw 211) | 1 (127, 127; raw 60) | at least 1 |
+| convert_valid | 1 (50, 50) | 1 (0, 0; raw 210) | 1 (127, 127; raw 59) | at least 1 |
 | temp_error | 0.94 C | 0.94 C | 0.94 C | at most 3.0 C (stretch 2.0 C) |
-| supply_code_change, -20 and 100 C | 1, 0 LSB | 1, 0 LSB | 0, 0 LSB | at most 1 LSB |
-| ripple_code_shift | 0 LSB | 1 LSB | 1 LSB | at most 1 LSB |
+| supply_code_change, -20 and 100 C | 1, 0 LSB | 0, 0 LSB | 0, 0 LSB | at most 1 LSB |
+| ripple_code_shift (largest single phase) | 0.375 LSB (1) | 0.5 LSB (1) | 0.5 LSB (1) | at most 1 LSB |
 | supply_current | 33.7 uA | (tt only) | (tt only) | at most 60 uA |
 | first_code_time | 38.6 us | 38.5 us | 38.7 us | at most 150 us |
 | core_ramp_start | 7.6e-5 % | 1.3e-4 % | 9.0e-5 % | at most 1 % |
@@ -79,12 +79,24 @@ All figures come from the schematic. The corner figures come from the whole `sig
 | return_map, codes 0, 128, 255 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | exactly 1 |
 | core_loop_gain | 0.327 | 0.265 | 0.544 | at most 0.9 |
 | comparator_offset, 30 samples at tt | largest 0.625 mV | | | at most 1.0 mV |
-| comparator_noise (stretch, an estimate from .noise) | 0.126 mV rms | 0.119 mV rms | 0.148 mV rms | at most 0.3 mV rms |
+| comparator_noise (stretch, an estimate from .noise) | 0.126 mV rms | 0.119 mV rms | 0.149 mV rms | at most 0.3 mV rms |
+| comparator_staircase (the project's own row) | 0 | 0 | 0 | no wrong decision |
 | model_agreement and the logic's rows | not built (pending) | | | |
 
-The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. The raw codes run from 201 to 67 at tt, 211 to 75 at ss_cold and 193 to 60 at ff_hot, at least 44 codes from either end. The largest error is the output code's own rounding, including 100 C, which reads as code 127 (99.06 C). The supply and ripple rows compare raw codes, because the output code clips at both temperature ends. supply_code_change and ripple_code_shift meet their limit with no margin at ss_cold and ff_hot.
+The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. The raw codes run from 201 to 67 at tt, 210 to 75 at ss_cold and 193 to 59 at ff_hot, at least 45 codes from either end, and the searched trim code is 32 at every temperature and corner. The largest error is the output code's own rounding. The supply and ripple rows compare raw codes, because the output code clips at both temperature ends. Under ripple, the eight phases give raw codes one above the quiet code at three (tt), four (ss_cold) and four (ff_hot) of the eight phases.
 
-The whole run took 4932 CPU-seconds (82 CPU-minutes: 4862 s user and 70 s system, the CPU time of `make test` that `.ci/run` prints) and 17.6 minutes of wall time on 8 cores, against the 90 CPU-minute budget. A second run of `.ci/run` on a clean clone of commit c37f6d4, which changes only documents and a measurement helper's input checks, gave the same figure for every row in 4391 CPU-seconds (73 CPU-minutes) and 15 minutes. A third, on a clean clone of commit 7ec56a8 (one helper for the logic wrapper, and documents), gave the same figures again but took 5493 CPU-seconds (92 CPU-minutes) and 17.6 minutes, over the budget. The same benches thus vary by a quarter in CPU time from run to run on this machine, and the budget is not met with any margin (pending: ci_time). A whole converter costs about 1.1 CPU-seconds per simulated microsecond at tt (convert), and about 2 under the ripple's 5 ns edges.
+The run took 2644 CPU-seconds (44 CPU-minutes: 2602 s user and 42 s system, the CPU time of `make test` that `.ci/run` prints) and 7.7 minutes of wall time on 8 cores, against the 90 CPU-minute budget. A run on commit 52f6212, which timed the start-up ramp on the die, took 2434 CPU-seconds and 7.3 minutes. The 18 pF of MOS decoupling in the top halved the cost of a simulated microsecond (design notes), and the sweep runs the logic built with two settle cycles, because it starts from the operating point.
+
+### Runs outside CI
+
+Each of these was run once on the schematic at commit 3ce997d or at a commit with the same blocks, and its figures are as printed.
+
+| run | result |
+|---|---|
+| `make mismatch` (ten fixed-seed samples at tt and 1.8 V, each array unit its own draw, ideal comparator) | largest error after the one-point trim and the fixed correction 1.875 C (seed 4, at 100 C), against 0.94 C without mismatch; the array's own part at most 0.38 C, unit sigma 1.25 to 1.45 %; 3 sigma of the array estimated at 0.66 C at -20 C against the plan's 0.4 C (pending) |
+| `make trim_step_off` (eight temperatures from 27.0 to 27.8 C, trim one step up and down) | the mean code moves by 0.375 LSB at tt, 0.25 LSB at ss (1.62 V) and 0.25 LSB at ff (1.98 V), and by one LSB at two or three of the eight temperatures |
+| `make crossings` (core_zero, comp_staircase, trim_step, convert) | at ss, -20 C, 1.62 V and at ff, 100 C, 1.62 V, each also with R and C at the other corner: core_zero at most 1.4e-3 %, no wrong staircase decision, trim zero within 0.017 mV of 0 with 0.52 to 0.55 mV steps, convert valid with codes 0 (raw 210) and 127 (raw 59) |
+| `signoff sim signoff/canary_therm.toml power_on --corner tt` | with en high from power-up, no code by 44 us; after en falls and rises, the first code 39.5 us later |
 
 The transfer sweep (`make transfer`, commit 91abc5f, schematic) gives 0.92 to 1.05 mV per LSB, a slope within +0.46 % (ss) and -0.23 % (ff) of typical, and 0.10, 0.64 and 0.35 C after the trim and correction at tt, ss and ff. At sf and fs the slope is +8.6 and -8.6 %, which the plan's gate does not allow (pending). The crossing moves by 0.54 to 0.68 code at -20 C for 1.595 to 2.005 V. `make headroom` finds every unit at least 0.15 V and MN2 0.14 V above VDsat at ss, -20 C and 1.595 V, and three places under the 0.1 V margin (pending). `make settling` finds every single trial settled to half an LSB within 72 ns at ss, -20 C and 1.62 V. The transfer choice, its three attempts and every design failure are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`; what is open is in `signoff/pending`.
 

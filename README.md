@@ -131,8 +131,8 @@ Longer runs are make targets outside CI:
 
 - `spice/`: the blocks, one subcircuit a file, with the reason for each size beside the device
 - `rtl/`: the logic and its generated correction
-- `benches/`: the benches of the sign-off rows
+- `benches/`: the benches of the sign-off rows, the power-on bench, and the logic wrapper that moves the trim for `make trim_step_off`
 - `measure/`: the raw-file reader and the crossing, code, temperature, transfer and return-map measurements, with tests in `tests/`
-- `scripts/`: the transfer study and sweep, the correction generator, gm/ID tables and the kit's model header
+- `scripts/`: the transfer study and sweep, the correction generator, gm/ID tables, the headroom, settling, mismatch, crossing and trim-step runs, and the kit's model header
 - `signoff/`: the sign-off configuration, the locked limits (an unchanged copy) and the pending list
 - `doc/`: design notes and the design review table

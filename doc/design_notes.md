@@ -208,7 +208,7 @@ Case 3 of the project's second review: a 10 MHz ripple on a 1 MHz clock meets ev
 ## Mismatch of the array and the core
 
 `make mismatch` runs the core, the steered array and the outputs at tt and 1.8 V over ten fixed-seed samples, each array unit split into its own instance so that it draws its own mismatch, and finds the raw code at eight temperatures with an ideal comparator. After the one-point trim and the fixed correction the largest error is 1.875 C (seed 4, at 100 C), against 0.94 C without mismatch. The array's own part, its integral nonlinearity at each crossing less that at the 27 C code, is at most 0.38 C over the ten samples, with a unit current sigma of 1.25 to 1.45 % at 27 C (schematic).
-The plan budgets 0.4 C for the array at 3 sigma. From the measured unit sigma, 3 sigma is about 0.43 LSB at the -20 C crossing and 0.59 LSB at the 100 C crossing (variance estimate, not printed by the script). The raw code moves 1.5 C a code near -20 C and 0.55 C a code near 100 C, so that is about 0.66 C and 0.32 C. Meeting 0.4 C at -20 C needs a unit sigma near 0.85 %, about 2.7 times the unit's gate area at its present density. pfet_01v8 is modelled only up to L = 20 um, wider units at the same current gain less because their gm/ID rises, and 2.7 times the array's units in parallel at the same density would take the supply current to about 58 uA against 60. A unit of two 0.84/20 devices in series was tried instead. In a scratch study (tt, 50 nA, 60 fixed-seed pairs) its current sigma is 0.69 % against 1.54 % for the single unit, enough for about 0.33 C at 3 sigma, and at ss and -20 C it reaches 98 % of its current at 0.24 V against 0.21 V. With every mirror device on PG built that way (MP3, MP4, the VA copy, the fixed bank and the bits, so that the copies keep their gain), `scripts/headroom.py` at ss, -20 C and 1.595 V gives MN2 the same 0.138 V, its cascode 0.183 V instead of 0.285 V, and the units' upper devices only 0.068 to 0.094 V above VDsat, with the lower devices taking about 0.07 V in triode (scratch copy of the blocks, schematic). At code 255, where VB is 1.10 V, the 0.495 V from VDD to VB cannot hold a stacked unit and its steering cascode with 0.1 V of margin each, which design review finding 3 asks for. Neither way meets both the mismatch budget and the headroom gate, so the units are not resized in this revision and the item stays open. A lower VB at the top code, from a wider MB and a matching change of the transfer, is the next candidate.
+The plan budgets 0.4 C for the array at 3 sigma. From the measured unit sigma, 3 sigma is about 0.43 LSB at the -20 C crossing and 0.59 LSB at the 100 C crossing (variance estimate, not printed by the script). The raw code moves 1.5 C a code near -20 C and 0.55 C a code near 100 C, so that is about 0.66 C and 0.32 C. Meeting 0.4 C at -20 C needs a unit sigma near 0.85 %, about 2.7 times the unit's gate area at its present density. pfet_01v8 is modelled only up to L = 20 um, wider units at the same current gain less because their gm/ID rises, and 2.7 times the array's units in parallel at the same density would take the supply current to about 58 uA against 60. A unit of two 0.84/20 devices in series was tried instead. In a scratch study (tt, 50 nA, 60 fixed-seed pairs) its current sigma is 0.69 % against 1.54 % for the single unit, enough for about 0.33 C at 3 sigma, and at ss and -20 C it reaches 98 % of its current at 0.24 V against 0.21 V. With every mirror device on PG built that way (MP3, MP4, the VA copy, the fixed bank and the bits, so that the copies keep their gain), `scripts/headroom.py` at ss, -20 C and 1.595 V gives MN2 the same 0.138 V, its cascode 0.183 V instead of 0.285 V, and the units' upper devices only 0.068 to 0.094 V above VDsat, with the lower devices taking about 0.07 V in triode (scratch copy of the blocks, schematic). At code 255, where VB is 1.10 V, the 0.495 V from VDD to VB cannot hold a stacked unit and its steering cascode with 0.1 V of margin each, which design review finding 3 asks for. A third way moved the copies' cascode biases down to give the stacked units more room (VCASC diode 0.7/1 and VCASA diode 1.0/1 instead of 1.5/1, same scratch copy and script): the units then keep 0.10 to 0.14 V at every code, but the VA copy and its cascode share 0.20 V between them (0.103 and 0.098 V), and the VB-side steering cascodes fall to 0.03 V at code 255, from 0.07 V. None of the three ways meets both the mismatch budget and the headroom gate, so the units are not resized in this revision and the item stays open. A lower VB at the top code, from a wider MB and a matching change of the transfer, is the next candidate.
 The larger part is the core's. A mismatch of the ratio between the VA copy and the array moves the crossing in M, and because the code is linear in M = 27 + code, the one-point trim leaves it as a slope error of about the shift over 193 codes. Seed 4 moves the 27 C code by -5, about 2.6 %, which gives the 1.88 C at 100 C. The plan's accuracy budget has no line for it.
 
 ## Supply edges rang on the die

@@ -28,13 +28,12 @@ $(RTL_BUILD)/canary_therm_cosim_settled.vvp: $(COSIM_SOURCES)
 # The logic with its trim moved one step after the search, for trim_step_off
 STEP_SOURCES := $(COSIM_SOURCES) benches/canary_therm_cosim_step.sv
 
-$(RTL_BUILD)/canary_therm_cosim_step_up.vvp: $(STEP_SOURCES)
-	mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim_step -Pcanary_therm_cosim_step.STEP=1 -o $@ $(STEP_SOURCES)
+STEP_up := 1
+STEP_down := -1
 
-$(RTL_BUILD)/canary_therm_cosim_step_down.vvp: $(STEP_SOURCES)
+$(RTL_BUILD)/canary_therm_cosim_step_%.vvp: $(STEP_SOURCES)
 	mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim_step -Pcanary_therm_cosim_step.STEP=-1 -o $@ $(STEP_SOURCES)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim_step -Pcanary_therm_cosim_step.STEP=$(STEP_$*) -o $@ $(STEP_SOURCES)
 
 # Check that the logic synthesises
 synth: $(RTL_BUILD)/canary_therm_ctrl.synth.v

@@ -14,19 +14,11 @@ sys.path.insert(0, str(ROOT))
 from measure.rawfile import read_raw  # noqa: E402
 from measure.temperature import corrected_error, worst  # noqa: E402
 from scripts.correction import table  # noqa: E402
-from scripts.kit import rooted_netlists, standard_cells  # noqa: E402
+from scripts.kit import SPICEINIT, convert_fixture, rooted_netlists, standard_cells  # noqa: E402
 
 TEMPS = [27, -20, 0, 20, 40, 60, 80, 100]
 STOP_US = 28.5
 JOBS = 4
-
-
-def fixture():
-    """The convert bench's circuit between its include and its control block."""
-    text = (ROOT / "benches" / "convert.sp").read_text()
-    start = text.index("* supply through")
-    end = text.index(".control")
-    return text[start:end]
 
 
 def deck(header, netlist, temp):
@@ -38,7 +30,7 @@ def deck(header, netlist, temp):
         f".include {netlist}",
         f".include {kit}",
         ".include canary_therm.sp",
-        fixture(),
+        convert_fixture(),
         "btrim trim_value 0 v = " + " + ".join(f"{1 << k}*(v(xdut.t{k})>{{vdd/2}})" for k in range(6)),
         ".control",
         "set num_threads=1",
@@ -87,7 +79,7 @@ def main():
     # Start every temperature from its operating point, so the settle phase of the power-up
     # has nothing to wait for and the logic built with two settle cycles is simulated
     rooted_netlists(folder, "canary_therm_cosim_settled.vvp")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
 
     # convert once at every temperature, each from its operating point
     print(f"sweep: {os.environ.get('SIGNOFF_CORNER')} at {TEMPS} C", flush=True)

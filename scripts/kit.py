@@ -57,6 +57,12 @@ def standard_cells():
     return path
 
 
+def convert_fixture():
+    """Return the convert bench's circuit between its include and its control block."""
+    text = (ROOT / "benches" / "convert.sp").read_text()
+    return text[text.index("* supply through"):text.index(".control")]
+
+
 def rooted_netlists(folder, logic_build="canary_therm_cosim.vvp", top=True):
     """Write the logic wrapper, and the top if asked, with the project's root filled in.
 

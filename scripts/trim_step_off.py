@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.codes import codes_after_valid, edges, read_bus  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
-from scripts.kit import SPICEINIT, model_header, rooted_netlists, standard_cells  # noqa: E402
+from scripts.kit import SPICEINIT, convert_fixture, model_header, rooted_netlists, standard_cells  # noqa: E402
 
 CORNERS = {"tt": ("tt", 1.8), "ss": ("ss", 1.62), "ff": ("ff", 1.98)}
 CELLS = ["core", "mirror_array", "startup", "comparator", "offset_trim"]
@@ -35,18 +35,12 @@ def report(message):
     print(f"trim_step_off: {message}", flush=True)
 
 
-def fixture():
-    """The convert bench's circuit between its include and its control block."""
-    text = (ROOT / "benches" / "convert.sp").read_text()
-    return text[text.index("* supply through"):text.index(".control")]
-
-
 def deck(corner, temp, folder):
     process, vdd = CORNERS[corner]
     lines = [f"convert at {corner} with the trim moved"] + model_header(process)
     lines += [f".temp {temp}", f".param vdd={vdd}"]
     lines += [f".include {ROOT / 'spice' / (cell + '.sp')}" for cell in CELLS]
-    lines += [f".include {standard_cells()}", f".include {folder / 'canary_therm.sp'}", fixture()]
+    lines += [f".include {standard_cells()}", f".include {folder / 'canary_therm.sp'}", convert_fixture()]
     lines += [".control", "set num_threads=1",
               "save valid " + " ".join(name[2:-1] for name in RAW_BITS + TRIM_BITS),
               f"tran 20n {STOP_US}u", "write convert.raw", ".endc", ".end"]

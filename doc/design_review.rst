@@ -67,7 +67,8 @@ Findings of the reviews
      - the CI run time exceeds its budget
      - major
      - see findings 11 and 19
-     - the whole sign-off run's CPU time, printed by ``.ci/run``
+     - the whole sign-off run's CPU time, printed by ``.ci/run``: 44 CPU-minutes on a clean
+       clone of commit 3ce997d
    * - 9
      - SAR settling is unbudgeted
      - minor
@@ -88,8 +89,8 @@ Findings of the reviews
      - the preamplifier's gain of 4 forces reltol=1e-4
      - major
      - two-stage nfet-input preamplifier, gain 64 to 81; reltol=1e-4 removed
-     - comp_staircase at the default tolerance (``signoff sim``; no row of the sign-off uses it);
-       comparator_offset over 30 samples; noise
+     - comp_staircase at the default tolerance, held at the three CI corners by the project's
+       row comparator_staircase; comparator_offset over 30 samples; noise
    * - 13
      - the core departs from the specification's devices
      - major

@@ -89,7 +89,7 @@ The run took 2644 CPU-seconds (44 CPU-minutes: 2602 s user and 42 s system, the 
 
 ### Runs outside CI
 
-Each of these was run once on the schematic at commit 3ce997d or at a commit with the same blocks, and its figures are as printed.
+Each of these was run once on the schematic with the blocks and logic of commit 3ce997d (spice/ and rtl/ have not changed since commit 469d3d0), and its figures are as printed.
 
 | run | result |
 |---|---|

@@ -189,7 +189,7 @@ Fix: the sweep rounds each raw code and fails only when it lies more than 0.01 f
 
 ## Trim code 32 moved off zero at ss and ff
 
-Failure: the first run of `make crossings` found comp_staircase deciding 6 of its levels wrong at every condition, and `signoff sim` found the same at ss_cold and ff_hot. trim_step put code 32 at +0.23 mV (ss, -20 C) and -0.22 mV (ff, 100 C) from zero, against -0.014 mV at tt. Bit 5 had become one nfet of 32 fingers to save run time, and in the kit's models a device of many narrow fingers does not carry the current of as many separate units, by a ratio that moves with the corner (0.78 of 32 separate units at tt, 0.74 at ss and -20 C, 0.79 at ff and 100 C, scratch operating points). Bit 5 then no longer balanced bits 0 to 4 and the centre unit.
+Failure: the first run of `scripts/crossings.py` found comp_staircase deciding 6 of its levels wrong at every condition, and `signoff sim` found the same at ss_cold and ff_hot. trim_step put code 32 at +0.23 mV (ss, -20 C) and -0.22 mV (ff, 100 C) from zero, against -0.014 mV at tt. Bit 5 had become one nfet of 32 fingers to save run time, and in the kit's models a device of many narrow fingers does not carry the current of as many separate units, by a ratio that moves with the corner (0.78 of 32 separate units at tt, 0.74 at ss and -20 C, 0.79 at ff and 100 C, scratch operating points of the kit devices alone). Bit 5 then no longer balanced bits 0 to 4 and the centre unit.
 Fix: bit 5 is built of the same devices as bits 0 to 4 and one more unit. `make crossings` then gives no staircase error at any condition and puts code 32 within -0.013 to -0.016 mV of zero. In the converter the power-up search had absorbed the offset, so no row moved. The case is kept as the project's own row, comparator_staircase, which holds the staircase bench to no wrong decision at every corner.
 
 ## Power-on with en already high
@@ -213,7 +213,7 @@ The larger part is the core's. A mismatch of the ratio between the VA copy and t
 
 ## Supply edges rang on the die
 
-Failure: the ripple bench took about 620 CPU-s a corner and convert about 65 CPU-s at tt. The 10 ohm and 1 nH supply feed against the 0.46 pF of the eight kit decoupling cells forms a resonance near 7 GHz with a Q near 5 (estimate), and every supply and clock edge makes ngspice follow it in picosecond steps. In a scratch run of 40 us of the converter at tt under ripple, 20 pF from VDD to VSS cut the CPU time from 130 s to 79 s.
+Failure: the ripple bench took about 620 CPU-s a corner and convert about 65 CPU-s at tt. The 10 ohm and 1 nH supply feed against the 0.46 pF of the eight kit decoupling cells forms a resonance near 7 GHz with a Q near 5 (estimate), and every supply and clock edge makes ngspice follow it in picosecond steps. In scratch runs of 40 us of the whole converter at tt under ripple (a copy of the power_on deck with the ripple added, schematic), 20 pF from VDD to VSS cut the CPU time from 130 s to 79 s, and the same run without ripple took 36 s.
 Fix: one nfet_01v8 MOS capacitor of 470/5 um (about 18 pF of gate) replaces the cells in the top, so sqrt(L/C) is about 7 ohm, under the feed's 10 ohm. The ripple bench then takes 370 CPU-s at tt and gives the same sixteen codes, and convert takes 29 CPU-s and gives the same codes and 33.7 uA (`signoff sim`, tt, schematic). The supply's RC corner stays near 0.2 ns, so the ripple that reaches the die is not filtered.
 
 ## The sweep waited for a settled core
@@ -224,3 +224,18 @@ The sweep starts every temperature from its operating point, but the logic still
 
 Failure: after the MOS decoupling went in, the first clean-clone run of `.ci/run` gave first_code_time as 16.0 us at ss_cold against 38.5 us at the other corners, with valid at the same 39.5 us. The bench timed the ramp where VDD reaches 1.62 V on the die. At ss_cold the ramp ends at exactly 1.62 V, and the die settles 0.4 mV lower, the current's drop across the 10 ohm feed, so the crossing came from a later glitch at 23.5 us. Before, the feed's ringing had carried the die over 1.62 V at the end of the ramp.
 Fix: the bench times the ramp at the source side of the feed, where it reaches 1.62 V at 1 us at ss_cold. `signoff sim signoff/canary_therm.toml startup --corner ss_cold` then gives 38.5 us.
+
+## The mismatch seed did not repeat
+
+Failure: in the first scratch runs of the mismatch script, `set rndseed=1` sent before the deck was read gave different draws for the same seed, so a sample could not be repeated. At the default tolerance one operating point at 100 C also stopped 0.32 mV from the others (VA 0.651335 against 0.651013 V), about half an LSB.
+Fix: each sample sends `setseed N` before it reads the deck, which repeats the same per-instance draws for the same seed and gives new ones for another (scratch check of two seeds), and the mismatch deck sets `reltol=1e-6` for its operating points. `make mismatch` then gave the same figures in two runs.
+
+## The trim-step run read one code
+
+Failure: the first run of `scripts/trim_step_off.py` at tt stopped with "only 1 code(s) in the run". It sampled the codes after each change of the raw bus while valid was high, and the second code equalled the first, so the bus never changed.
+Fix: the script samples the raw code 0.5 and 16.5 us after valid first rises, as the convert bench does.
+
+## The power-on bench looked too early
+
+Failure: the first `power_on` run read valid at 29 us, before a reset logic would have given its first code at 39.5 us, so a low valid there proved nothing.
+Fix: en now drops only at 45 us, and the bench reads valid, SHORT and the code bits at 44 us.

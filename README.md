@@ -85,7 +85,7 @@ All figures come from the schematic. The corner figures come from the whole `sig
 
 The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. The raw codes run from 201 to 67 at tt, 210 to 75 at ss_cold and 193 to 59 at ff_hot, at least 45 codes from either end, and the searched trim code is 32 at every temperature and corner. The largest error is the output code's own rounding. The supply and ripple rows compare raw codes, because the output code clips at both temperature ends. Under ripple, the eight phases give raw codes one above the quiet code at three (tt), four (ss_cold) and four (ff_hot) of the eight phases.
 
-The run took 2644 CPU-seconds (44 CPU-minutes: 2602 s user and 42 s system, the CPU time of `make test` that `.ci/run` prints) and 7.7 minutes of wall time on 8 cores, against the 90 CPU-minute budget. A run on commit 52f6212, which timed the start-up ramp on the die, took 2434 CPU-seconds and 7.3 minutes. The 18 pF of MOS decoupling in the top halved the cost of a simulated microsecond (design notes), and the sweep runs the logic built with two settle cycles, because it starts from the operating point.
+The run took 2644 CPU-seconds (44 CPU-minutes: 2602 s user and 42 s system, the CPU time of `make test` that `.ci/run` prints) and 7.7 minutes of wall time on 8 cores, against the 90 CPU-minute budget. A run on commit 52f6212, which timed the start-up ramp on the die, took 2434 CPU-seconds and 7.3 minutes. A later run on a clean clone of commit 31ae055, after the sweep and the trim-step run came to share the convert bench's circuit, gave the same value for every row in 2765 CPU-seconds (46 CPU-minutes: 2723 s user and 42 s system) and 8.2 minutes. The 18 pF of MOS decoupling in the top halved the cost of a simulated microsecond (design notes), and the sweep runs the logic built with two settle cycles, because it starts from the operating point.
 
 ### Runs outside CI
 

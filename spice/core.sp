@@ -74,15 +74,4 @@ XMB VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=10 nf=16 ad=2.32 as=2.32 pd=25.2
 * twice MB's width, so it stays near VB while it takes the units not steered to VB
 XMD DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=10 nf=32 ad=4.64 as=4.64 pd=50.56 ps=50.56
 
-* wire estimates
-CWPG PG VSS 100f
-CWX X VSS 20f
-CWFD FD VSS 10f
-CWST STACK VSS 20f
-CWS1 S1 VSS 20f
-CWVA VA VSS 20f
-CWVB VB VSS 30f
-CWDU DUMP VSS 30f
-CWVC VCASC VSS 40f
-CWVCA VCASA VSS 10f
 .ends core

@@ -74,32 +74,6 @@ XPB7 GB7 A7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.
 XND7 GD7 A7B VCASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD7 GD7 A7B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimates
-CWS0 S0 VSS 4f
-CWB0 GB0 VSS 4f
-CWD0 GD0 VSS 4f
-CWS1 S1 VSS 6f
-CWB1 GB1 VSS 6f
-CWD1 GD1 VSS 6f
-CWS2 S2 VSS 8f
-CWB2 GB2 VSS 8f
-CWD2 GD2 VSS 8f
-CWS3 S3 VSS 10f
-CWB3 GB3 VSS 10f
-CWD3 GD3 VSS 10f
-CWS4 S4 VSS 12f
-CWB4 GB4 VSS 12f
-CWD4 GD4 VSS 12f
-CWS5 S5 VSS 14f
-CWB5 GB5 VSS 14f
-CWD5 GD5 VSS 14f
-CWS6 S6 VSS 16f
-CWB6 GB6 VSS 16f
-CWD6 GD6 VSS 16f
-CWS7 S7 VSS 18f
-CWB7 GB7 VSS 18f
-CWD7 GD7 VSS 18f
-CWFS FS VSS 10f
 
 * VCASC reservoir
 * tied to VDD, because VCASC is referred to it; takes the steering gates' charge at each step

@@ -8,9 +8,23 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth correction gmid transfer headroom settling trim_step_off crossings mismatch pytest signoff test convert clean
+.PHONY: all layout rtl synth correction gmid transfer headroom settling trim_step_off crossings mismatch pytest signoff test convert clean
 
-all: rtl synth
+all: rtl synth layout
+
+# Draw the core and the array, and extract them with parallel fingers merged
+LAYOUT_CELLS := mirror_array
+
+layout: $(foreach cell,$(LAYOUT_CELLS),build/merged/$(cell).spice)
+
+.SECONDARY: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
+
+build/gds/%.gds: layout/core_array.py
+	mkdir -p build/gds
+	$(PYTHON) layout/core_array.py build/gds
+
+build/merged/%.spice: build/gds/%.gds layout/extract.py spice/%.sp
+	$(PYTHON) layout/extract.py build/gds build/merged $*
 
 rtl: $(RTL_BUILD)/canary_therm_cosim.vvp $(RTL_BUILD)/canary_therm_cosim_settled.vvp
 
@@ -79,7 +93,7 @@ pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Sign-off of every configuration, then the open items
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl synth layout
 
 # Draw the core and the array, and extract them with parallel fingers merged
-LAYOUT_CELLS := mirror_array
+LAYOUT_CELLS := core mirror_array
 
 layout: $(foreach cell,$(LAYOUT_CELLS),build/merged/$(cell).spice)
 

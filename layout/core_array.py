@@ -1,14 +1,15 @@
 """Draw the canary-therm core and its steered mirror array on SKY130 (gdstk).
 
-Usage: python3 layout/core_array.py OUTDIR [--png DOC.png]
+Usage: python3 layout/core_array.py OUTDIR
 
 Writes OUTDIR/core.gds and OUTDIR/mirror_array.gds, each with one top cell of the block's
 name and its ports labelled on metal, and prints each cell's size and area.  The drawing is
 this core's and no other's: every device, row and wire below is placed by hand in numbers.
 """
 
-import math
+import os
 import sys
+from collections import namedtuple
 
 import gdstk
 
@@ -211,58 +212,583 @@ class Block:
                 "top": (snap(x + 0.1), snap(y + 0.1), snap(x + w - 0.1), snap(y + l - 0.1))}
 
 
-def draw_test():
-    """A small cell that tries every primitive once."""
-    b = Block("ttest")
-    # nfet 16/1 nf=2 and a substrate tap
-    n = b.mos("n", 0, 0, 8, 1, 2)
-    b.tap("p", -1.0, 0, -0.5, 8)
-    # source strips 0 and 2 to the tap's met1 by met1 below, drain 1 up
-    for i in (0, 2):
-        b.strip_m1(n, i, -1.0, 8)
-    b.rect("m1", -1.0, -1.0, n["x1"], -0.6)
-    b.rect("m1", -0.96, -1.0, -0.54, 0.2)
-    b.strip_m1(n, 1, 0, 10)
-    b.label("m1", "A1", (n["strips"][1][0] + n["strips"][1][1]) / 2, 9.5)
-    # gate
-    bx0, by0, bx1, by1 = n["bar"]
-    b.li_m1(bx1 - 0.4, by0 - 0.06, bx1, by1 + 0.06)
-    b.label("m1", "VSS", -0.75, 4)
-    b.label("m1", "GN", bx1 - 0.2, by0 + 0.1)
-    # pfet 0.84/20 nf=2 in an nwell with its tap, source to VDD
-    p = b.mos("p", 0, 14, 0.84, 20, 2)
-    b.rect("nwell", -1.5, 12.5, p["x1"] + 0.5, 16.5)
-    b.tap("n", -1.2, 14, -0.7, 14.84)
-    for i in (0, 2):
-        b.strip_m1(p, i, 13.2, 14.84)
-    b.rect("m1", -1.16, 13.2, p["x1"], 13.6)
-    b.rect("m1", -1.16, 13.2, -0.74, 14.8)
-    b.label("m1", "VDD2", -0.95, 14.4)
-    b.label("m1", "A2", (p["strips"][1][0] + p["strips"][1][1]) / 2, 16.5)
-    b.strip_m1(p, 1, 14, 17)
-    bx0, by0, bx1, by1 = p["bar"]
-    b.li_m1(bx1 - 0.4, by0 - 0.06, bx1, by1 + 0.06)
-    b.label("m1", "GP", bx1 - 0.2, by0 + 0.1)
-    # MIM 10 x 10 from A (bottom, met3) to VDD (top, met4)
-    c = b.mim(30, 0, 10, 10)
-    b.label("m3", "A3", 29.95, 5)
-    b.label("m4", "VDD", 35, 5)
-    # nfet 4/1 in deep n-well, body on its source B
-    b.iso_pwell(50, 0, 62, 10)
-    b.label("m1", "VDD3", 55, 0.1)
-    q = b.mos("n", 53, 3, 4, 1, 1)
-    b.tap("p", 51.8, 3, 52.3, 7)
-    b.strip_m1(q, 0, 2.5, 7)
-    b.rect("m1", 51.84, 2.5, q["strips"][0][1], 2.9)
-    b.rect("m1", 51.84, 2.5, 52.26, 7)
-    b.strip_m1(q, 1, 3, 7)
-    b.label("m1", "B", 52.05, 5)
-    b.label("m1", "A4", (q["strips"][1][0] + q["strips"][1][1]) / 2, 6.5)
-    bx0, by0, bx1, by1 = q["bar"]
-    b.li_m1(bx0 - 0.2, by0 - 0.06, bx0 + 0.4, by1 + 0.06)
-    b.label("m1", "GN2", bx0, by0 + 0.1)
-    return b
+# ---- core ------------------------------------------------------------------------------------
 
+GAP = 0.3      # diffusion island to island
+TAP = 0.5      # tap strip
+PITCH = 0.62   # riser and channel track pitch
+HALF = 0.16    # half a via1 landing
+ROW = 1.68     # tap, gaps and gate bar of a row
+
+Unit = namedtuple("Unit", "name l gate drain source space w", defaults=(GAP, None))
+
+
+class Routes:
+    """Vertical met2 risers from the devices into the channel."""
+
+    def __init__(self):
+        self.risers = []   # net, x, y of the via, +1 up or -1 down
+        self.shapes = []   # other met2: x0, y0, x1, y1, net
+
+    def clash(self, net, x, y, sense):
+        # risers of one net either coincide or keep met2 spacing like any other pair
+        for other, ox, oy, osense in self.risers:
+            near = abs(ox - x) < 2 * HALF + 0.14
+            if near and ((other != net and osense == sense) or (other == net and ox != x)):
+                return True
+        for x0, y0, x1, y1, other in self.shapes:
+            if other == net or x + HALF + 0.14 <= x0 or x - HALF - 0.14 >= x1:
+                continue
+            if (sense > 0 and y1 > y - HALF - 0.14) or (sense < 0 and y0 < y + HALF + 0.14):
+                return True
+        return False
+
+    def add(self, net, x, y, sense):
+        x, y = snap(x), snap(y)
+        if self.clash(net, x, y, sense):
+            raise ValueError(f"riser of {net} at {x}, {y} clashes")
+        self.risers.append((net, x, y, sense))
+        return x
+
+    def pick(self, net, xs, y, sense):
+        """Reuse a riser of the same net where one runs, else take the first free place."""
+        xs = [snap(x) for x in xs]
+        for x in xs:
+            if any(n == net and ox == x and s == sense for n, ox, _, s in self.risers) \
+                    and not self.clash(net, x, y, sense):
+                return self.add(net, x, y, sense)
+        for x in xs:
+            if not self.clash(net, x, y, sense):
+                return self.add(net, x, y, sense)
+        raise ValueError(f"no room for a riser of {net} at {y}")
+
+
+# ---- device helpers -------------------------------------------------------------------------
+
+def island(b, kind, x, y, w, l):
+    d = b.mos(kind, x, y, w, l, 1)
+    d["x0"] = snap(x)
+    d["mid"] = [(s0 + s1) / 2 for s0, s1 in d["strips"]]
+    d["gate_x"] = (d["gates"][0][0] + d["gates"][0][1]) / 2
+    d["bar_y"] = (d["bar"][1] - 0.08, d["bar"][3] + 0.08)
+    return d
+
+
+def via(b, x, y):
+    b.via1(x - HALF, y - HALF, x + HALF, y + HALF)
+
+
+def gate_via(b, d, x):
+    y0, y1 = d["bar_y"]
+    b.li_m1(x - 0.2, y0 - 0.06, x + 0.2, y1 + 0.06)
+    via(b, x, (y0 + y1) / 2)
+    return (y0 + y1) / 2
+
+
+def join_bars(b, left, right):
+    y0, y1 = left["bar_y"]
+    b.rect("poly", left["bar"][2], y0, right["bar"][0], y1)
+    b.rect("li", left["bar"][2], left["bar"][1], right["bar"][0], left["bar"][3])
+
+
+def join_strips(b, left, right):
+    """li across the gap from one island's drain to the next one's source."""
+    b.rect("li", left["mid"][1], left["y0"] + 0.04, right["mid"][0], left["y1"] - 0.04)
+
+
+def tie_down(b, d, i, y):
+    """li from strip i down into a tap whose top is at y."""
+    c = d["mid"][i]
+    b.rect("li", c - 0.085, y - 0.1, c + 0.085, d["y0"] + 0.1)
+
+
+def tie_up(b, d, y):
+    """li from the gate bar up into a tap whose bottom is at y."""
+    b.rect("li", d["gate_x"] - 0.15, d["bar"][1], d["gate_x"] + 0.15, y + 0.1)
+
+
+def stub(b, d, i, x):
+    """met1 from strip i across the diffusion to a via at x; returns the via's height."""
+    c = d["mid"][i]
+    b.strip_m1(d, i, d["y0"], d["y1"])
+    y = (d["y0"] + d["y1"]) / 2
+    b.rect("m1", min(c, x - HALF), y - HALF, max(c, x + HALF), y + HALF)
+    via(b, x, y)
+    return y
+
+
+def column_up(b, d, i, y):
+    """met1 up strip i past the gate bar to a via at y."""
+    b.strip_m1(d, i, d["y0"], y + HALF)
+    via(b, d["mid"][i], y)
+
+
+def column_down(b, d, i, y):
+    """met1 down strip i into a tap whose top is at y."""
+    b.strip_m1(d, i, y - 0.3, d["y1"])
+
+
+def tap_across(b, kind, x0, y0, x1, y1, left, right):
+    """Tap strip between two upright taps, its li and met1 run into theirs."""
+    b.tap(kind, x0, y0, x1, y1)
+    for layer in ("li", "m1"):
+        b.rect(layer, left + 0.04, y0 + 0.04, right - 0.04, y1 - 0.04)
+
+
+def ring(b, kind, x0, y0, x1, y1, rows=()):
+    """Tap ring with its inner edges at x0..x1, y0..y1, and tap strips across at rows."""
+    b.tap(kind, x0 - TAP, y0 - TAP, x0, y1 + TAP)
+    b.tap(kind, x1, y0 - TAP, x1 + TAP, y1 + TAP)
+    for y in (y0 - TAP, y1, *rows):
+        tap_across(b, kind, x0, y, x1, y + TAP, x0 - TAP, x1 + TAP)
+
+
+def implant_gaps(b, kind, islands):
+    """Fill the implant between neighbouring islands, which would leave slivers."""
+    layer = "psdm" if kind == "p" else "nsdm"
+    for (_, da), (_, db) in zip(islands, islands[1:]):
+        top = min(da["y1"], db["y1"])
+        b.rect(layer, da["x1"], da["y0"] - 0.125, db["x0"], top + 0.125)
+
+
+# ---- matrices of single-finger islands ------------------------------------------------------
+
+def matrix(b, routes, kind, x0, y0, rows, body, sense):
+    """Rows of single-finger islands in a tap ring, bottom row first.
+
+    rows holds (w, [Unit, ...]).  Sources and dummies on the body net tie to the tap below,
+    other terminals go to met2 risers placed over the gates, towards the channel (sense).
+    Returns the ring's outline and every placed island by name.
+    """
+    tap_kind = "n" if kind == "p" else "p"
+    taps = []
+    y = y0 + TAP
+    for w, _ in rows:
+        taps.append(y - TAP)
+        y += w + ROW
+    top = y - TAP
+    width = max(sum(u.space + 0.58 + u.l for u in units) for _, units in rows)
+    inner = (x0 + TAP, y0 + TAP, x0 + TAP + width + GAP, top)
+    ring(b, tap_kind, *inner, rows=taps[1:])
+
+    placed = []
+    for r, (w, units) in enumerate(rows):
+        x = inner[0]
+        islands = []
+        for u in units:
+            x += u.space
+            islands.append((u, island(b, kind, x, taps[r] + TAP + 0.3, u.w or w, u.l)))
+            x += 0.58 + u.l
+        implant_gaps(b, kind, islands)
+        placed.append(islands)
+
+    found = {}
+    order = range(len(rows)) if sense < 0 else range(len(rows) - 1, -1, -1)
+    for r in order:
+        below = taps[r] + TAP
+        above = taps[r + 1] if r + 1 < len(rows) else top
+        islands = placed[r]
+        shared = [ua.gate == ub.gate != body and da["bar_y"] == db["bar_y"]
+                  for (ua, da), (ub, db) in zip(islands, islands[1:])]
+        for (ua, da), (ub, db), same in zip(islands, islands[1:], shared):
+            if same:
+                join_bars(b, da, db)
+            if ua.drain == ub.source != body:
+                join_strips(b, da, db)
+        for k, (u, d) in enumerate(islands):
+            found.setdefault(u.name, []).append(d)
+            g0, g1 = d["gates"][0]
+            if u.l >= 3:
+                near_drain = [g1 - 0.6 - i * PITCH for i in range(int((u.l - 1.2) / PITCH) + 1)]
+                near_source = near_drain[::-1]
+                near_gate = near_drain
+            else:
+                near_drain = [d["x1"] + 0.6 + i * PITCH for i in range(3)]
+                near_source = [d["x0"] - 0.6 - i * PITCH for i in range(3)]
+                near_gate = [d["gate_x"]]
+            prev = islands[k - 1][0] if k else None
+            nxt = islands[k + 1][0] if k + 1 < len(islands) else None
+            if u.source == body:
+                tie_down(b, d, 0, below)
+            elif not (prev and prev.drain == u.source):
+                stub(b, d, 0, routes.pick(u.source, near_source, (d["y0"] + d["y1"]) / 2, sense))
+            if u.drain == body:
+                tie_down(b, d, 1, below)
+            elif not (nxt and nxt.source == u.drain):
+                stub(b, d, 1, routes.pick(u.drain, near_drain, (d["y0"] + d["y1"]) / 2, sense))
+            if u.gate == body:
+                tie_up(b, d, above)
+            elif not (k and shared[k - 1]):
+                gate_via(b, d, routes.pick(u.gate, near_gate, sum(d["bar_y"]) / 2, sense))
+    return {"outer": (inner[0] - TAP, inner[1] - TAP, inner[2] + TAP, inner[3] + TAP), "found": found}
+
+
+def supply_risers(b, routes, net, outline, sense, count=2):
+    """Risers from the ring's side next to the channel, at both ends."""
+    x0, y0, x1, y1 = outline
+    y = y1 - TAP / 2 if sense > 0 else y0 + TAP / 2
+    spots = [x0 + 1.0 + i * PITCH for i in range(12)]
+    for xs in (spots, [x1 - (x - x0) for x in spots])[:count]:
+        x = routes.pick(net, xs, y, sense)
+        via(b, x, y)
+
+
+# ---- the 16/1 row of MN5, its copies and MA2 ------------------------------------------------
+
+def stack_row(b, routes, x0, y0):
+    dummy = Unit("dummy", 1, "VSS", "VSS", "VSS")
+    units = [dummy,
+             Unit("MFS", 1, "S1", "PG", "VSS"), Unit("MBS", 1, "S1", "BD", "VSS"),
+             Unit("MA2", 1, "A1", "A1", "VSS"), Unit("MA2", 1, "A1", "A1", "VSS"),
+             Unit("MN5", 1, "S1", "S1", "VSS"),
+             Unit("MA2", 1, "A1", "A1", "VSS"), Unit("MA2", 1, "A1", "A1", "VSS"),
+             Unit("MCS", 1, "S1", "VCASC", "VSS"), Unit("MFS", 1, "S1", "PG", "VSS"),
+             Unit("MCAS", 1, "S1", "VCASA", "VSS"),
+             dummy]
+    return device_row(b, routes, "n", x0, y0, 16, units, "VSS")
+
+
+def device_row(b, routes, kind, x0, y0, w, units, body):
+    """One row of islands in a tap ring; drains and gates rise straight up from the row."""
+    tap_kind = "n" if kind == "p" else "p"
+    x = x0 + TAP
+    islands = []
+    for u in units:
+        x += u.space
+        islands.append((u, island(b, kind, x, y0 + TAP + 0.3, w, u.l)))
+        x += 0.58 + u.l
+    implant_gaps(b, kind, islands)
+    bar_top = max(d["bar_y"][1] for _, d in islands)
+    y_via = bar_top + 0.1 + HALF
+    top = y_via + HALF + 0.3
+    inner = (x0 + TAP, y0 + TAP, x + GAP, top)
+    ring(b, tap_kind, *inner)
+    route_row(b, routes, islands, body, inner[1], y_via, top)
+    return {"outer": (inner[0] - TAP, inner[1] - TAP, inner[2] + TAP, inner[3] + TAP),
+            "found": found_of(islands)}
+
+
+def found_of(islands):
+    found = {}
+    for u, d in islands:
+        found.setdefault(u.name, []).append(d)
+    return found
+
+
+def route_row(b, routes, islands, body, below, y_via, above):
+    groups = []
+    last = None
+    for u, d in islands:
+        if u.source == body:
+            column_down(b, d, 0, below)
+        else:
+            column_up(b, d, 0, y_via)
+            routes.add(u.source, d["mid"][0], y_via, +1)
+        if u.drain == body:
+            column_down(b, d, 1, below)
+        else:
+            column_up(b, d, 1, y_via)
+            routes.add(u.drain, d["mid"][1], y_via, +1)
+        if u.gate == body:
+            tie_up(b, d, above)
+        elif last and last[0] == u.gate and last[1]["bar_y"] == d["bar_y"]:
+            join_bars(b, last[1], d)
+            groups[-1][1].append(d)
+        else:
+            groups.append((u.gate, [d]))
+        last = (u.gate, d)
+    for net, ds in groups:
+        d = ds[len(ds) // 2]
+        y = gate_via(b, d, d["gate_x"])
+        routes.add(net, d["gate_x"], y, +1)
+
+
+# ---- isolated p-wells for MA1, MN1 and the follower MF --------------------------------------
+
+def iso_row(b, routes, x0, y0):
+    """One deep n-well split by nwell bars into p-wells A1 | S1 | A1 | PG."""
+    wells = [("A1", [Unit("MA1", 1, "VA", "VA", "A1"), Unit("MA1", 1, "VA", "VA", "A1")]),
+             ("S1", [Unit("MN1", 1, "STACK", "STACK", "S1")]),
+             ("A1", [Unit("MA1", 1, "VA", "VA", "A1"), Unit("MA1", 1, "VA", "VA", "A1")]),
+             ("PG", [Unit("MF", 1, "X", "FD", "PG")])]
+    widths = {"MF": 8}
+    margin, bar = 0.4, 0.84
+    dx0, dy0 = x0 + 0.4, y0 + 0.4
+    inside = dy0 + 1.03
+    y_tap = inside + margin
+    y_diff = y_tap + TAP + 0.3
+    y_via = y_diff + 16 + 0.58 + 0.1 + HALF
+    dy1 = y_via + HALF + 0.3 + 1.03
+    x = dx0 + 1.03
+    islands_all = []
+    edges = []
+    for n, (body, units) in enumerate(wells):
+        left = x
+        tx = left + margin
+        xi = tx + TAP
+        islands = []
+        for u in units:
+            xi += 0.3 if not islands else GAP
+            islands.append((u, island(b, "n", xi, y_diff, widths.get(u.name, 16), u.l)))
+            xi += 0.58 + u.l
+        implant_gaps(b, "n", islands)
+        right = xi + margin
+        # body taps along the well's left side and bottom, joined to the sources below
+        b.tap("p", tx, y_tap, tx + TAP, y_via - 0.6)
+        tap_across(b, "p", tx + TAP, y_tap, right - margin, y_tap + TAP, tx, right - margin)
+        b.rect("m1", tx + 0.04, y_tap + 0.04, tx + TAP - 0.04, y_via + HALF)
+        via(b, tx + TAP / 2, y_via)
+        routes.add(body, tx + TAP / 2, y_via, +1)
+        route_row(b, routes, islands, body, y_tap + TAP, y_via, None)
+        islands_all += islands
+        edges.append((left, right))
+        x = right + (bar if n + 1 < len(wells) else 0)
+    dx1 = x + 1.03
+    b.iso_pwell(dx0, dy0, dx1, dy1)
+    for (_, r), (l, _) in zip(edges, edges[1:]):
+        b.rect("nwell", r, dy0, l, dy1)
+    # n tap of the ring to VDD on the left side
+    xv = dx0 - 0.4 + 0.45
+    b.rect("m1", xv - 0.2, dy0 - 0.18, xv + 0.2, y_via + HALF)
+    via(b, xv, y_via)
+    routes.add("VDD", xv, y_via, +1)
+    return {"outer": (dx0 - 0.4, dy0 - 0.4, dx1 + 0.4, dy1 + 0.4), "found": found_of(islands_all)}
+
+
+# ---- the small pfets ------------------------------------------------------------------------
+
+def pfet_group(b, routes, x0, y0):
+    units = [Unit("MBD", 4, "BD", "BD", "VDD"), Unit("MBN", 4, "BD", "VBN", "VDD"),
+             Unit("MFL", 1, "PG", "FD", "VDD"),
+             Unit("MCD", 1, "VCASC", "VCASC", "VDD"), Unit("MCAD", 1, "VCASA", "VCASA", "VDD")]
+    widths = {"MBD": 16, "MBN": 16, "MFL": 4, "MCD": 1.5, "MCAD": 1.5}
+    x = x0 + TAP + 0.18
+    y = y0 + TAP + 0.18
+    islands = []
+    for u in units:
+        x += u.space
+        islands.append((u, island(b, "p", x, y + 0.3, widths[u.name], u.l)))
+        x += 0.58 + u.l
+    implant_gaps(b, "p", islands)
+
+    # Draw MPAC as seven 0.84/0.15 fingers. Fourteen 0.42 fingers cost 14 devices, and one
+    # 5.88 finger lifts AS by 50 mV and moves MPA's current by 0.2 % at ss against the units.
+    x += 1.2
+    mpac = b.mos("p", x, y + 0.9, 0.84, 0.15, 7)
+    y_via = max(d["bar_y"][1] for _, d in islands) + 0.1 + HALF
+    top = y_via + HALF + 0.3
+    inner = (x0 + TAP + 0.18, y, mpac["x1"] + 1.0, top)
+    ring(b, "n", *inner)
+    b.rect("nwell", inner[0] - TAP - 0.18, inner[1] - TAP - 0.18, inner[2] + TAP + 0.18, top + TAP + 0.18)
+    route_row(b, routes, islands, "VDD", inner[1], y_via, top)
+
+    # sources (AS) comb up over the gate bar, drains (VA) comb down under the diffusion
+    mids = [(s0 + s1) / 2 for s0, s1 in mpac["strips"]]
+    for i in range(0, 8, 2):
+        b.strip_m1(mpac, i, mpac["y0"], y_via + HALF)
+    b.rect("m1", mids[0] - 0.115, y_via - HALF, mids[6] + 0.115, y_via + HALF)
+    via(b, mids[0], y_via)
+    routes.add("AS", mids[0], y_via, +1)
+    y_va = mpac["y0"] - 0.45
+    for i in range(1, 8, 2):
+        b.strip_m1(mpac, i, y_va - HALF, mpac["y1"])
+    b.rect("m1", mids[1] - 0.115, y_va - HALF, mids[7] + 0.5 + HALF, y_va + HALF)
+    via(b, mids[7] + 0.5, y_va)
+    routes.add("VA", mids[7] + 0.5, y_va, +1)
+
+    # the gate leaves its bar sideways, clear of the source comb
+    gx = mpac["strips"][0][0] - 0.6
+    bx0, by0, _, by1 = mpac["bar"]
+    by0, by1 = by0 - 0.08, by1 + 0.08
+    b.rect("poly", gx - 0.2, by0, bx0, by1)
+    b.rect("npc", gx - 0.25, by0 - 0.05, bx0, by1 + 0.05)
+    b.rect("li", gx - 0.2, mpac["bar"][1], bx0, mpac["bar"][3])
+    b.li_m1(gx - 0.2, by0 - 0.06, gx + 0.2, by1 + 0.06)
+    via(b, gx, (by0 + by1) / 2)
+    routes.add("VCASA", gx, (by0 + by1) / 2, +1)
+    return {"outer": (inner[0] - TAP, inner[1] - TAP, inner[2] + TAP, top + TAP),
+            "nwell": (inner[0] - TAP - 0.18, inner[1] - TAP - 0.18, inner[2] + TAP + 0.18, top + TAP + 0.18)}
+
+
+# ---- layouts of the two matrices ------------------------------------------------------------
+
+# MP3 (A), MP4 (B) and MPA (C) in common centroid with dummies (D), rows 0 to 7 of 16
+MIRROR_HALF = ["ABCB", "BABA", "ABAC", "ACBA", "BACB", "ABAC", "BCBA", "ABDC"]
+
+# MB (B) centred on MN2 (N) in a ring of MD (D) with one dummy (x), bottom row first
+DIODES = ["DDDDD", "DDBDD", "DBBBD", "DBBBD", "DBNBD", "DBBBD", "DBBBD", "DDBDD", "DDxDD", "DDDDD"]
+
+
+def point_mirror(half):
+    return half + [row[::-1] for row in reversed(half)]
+
+
+def mirror_rows():
+    unit = {"A": ("MP3", "PGS", "STACK"), "B": ("MP4", "PG", "X"), "C": ("MPA", "PG", "AS")}
+    dummy = Unit("dummy", 20, "VDD", "VDD", "VDD")
+    rows = [(0.42, [Unit("MFK1", 20, "VSS", "FK1", "VDD", GAP + 20.88),
+                    Unit("MFK2", 20, "VSS", "FK2", "FK1"), Unit("MFK3", 20, "VSS", "FD", "FK2")])]
+    rows.append((0.84, [dummy] * 6))
+    for line in point_mirror(MIRROR_HALF):
+        units = [dummy]
+        for ch in line:
+            units.append(dummy if ch == "D" else Unit(unit[ch][0], 20, unit[ch][1], unit[ch][2], "VDD"))
+        rows.append((0.84, units + [dummy]))
+    rows.append((0.84, [dummy] * 6))
+    return rows
+
+
+def diode_rows():
+    unit = {"B": Unit("MB", 10, "VB", "VB", "VSS"), "D": Unit("MD", 10, "DUMP", "DUMP", "VSS"),
+            "N": Unit("MN2", 10, "STACK", "D2", "VSS"), "x": Unit("dummy", 10, "VSS", "VSS", "VSS")}
+    rows = [(0.5, [unit[ch] for ch in line]) for line in DIODES]
+    rows.append((4, [Unit("MNC", 1, "VBN", "X", "D2", 1.2),
+                     Unit("MNB", 20, "VBN", "VBN", "VSS", 1.5, 0.5)]))
+    return rows
+
+
+def centroids(found, names):
+    every = [d for name in names for d in found[name]]
+    cx = sum(d["gate_x"] for d in every) / len(every)
+    cy = sum((d["y0"] + d["y1"]) / 2 for d in every) / len(every)
+    for name in names:
+        ds = found[name]
+        gx = sum(d["gate_x"] for d in ds) / len(ds) - cx
+        gy = sum((d["y0"] + d["y1"]) / 2 for d in ds) / len(ds) - cy
+        print(f"  {name:5s} {len(ds):2d} fingers, centroid {gx:+.3f}, {gy:+.3f} um from the common one")
+
+
+# ---- caps -----------------------------------------------------------------------------------
+
+def cap_to_riser(b, cap, x, y, side):
+    """Top plate (met4) over to a met3 island on a met2 riser at x, y."""
+    x0, y0, x1, y1 = cap["top"]
+    edge = x1 if side > 0 else x0
+    b.rect("m4", min(edge, x - 0.3), y - 0.3, max(edge, x + 0.3), y + 0.3)
+    b.via3(x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    b.via2(x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+def plate_to_tap(b, routes, cap, x, y0, y1):
+    """Bottom plate (met3) down to a VDD tap's met1 along a ring side."""
+    for y in (y0 + i * 1.0 for i in range(int((y1 - y0) / 1.0))):
+        via(b, x, y)
+        b.via2(x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    px0, _, px1, _ = cap["bottom"]
+    if x < px0:
+        b.rect("m3", x - 0.2, y0 - 0.2, px0 + 0.5, y1)
+    else:
+        b.rect("m3", px1 - 0.5, y0 - 0.2, x + 0.2, y1)
+    routes.shapes.append((x - 0.2, y0 - 0.2, x + 0.2, y1, "VDD"))
+
+
+# ---- channel --------------------------------------------------------------------------------
+
+def track_order(routes, preferred, pair):
+    """Order the tracks so that no riser from below passes one from above.
+
+    A riser from below ends on its own track and one from above on its own, so where the two
+    share a place the lower one's track must lie lower.  pair stays side by side.
+    """
+    node = {net: "+".join(pair) if net in pair else net for net in preferred}
+    before = {node[net]: set() for net in preferred}
+    for n, x, _, s in routes.risers:
+        for m, xd, _, sd in routes.risers:
+            if s > 0 > sd and node[n] != node[m] and abs(x - xd) < 2 * HALF + 0.14:
+                before[node[m]].add(node[n])
+    order = []
+    waiting = list(dict.fromkeys(node[net] for net in preferred))
+    while waiting:
+        ready = [n for n in waiting if before[n] <= set(order)]
+        if not ready:
+            raise ValueError(f"channel: no track order for {waiting}")
+        order.append(ready[0])
+        waiting.remove(ready[0])
+    return [net for n in order for net in n.split("+")]
+
+
+def channel(b, routes, y0, order, ports, x_left):
+    print("channel, bottom up:", " ".join(order))
+    ys = {net: snap(y0 + HALF + i * PITCH) for i, net in enumerate(order)}
+    for net, y in ys.items():
+        xs = [x for n, x, _, _ in routes.risers if n == net]
+        lo = x_left if net in ports else min(xs) - HALF
+        hi = max(xs) + HALF
+        if net in ("VA", "VB"):
+            hi = max(x for n, x, _, _ in routes.risers if n in ("VA", "VB")) + HALF
+        b.rect("m1", lo, y - HALF, hi, y + HALF)
+        if net in ports:
+            b.label("m1", net, lo + 0.3, y, (lo, y - HALF, lo + 0.6, y + HALF))
+        else:
+            b.label("m1", net, lo + 0.3, y)
+    for net, x, y, sense in routes.risers:
+        t = ys[net]
+        b.rect("m2", x - HALF, min(y, t) - HALF, x + HALF, max(y, t) + HALF)
+        via(b, x, t)
+    return ys
+
+
+# ---- the core -------------------------------------------------------------------------------
+
+def draw_core():
+    b = Block("core")
+    routes = Routes()
+
+    # draw the bottom: small pfets, isolated wells, 16/1 row, 0.5/10 matrix
+    print("drawing the small pfets, the isolated wells, the 16/1 row and the diode matrix")
+    pfets = pfet_group(b, routes, 0, 0)
+    iso = iso_row(b, routes, pfets["nwell"][2] + 4.2, 0)
+    stack = stack_row(b, routes, iso["outer"][2] + 2.0, 0)
+    diodes = matrix(b, routes, "n", stack["outer"][2] + 1.0, 0, diode_rows(), "VSS", +1)
+    supply_risers(b, routes, "VSS", stack["outer"], +1)
+    supply_risers(b, routes, "VSS", diodes["outer"], +1)
+    supply_risers(b, routes, "VDD", pfets["outer"], +1, count=1)
+    bottom = max(s["outer"][3] for s in (stack, iso, pfets, diodes))
+
+    # leave room for the channel
+    order = ["VSS", "S1", "D2", "VBN", "BD", "VCASC", "DUMP", "FD", "VCASA", "A1",
+             "VA", "VB", "AS", "X", "PG", "PGS", "STACK", "VDD"]
+    ports = ["VDD", "VSS", "VA", "VB", "DUMP", "PG", "PGS", "VCASC", "STACK", "X"]
+    y_channel = bottom + 0.8
+    y_mirror = y_channel + len(order) * PITCH + 0.8
+
+    # draw the pfet matrix above it
+    print("drawing the pfet matrix and the caps")
+    mirror = matrix(b, routes, "p", 0, y_mirror + 0.18, mirror_rows(), "VDD", -1)
+    mx0, my0, mx1, my1 = mirror["outer"]
+    b.rect("nwell", mx0 - 0.18, my0 - 0.18, mx1 + 0.18, my1 + 0.18)
+    supply_risers(b, routes, "VDD", mirror["outer"], -1)
+
+    # lay XCX over the right of the matrix, top plate onto an MP4 drain riser
+    cy = (my0 + my1) / 2
+    xcx = b.mim(mx1 - 0.7 - 40, cy - 20, 40, 40)
+    plate_to_tap(b, routes, xcx, mx1 - TAP / 2, cy - 18, cy + 18)
+    x_top = max(x for n, x, y, s in routes.risers if n == "X" and s < 0 and x < xcx["bottom"][0] - 1.6)
+    y_top = min(max(y for n, x, y, s in routes.risers if n == "X" and x == x_top) - 0.6, cy + 19)
+    cap_to_riser(b, xcx, x_top, y_top, -1)
+
+    # lay XCVA over the left, near the VCASA pfets, on a riser of its own
+    xcva = b.mim(mx0 + 0.7, cy - 5, 10, 10)
+    plate_to_tap(b, routes, xcva, mx0 + TAP / 2, cy - 4, cy + 4)
+    spots = [xcva["bottom"][2] + 1.6 + i * PITCH for i in range(40)]
+    x_top = routes.pick("VCASA", spots, cy, -1)
+    cap_to_riser(b, xcva, x_top, cy, +1)
+
+    # join every riser on its channel track
+    print("routing the channel")
+    box = b.cell.bounding_box()
+    channel(b, routes, y_channel, track_order(routes, order, ("VA", "VB")), ports, box[0][0])
+
+    # report the centroids
+    print("mirror matrix:")
+    centroids(mirror["found"], ["MP3", "MP4", "MPA"])
+    print("diode matrix:")
+    centroids(diodes["found"], ["MB", "MN2", "MD"])
+    print("stack row:")
+    centroids(stack["found"], ["MA2", "MN5", "MFS"])
+    print("isolated wells:")
+    centroids(iso["found"], ["MA1", "MN1"])
+    return b
 
 
 # ---- mirror array -------------------------------------------------------------------------
@@ -380,6 +906,7 @@ def draw_array():
     for t in range(len(NETS)):
         xv = bundle + t * 1.0
         b.rect("m3", xv, bus_y[t] - 0.2, xv + 0.4, track_top[t])
+        b.label("m3", NETS[t], xv + 0.2, bus_y[t])
 
     # steering pairs, fixed cascode and gate drivers under the matrix
     steer_y = -15.0
@@ -522,9 +1049,11 @@ def draw_array():
     for (r, c), net in plan.items():
         if net == "DUMMY":
             continue
-        x, dx = unit_place(r + 1, c + 1)
-        xs.setdefault(net, []).append(dx)
-        ys.setdefault(net, []).append((r + 1) // 2 * PAIR_PITCH + ((r + 1) % 2) * 7.0)
+        x, drain_x = unit_place(r + 1, c + 1)
+        gate_x = x + SD + UNIT_L / 2 + ((c + 1) % 2) * (UNIT_L + SD)
+        xs.setdefault(net, []).append(gate_x)
+        row_y = PAIR_PITCH - 1.34 if (r + 1) % 2 else 1.0
+        ys.setdefault(net, []).append((r + 1) // 2 * PAIR_PITCH + row_y + UNIT_W / 2)
     cx = sum(sum(v) for v in xs.values()) / sum(len(v) for v in xs.values())
     cy = sum(sum(v) for v in ys.values()) / sum(len(v) for v in ys.values())
     b.centroids = {net: (sum(xs[net]) / len(xs[net]) - cx, sum(ys[net]) / len(ys[net]) - cy)
@@ -535,16 +1064,22 @@ def draw_array():
     return b
 
 
+def write(block, out):
+    """Write a block to OUT/NAME.gds and report its size."""
+    (x0, y0), (x1, y1) = block.cell.bounding_box()
+    name = block.cell.name
+    print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    single = gdstk.Library("canary_therm", unit=1e-6, precision=5e-9)
+    single.add(block.cell)
+    single.write_gds(os.path.join(out, f"{name}.gds"))
+
+
 if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
     out = sys.argv[1]
-    lib = gdstk.Library("canary_therm", unit=1e-6, precision=5e-9)
-    if "--test" in sys.argv:
-        t = draw_test()
-        lib.add(t.cell)
-        lib.write_gds(f"{out}/ttest.gds")
-        sys.exit(0)
-    a = draw_array()
-    for net, (dx, dy) in a.centroids.items():
-        print(f"mirror_array {net:3s} centroid offset {dx:+7.3f} {dy:+7.3f} um")
-    lib.add(a.cell)
-    lib.write_gds(f"{out}/mirror_array.gds")
+    write(draw_core(), out)
+    array = draw_array()
+    for net, (dx, dy) in array.centroids.items():
+        print(f"mirror array: {net:3s} centroid {dx:+7.3f}, {dy:+7.3f} um from the common one")
+    write(array, out)

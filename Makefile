@@ -8,7 +8,7 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout rtl synth correction gmid transfer headroom settling trim_step_off crossings mismatch pytest signoff test convert clean
+.PHONY: all layout layout_plots rtl synth correction gmid transfer headroom settling trim_step_off crossings mismatch pytest signoff test convert clean
 
 all: rtl synth layout
 
@@ -25,6 +25,13 @@ build/gds/%.gds: layout/core_array.py
 
 build/merged/%.spice: build/gds/%.gds layout/extract.py spice/%.sp
 	$(PYTHON) layout/extract.py build/gds build/merged $*
+
+# Pictures of the drawn blocks for the docs (KLayout's Python)
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout_plots: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds core doc/core_layout.png 700
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/mirror_array.gds mirror_array doc/mirror_array_layout.png 900
 
 rtl: $(RTL_BUILD)/canary_therm_cosim.vvp $(RTL_BUILD)/canary_therm_cosim_settled.vvp
 

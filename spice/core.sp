@@ -62,7 +62,9 @@ XCVA VCASA VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 14 units and their cascode, built like the array, into a stack of four MN5 fingers a side:
 * density 14 / 24 / 4 = 0.146 of the core's stack
 XMPA AS PG VDD VDD sky130_fd_pr__pfet_01v8 w=11.76 l=20 nf=14 ad=3.41 as=3.41 pd=31.8 ps=31.8
-XMPAC VA VCASA AS VDD sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 nf=14 ad=1.705 as=1.705 pd=19.88 ps=19.88
+* the cascode is drawn as 7 fingers of 0.84: one 5.88 finger lifted AS by about 50 mV and moved
+* MPA's current by 0.24 % at ss, where 0.84 fingers stay within 0.03 % of the 0.42 ones
+XMPAC VA VCASA AS VDD sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 nf=7 ad=0.975 as=0.975 pd=8.6 ps=8.6
 XMA2 A1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
 XMA1 VA VA A1 A1 sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
 

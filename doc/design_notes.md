@@ -239,3 +239,36 @@ Fix: the script samples the raw code 0.5 and 16.5 us after valid first rises, as
 
 Failure: the first `power_on` run read valid at 29 us, before a reset logic would have given its first code at 39.5 us, so a low valid there proved nothing.
 Fix: en now drops only at 45 us, and the bench reads valid, SHORT and the code bits at 44 us.
+
+## Layout of the core and the array
+
+The core and the mirror array are drawn by `layout/core_array.py` (gdstk), built by `make layout`, which also extracts each block with its parallel fingers merged (`layout/extract.py`). Every 0.84/20 unit is one finger on its own diffusion island of two, whose middle strip is the shared VDD source.
+
+The array's 282 units fill 24 rows of 12 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below. Bit 0 and one unit of the fixed bank take the pair of places nearest the centre, and the other pairs are dealt out along a serpentine through the lower half by a smooth weighted round robin, so bits 6 and 7 reach every row. Every bit's centroid lies on the centre, bit 0's one unit lies 10.5 um and 3.5 um from it, and the fixed bank's centroid 0.39 um. Each pair of rows shares a channel of nine met2 tracks, one for each drain net, which ends on a column of met3 for each net at the right, and those columns run down to the steering pairs and drivers under the matrix. The steering pairs of a bit share one diffusion in the order VB, S, DUMP, S, with the VB-side gates joined above it and the DUMP-side gates below.
+
+In the core, MP3, MP4 and MPA fill one common-centroid pfet matrix of 16 rows of four with dummies all round, MA2 and MN5 sit in the middle of the 16/1 row with the copies around them, MA1 and MN1 sit in one deep n-well split into p-wells in the order MA1 MA1 | MN1 | MA1 MA1, and MB and MN2 share the centre of the 0.5/10 matrix, which MD's fingers fill around them. VA and VB leave on adjacent tracks of one length. Every group's centroid lies on its common one, but MD's, 0.5 um away.
+
+## Every drawn finger was a device
+
+Failure: with the array extracted by Magic as signoff extracts it, each finger is a transistor, 469 in the array alone, and convert took 125 s at tt, the time of `signoff sim signoff/canary_therm.toml convert --corner tt` with the extraction, against 29 CPU-s on the schematic. With the core as well, CI would have gone far past its budget.
+Fix: `layout/extract.py` extracts each block in Magic with capacitance only and merges parallel devices into one instance with a multiplier, which leaves 60 devices in the array and 31 in the core, and both configurations simulate that netlist (`extracted`). The same command then takes 40 s with both blocks extracted and gives the same codes (166, 166). A merged instance shares one mismatch draw, so mismatch runs keep the schematic's separate units (`make mismatch`); no CI row samples mismatch of the core or the array.
+
+## The array's dummies did not drop out of LVS
+
+Failure: the first LVS of the array found 43 pfets in the layout and 42 in the schematic. The dummy fingers share the rows' poly, so their gates are on PG, and netgen keeps a device whose gate is not on its shorted drain and source.
+Fix: the schematic lists the 82 dummy fingers as one device on PG and VDD, which is what the silicon has. Their gate capacitance loads PG in the extracted netlist.
+
+## DRC of the first drawings
+
+The first drawings failed on these rules, each fixed in the script:
+- met1.5 on the wide steering fingers, where a column of mcons ended 0.035 um inside the diffusion's edge; mcons now start 0.06 um inside.
+- capm.8, twice: the via2s that tie a MIM's bottom plate to VDD sat under the cap. They now sit on a met3 tab outside it, and the core's caps moved 0.7 um inward.
+- nsdm.1 and psdm.1 in the core, where islands 0.3 um apart left 0.05 um slivers of implant; the implant now fills the gaps.
+- li.3 and m1.2 in the core, where the tap strips stopped 0.08 um short of the ring's upright taps; they now run into them.
+- m2.2 in the core, where two STACK risers were 0.39 um apart; risers of one net now coincide or keep the spacing.
+
+LVS of the core first found MNB four times too wide, because a row's width was applied to every unit in it, and VBN in two pieces, because a poly joint between the gate bars of MNC and MNB reached neither. Units now carry their own width, and bars are joined only at equal height.
+
+## The VA copy's cascode fingers
+
+The schematic's 14 fingers of 0.42/0.15 are drawn as 7 of 0.84/0.15. In scratch runs at tt, at ss and -20 C and at ff and 100 C with I_T from 0.5 to 2 uA, one finger of 5.88 um lifted AS by 46 to 56 mV and moved MPA's current by up to 0.24 % at ss, against at most 0.03 % for the 0.84 fingers. `spice/core.sp` now has nf=7.

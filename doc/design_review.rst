@@ -3,9 +3,10 @@ Design review
 
 The first table lists the findings of the design reviews of the plan (Design review of the
 canary-therm plan, sections 1 to 19) with the fix in this project and the test or run that covers
-each. The second lists the cases of the project's own second review. Every run named here is on
-the schematic. Where a test is not built yet, the item is on the pending list of the sign-off,
-``signoff/pending``.
+each. The second lists the cases of the project's own second review. The sign-off rows named here
+simulate the drawn core and mirror array from their extracted layout and the other blocks on the
+schematic; the make targets run the schematic. Where a test is not built yet, the item is on the
+pending list of the sign-off, ``signoff/pending``.
 
 Findings of the reviews
 -----------------------

@@ -272,3 +272,11 @@ LVS of the core first found MNB four times too wide, because a row's width was a
 ## The VA copy's cascode fingers
 
 The schematic's 14 fingers of 0.42/0.15 are drawn as 7 of 0.84/0.15. In scratch runs at tt, at ss and -20 C and at ff and 100 C with I_T from 0.5 to 2 uA, one finger of 5.88 um lifted AS by 46 to 56 mV and moved MPA's current by up to 0.24 % at ss, against at most 0.03 % for the 0.84 fingers. `spice/core.sp` now has nf=7.
+
+## Multi-finger devices against single fingers
+
+With the layout extracted, temp_error at ss_cold rose from 0.94 C to 2.19 C (0 C reads 2.19 C low), inside the row's 3.0 C but over its 2.0 C stretch, and the raw codes at ss_cold fell by 6 to 7 codes at every temperature and rose by 6 at ff_hot, while tt stayed within one code (sweep bench, `signoff sim ... --schematic` against the extracted run of the whole `signoff run`).
+
+Cause: the schematic draws each bit as one pfet_01v8 with nf fingers, and the kit's models in ngspice do not give such a device the current of the same number of single fingers. In a scratch run at VSG 1.25 V and VSD 0.8 V at 27 C, one 107.52/20 device with nf=128 carries 1.000, 1.015 and 0.986 times the current of 128 single 0.84/20 fingers at tt, ss and ff. The drawn units are single fingers, and the merged extraction keeps them so (w=0.84 with a multiplier). The array alone shows the same: its largest bit error is 3.75 % at ss_cold and 1.92 % at ff_hot on the schematic, and 0.16 % and 0.05 % extracted (array_steps).
+
+The extracted transfer is the one that silicon follows, so the rows now judge it. The fixed correction still comes from the schematic's typical transfer, which moved by at most one code. The transfer study, the mismatch run and the other runs outside CI use the schematic, so their figures at ss, ff, sf and fs carry this error; transfer_sf_fs in the pending list may be partly this error, which was not checked.

@@ -1019,9 +1019,11 @@ def draw_array():
     b.rect("m1", -0.3, dump_line[0], steer_right, dump_line[1])
     b.label("m1", "DUMP", 0.0, sum(dump_line) / 2)
     b.tap("n", -1.2, prow_y + 0.9, steer_right, prow_y + 1.4)
-    b.rect("m1", -4.5, vcasc_line[0], steer_right, vcasc_line[1])
-    b.label("m1", "VCASC", -3.0, sum(vcasc_line) / 2)
-    b.tap("p", -1.2, nrow_y - 1.6, steer_right, nrow_y - 1.1)
+    b.rect("m1", -2.3, vcasc_line[0], steer_right, vcasc_line[1])
+    b.label("m1", "VCASC", -2.0, sum(vcasc_line) / 2)
+    ring_x0, ring_x1 = -3.3, vdd_x1 + 1.4
+    ring_y0, ring_y1 = nrow_y - 1.6, top + 1.4
+    b.tap("p", ring_x0, ring_y0, ring_x1, ring_y0 + 0.5)
     b.label("m1", "VSS", 0.0, nrow_y - 1.35)
     for t, net in enumerate(NETS):
         b.rect("m3", bus_left[net], bus_y[t] - 0.2, bundle + t * 1.0 + 0.4, bus_y[t] + 0.2)
@@ -1041,8 +1043,18 @@ def draw_array():
     b.rect("m4", -4.5, 40.0, 20.2, 41.0)
     b.via3(-4.55, 40.25, -4.05, 40.75)
     b.via2(-4.55, 40.25, -4.05, 40.75)
-    b.rect("m2", -4.5, vcasc_line[0], -4.1, 40.7)
-    b.via1(-4.5, vcasc_line[0], -4.1, vcasc_line[1])
+    b.rect("m2", -4.5, -23.7, -4.1, 40.7)
+    b.rect("m2", -4.5, -23.7, -1.9, -23.3)
+    b.rect("m2", -2.3, vcasc_line[0], -1.9, -23.3)
+    b.via1(-2.3, vcasc_line[0], -1.9, vcasc_line[1])
+
+    # p-tap guard ring round the whole block, its bottom side the drivers' substrate tap
+    b.tap("p", ring_x0, ring_y0 + 0.5, ring_x0 + 0.5, ring_y1 - 0.5)
+    b.tap("p", ring_x1 - 0.5, ring_y0 + 0.5, ring_x1, ring_y1 - 0.5)
+    b.tap("p", ring_x0, ring_y1 - 0.5, ring_x1, ring_y1)
+    for x0 in (ring_x0, ring_x1 - 0.5):
+        for layer in ("li", "m1"):
+            b.rect(layer, x0 + 0.04, ring_y0 + 0.04, x0 + 0.46, ring_y1 - 0.04)
 
     # centroid check
     xs, ys = {}, {}

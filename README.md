@@ -73,16 +73,16 @@ en is the logic's only reset. You must hold en low while VDD rises and until VDD
 | block | size | area | extracted transistors, merged | wiring capacitance |
 |---|---|---|---|---|
 | core | 131.25 x 89.19 um | 11,706 um2 | 29, and 2 MIM capacitors | 2,061 fF |
-| mirror_array | 308.79 x 152.01 um | 46,938 um2 | 59, and 1 MIM capacitor | 11,655 fF |
+| mirror_array | 308.79 x 153.13 um | 47,286 um2 | 59, and 1 MIM capacitor | 11,683 fF |
 
-The array's 282 units (27 fixed and bits of 1 to 128) fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below, and every bit's centroid lies on the array's centre but bit 0's single unit (10.5 um, 3.5 um off) and the fixed bank's (0.39 um). The steering pairs and their drivers sit under the matrix, and the VCASC reservoir over it. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1 and MF in its own isolated p-well), MB and MN2 share the centre of the 0.5/10 matrix with MD's fingers around them, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
+The array's 282 units (27 fixed and bits of 1 to 128) fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below, and every bit's centroid lies on the array's centre but bit 0's single unit (10.5 um, 3.5 um off) and the fixed bank's (0.39 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1 and MF in its own isolated p-well), MB and MN2 share the centre of the 0.5/10 matrix with MD's fingers around them, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
 
 `signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. A run on commit PENDING_COMMIT gave SIGNOFF PASS:
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | array_bit_error: largest error of a bit's current against its binary weight, array alone | 0.089 % | 0.158 % | 0.047 % | at most 1 % |
-| core_supply_sensitivity: change of VA for 0.1 V of supply, core alone | 0.72 mV/V | 1.38 mV/V | 1.54 mV/V | at most 5 mV/V |
+| core_supply_sensitivity: change of VA for 0.1 V of supply ramped over 100 us, core alone | 0.72 mV/V | 1.38 mV/V | 1.54 mV/V | at most 5 mV/V |
 
 Its two planted faults are caught. One bit-7 unit with its drain via on the bit-6 track (`tests/faults/array_unit_on_wrong_track.patch`) fails LVS, and bit 0's steering inputs crossed in the schematic and the drawing alike (`tests/faults/array_bit0_steering_crossed.patch`) pass LVS and fail array_bit_error at 200.9 %.
 

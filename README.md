@@ -75,9 +75,11 @@ en is the logic's only reset. You must hold en low while VDD rises and until VDD
 | core | 131.25 x 89.19 um | 11,706 um2 | 29, and 2 MIM capacitors | 2,061 fF |
 | mirror_array | 308.79 x 153.13 um | 47,286 um2 | 59, and 1 MIM capacitor | 11,683 fF |
 
+The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run of commit 3729825 described under Results.
+
 The array's 282 units (27 fixed and bits of 1 to 128) fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below, and every bit's centroid lies on the array's centre but bit 0's single unit (10.5 um, 3.5 um off) and the fixed bank's (0.39 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1 and MF in its own isolated p-well), MB and MN2 share the centre of the 0.5/10 matrix with MD's fingers around them, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
 
-`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. A run on commit PENDING_COMMIT gave SIGNOFF PASS:
+`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit 3729825 described under Results, it gave SIGNOFF PASS:
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -88,7 +90,7 @@ Its two planted faults are caught. One bit-7 unit with its drain via on the bit-
 
 ## Results
 
-The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit PENDING_COMMIT with an empty HOME (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). Its verdict was SIGNOFF OPEN with every failed item on the pending list, and `.ci/run` exited 0.
+The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 3729825 with an empty HOME (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). Its verdict was SIGNOFF OPEN with every failed item on the pending list, and `.ci/run` exited 0.
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -96,7 +98,7 @@ The corner figures come from the whole `signoff run` in `.ci/run` on a clean clo
 | convert_valid | 1 (50, 50) | 1 (0, 0; raw 205) | 1 (127, 127; raw 66) | at least 1 |
 | temp_error | 0.94 C | 2.19 C | 0.94 C | at most 3.0 C (stretch 2.0 C) |
 | supply_code_change, -20 and 100 C | 0, 0 LSB | 1, 0 LSB | 1, 0 LSB | at most 1 LSB |
-| ripple_code_shift (largest single phase) | 0.375 LSB (2) | 0.375 LSB (1) | 0 LSB (1) | at most 1 LSB |
+| ripple_code_shift (largest single phase) | 0.5 LSB (2) | 0.375 LSB (1) | 0 LSB (1) | at most 1 LSB |
 | supply_current | 33.7 uA | (tt only) | (tt only) | at most 60 uA |
 | first_code_time | 38.6 us | 38.5 us | 38.7 us | at most 150 us |
 | core_ramp_start | 1.5e-4 % | 7.9e-5 % | 9.0e-5 % | at most 1 % |
@@ -110,7 +112,7 @@ The corner figures come from the whole `signoff run` in `.ci/run` on a clean clo
 
 The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. The raw codes run from 202 to 67 at tt, 205 to 68 at ss_cold and 199 to 66 at ff_hot, at least 50 codes from either end, and the searched trim code is 32 at every temperature and corner. At ss_cold, 0 C reads 2.19 C low, which meets the row but misses its 2.0 C stretch; on the schematic the same sweep read every temperature within 0.94 C, with raw codes 6 to 7 higher. The schematic's multi-finger units carry a corner-dependent ratio error that the drawn single fingers do not (design notes, "Multi-finger devices against single fingers"). The supply and ripple rows compare raw codes, because the output code clips at both temperature ends.
 
-The run took PENDING_CPU.
+Under ripple at tt, one of the eight phases moved the raw code by two, where the schematic's largest single-phase shift was one. The run took 3134 CPU-seconds (52 CPU-minutes: 3087 s user and 47 s system, the CPU time of `make test` that `.ci/run` prints) and 9.6 minutes of wall time on 8 cores, against the 90 CPU-minute budget, where the last run on the schematic (commit 31ae055) took 2765 CPU-seconds. The merged extraction keeps it there (design notes, "Every drawn finger was a device").
 
 ### Runs outside CI
 

@@ -124,10 +124,12 @@ Findings of the reviews
      - switched array units cannot match, settle and start up together
      - blocker
      - every unit always on, steered by a pfet pair that is also its cascode; unit 0.84/20 at
-       1.5 % sigma
+       1.5 % sigma, drawn as single fingers in a point-symmetric common-centroid plan with
+       dummies (``layout/core_array.py``)
      - ``make settling``; ``make mismatch`` (ten fixed-seed samples at tt, each array unit its
        own draw): array part at most 0.38 C, 3 sigma estimated at 0.66 C against the plan's
-       0.4 C (pending: array_mismatch)
+       0.4 C (pending: array_mismatch); array_bit_error on the extracted array alone, at most
+       0.16 % at the three corners
    * - 19
      - the CI budget needs shorter simulated time
      - major

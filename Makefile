@@ -8,7 +8,7 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout_plots rtl synth correction gmid transfer headroom settling trim_step_off crossings mismatch pytest signoff test convert clean
+.PHONY: all layout layout_plots model_transfer model_mismatch rtl synth correction gmid transfer headroom settling trim_step_off crossings mismatch pytest signoff test convert clean
 
 all: rtl synth layout
 
@@ -33,7 +33,14 @@ layout_plots: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds core doc/core_layout.png 700
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/mirror_array.gds mirror_array doc/mirror_array_layout.png 900
 
-rtl: $(RTL_BUILD)/canary_therm_cosim.vvp $(RTL_BUILD)/canary_therm_cosim_settled.vvp
+rtl: $(RTL_BUILD)/canary_therm_cosim.vvp $(RTL_BUILD)/canary_therm_cosim_settled.vvp $(RTL_BUILD)/canary_therm_model_run.vvp
+
+# The real-number model, one conversion a run, for the sweep's model_error_lsb and the records
+MODEL_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv model/canary_therm_model.sv model/canary_therm_model_run.sv
+
+$(RTL_BUILD)/canary_therm_model_run.vvp: $(MODEL_SOURCES)
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_model_run -o $@ $(MODEL_SOURCES)
 
 # Compile the logic for d_cosim
 $(RTL_BUILD)/canary_therm_cosim.vvp: $(COSIM_SOURCES)
@@ -85,6 +92,13 @@ settling:
 # Ten fixed-seed mismatch samples of the core, array and outputs at tt and eight temperatures
 mismatch:
 	$(PYTHON) scripts/mismatch.py
+
+# Records on the real-number model, fitted at tt, ss and ff from block simulations
+model_transfer: rtl layout
+	$(PYTHON) scripts/model_records.py transfer
+
+model_mismatch: rtl layout
+	$(PYTHON) scripts/model_records.py mismatch
 
 # Each block's shortest bench at the crossings outside CI
 crossings: rtl

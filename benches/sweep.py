@@ -15,6 +15,7 @@ from measure.rawfile import read_raw  # noqa: E402
 from measure.temperature import corrected_error, worst  # noqa: E402
 from scripts.correction import table  # noqa: E402
 from scripts.kit import SPICEINIT, convert_fixture, rooted_netlists, standard_cells  # noqa: E402
+from model import fit  # noqa: E402
 
 TEMPS = [27, -20, 0, 20, 40, 60, 80, 100]
 STOP_US = 28.5
@@ -51,6 +52,90 @@ def simulate(folder, header, netlist, temp):
                                            re.MULTILINE):
         raise RuntimeError(f"ngspice failed at {temp} C, see {folder / name}.log")
     return first_raw(read_raw(folder / f"{name}.raw")[0], temp)
+
+
+def block_deck(header, netlist, temp):
+    """Core, array and start-up at one temperature: VA, and VB at every code of the fit."""
+    header = re.sub(r"^\.temp .*$", f".temp {temp}", header, flags=re.MULTILINE)
+    lines = [
+        f"model blocks at {temp} C",
+        header,
+        f".include {netlist}",
+        "vsupply supply 0 {vdd}",
+        "rsupply supply feed 10",
+        "lsupply feed vdd 1n",
+        "xcore vdd 0 va vb dump pg pg vcasc stack x core",
+        "xarray vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(8)) + " "
+        + " ".join(f"a{k}b" for k in range(8)) + " mirror_array",
+        "xstart vdd 0 va stack pg x startup",
+    ]
+    for k in range(8):
+        lines += [f"va{k} a{k} 0 0", f"vb{k} a{k}b 0 {{vdd}}"]
+    lines += [
+        ".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5 v(pg)={vdd-1.1} v(x)={vdd-0.5}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let level = v(supply)",
+        "set level = $&level",
+    ]
+    state = 0
+    for code in fit.VB_CODES:
+        for k in range(8):
+            bit = (code >> k) & 1
+            if bit != (state >> k) & 1:
+                lines += [f"alter va{k} dc = {'$level' if bit else '0'}",
+                          f"alter vb{k} dc = {'0' if bit else '$level'}"]
+        state = code
+        lines += ["op", "let va_value = v(va)", "let vb_value = v(vb)",
+                  f'echo "va_{code} = $&va_value"', f'echo "vb_{code} = $&vb_value"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def comparator_deck(header, netlist, vcm):
+    """Comparator and trim with the latch in reset: input crossing at the trim codes of the fit."""
+    text = (ROOT / "benches" / "trim_step.sp").read_text()
+    circuit = text[text.index("* supply"):text.index(".control")]
+    lines = ["model comparator", header, f".include {netlist}", f".include {standard_cells()}",
+             f".param vcm={vcm:.6f}", ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0", circuit,
+             ".control", "set num_threads=1"]
+    for code in fit.TRIM_CODES:
+        lines += [f"alterparam bit{k}={(code >> k) & 1}" for k in range(6)]
+        lines += ["reset", "dc VD -25m 25m 0.25m", "let split = v(xc.ampa) - v(xc.ampb)",
+                  f"meas dc crossing{code} when split=0", f'echo "crossing_{code} = $&crossing{code}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, name, text):
+    """Run one deck and return its name = value lines."""
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^Error|Unable to open", output, re.MULTILINE):
+        raise RuntimeError(f"ngspice failed in {name}, see {folder / name}.log")
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+
+
+def model_parameters(folder, header, netlist, pool):
+    """Fit the model at this corner from block simulations of the core, array and comparator."""
+    blocks = list(pool.map(lambda t: run_deck(folder, f"blocks_{t}", block_deck(header, netlist, t)), TEMPS))
+    va, vb = [], []
+    for temp, values in zip(TEMPS, blocks):
+        try:
+            va.append(values["va_0"])
+            vb.append([values[f"vb_{code}"] for code in fit.VB_CODES])
+        except KeyError as missing:
+            raise RuntimeError(f"the block run at {temp} C printed no {missing}") from None
+    vcm = va[TEMPS.index(27)]
+    values = run_deck(folder, "comparator", comparator_deck(header, netlist, vcm))
+    try:
+        crossings = [values[f"crossing_{code}"] for code in fit.TRIM_CODES]
+    except KeyError as missing:
+        raise RuntimeError(f"the comparator run printed no {missing}") from None
+    return fit.parameters(TEMPS, va, vb, fit.TRIM_CODES, crossings)
 
 
 def first_raw(plot, temp):
@@ -103,6 +188,28 @@ def main():
     print(f"sweep: worst error {value:+.2f} C at {TEMPS[index]} C")
     print(f"temp_error_c = {abs(value):.3f}")
     print(f"raw_margin = {min(min(raws), 255 - max(raws)):.0f}")
+
+    # model: parameters from block simulations at this corner, then the same eight temperatures
+    print("sweep: fitting the model to block simulations of the core, array and comparator", flush=True)
+    try:
+        with ThreadPoolExecutor(JOBS) as pool:
+            params, residual = model_parameters(folder, header, netlist, pool)
+        reference, runs = fit.model_codes(params, TEMPS)
+    except (RuntimeError, ValueError, FileNotFoundError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    print("sweep: model parameters " + " ".join(f"{k}={v:.6g}" for k, v in params.items()))
+    print(f"sweep: largest VB fit residual {residual * 1e3:.3f} mV over {len(fit.VB_CODES)} codes at each temperature")
+    transistor_codes = [codes[raw - raws[0]] for raw in raws]
+    errors = []
+    for temp, run, raw, code in zip(TEMPS, runs, raws, transistor_codes):
+        print(f"sweep: {temp} C, model raw {run['raw']} code {run['code']} trim {run['trim']}, "
+              f"transistors raw {raw} code {code}")
+        if temp != 27:
+            errors.append(abs(run["code"] - code))
+    raw_errors = [abs(run["raw"] - raw) for run, raw in zip(runs, raws)]
+    print(f"model_error_lsb = {max(errors):.0f}")
+    print(f"model_raw_error = {max(raw_errors):.0f}")
     return 0
 
 

@@ -14,14 +14,18 @@ module canary_therm_model #(
     output logic       valid
 );
 
-    // Fitted parameters, typical values until a run passes its own (+name=value)
-    // VA = a0 + a1 dT + a2 dT^2, with dT = T - 27 C
-    real a0 = 0.9023, a1 = -2.86e-3, a2 = -1.0e-6;
-    // VB = VT + S sqrt(M), the MB diode in strong inversion carrying M units
-    real b0 = 0.4800, b1 = -1.05e-3, b2 = 0.0;
-    real c0 = 0.0300, c1 = 0.0, c2 = 0.0;
+    // Fitted at up to eight temperatures t[i] (+t0=... +points=N): VA, and VB against the units
+    // M steered to it, VB = VT + A ln(exp(k sqrt(M)) - 1) + R M, the MB diode from weak to
+    // strong inversion with mobility loss; typical values until a run passes its own
+    int  points = 3;
+    real t [0:7] = '{-20.0, 27.0, 100.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+    real va_at [0:7] = '{1.0333, 0.9023, 0.6588, 0.0, 0.0, 0.0, 0.0, 0.0};
+    real vt_at [0:7] = '{0.5687, 0.5396, 0.5674, 0.0, 0.0, 0.0, 0.0, 0.0};
+    real a_at [0:7] = '{0.0506, 0.0590, 0.0904, 0.0, 0.0, 0.0, 0.0, 0.0};
+    real k_at [0:7] = '{0.597, 0.421, 0.121, 0.0, 0.0, 0.0, 0.0, 0.0};
+    real r_at [0:7] = '{3.27e-5, 8.98e-5, 1.93e-4, 0.0, 0.0, 0.0, 0.0, 0.0};
     // Comparator offset before the trim and the trim step
-    real vos = 0.0, trim_step = 0.53e-3;
+    real vos = 0.0, trim_step = 0.515e-3;
     // Unit errors of the fixed bank and of each bit, as fractions
     real fixed_error = 0.0;
     real bit_error [0:7];
@@ -37,28 +41,51 @@ module canary_therm_model #(
     real value;
 
     initial begin
+        void'($value$plusargs("points=%d", points));
+        if (points < 2 || points > 8) $fatal(1, "model: %0d points, need 2 to 8", points);
+        for (int i = 0; i < points; i++) begin
+            if ($value$plusargs($sformatf("t%0d=%%f", i), value))  t[i] = value;
+            if ($value$plusargs($sformatf("va%0d=%%f", i), value)) va_at[i] = value;
+            if ($value$plusargs($sformatf("vt%0d=%%f", i), value)) vt_at[i] = value;
+            if ($value$plusargs($sformatf("a%0d=%%f", i), value))  a_at[i] = value;
+            if ($value$plusargs($sformatf("k%0d=%%f", i), value))  k_at[i] = value;
+            if ($value$plusargs($sformatf("r%0d=%%f", i), value))  r_at[i] = value;
+        end
+        void'($value$plusargs("vos=%f", vos));
+        void'($value$plusargs("trim_step=%f", trim_step));
+        void'($value$plusargs("fixed_error=%f", fixed_error));
         foreach (bit_error[k]) begin
             bit_error[k] = 0.0;
             if ($value$plusargs($sformatf("bit%0d_error=%%f", k), value)) bit_error[k] = value;
         end
-        void'($value$plusargs("a0=%f", a0));
-        void'($value$plusargs("a1=%f", a1));
-        void'($value$plusargs("a2=%f", a2));
-        void'($value$plusargs("b0=%f", b0));
-        void'($value$plusargs("b1=%f", b1));
-        void'($value$plusargs("b2=%f", b2));
-        void'($value$plusargs("c0=%f", c0));
-        void'($value$plusargs("c1=%f", c1));
-        void'($value$plusargs("c2=%f", c2));
-        void'($value$plusargs("vos=%f", vos));
-        void'($value$plusargs("trim_step=%f", trim_step));
-        void'($value$plusargs("fixed_error=%f", fixed_error));
     end
 
+    // VA or VB at fitted temperature i
+    function automatic real fitted(input int i, input bit is_vb, input real m);
+        if (!is_vb) return va_at[i];
+        return vt_at[i] + a_at[i] * $ln($exp(k_at[i] * $sqrt(m)) - 1.0) + r_at[i] * m;
+    endfunction
+
+    // Interpolate between the fitted temperatures: cubic through the four nearest
+    function automatic real between(input real temperature, input bit is_vb, input real m);
+        int first = 0;
+        int count = points < 4 ? points : 4;
+        real sum = 0.0;
+        // Slide the window while its next point lies nearer than its first
+        while (first + count < points && temperature - t[first] > t[first + count] - temperature)
+            first++;
+        for (int i = first; i < first + count; i++) begin
+            real weight = 1.0;
+            for (int j = first; j < first + count; j++)
+                if (j != i) weight *= (temperature - t[j]) / (t[i] - t[j]);
+            sum += weight * fitted(i, is_vb, m);
+        end
+        return sum;
+    endfunction
+
     // Core: VA from the weak-inversion stack
-    function automatic real va_of(input real t);
-        real dt = t - 27.0;
-        return a0 + a1 * dt + a2 * dt * dt;
+    function automatic real va_of(input real temperature);
+        return between(temperature, 1'b0, 0.0);
     endfunction
 
     // Array into MB: units steered to VB
@@ -69,11 +96,8 @@ module canary_therm_model #(
         return m;
     endfunction
 
-    function automatic real vb_of(input real t, input logic [7:0] bits);
-        real dt = t - 27.0;
-        real vt = b0 + b1 * dt + b2 * dt * dt;
-        real s  = c0 + c1 * dt + c2 * dt * dt;
-        return vt + s * $sqrt(units_of(bits));
+    function automatic real vb_of(input real temperature, input logic [7:0] bits);
+        return between(temperature, 1'b1, units_of(bits));
     endfunction
 
     // Comparator: decides in the low half of the clock and holds across the rising edge

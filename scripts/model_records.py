@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Records too long for CI, run on the real-number model
+
+Usage: python3 scripts/model_records.py transfer|mismatch [--corner tt|ss|ff ...]
+
+Both fit the model at each corner from block simulations of the extracted core and array (make
+layout) and the schematic comparator, as the sweep does, and then run only the model:
+- transfer: the code at every degree from -20 to 100 C after the one-point trim at 27 C, its
+  error, the codes never reached and the largest code step;
+- mismatch: 200 fixed-seed samples of the comparator's offset before the trim and of the array's
+  unit errors, each trimmed at 27 C and read at the seven temperatures of the sweep.
+"""
+
+import argparse
+import csv
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import sweep  # noqa: E402
+from measure.temperature import LSB_C, ZERO_CODE_C  # noqa: E402
+from model import fit  # noqa: E402
+from scripts.kit import SPICEINIT, model_header  # noqa: E402
+
+CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
+OUT = ROOT / "build" / "records"
+SAMPLES = 200
+SEED = 8
+# Unit current sigma of one 0.84/20 unit (make mismatch, the larger of 1.25 to 1.45 %)
+UNIT_SIGMA = 0.0145
+# Spread of the searched trim code over the 30 samples of comparator_offset at tt (7.66 codes)
+TRIM_CODE_SIGMA = 7.66
+READ_TEMPS = [-20, 0, 20, 40, 60, 80, 100]
+
+
+def corner_parameters(corner):
+    """Fit the model at one corner from block simulations in build/records/CORNER."""
+    folder = OUT / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    for name in ("core", "mirror_array"):
+        if not (ROOT / "build" / "merged" / f"{name}.spice").exists():
+            raise FileNotFoundError(f"build/merged/{name}.spice is missing (make layout)")
+    netlist = folder / "blocks.spice"
+    netlist.write_text("\n".join([
+        f".include {ROOT / 'build' / 'merged' / 'core.spice'}",
+        f".include {ROOT / 'build' / 'merged' / 'mirror_array.spice'}",
+        f".include {ROOT / 'spice' / 'startup.sp'}",
+        f".include {ROOT / 'spice' / 'comparator.sp'}",
+        f".include {ROOT / 'spice' / 'offset_trim.sp'}",
+    ]) + "\n")
+    header = "\n".join(model_header(corner) + [".temp 27", f".param vdd={CORNERS[corner]}"])
+    print(f"records: {corner}: block simulations at {sweep.TEMPS} C", flush=True)
+    with ThreadPoolExecutor(sweep.JOBS) as pool:
+        params, residual = sweep.model_parameters(folder, header, str(netlist), pool)
+    print(f"records: {corner}: largest VB fit residual {residual * 1e3:.3f} mV, "
+          f"trim step {params['trim_step'] * 1e3:.3f} mV, offset {params['vos'] * 1e3:+.3f} mV")
+    return params
+
+
+def ideal_code(temp):
+    return min(127, max(0, round((temp - ZERO_CODE_C) / LSB_C)))
+
+
+def transfer(corner, params):
+    temps = list(range(-20, 101))
+    reference, runs = fit.model_codes(params, temps)
+    codes = [run["code"] for run in runs]
+    errors = [code * LSB_C + ZERO_CODE_C - temp for temp, code in zip(temps, codes)]
+    inside = [e for t, e, c in zip(temps, errors, codes) if 0 < c < 127]
+    reached = set(codes)
+    missing = [c for c in range(min(codes), max(codes) + 1) if c not in reached]
+    steps = np.diff(codes)
+    with open(OUT / f"transfer_{corner}.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["temp_c", "raw", "code", "error_c"])
+        for temp, run, error in zip(temps, runs, errors):
+            writer.writerow([temp, run["raw"], run["code"], f"{error:.4f}"])
+    worst = max(inside, key=abs)
+    print(f"records: {corner}: transfer, raw {runs[0]['raw']} to {runs[-1]['raw']} (27 C: {reference}), "
+          f"largest error inside the code range {worst:+.2f} C, codes never reached {missing or 'none'}, "
+          f"largest step {int(steps.max())} and smallest {int(steps.min())} codes a degree")
+    return worst, missing
+
+
+def mismatch(corner, params):
+    rng = np.random.default_rng(SEED)
+    worst_errors = []
+    with open(OUT / f"mismatch_{corner}.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["sample", "vos_mv", "worst_error_c", "at_c"])
+        for sample in range(SAMPLES):
+            draw = dict(params)
+            draw["vos"] = params["vos"] + rng.normal(0.0, TRIM_CODE_SIGMA * params["trim_step"])
+            draw["fixed_error"] = rng.normal(0.0, UNIT_SIGMA / np.sqrt(fit.FIXED_UNITS))
+            for k in range(8):
+                draw[f"bit{k}_error"] = rng.normal(0.0, UNIT_SIGMA / np.sqrt(1 << k))
+            _, runs = fit.model_codes(draw, READ_TEMPS)
+            errors = [run["code"] * LSB_C + ZERO_CODE_C - temp for temp, run in zip(READ_TEMPS, runs)]
+            index = int(np.argmax(np.abs(errors)))
+            worst_errors.append(errors[index])
+            writer.writerow([sample, f"{draw['vos'] * 1e3:.3f}", f"{errors[index]:.4f}", READ_TEMPS[index]])
+    magnitudes = np.abs(worst_errors)
+    print(f"records: {corner}: mismatch, {SAMPLES} samples (seed {SEED}), largest |error| {magnitudes.max():.2f} C, "
+          f"mean {magnitudes.mean():.2f} C, {np.mean(magnitudes <= 3.0) * 100:.1f} % within 3.0 C and "
+          f"{np.mean(magnitudes <= 2.0) * 100:.1f} % within 2.0 C")
+    return magnitudes
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", choices=["transfer", "mismatch"])
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    args = parser.parse_args()
+    for corner in args.corner or ["tt", "ss", "ff"]:
+        params = corner_parameters(corner)
+        if args.record == "transfer":
+            transfer(corner, params)
+        else:
+            mismatch(corner, params)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, FileNotFoundError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        sys.exit(1)

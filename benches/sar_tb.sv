@@ -16,9 +16,11 @@ module sar_tb;
     localparam int EDGE_LIMIT = 100000;
     localparam int REPORT_LIMIT = 40;
 
-    // Run at 27 C, where only a0, b0 and c0 of VA and VB count
-    localparam real B0 = 0.48;
-    localparam real C0 = 0.03;
+    // Run at 27 C between two fitted temperatures that hold the same VA and VB curve
+    localparam real VT = 0.54;
+    localparam real SLOPE = 0.06;
+    localparam real K = 0.42;
+    localparam real R = 1.0e-4;
     localparam real TRIM_STEP = 0.53e-3;
     // Place crossings this far inside a code edge, in codes
     localparam real EDGE_MARGIN = 0.02;
@@ -74,14 +76,19 @@ module sar_tb;
         #1;
     endtask
 
+    // VB against the units steered to it, the model's curve
+    function automatic real vb_units(input real units);
+        return VT + SLOPE * $ln($exp(K * $sqrt(units)) - 1.0) + R * units;
+    endfunction
+
     // VB against array code
     function automatic real vb_of(input int array_code);
-        return B0 + C0 * $sqrt(real'(FIXED_UNITS + array_code));
+        return vb_units(real'(FIXED_UNITS + array_code));
     endfunction
 
     // VA for a fractional crossing
     function automatic real va_crossing(input real position);
-        return B0 + C0 * $sqrt(FIXED_UNITS + position);
+        return vb_units(FIXED_UNITS + position);
     endfunction
 
     // Largest code kept by one search
@@ -104,10 +111,22 @@ module sar_tb;
     endfunction
 
     // Set the model
+    task automatic set_va(input real va);
+        dut.va_at[0] = va;
+        dut.va_at[1] = va;
+    endtask
+
     task automatic set_model(input real va, input real residual, input real step);
-        dut.a0 = va;
-        dut.b0 = B0;
-        dut.c0 = C0;
+        dut.points = 2;
+        dut.t[0] = 0.0;
+        dut.t[1] = 100.0;
+        for (int i = 0; i < 2; i++) begin
+            dut.vt_at[i] = VT;
+            dut.a_at[i] = SLOPE;
+            dut.k_at[i] = K;
+            dut.r_at[i] = R;
+        end
+        set_va(va);
         dut.vos = residual;
         dut.trim_step = step;
         dut.fixed_error = 0.0;
@@ -141,7 +160,7 @@ module sar_tb;
                            input string label);
         int straight = search_result(va, residual, 1'b0);
         int swapped = search_result(va, residual, 1'b1);
-        dut.a0 = va;
+        set_va(va);
         dut.vos = residual;
         offset = part_offset;
         wait_edges(CONVERSION_EDGES);
@@ -213,7 +232,7 @@ module sar_tb;
         check_cleared($sformatf("%s, two edges later", label));
 
         // Raise en with a new crossing and find the first code
-        dut.a0 = va_crossing(second_position);
+        set_va(va_crossing(second_position));
         #(PERIOD * 0.2);
         en = 1'b1;
         for (int edge_count = 1; edge_count <= FIRST_CODE_EDGE; edge_count++) begin

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Datasheet curves from the model records and the sign-off's sweep
 
-Usage: python3 scripts/datasheet_plots.py
+Usage: python3 scripts/datasheet_plots.py [SIGNOFF_FOLDER]
 
 Reads build/records/transfer_CORNER.csv (make model_transfer) and the transistor raw codes of
-the last whole sign-off run (build/signoff/canary_therm/spec/sweep/CORNER/command.log), and
-writes doc/transfer.png and doc/error.png.
+a whole sign-off run (SIGNOFF_FOLDER/spec/sweep/CORNER/command.log, by default the last run in
+build/signoff/canary_therm), and writes doc/transfer.png and doc/error.png.
 """
 
 import csv
@@ -20,7 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "build" / "records"
-SWEEP = ROOT / "build" / "signoff" / "canary_therm" / "spec" / "sweep"
+SIGNOFF = ROOT / "build" / "signoff" / "canary_therm"
 CORNERS = [("tt", "tt", "tt, 1.8 V"), ("ss", "ss_cold", "ss, 1.62 V"), ("ff", "ff_hot", "ff, 1.98 V")]
 SWEEP_TEMPS = [("m20", -20), ("0", 0), ("20", 20), ("27", 27), ("40", 40), ("60", 60), ("80", 80), ("100", 100)]
 
@@ -37,8 +37,8 @@ def read_transfer(corner):
             [int(r["code"]) for r in rows], [float(r["error_c"]) for r in rows])
 
 
-def read_sweep(corner):
-    path = SWEEP / corner / "command.log"
+def read_sweep(signoff, corner):
+    path = Path(signoff) / "spec" / "sweep" / corner / "command.log"
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing (signoff run signoff/canary_therm.toml)")
     text = path.read_text()
@@ -51,13 +51,13 @@ def read_sweep(corner):
     return raws
 
 
-def main():
+def main(signoff=SIGNOFF):
     figure, (raw_axis, code_axis) = plt.subplots(1, 2, figsize=(9, 3.6))
     error_figure, error_axis = plt.subplots(figsize=(6, 3.4))
     for corner, sweep_corner, label in CORNERS:
         temps, raws, codes, errors = read_transfer(corner)
         line, = raw_axis.plot(temps, raws, label=f"{label} model")
-        sweep = read_sweep(sweep_corner)
+        sweep = read_sweep(signoff, sweep_corner)
         raw_axis.plot([t for t, _ in sweep], [r for _, r in sweep], "o", color=line.get_color(),
                       markersize=4, label=f"{label} transistors")
         code_axis.step(temps, codes, where="mid", color=line.get_color(), label=label)
@@ -88,7 +88,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(*sys.argv[1:2]))
     except (FileNotFoundError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         sys.exit(1)

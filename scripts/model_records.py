@@ -28,7 +28,7 @@ from measure.temperature import LSB_C, ZERO_CODE_C  # noqa: E402
 from model import fit  # noqa: E402
 from scripts.kit import SPICEINIT, model_header  # noqa: E402
 
-CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
+CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98, "sf": 1.8, "fs": 1.8}
 OUT = ROOT / "build" / "records"
 SAMPLES = 200
 SEED = 8

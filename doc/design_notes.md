@@ -280,3 +280,19 @@ With the layout extracted, temp_error at ss_cold rose from 0.94 C to 2.19 C (0 C
 Cause: the schematic draws each bit as one pfet_01v8 with nf fingers, and the kit's models in ngspice do not give such a device the current of the same number of single fingers. In a scratch run at VSG 1.25 V and VSD 0.8 V at 27 C, one 107.52/20 device with nf=128 carries 1.000, 1.015 and 0.986 times the current of 128 single 0.84/20 fingers at tt, ss and ff. The drawn units are single fingers, and the merged extraction keeps them so (w=0.84 with a multiplier). The array alone shows the same: its largest bit error is 3.75 % at ss_cold and 1.92 % at ff_hot on the schematic, and 0.16 % and 0.05 % extracted (array_steps).
 
 The extracted transfer is the one that silicon follows, so the rows now judge it. The fixed correction still comes from the schematic's typical transfer, which moved by at most one code. The transfer study, the mismatch run and the other runs outside CI use the schematic, so their figures at ss, ff, sf and fs carry this error; transfer_sf_fs in the pending list may be partly this error, which was not checked.
+
+## The model's fit
+
+The real-number model (`model/canary_therm_model.sv`) takes its parameters from block simulations at the sweep's corner: VA, and VB at 17 array codes, of the core, array and start-up at each of the eight temperatures, and the comparator's input crossing at trim codes 31 to 33 (`benches/sweep.py`, `model/fit.py`).
+
+Failure: the first form held VA, and VB's threshold and square-law slope, as quadratics in temperature with VB = VT + S sqrt(M). The fit left 2.4 mV in VA and 1.9 mV in VB, about two LSB, and the model's raw codes at tt were up to two codes off the transistors' (scratch run on the extracted blocks of the CI run of commit 3729825). Quadratics in temperature times 1, sqrt(M), M and ln(M) still left 0.59 mV.
+Fix: each temperature keeps its own VA and its own VB curve, VB = VT + A ln(exp(k sqrt(M)) - 1) + R M, the EKV interpolation from weak to strong inversion with a mobility term, and the model interpolates between the temperatures with a cubic through the four nearest. The largest VB residual is 0.09 to 0.10 mV at tt, ss and ff, and model_agreement gives 1, 0 and 0 LSB at tt, ss_cold and ff_hot (`signoff sim signoff/canary_therm.toml sweep`, extracted).
+
+## sf and fs on the drawn units
+
+The schematic's multi-finger devices carry a ratio error at ss and ff, so transfer_sf_fs was checked again on the extracted core and array with single-finger units. `python3 scripts/model_records.py transfer --corner sf --corner fs` (model fitted from the extracted blocks at 1.8 V) gives raw codes 197, 159 and 51 at -20, 27 and 100 C at sf and 206, 173 and 82 at fs, against 202, 166 and 67 at tt. That is a slope of +8.1 % and -8.1 % against tt, and 4.69 C and 4.62 C of largest error inside the code range after the trim and the fixed correction, as on the schematic (+8.6 %, -8.6 %, 4.27 C, 4.71 C). The skewed corners' error is the design's own, and the item stays open.
+
+## The logic bench read figures from both streams
+
+Failure: signoff reads `name = number` lines from both output streams of a command, so passing vvp's `failures = N` on unchanged would have shown a figure even for a run that the script rejects.
+Fix: `benches/sar.py` passes vvp's lines on with a `vvp:` prefix and prints the figure itself only after the run checks out. Icarus also warned about a `real` declared with a value inside a `foreach` of an `initial` block ("Static variable initialization requires explicit lifetime"); the variable is now declared at module level.

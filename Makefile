@@ -8,7 +8,7 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout_plots model_transfer model_mismatch datasheet_plots rtl synth correction gmid transfer headroom settling trim_step_off crossings mismatch pytest signoff test convert clean
+.PHONY: all layout layout_plots model_transfer model_mismatch datasheet_plots flow rtl synth correction gmid transfer headroom settling trim_step_off crossings mismatch pytest signoff test convert clean
 
 all: rtl synth layout
 
@@ -103,6 +103,10 @@ model_mismatch: rtl layout
 # Datasheet curves from the model's transfer records and the last whole sign-off run
 datasheet_plots:
 	$(PYTHON) scripts/datasheet_plots.py
+
+# The logic through the kit's stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Each block's shortest bench at the crossings outside CI
 crossings: rtl

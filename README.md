@@ -4,7 +4,7 @@ canary-therm is a direct temperature-to-digital converter IP for a SKY130 microc
 
 A five-transistor inverse-Widlar core sets a current I_T from thresholds and geometry. A fixed copy of I_T feeds a stack of two weak-inversion nfet_01v8 diodes, whose top is VA. A binary-weighted PMOS mirror array copies I_T with a gain M into a strong-inversion nfet_01v8 diode built of the core's own MN2 finger, whose top is VB. Every unit of the array stays on and steers its current to VB or to a dump, so the core never sees the code. VB rises with M, and the M at which VB crosses VA falls as temperature rises, because it is set by a thermal voltage against MN2's threshold-referenced overdrive. A successive-approximation search of the array finds that M. A comparator with a 6-bit offset trim, searched at power-up with its inputs shorted, makes each decision, and every conversion is a straight and a swapped search whose rounded mean is the raw code. The logic maps the raw code's distance from the part's own 27 C reading to the output code through a fixed correction taken from the typical corner.
 
-This revision is on transistors at tt, ss_cold and ff_hot. The core and the mirror array are drawn, and the converter's rows simulate their extracted layout with the other blocks on the schematic.
+This revision is on transistors at tt, ss_cold and ff_hot. The core and the mirror array are drawn, and the converter's rows simulate their extracted layout with the other blocks on the schematic. A real-number model, fitted at each corner from block simulations, carries the logic's bench and the records too long for CI, and the logic goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -62,6 +62,8 @@ After en rises the logic waits two synchroniser edges and 16 settle cycles, sear
 
 en is the logic's only reset. You must hold en low while VDD rises and until VDD is within 1.62 to 1.98 V, for example by driving it from a CPU register that the die's power-on reset clears, and keep clk running while en is high. If en rises with the supply, the registers start at arbitrary values, and the IP can show a stale code with valid high, or stop in a search, until en falls. The `power_on` bench shows this case: with the supply up and en high from the start, no code comes (valid is still low at 44 us, where a reset logic gives its first code at 39.5 us), and after en falls and rises the first code comes 39.5 us later (`signoff sim signoff/canary_therm.toml power_on --corner tt`, schematic; no row uses it). Note that the analog blocks have no power-down input, so they draw their current whenever VDD is up, whatever the level of en.
 
+Change offset only while en is low, because the logic reads it into the code register at every conversion without a synchroniser. Read code and raw in step with clk: they change together every 16 clocks with no handshake, so a reader on an unrelated clock can catch a mix of old and new bits. The reset test judges the outputs from the first rising clock edge with en low, because en is the logic's only reset.
+
 ## Layout
 
 `make layout` draws the core and the mirror array with `layout/core_array.py` into `build/gds` and extracts each with Magic, capacitance only, with parallel devices merged into one instance with a multiplier (`build/merged`). GDS and extracted netlists are built, never committed. The pictures are made by `make layout_plots` (KLayout) from the same GDS.
@@ -86,7 +88,24 @@ The array's 282 units (27 fixed and bits of 1 to 128) fill 24 rows of 12 fingers
 | array_bit_error: largest error of a bit's current against its binary weight, array alone | 0.089 % | 0.158 % | 0.047 % | at most 1 % |
 | core_supply_sensitivity: change of VA for 0.1 V of supply ramped over 100 us, core alone | 0.72 mV/V | 1.38 mV/V | 1.54 mV/V | at most 5 mV/V |
 
-Its two planted faults are caught. One bit-7 unit with its drain via on the bit-6 track (`tests/faults/array_unit_on_wrong_track.patch`) fails LVS, and bit 0's steering inputs crossed in the schematic and the drawing alike (`tests/faults/array_bit0_steering_crossed.patch`) pass LVS and fail array_bit_error at 200.9 %.
+Its two planted faults, in the table of the next section, are caught.
+
+## Model and logic
+
+`model/canary_therm_model.sv` is a real-number model of the converter around the same search RTL as the silicon. VA and the VB curve are kept at each of up to eight temperatures, with VB = VT + A ln(exp(k sqrt(M)) - 1) + R M for M units steered to MB (the EKV interpolation from weak to strong inversion, with a mobility term), and a cubic through the four nearest temperatures carries them in between. The comparator decides on VA - VB, straight or swapped, plus its residual offset, the offset before the trim less the trim code's steps from 32. The units of each bit and of the fixed bank can carry their own error.
+
+The sweep bench fits the model at its corner from block simulations: VA, and VB at 17 array codes, of the core, array and start-up at its eight temperatures, and the comparator's input crossing at trim codes 31 to 33 (`model/fit.py`). It then runs the model in Icarus at the same temperatures, trimmed at 27 C with its own raw code, and prints model_error_lsb, the largest difference between the model's code and the transistors' at the seven temperatures.
+
+`benches/sar_tb.sv` is the logic's self-checking bench around the model (3029 checks): the trim search at 18 offsets from -40 to +40 steps, a crossing just inside each side of every code edge with the code through the correction at five offsets, straight and swapped searches split by residual offsets, and en dropped at seven points of the sequence with the next code on exactly the 40th edge. `benches/sar_reset.sv` checks every output for unknown values over 161 samples from the first clock edge with en low through the first code. `flow/run_flow.py` runs the logic through the stock flow of `$FLOW_HOME` on sky130hd into `build/flow` and times the routed design in OpenROAD at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, each corner with its own RC extraction. The flow's own `make lvs` fails as installed and is not used.
+
+The sign-off plants four faults in copies of the project, and each is caught:
+
+| fault | patch | caught by |
+|---|---|---|
+| a bit-7 unit of the array with its drain via on the bit-6 track (layout) | `tests/faults/array_unit_on_wrong_track.patch` | LVS of the array |
+| bit 0's steering inputs crossed in the array's schematic and drawing alike (circuit) | `tests/faults/array_bit0_steering_crossed.patch` | array_bit_error, 200.9 % |
+| the VA copy sized at 12 units instead of 14 in the core's schematic and drawing alike (circuit, moves the fitted model) | `tests/faults/va_copy_twelve_units.patch` | convert_typical, 13.87 LSB |
+| the mean of the two searches rounded down (logic) | `tests/faults/mean_rounded_down.patch` | logic_bench, 61 failures |
 
 ## Results
 

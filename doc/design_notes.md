@@ -296,3 +296,8 @@ The schematic's multi-finger devices carry a ratio error at ss and ff, so transf
 
 Failure: signoff reads `name = number` lines from both output streams of a command, so passing vvp's `failures = N` on unchanged would have shown a figure even for a run that the script rejects.
 Fix: `benches/sar.py` passes vvp's lines on with a `vvp:` prefix and prints the figure itself only after the run checks out. Icarus also warned about a `real` declared with a value inside a `foreach` of an `initial` block ("Static variable initialization requires explicit lifetime"); the variable is now declared at module level.
+
+## The flow's timing accepted missing constraints
+
+Failure: the first timing script of `flow/run_flow.py` printed a finite slack for an SDC with delays missing on some ports, and a wrong clock port gave only a warning and an infinite slack.
+Fix: `flow/corner_timing.tcl` stops when any port or register is left untimed, and the report parser rejects an infinite slack. The flow runs at 35 % utilisation on two threads, which cost 221 CPU-s against 241 and 268 CPU-s at 25 and 45 % (the router needed five rounds instead of four) and 240 CPU-s on one thread. The worst slack at both corners is a hold or removal check (0.48 ns slow, 0.11 ns fast); setup is bound only by en's 10 ns limit to the clear pins.

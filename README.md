@@ -77,11 +77,11 @@ Change offset only while en is low, because the logic reads it into the code reg
 | core | 131.25 x 89.19 um | 11,706 um2 | 29, and 2 MIM capacitors | 2,061 fF |
 | mirror_array | 308.79 x 153.13 um | 47,286 um2 | 59, and 1 MIM capacitor | 11,683 fF |
 
-The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run of commit 3729825 described under Results.
+The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run of commit 70233d1 described under Results.
 
 The array's 282 units (27 fixed and bits of 1 to 128) fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below, and every bit's centroid lies on the array's centre but bit 0's single unit (10.5 um, 3.5 um off) and the fixed bank's (0.39 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1 and MF in its own isolated p-well), MB and MN2 share the centre of the 0.5/10 matrix with MD's fingers around them, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
 
-`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit 3729825 described under Results, it gave SIGNOFF PASS:
+`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit 70233d1 described under Results, it gave SIGNOFF PASS:
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ The sign-off plants four faults in copies of the project, and each is caught:
 
 ## Results
 
-The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 3729825 with an empty HOME (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). Its verdict was SIGNOFF OPEN with every failed item on the pending list, and `.ci/run` exited 0.
+The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 70233d1 with an empty HOME (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). Both configurations gave SIGNOFF PASS, and `.ci/run` exited 0. The items of `signoff/pending` are the project's own rows, which the sign-off does not judge.
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -127,11 +127,15 @@ The corner figures come from the whole `signoff run` in `.ci/run` on a clean clo
 | comparator_offset, 30 samples at tt (schematic) | largest 0.625 mV | | | at most 1.0 mV |
 | comparator_noise (stretch, an estimate from .noise, schematic) | 0.126 mV rms | 0.119 mV rms | 0.149 mV rms | at most 0.3 mV rms |
 | comparator_staircase (the project's own row, schematic) | 0 | 0 | 0 | no wrong decision |
-| model_agreement and the logic's rows | not built (pending) | | | |
+| model_agreement (model against transistors) | 1 LSB | 0 LSB | 0 LSB | at most 1 LSB |
+| logic_bench (model, 3029 checks) | 0 failures | (no corners) | | none |
+| logic_reset (Icarus, 161 samples) | 0 unknown outputs | (no corners) | | none |
+| logic_route (stock OpenROAD flow, 463 cells, 10,416 um2 of core) | 0 violations | (no corners) | | none |
+| logic_slack_slow, logic_slack_fast (5 % derate) | 0.482 ns, 0.112 ns | (the flow's own corners) | | at least 0 |
 
 The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. The raw codes run from 202 to 67 at tt, 205 to 68 at ss_cold and 199 to 66 at ff_hot, at least 50 codes from either end, and the searched trim code is 32 at every temperature and corner. At ss_cold, 0 C reads 2.19 C low, which meets the row but misses its 2.0 C stretch; on the schematic the same sweep read every temperature within 0.94 C, with raw codes 6 to 7 higher. The schematic's multi-finger units carry a corner-dependent ratio error that the drawn single fingers do not (design notes, "Multi-finger devices against single fingers"). The supply and ripple rows compare raw codes, because the output code clips at both temperature ends.
 
-Under ripple at tt, one of the eight phases moved the raw code by two, where the schematic's largest single-phase shift was one. The run took 3134 CPU-seconds (52 CPU-minutes: 3087 s user and 47 s system, the CPU time of `make test` that `.ci/run` prints) and 9.6 minutes of wall time on 8 cores, against the 90 CPU-minute budget, where the last run on the schematic (commit 31ae055) took 2765 CPU-seconds. The merged extraction keeps it there (design notes, "Every drawn finger was a device").
+Under ripple at tt, one of the eight phases moved the raw code by two, where the schematic's largest single-phase shift was one. The model's raw codes equal the transistors' at every temperature but 20 C at tt (172 against 173, which moves the code by one) and -20 C at ss_cold (204 against 205, code 0 at both). The run took 3473 CPU-seconds (58 CPU-minutes: 3411 s user and 62 s system, the CPU time of `make test` that `.ci/run` prints) and 10.7 minutes of wall time on 8 cores, against the 90 CPU-minute budget. The flow takes about 4 CPU-minutes of it, and the merged extraction keeps the transistor runs near the schematic's cost (design notes, "Every drawn finger was a device"). The run of commit 3729825, before the model and the logic's checks, took 3134 CPU-seconds with the same figure in every row it had.
 
 ### Runs outside CI
 
@@ -144,27 +148,39 @@ Each of these was run once on the schematic with the blocks and logic of commit 
 | `make crossings` (core_zero, comp_staircase, trim_step, convert) | at ss, -20 C, 1.62 V and at ff, 100 C, 1.62 V, each also with R and C at the other corner: core_zero at most 1.4e-3 %, no wrong staircase decision, trim zero within 0.017 mV of 0 with 0.52 to 0.55 mV steps, convert valid with codes 0 (raw 210) and 127 (raw 59) |
 | `signoff sim signoff/canary_therm.toml power_on --corner tt` | with en high from power-up, no code by 44 us; after en falls and rises, the first code 39.5 us later |
 
+The model records were run once on commit 3ec8128, on the model fitted at each corner from the extracted core and array and the schematic comparator (`scripts/model_records.py`), and the sf and fs transfer on the same blocks after it. Their figures are as printed.
+
+| run | result |
+|---|---|
+| `make model_transfer` (every degree from -20 to 100 C, trim at 27 C) | raw 202 to 67 (tt), 204 to 68 (ss, 1.62 V) and 199 to 66 (ff, 1.98 V); largest error inside the code range -1.38 C (tt), -2.19 C (ss) and -1.00 C (ff); 26 to 29 of the 128 codes never reached, most of them near -20 C, where the raw code moves 1.5 C a code; no code step over two a degree |
+| `make model_mismatch` (200 samples, seed 8: each bit's units at 1.45 % unit sigma, the comparator's offset before the trim at 7.66 trim steps sigma) | largest error 0.94 C (tt), 2.19 C (ss) and 1.88 C (ff); mean of the samples' largest error 0.94, 1.18 and 0.98 C; all within 3.0 C, and 100, 95.5 and 100 % within 2.0 C; the core's own mismatch is not in this record |
+| `python3 scripts/model_records.py transfer --corner sf --corner fs` (1.8 V) | raw 197, 159, 51 (sf) and 206, 173, 82 (fs) at -20, 27 and 100 C, a slope of +8.1 and -8.1 % against tt, and 4.69 and 4.62 C of largest error after the trim and correction (pending: transfer_sf_fs) |
+
 The transfer sweep (`make transfer`, commit 91abc5f, schematic) gives 0.92 to 1.05 mV per LSB, a slope within +0.46 % (ss) and -0.23 % (ff) of typical, and 0.10, 0.64 and 0.35 C after the trim and correction at tt, ss and ff. At sf and fs the slope is +8.6 and -8.6 %, which the plan's gate does not allow (pending). The crossing moves by 0.54 to 0.68 code at -20 C for 1.595 to 2.005 V. `make headroom` finds every unit at least 0.15 V and MN2 0.14 V above VDsat at ss, -20 C and 1.595 V, and three places under the 0.1 V margin (pending). `make settling` finds every single trial settled to half an LSB within 72 ns at ss, -20 C and 1.62 V. The transfer choice, its three attempts and every design failure are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`; what is open is in `signoff/pending`.
 
 ## Set-up and use
 
-This project needs `signoff`, the sign-off command of this workplace, on PATH, with ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`, and the gdstk Python package. Only the last line `SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+This project needs `signoff`, the sign-off command of this workplace, on PATH, with ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`, and the gdstk Python package. `make datasheet_plots` also needs matplotlib. Only the last line `SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 One command runs a typical conversion and prints the code:
 
     make convert
 
-One command runs the tests, as `.ci/run` does: it builds the logic, checks that it synthesises, runs the measurement tests and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`:
+One command runs the tests, as `.ci/run` does: it builds the logic and the model, checks that the logic synthesises, draws and extracts the layout, runs the measurement tests and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`:
 
     make test
 
-`.ci/run` installs the Debian packages that these use (make, python3-numpy, python3-pytest, python3-pip) and gdstk 1.0.2 from PyPI, calls `make test` and prints its CPU and wall time. `make test` draws and extracts the layout (`make layout`) before the sign-off.
+`.ci/run` installs the Debian packages that these use (make, python3-numpy, python3-pytest, python3-pip) and gdstk 1.0.2 from PyPI, calls `make test` and prints its CPU and wall time.
 
 Longer runs are make targets outside CI:
 
 | target | what it runs |
 |---|---|
 | `make layout_plots` | the pictures of the drawn core and array in `doc/`, from the GDS of `make layout` |
+| `make model_transfer` | the model's code at every degree from -20 to 100 C at tt, ss and ff, fitted from block simulations |
+| `make model_mismatch` | 200 fixed-seed samples of the array's units and the comparator's offset on the model at tt, ss and ff |
+| `make datasheet_plots` | the datasheet's transfer and error curves in `doc/`, from the model records and a whole sign-off run |
+| `make flow` | the logic through the stock OpenROAD flow, as the sign-off's flow bench runs it |
 | `make transfer` | the idealised transfer study and the transistor transfer sweep at tt, ss, ff, sf and fs |
 | `make correction` | the fixed correction from the typical transfer points typed into `scripts/correction.py` |
 | `make headroom` | VDS - VDsat of every core and array device at ss, -20 C and 1.595 V |
@@ -178,10 +194,12 @@ Longer runs are make targets outside CI:
 
 - `spice/`: the blocks, one subcircuit a file, with the reason for each size beside the device
 - `rtl/`: the logic and its generated correction
-- `benches/`: the benches of the sign-off rows, the power-on bench, and the logic wrapper that moves the trim for `make trim_step_off`
+- `model/`: the real-number model, its run harness and its fit
+- `flow/`: the logic's OpenROAD flow configuration, constraints and script
+- `benches/`: the benches of the sign-off rows, the logic bench and reset test, the power-on bench, and the logic wrapper that moves the trim for `make trim_step_off`
 - `measure/`: the raw-file reader and the crossing, code, temperature, transfer and return-map measurements, with tests in `tests/`
-- `scripts/`: the transfer study and sweep, the correction generator, gm/ID tables, the headroom, settling, mismatch, crossing and trim-step runs, and the kit's model header
+- `scripts/`: the transfer study and sweep, the correction generator, gm/ID tables, the headroom, settling, mismatch, crossing and trim-step runs, the model records, the datasheet curves, and the kit's model header
 - `layout/`: the drawing of the core and the array, their merged extraction and the picture script
 - `signoff/`: the sign-off configurations (the converter's rows, and the drawn blocks' DRC, LVS and rows), the locked limits (an unchanged copy) and the pending list
 - `tests/faults/`: the planted faults, each a patch that the sign-off applies to a copy
-- `doc/`: design notes, the design review table and the layout pictures
+- `doc/`: the datasheet with its curves, design notes, the design review table and the layout pictures

@@ -7,7 +7,7 @@ Every figure below names the run that made it and says where it comes from:
 - **schematic**: every block on the schematic;
 - **model**: the real-number SystemVerilog model, fitted at each corner from block simulations of the extracted core and array and the schematic comparator.
 
-"CI run" is the whole `signoff run` of `.ci/run` on a clean clone of commit 3729825, and "records" are `make model_transfer` and `make model_mismatch` on commit 3ec8128.
+"CI run" is the whole `signoff run` of `.ci/run` on a clean clone of commit 70233d1, and "records" are `make model_transfer` and `make model_mismatch` on commit 3ec8128.
 
 ## Pins
 
@@ -35,7 +35,7 @@ You must hold en low while VDD rises and until VDD is within its range, for exam
 
 ![transfer](transfer.png)
 
-The left plot shows the raw code of the model at every degree (lines, records) and of the transistors at the eight temperatures of the sweep (dots, CI run, extracted). The right plot shows the output code after the one-point trim at 27 C (records, model). The model agrees with the transistors within one LSB of the code at the seven temperatures at every corner (model_agreement: 1, 0 and 0 LSB at tt, ss_cold and ff_hot, `signoff sim signoff/canary_therm.toml sweep` on commit 5385759, extracted), and its raw codes within one code.
+The left plot shows the raw code of the model at every degree (lines, records) and of the transistors at the eight temperatures of the sweep (dots, CI run, extracted). The right plot shows the output code after the one-point trim at 27 C (records, model). The model agrees with the transistors within one LSB of the code at the seven temperatures at every corner (model_agreement: 1, 0 and 0 LSB at tt, ss_cold and ff_hot, CI run, model against extracted), and its raw codes within one code.
 
 | corner | raw code at -20, 27 and 100 C | source |
 |---|---|---|
@@ -84,9 +84,10 @@ The analog blocks have no power-down input, so they draw their current whenever 
 |---|---|---|---|
 | core | 131.25 x 89.19 um | 11,706 um2 | `make layout`, CI run |
 | mirror array | 308.79 x 153.13 um | 47,286 um2 | `make layout`, CI run |
+| search logic, placed and routed | 463 cells, 10,416 um2 of core at 35 % utilisation | stock OpenROAD flow, CI run |
 
 ![core](core_layout.png)
 
 ![mirror array](mirror_array_layout.png)
 
-The start-up, comparator and trim are not drawn yet. Both drawn blocks pass DRC in KLayout and Magic and LVS in netgen (CI run).
+The start-up, comparator and trim are not drawn yet. Both drawn blocks pass DRC in KLayout and Magic and LVS in netgen, and the routed logic has no routing violation and a worst slack of 0.48 ns at ss_100C_1v60 and 0.11 ns at ff_n40C_1v95 with a 5 % derate (CI run).

@@ -56,14 +56,15 @@ Findings of the reviews
      - the slope-spread gate was too loose
      - major
      - transfer gates at 1.5 % (ss, ff) and 4 % (sf, fs)
-     - transfer study and sweep; sweep bench at ss_cold and ff_hot; sf and fs miss (pending:
+     - transfer study and sweep; sweep bench at ss_cold and ff_hot; sf and fs miss, on the
+       schematic and on the model fitted from the extracted core and array alike (pending:
        transfer_sf_fs)
    * - 7
      - the code is unknown after reset
      - major
      - en low clears code, raw and valid
-     - logic smoke deck ``benches/ctrl_smoke.sp``; the Icarus reset test is not built yet
-       (pending: logic_reset)
+     - logic smoke deck ``benches/ctrl_smoke.sp``; the reset test ``benches/sar_reset.sv``
+       (logic_reset: no unknown output in 161 samples from the first clock edge with en low)
    * - 8
      - the CI run time exceeds its budget
      - major
@@ -133,8 +134,9 @@ Findings of the reviews
    * - 19
      - the CI budget needs shorter simulated time
      - major
-     - 16-clock conversions, sweep temperatures from their operating point in parallel
-     - ``.ci/run`` CPU time
+     - 16-clock conversions, sweep temperatures from their operating point in parallel, the
+       drawn blocks simulated from a merged extraction, records on the real-number model
+     - ``.ci/run`` CPU time: 58 CPU-minutes on a clean clone of commit 70233d1
 
 Cases of the second review
 --------------------------

@@ -558,10 +558,11 @@ def iso_row(b, routes, x0, y0):
 # ---- the small pfets ------------------------------------------------------------------------
 
 def pfet_group(b, routes, x0, y0):
-    units = [Unit("MBD", 4, "BD", "BD", "VDD"), Unit("MBN", 4, "BD", "VBN", "VDD"),
+    units = [Unit("MBD", 2, "BD", "BD", "VDD"), Unit("MBD", 2, "BD", "BD", "VDD"),
+             Unit("MBN", 2, "BD", "VBN", "VDD"), Unit("MBN", 2, "BD", "VBN", "VDD"),
              Unit("MFL", 1, "PG", "FD", "VDD"),
              Unit("MCD", 1, "VCASC", "VCASC", "VDD"), Unit("MCAD", 1, "VCASA", "VCASA", "VDD")]
-    widths = {"MBD": 16, "MBN": 16, "MFL": 4, "MCD": 1.5, "MCAD": 1.5}
+    widths = {"MBD": 16, "MBN": 16, "MFL": 4, "MCD": 1.9, "MCAD": 1.5}
     x = x0 + TAP + 0.18
     y = y0 + TAP + 0.18
     islands = []

@@ -48,6 +48,7 @@ SKIPPED = {
     "core.XMFL": "limits the follower's lift of PG and sits in triode at the operating point, "
                  "because its sink draws about half of what it can pass",
     **{f"array.X{side}{k}": "gate switch of a steering pair" for side in ("NB", "PB", "ND", "PD") for k in range(8)},
+    "array.XDUM": "dummy fingers of the matrix, drain and source on VDD",
 }
 
 # Steering side that is on when bit k is high (B) or low (D)

@@ -40,17 +40,19 @@ XCX X VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * cascode bias for MN2
 * I_T from an MN5 copy, mirrored by wide pfets that need little headroom, into a 0.5/20
-* diode whose VGS sits above the stack, leaving MN2 about 0.15 V above its VDsat
+* diode whose VGS sits above the stack, leaving MN2 about 0.15 V above its VDsat; at 32/2
+* XMBN keeps 0.10 V above its VDsat at ss, -20 C and 1.595 V, where 16/4 kept 0.07 V
 XMBS BD S1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMBD BD BD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMBN VBN BD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBD BD BD VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMBN VBN BD VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * cascode bias for the copies
-* a 1.5/1 diode on I_T sits about 0.35 V of VSG above the short steering cascodes,
-* which is the VSD left to every unit
+* a 1.9/1 diode on I_T sits about 0.34 V of VSG above the short steering cascodes,
+* which is the VSD left to every unit; it splits the room at code 255 so that units and
+* VB-side cascodes both keep 0.10 V above VDsat at ss, -20 C and 1.595 V
 XMCS VCASC S1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCD VCASC VCASC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMCD VCASC VCASC VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * VA copy cascode bias
 * the same diode on its own line, so the array's steering kicks on VCASC never reach VA

@@ -301,3 +301,21 @@ Fix: `benches/sar.py` passes vvp's lines on with a `vvp:` prefix and prints the 
 
 Failure: the first timing script of `flow/run_flow.py` printed a finite slack for an SDC with delays missing on some ports, and a wrong clock port gave only a warning and an infinite slack.
 Fix: `flow/corner_timing.tcl` stops when any port or register is left untimed, and the report parser rejects an infinite slack. The flow runs at 35 % utilisation on two threads, which cost 221 CPU-s against 241 and 268 CPU-s at 25 and 45 % (the router needed five rounds instead of four) and 240 CPU-s on one thread. The worst slack at both corners is a hold or removal check (0.48 ns slow, 0.11 ns fast); setup is bound only by en's 10 ns limit to the clear pins.
+
+## Headroom of MN2's cascode bias and the steering cascodes
+
+Failure: `make headroom` at ss, -20 C and 1.595 V left XMBN, the pfet that feeds MN2's cascode bias diode, 0.068 V above VDsat, and at code 255, where VB is highest, the VB-side steering cascodes of bits 0 and 1 0.092 and 0.099 V (the drawn array's wider fingers had already lifted bits 2 to 7 over 0.1 V), against the 0.1 V of design review finding 3. The script also listed the array's new dummy fingers, whose drain and source are both on VDD; it now skips them.
+Attempts, each with `scripts/headroom.py` on a scratch copy of the blocks (schematic):
+- XMBD and XMBN at 32/4 gave XMBN 0.087 V, and at 64/4 0.100 V, with the cascodes unchanged.
+- The copies' cascode diode XMCD at 1.2/1 instead of 1.5/1 lowered VCASC, which gave the units more room and the cascodes less (XSB0 0.083 V). At 2.0/1 the cascodes passed and at 2.5/1 the units fell to 0.091 V.
+- XMBD and XMBN at 32/2 gave XMBN 0.103 V, and with XMCD at 2.0/1 every device kept at least 0.100 V, at 1.8/1 XSB0 0.0997 V.
+Fix: XMBD and XMBN at 32/2 (drawn as two 16/2 fingers each) and XMCD at 1.9/1. `make headroom` then finds every checked device at least 0.102 V above VDsat at the three codes (XSB0 at code 255), and MN2 0.143 V.
+
+## The crossing against the supply
+
+The plan budgets 0.5 LSB for the crossing's move over 1.595 to 2.005 V. Scratch operating points of the schematic core with the extracted array and start-up at -20 C, with the array at the code nearest the crossing, give a change of VA - VB of -0.84 mV (ss), -0.67 mV (ff) and -0.73 mV (tt) over that range, about 0.7 to 0.8 code. VB moves 0.95 to 1.16 mV and VA 0.28 to 0.31 mV: the core's current rises about 0.45 % over the range, and the strong-inversion VB diode turns that into about four times the volts of the weak-inversion stack.
+Attempts (same runs):
+- A cascode on MP3 from VCASA, as the VA copy has, gave -0.71, -0.57 and -0.63 mV (ss, ff, tt), the best of the three.
+- MN2's cascode bias mirror at 32/8 instead of 16/4 gave -0.89, -0.73 and -0.79 mV.
+- The start-up's injector cut off the stack gave -0.83, -0.67 and -0.74 mV, so the start-up is not the source.
+None meets 0.5 LSB, and the supply row (1 LSB on the whole converter) holds, so the item stays open with its best figure. The source of the core's 0.45 % is not yet found.

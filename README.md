@@ -74,14 +74,14 @@ Change offset only while en is low, because the logic reads it into the code reg
 
 | block | size | area | extracted transistors, merged | wiring capacitance |
 |---|---|---|---|---|
-| core | 131.25 x 89.19 um | 11,706 um2 | 29, and 2 MIM capacitors | 2,061 fF |
+| core | 133.02 x 89.19 um | 11,863 um2 | 29, and 2 MIM capacitors | 2,072 fF |
 | mirror_array | 308.79 x 153.13 um | 47,286 um2 | 59, and 1 MIM capacitor | 11,683 fF |
 
-The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run of commit 70233d1 described under Results.
+The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run of commit 4599ef1 described under Results.
 
-The array's 282 units (27 fixed and bits of 1 to 128) fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below, and every bit's centroid lies on the array's centre but bit 0's single unit (10.5 um, 3.5 um off) and the fixed bank's (0.39 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1 and MF in its own isolated p-well), MB and MN2 share the centre of the 0.5/10 matrix with MD's fingers around them, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
+The array's 282 units (27 fixed and bits of 1 to 128) fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below, and every bit's centroid lies on the array's centre but bit 0's single unit (10.5 um, 3.6 um off) and the fixed bank's (0.39 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1 and MF in its own isolated p-well), MB and MN2 share the centre of the 0.5/10 matrix with MD's fingers around them, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
 
-`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit 70233d1 described under Results, it gave SIGNOFF PASS:
+`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit 4599ef1 described under Results, it gave SIGNOFF PASS:
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -109,15 +109,15 @@ The sign-off plants four faults in copies of the project, and each is caught:
 
 ## Results
 
-The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 70233d1 with an empty HOME (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). Both configurations gave SIGNOFF PASS, and `.ci/run` exited 0. The items of `signoff/pending` are the project's own rows, which the sign-off does not judge.
+The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 4599ef1 with an empty HOME (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). Both configurations gave SIGNOFF PASS, and `.ci/run` exited 0. The items of `signoff/pending` are the project's own rows, which the sign-off does not judge.
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | convert_typical | 0.13 LSB (code 50, raw 166) | (tt only) | (tt only) | at most 8 LSB |
 | convert_valid | 1 (50, 50) | 1 (0, 0; raw 205) | 1 (127, 127; raw 66) | at least 1 |
-| temp_error | 0.94 C | 2.19 C | 0.94 C | at most 3.0 C (stretch 2.0 C) |
+| temp_error | 0.94 C | 1.25 C | 0.94 C | at most 3.0 C (stretch 2.0 C) |
 | supply_code_change, -20 and 100 C | 0, 0 LSB | 1, 0 LSB | 1, 0 LSB | at most 1 LSB |
-| ripple_code_shift (largest single phase) | 0.5 LSB (2) | 0.375 LSB (1) | 0 LSB (1) | at most 1 LSB |
+| ripple_code_shift (largest single phase) | 0.375 LSB (2) | 0.25 LSB (1) | 0 LSB (1) | at most 1 LSB |
 | supply_current | 33.7 uA | (tt only) | (tt only) | at most 60 uA |
 | first_code_time | 38.6 us | 38.5 us | 38.7 us | at most 150 us |
 | core_ramp_start | 1.5e-4 % | 7.9e-5 % | 9.0e-5 % | at most 1 % |
@@ -127,15 +127,15 @@ The corner figures come from the whole `signoff run` in `.ci/run` on a clean clo
 | comparator_offset, 30 samples at tt (schematic) | largest 0.625 mV | | | at most 1.0 mV |
 | comparator_noise (stretch, an estimate from .noise, schematic) | 0.126 mV rms | 0.119 mV rms | 0.149 mV rms | at most 0.3 mV rms |
 | comparator_staircase (the project's own row, schematic) | 0 | 0 | 0 | no wrong decision |
-| model_agreement (model against transistors) | 1 LSB | 0 LSB | 0 LSB | at most 1 LSB |
+| model_agreement (model against transistors) | 1 LSB | 1 LSB | 0 LSB | at most 1 LSB |
 | logic_bench (model, 3029 checks) | 0 failures | (no corners) | | none |
 | logic_reset (Icarus, 161 samples) | 0 unknown outputs | (no corners) | | none |
 | logic_route (stock OpenROAD flow, 463 cells, 10,416 um2 of core) | 0 violations | (no corners) | | none |
 | logic_slack_slow, logic_slack_fast (5 % derate) | 0.482 ns, 0.112 ns | (the flow's own corners) | | at least 0 |
 
-The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. The raw codes run from 202 to 67 at tt, 205 to 68 at ss_cold and 199 to 66 at ff_hot, at least 50 codes from either end, and the searched trim code is 32 at every temperature and corner. At ss_cold, 0 C reads 2.19 C low, which meets the row but misses its 2.0 C stretch; on the schematic the same sweep read every temperature within 0.94 C, with raw codes 6 to 7 higher. The schematic's multi-finger units carry a corner-dependent ratio error that the drawn single fingers do not (design notes, "Multi-finger devices against single fingers"). The supply and ripple rows compare raw codes, because the output code clips at both temperature ends.
+The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. The raw codes run from 202 to 67 at tt, 205 to 68 at ss_cold and 199 to 66 at ff_hot, at least 50 codes from either end, and the searched trim code is 32 at every temperature and corner. The largest error at ss_cold is 80 C read 1.25 C high. Before the headroom change of commit 4599ef1 the same sweep read 0 C 2.19 C low at ss_cold, and on the schematic, whose multi-finger units carry a corner-dependent ratio error that the drawn single fingers do not (design notes, "Multi-finger devices against single fingers"), it read every temperature within 0.94 C with raw codes 6 to 7 higher. The supply and ripple rows compare raw codes, because the output code clips at both temperature ends.
 
-Under ripple at tt, one of the eight phases moved the raw code by two, where the schematic's largest single-phase shift was one. The model's raw codes equal the transistors' at every temperature but 20 C at tt (172 against 173, which moves the code by one) and -20 C at ss_cold (204 against 205, code 0 at both). The run took 3473 CPU-seconds (58 CPU-minutes: 3411 s user and 62 s system, the CPU time of `make test` that `.ci/run` prints) and 10.7 minutes of wall time on 8 cores, against the 90 CPU-minute budget. The flow takes about 4 CPU-minutes of it, and the merged extraction keeps the transistor runs near the schematic's cost (design notes, "Every drawn finger was a device"). The run of commit 3729825, before the model and the logic's checks, took 3134 CPU-seconds with the same figure in every row it had.
+Under ripple at tt, one of the eight phases moved the raw code by two, where the schematic's largest single-phase shift was one. The model's raw codes equal the transistors' at every temperature but 20 C at tt (172 against 173, which moves the code by one) and -20 C at ss_cold (204 against 205, code 1 against 0). The run took 3770 CPU-seconds (63 CPU-minutes: 3702 s user and 68 s system, the CPU time of `make test` that `.ci/run` prints) and 13.3 minutes of wall time on 8 cores, against the 90 CPU-minute budget; two mismatch runs shared the machine with it. The flow takes about 4 CPU-minutes, and the merged extraction keeps the transistor runs near the schematic's cost (design notes, "Every drawn finger was a device"). The run of commit 70233d1, before the headroom change and on a quiet machine, took 3473 CPU-seconds and 10.7 minutes.
 
 ### Runs outside CI
 
@@ -148,15 +148,15 @@ Each of these was run once on the schematic with the blocks and logic of commit 
 | `make crossings` (core_zero, comp_staircase, trim_step, convert) | at ss, -20 C, 1.62 V and at ff, 100 C, 1.62 V, each also with R and C at the other corner: core_zero at most 1.4e-3 %, no wrong staircase decision, trim zero within 0.017 mV of 0 with 0.52 to 0.55 mV steps, convert valid with codes 0 (raw 210) and 127 (raw 59) |
 | `signoff sim signoff/canary_therm.toml power_on --corner tt` | with en high from power-up, no code by 44 us; after en falls and rises, the first code 39.5 us later |
 
-The model records were run once on commit 3ec8128, on the model fitted at each corner from the extracted core and array and the schematic comparator (`scripts/model_records.py`), and the sf and fs transfer on the same blocks after it. Their figures are as printed.
+The model records were run once on commit ab35fb4 (the blocks of commit 4599ef1), on the model fitted at each corner from the extracted core and array and the schematic comparator (`scripts/model_records.py`). Their figures are as printed. The make mismatch line above was also run again on those blocks: its worst error is 2.19 C (seed 6, at 0 C), the array's own part at most 0.43 C, and unit sigma 1.25 to 1.45 %.
 
 | run | result |
 |---|---|
-| `make model_transfer` (every degree from -20 to 100 C, trim at 27 C) | raw 202 to 67 (tt), 204 to 68 (ss, 1.62 V) and 199 to 66 (ff, 1.98 V); largest error inside the code range -1.38 C (tt), -2.19 C (ss) and -1.00 C (ff); 26 to 29 of the 128 codes never reached, most of them near -20 C, where the raw code moves 1.5 C a code; no code step over two a degree |
-| `make model_mismatch` (200 samples, seed 8: each bit's units at 1.45 % unit sigma, the comparator's offset before the trim at 7.66 trim steps sigma) | largest error 0.94 C (tt), 2.19 C (ss) and 1.88 C (ff); mean of the samples' largest error 0.94, 1.18 and 0.98 C; all within 3.0 C, and 100, 95.5 and 100 % within 2.0 C; the core's own mismatch is not in this record |
+| `make model_transfer` (every degree from -20 to 100 C, trim at 27 C) | raw 202 to 67 (tt), 204 to 68 (ss, 1.62 V) and 199 to 66 (ff, 1.98 V); largest error inside the code range -1.38 C (tt), +1.62 C (ss) and -1.00 C (ff); 26 to 28 of the 128 codes never reached, most of them near -20 C, where the raw code moves 1.5 C a code; no code step over two a degree |
+| `make model_mismatch` (200 samples, seed 8: each bit's units at 1.45 % unit sigma, the comparator's offset before the trim at 7.66 trim steps sigma) | largest error 0.94 C (tt), 2.19 C (ss) and 1.88 C (ff); mean of the samples' largest error 0.94, 1.19 and 0.97 C; all within 3.0 C, and 100, 95.0 and 100 % within 2.0 C; the core's own mismatch is not in this record |
 | `python3 scripts/model_records.py transfer --corner sf --corner fs` (1.8 V) | raw 197, 159, 51 (sf) and 206, 173, 82 (fs) at -20, 27 and 100 C, a slope of +8.1 and -8.1 % against tt, and 4.69 and 4.62 C of largest error after the trim and correction (pending: transfer_sf_fs) |
 
-The transfer sweep (`make transfer`, commit 91abc5f, schematic) gives 0.92 to 1.05 mV per LSB, a slope within +0.46 % (ss) and -0.23 % (ff) of typical, and 0.10, 0.64 and 0.35 C after the trim and correction at tt, ss and ff. At sf and fs the slope is +8.6 and -8.6 %, which the plan's gate does not allow (pending). The crossing moves by 0.54 to 0.68 code at -20 C for 1.595 to 2.005 V. `make headroom` finds every unit at least 0.15 V and MN2 0.14 V above VDsat at ss, -20 C and 1.595 V, and three places under the 0.1 V margin (pending). `make settling` finds every single trial settled to half an LSB within 72 ns at ss, -20 C and 1.62 V. The transfer choice, its three attempts and every design failure are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`; what is open is in `signoff/pending`.
+The transfer sweep (`make transfer`, commit 91abc5f, schematic) gives 0.92 to 1.05 mV per LSB, a slope within +0.46 % (ss) and -0.23 % (ff) of typical, and 0.10, 0.64 and 0.35 C after the trim and correction at tt, ss and ff. At sf and fs the slope is +8.6 and -8.6 %, which the plan's gate does not allow (pending). The crossing moves by 0.54 to 0.68 code at -20 C for 1.595 to 2.005 V. `make headroom` (commit 4599ef1, schematic) finds every checked core and array device at least 0.102 V above VDsat at ss, -20 C and 1.595 V at codes 0, 128 and 255 (the least is bit 0's VB-side steering cascode at code 255), and MN2 0.143 V. `make settling` finds every single trial settled to half an LSB within 72 ns at ss, -20 C and 1.62 V. The transfer choice, its three attempts and every design failure are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`; what is open is in `signoff/pending`.
 
 ## Set-up and use
 

@@ -7,7 +7,7 @@ Every figure below names the run that made it and says where it comes from:
 - **schematic**: every block on the schematic;
 - **model**: the real-number SystemVerilog model, fitted at each corner from block simulations of the extracted core and array and the schematic comparator.
 
-"CI run" is the whole `signoff run` of `.ci/run` on a clean clone of commit 70233d1, and "records" are `make model_transfer` and `make model_mismatch` on commit 3ec8128.
+"CI run" is the whole `signoff run` of `.ci/run` on a clean clone of commit 4599ef1, and "records" are `make model_transfer` and `make model_mismatch` on commit ab35fb4, which holds the same blocks.
 
 ## Pins
 
@@ -35,15 +35,15 @@ You must hold en low while VDD rises and until VDD is within its range, for exam
 
 ![transfer](transfer.png)
 
-The left plot shows the raw code of the model at every degree (lines, records) and of the transistors at the eight temperatures of the sweep (dots, CI run, extracted). The right plot shows the output code after the one-point trim at 27 C (records, model). The model agrees with the transistors within one LSB of the code at the seven temperatures at every corner (model_agreement: 1, 0 and 0 LSB at tt, ss_cold and ff_hot, CI run, model against extracted), and its raw codes within one code.
+The left plot shows the raw code of the model at every degree (lines, records) and of the transistors at the eight temperatures of the sweep (dots, CI run, extracted). The right plot shows the output code after the one-point trim at 27 C (records, model). The model agrees with the transistors within one LSB of the code at the seven temperatures at every corner (model_agreement: 1, 1 and 0 LSB at tt, ss_cold and ff_hot, CI run, model against extracted), and its raw codes within one code.
 
 | corner | raw code at -20, 27 and 100 C | source |
 |---|---|---|
 | tt, 1.8 V | 202, 166, 67 | sweep, CI run, extracted |
-| ss, 1.62 V | 205, 168, 68 | sweep, CI run, extracted |
+| ss, 1.62 V | 205, 169, 68 | sweep, CI run, extracted |
 | ff, 1.98 V | 199, 164, 66 | sweep, CI run, extracted |
 
-The raw code moves about 1.5 C a code near -20 C and 0.55 C a code near 100 C, so near the cold end some output codes are never reached: 26 to 29 of the 128 codes at the three corners (records, model). No code moves by more than two between adjacent degrees.
+The raw code moves about 1.5 C a code near -20 C and 0.55 C a code near 100 C, so near the cold end some output codes are never reached: 26 to 28 of the 128 codes at the three corners (records, model). No code moves by more than two between adjacent degrees.
 
 ## Error after the trim
 
@@ -53,19 +53,19 @@ The plot shows the reading error, code times 0.9375 C minus 20 C against the tru
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| largest error at -20, 0, 20, 40, 60, 80 and 100 C (temp_error, at most 3.0 C) | 0.94 C | 2.19 C | 0.94 C | CI run, extracted |
-| largest error at every degree inside the code range | 1.38 C | 2.19 C | 1.00 C | records, model |
+| largest error at -20, 0, 20, 40, 60, 80 and 100 C (temp_error, at most 3.0 C) | 0.94 C | 1.25 C | 0.94 C | CI run, extracted |
+| largest error at every degree inside the code range | 1.38 C | 1.62 C | 1.00 C | records, model |
 | largest error over 200 mismatch samples of the array's units and the comparator's offset | 0.94 C | 2.19 C | 1.88 C | records, model |
-| samples within 2.0 C | 100 % | 95.5 % | 100 % | records, model |
+| samples within 2.0 C | 100 % | 95.0 % | 100 % | records, model |
 
-The mismatch record draws each bit's error from a unit sigma of 1.45 % (`make mismatch`, schematic) and the comparator's offset before the trim from a sigma of 7.66 trim steps (the spread of the searched trim code over the 30 samples of comparator_offset, CI run). It leaves out the core's own mismatch, which moves the ratio at the crossing and which the one-point trim leaves as a slope error: 1.875 C at worst over ten transistor samples at tt (`make mismatch`, schematic).
+The mismatch record draws each bit's error from a unit sigma of 1.45 % (`make mismatch`, schematic) and the comparator's offset before the trim from a sigma of 7.66 trim steps (the spread of the searched trim code over the 30 samples of comparator_offset, CI run). It leaves out the core's own mismatch, which moves the ratio at the crossing and which the one-point trim leaves as a slope error: 2.19 C at worst over ten transistor samples at tt, with the array's own part at most 0.43 C (`make mismatch` on the blocks of commit 4599ef1, schematic).
 
 ## Supply, ripple and current
 
 | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
 | raw code change from 1.62 to 1.98 V, at -20 and 100 C | 0, 0 LSB | 1, 0 LSB | 1, 0 LSB | at most 1 LSB | supply_code_change, CI run, extracted |
-| mean raw code shift under 50 mV, 10 MHz ripple with 5 ns edges | 0.5 LSB | 0.375 LSB | 0 LSB | at most 1 LSB | ripple_code_shift, CI run, extracted |
+| mean raw code shift under 50 mV, 10 MHz ripple with 5 ns edges | 0.375 LSB | 0.25 LSB | 0 LSB | at most 1 LSB | ripple_code_shift, CI run, extracted |
 | supply current over a conversion | 33.7 uA | | | at most 60 uA | supply_current, CI run, extracted |
 
 The analog blocks have no power-down input, so they draw their current whenever VDD is up.
@@ -82,7 +82,7 @@ The analog blocks have no power-down input, so they draw their current whenever 
 
 | block | size | area | source |
 |---|---|---|---|
-| core | 131.25 x 89.19 um | 11,706 um2 | `make layout`, CI run |
+| core | 133.02 x 89.19 um | 11,863 um2 | `make layout`, CI run |
 | mirror array | 308.79 x 153.13 um | 47,286 um2 | `make layout`, CI run |
 | search logic, placed and routed | 463 cells, 10,416 um2 of core at 35 % utilisation | stock OpenROAD flow, CI run |
 

@@ -244,7 +244,7 @@ Fix: en now drops only at 45 us, and the bench reads valid, SHORT and the code b
 
 The core and the mirror array are drawn by `layout/core_array.py` (gdstk), built by `make layout`, which also extracts each block with its parallel fingers merged (`layout/extract.py`). Every 0.84/20 unit is one finger on its own diffusion island of two, whose middle strip is the shared VDD source.
 
-The array's 282 units fill 24 rows of 12 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below. Bit 0 and one unit of the fixed bank take the pair of places nearest the centre, and the other pairs are dealt out along a serpentine through the lower half by a smooth weighted round robin, so bits 6 and 7 reach every row. Every bit's centroid lies on the centre, bit 0's one unit lies 10.5 um and 3.5 um from it, and the fixed bank's centroid 0.39 um. Each pair of rows shares a channel of nine met2 tracks, one for each drain net, which ends on a column of met3 for each net at the right, and those columns run down to the steering pairs and drivers under the matrix. The steering pairs of a bit share one diffusion in the order VB, S, DUMP, S, with the VB-side gates joined above it and the DUMP-side gates below.
+The array's 282 units fill 24 rows of 12 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below. Bit 0 and one unit of the fixed bank take the pair of places nearest the centre, and the other pairs are dealt out along a serpentine through the lower half by a smooth weighted round robin, so bits 6 and 7 reach every row. Every bit's centroid lies on the centre, bit 0's one unit lies 10.5 um and 3.6 um from it, and the fixed bank's centroid 0.39 um. Each pair of rows shares a channel of nine met2 tracks, one for each drain net, which ends on a column of met3 for each net at the right, and those columns run down to the steering pairs and drivers under the matrix. The steering pairs of a bit share one diffusion in the order VB, S, DUMP, S, with the VB-side gates joined above it and the DUMP-side gates below.
 
 In the core, MP3, MP4 and MPA fill one common-centroid pfet matrix of 16 rows of four with dummies all round, MA2 and MN5 sit in the middle of the 16/1 row with the copies around them, MA1 and MN1 sit in one deep n-well split into p-wells in the order MA1 MA1 | MN1 | MA1 MA1, and MB and MN2 share the centre of the 0.5/10 matrix, which MD's fingers fill around them. VA and VB leave on adjacent tracks of one length. Every group's centroid lies on its common one, but MD's, 0.5 um away.
 
@@ -319,3 +319,8 @@ Attempts (same runs):
 - MN2's cascode bias mirror at 32/8 instead of 16/4 gave -0.89, -0.73 and -0.79 mV.
 - The start-up's injector cut off the stack gave -0.83, -0.67 and -0.74 mV, so the start-up is not the source.
 None meets 0.5 LSB, and the supply row (1 LSB on the whole converter) holds, so the item stays open with its best figure. The source of the core's 0.45 % is not yet found.
+
+## Mismatch of the core
+
+`make mismatch` on the blocks of commit 4599ef1 (ten fixed seeds at tt, each array unit its own draw, ideal comparator, schematic) gives a worst error of 2.19 C (seed 6, at 0 C) after the one-point trim and the fixed correction, against 1.875 C on the blocks of commit 3ce997d, with the array's own part at most 0.43 C. Seed 4 moves every raw code by 5 to 6 codes, a ratio error that the one-point trim leaves as a slope error.
+Attempt: the VA stack and its copy at twice the area with the density kept (MA1 and MA2 at eight 16/1 fingers, the copy at 28 units with its cascode at 14 fingers) gave the same worst error of 2.19 C over the same seeds (seed 1, at 0 C), and seed 4 still moved by 5 to 6 codes. The draw that dominates therefore lies in MB, MN2, the stack MN1 and MN5, or the loop mirror, not in the VA stack and copy. The plan's accuracy budget has no line for the core, and temp_error's 3.0 C holds, so the item stays open with this figure until the dominant device is found.

@@ -104,7 +104,7 @@ The sign-off plants four faults in copies of the project, and each is caught:
 |---|---|---|
 | a bit-7 unit of the array with its drain via on the bit-6 track (layout) | `tests/faults/array_unit_on_wrong_track.patch` | LVS of the array |
 | bit 0's steering inputs crossed in the array's schematic and drawing alike (circuit) | `tests/faults/array_bit0_steering_crossed.patch` | array_bit_error, 200.9 % |
-| the VA copy sized at 12 units instead of 14 in the core's schematic and drawing alike (circuit, moves the fitted model) | `tests/faults/va_copy_twelve_units.patch` | convert_typical, 13.87 LSB |
+| the VA copy sized at 12 units instead of 14 in the core's schematic and drawing alike (circuit) | `tests/faults/va_copy_twelve_units.patch` | convert_typical, 13.87 LSB; the model fitted on a patched copy moves from raw 166 to 154 at 27 C and its largest error at tt from 1.38 to 3.12 C (`scripts/model_records.py transfer --corner tt`) |
 | the mean of the two searches rounded down (logic) | `tests/faults/mean_rounded_down.patch` | logic_bench, 61 failures |
 
 ## Results

@@ -120,10 +120,10 @@ The corner figures come from the whole `signoff run` in `.ci/run` on a clean clo
 | ripple_code_shift (largest single phase) | 0.375 LSB (2) | 0.25 LSB (1) | 0 LSB (1) | at most 1 LSB |
 | supply_current | 33.7 uA | (tt only) | (tt only) | at most 60 uA |
 | first_code_time | 38.6 us | 38.5 us | 38.7 us | at most 150 us |
-| core_ramp_start | 1.5e-4 % | 7.9e-5 % | 9.0e-5 % | at most 1 % |
-| core_zero_start | 1.5e-4 % | 7.9e-5 % | 9.0e-5 % | at most 1 % |
+| core_ramp_start | 1.5e-4 % | 5.2e-5 % | 1.6e-14 % | at most 1 % |
+| core_zero_start | 1.5e-4 % | 5.2e-5 % | 1.6e-14 % | at most 1 % |
 | return_map, codes 0, 128, 255 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | exactly 1 |
-| core_loop_gain | 0.327 | 0.262 | 0.551 | at most 0.9 |
+| core_loop_gain | 0.327 | 0.262 | 0.538 | at most 0.9 |
 | comparator_offset, 30 samples at tt (schematic) | largest 0.625 mV | | | at most 1.0 mV |
 | comparator_noise (stretch, an estimate from .noise, schematic) | 0.126 mV rms | 0.119 mV rms | 0.149 mV rms | at most 0.3 mV rms |
 | comparator_staircase (the project's own row, schematic) | 0 | 0 | 0 | no wrong decision |

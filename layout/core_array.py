@@ -33,7 +33,6 @@ VIA1 = 0.15
 VIA2 = 0.20
 VIA3 = 0.20
 IMPLANT = 0.125  # nsdm/psdm around diffusion
-NW_PDIFF = 0.18  # nwell around p diffusion and n tap
 
 
 def snap(v):
@@ -1036,7 +1035,7 @@ def draw_array():
     b.rect("nwell", -1.6, prow_y - 0.5, vdd_x1 + 0.4, top + 0.4)
 
     # VCASC reservoir over the matrix, bottom plate on VDD
-    cap = b.mim(20.0, 24.0, 40.0, 40.0)
+    b.mim(20.0, 24.0, 40.0, 40.0)
     tap_y = 3 * PAIR_PITCH
     b.rect("m3", 18.0, tap_y - 0.1, 20.0, tap_y + 0.6)
     b.via2(18.2, tap_y + 0.05, 18.6, tap_y + 0.45)

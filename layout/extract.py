@@ -9,7 +9,6 @@ from spice/CELL.sp, and other labels name inner nets.
 """
 
 import os
-import re
 import subprocess
 import sys
 import tempfile

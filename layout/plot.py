@@ -6,7 +6,6 @@ Usage: $PYTHON_EXE layout/plot.py GDS CELL PNG [WIDTH_PX]
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")

@@ -318,7 +318,7 @@ Attempts (same runs):
 - A cascode on MP3 from VCASA, as the VA copy has, gave -0.71, -0.57 and -0.63 mV (ss, ff, tt), the best of the three.
 - MN2's cascode bias mirror at 32/8 instead of 16/4 gave -0.89, -0.73 and -0.79 mV.
 - The start-up's injector cut off the stack gave -0.83, -0.67 and -0.74 mV, so the start-up is not the source.
-None meets 0.5 LSB, and the supply row (1 LSB on the whole converter) holds, so the item stays open with its best figure. The source of the core's 0.45 % is not yet found.
+None meets 0.5 LSB, and the supply row (1 LSB on the whole converter) holds, so the item stays open with its best figure. The source of the core's 0.45 % is not yet found. On the blocks of commit 4599ef1 (same scratch runs, ss, -20 C) the nodes that do not follow the supply are VBN and MN2's drain, which rise 41 and 37 mV over the 0.41 V, and the VA copy's cascode node AS, which falls 37 mV behind it as the short cascode's threshold drops with its VSD; X rises 3 mV more than the supply. Lengthening the follower's supply pfet XMFL (16/4 instead of 4/1) starved the follower and made the change ten times larger, so it was not pursued.
 
 ## Mismatch of the core
 

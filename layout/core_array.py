@@ -4,7 +4,9 @@ Usage: python3 layout/core_array.py OUTDIR
 
 Writes OUTDIR/core.gds and OUTDIR/mirror_array.gds, each with one top cell of the block's
 name and its ports labelled on metal, and prints each cell's size and area.  The drawing is
-this core's and no other's: every device, row and wire below is placed by hand in numbers.
+this core's and no other's: devices, rows and buses are placed by hand in numbers, and in the
+core a riser takes the first free place of a short list and the channel's tracks are put in
+the one order in which no riser from below passes one from above.
 """
 
 import os

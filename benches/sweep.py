@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from measure.rawfile import read_raw  # noqa: E402
 from measure.temperature import corrected_error, worst  # noqa: E402
 from scripts.correction import table  # noqa: E402
-from scripts.kit import SPICEINIT, convert_fixture, rooted_netlists, standard_cells  # noqa: E402
+from scripts.kit import SPICEINIT, block_instances, convert_fixture, rooted_netlists, standard_cells  # noqa: E402
 from model import fit  # noqa: E402
 
 TEMPS = [27, -20, 0, 20, 40, 60, 80, 100]
@@ -64,11 +64,7 @@ def block_deck(header, netlist, temp):
         "vsupply supply 0 {vdd}",
         "rsupply supply feed 10",
         "lsupply feed vdd 1n",
-        "xcore vdd 0 va vb dump pg pg vcasc stack x core",
-        "xarray vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(8)) + " "
-        + " ".join(f"a{k}b" for k in range(8)) + " mirror_array",
-        "xstart vdd 0 va stack pg x startup",
-    ]
+    ] + block_instances()
     for k in range(8):
         lines += [f"va{k} a{k} 0 0", f"vb{k} a{k}b 0 {{vdd}}"]
     lines += [

@@ -82,29 +82,27 @@ class Block:
                 self.rect(layer, cx, cy, cx + size, cy + size)
         return nx * ny
 
+    def stack(self, lower, cut, upper, size, space, margin, x0, y0, x1, y1):
+        """Two metals over one box with as many cuts as fit, margin inside its edges."""
+        self.rect(lower, x0, y0, x1, y1)
+        self.rect(upper, x0, y0, x1, y1)
+        self.cuts(cut, size, space, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+
     def via1(self, x0, y0, x1, y1):
         """met1 to met2 over a box at least 0.32 x 0.32 (met1 and met2 0.085 around via1)."""
-        self.rect("m1", x0, y0, x1, y1)
-        self.rect("m2", x0, y0, x1, y1)
-        self.cuts("via1", VIA1, 0.17, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085)
+        self.stack("m1", "via1", "m2", VIA1, 0.17, 0.085, x0, y0, x1, y1)
 
     def via2(self, x0, y0, x1, y1):
         """met2 to met3 over a box at least 0.37 x 0.37."""
-        self.rect("m2", x0, y0, x1, y1)
-        self.rect("m3", x0, y0, x1, y1)
-        self.cuts("via2", VIA2, 0.20, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085)
+        self.stack("m2", "via2", "m3", VIA2, 0.20, 0.085, x0, y0, x1, y1)
 
     def via3(self, x0, y0, x1, y1):
         """met3 to met4 over a box at least 0.38 x 0.38."""
-        self.rect("m3", x0, y0, x1, y1)
-        self.rect("m4", x0, y0, x1, y1)
-        self.cuts("via3", VIA3, 0.20, x0 + 0.09, y0 + 0.09, x1 - 0.09, y1 - 0.09)
+        self.stack("m3", "via3", "m4", VIA3, 0.20, 0.09, x0, y0, x1, y1)
 
     def li_m1(self, x0, y0, x1, y1):
         """li to met1 over a box at least 0.29 x 0.29 (met1 0.06 around mcon)."""
-        self.rect("li", x0, y0, x1, y1)
-        self.rect("m1", x0, y0, x1, y1)
-        self.cuts("mcon", MCON, 0.19, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+        self.stack("li", "mcon", "m1", MCON, 0.19, 0.06, x0, y0, x1, y1)
 
     # ---- devices -------------------------------------------------------------------------
     def mos(self, kind, x, y, w, l, nf, gate_side="top", gate_gap=0.25, ends=SD, sides=None):

@@ -35,16 +35,20 @@ quit -noprompt
 """
 
 
-def schematic_ports(path, cell):
-    """Ports of one subcircuit, in order, from a SPICE file with + continuations."""
-    text = open(path).read()
+def joined(text):
+    """SPICE lines with their + continuations joined on."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    for line in lines:
+    return lines
+
+
+def schematic_ports(path, cell):
+    """Ports of one subcircuit, in order, from a SPICE file with + continuations."""
+    for line in joined(open(path).read()):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return [w for w in words[2:] if "=" not in w]
@@ -53,16 +57,9 @@ def schematic_ports(path, cell):
 
 def reorder_ports(netlist, cell, ports):
     """Rewrite the .subckt line of cell with ports in the given order."""
-    lines = netlist.splitlines()
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
     out = []
     found = False
-    for line in joined:
+    for line in joined(netlist):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             have = words[2:]

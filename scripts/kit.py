@@ -63,6 +63,17 @@ def convert_fixture():
     return text[text.index("* supply through"):text.index(".control")]
 
 
+def block_instances():
+    """The core, the array and the start-up on the top's nets, with the array's code on a0..a7
+    and a0b..a7b."""
+    return [
+        "XCORE vdd 0 va vb dump pg pg vcasc stack x core",
+        "XARRAY vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(8)) + " "
+        + " ".join(f"a{k}b" for k in range(8)) + " mirror_array",
+        "XSTART vdd 0 va stack pg x startup",
+    ]
+
+
 def rooted_netlists(folder, logic_build="canary_therm_cosim.vvp", top=True):
     """Write the logic wrapper, and the top if asked, with the project's root filled in.
 

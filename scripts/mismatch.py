@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.temperature import LSB_C, corrected_error, worst  # noqa: E402
 from scripts.correction import table  # noqa: E402
-from scripts.kit import SPICEINIT, model_header  # noqa: E402
+from scripts.kit import SPICEINIT, block_instances, model_header  # noqa: E402
 
 SEEDS = list(range(1, 11))
 TEMPS = [-20, 0, 20, 27, 40, 60, 80, 100]
@@ -263,11 +263,7 @@ def deck(folder, mismatch):
         f".include {units}",
         f".include {ROOT / 'spice' / 'startup.sp'}",
         f"VDD vdd 0 {VDD}",
-        "XCORE vdd 0 va vb dump pg pg vcasc stack x core",
-        "XARRAY vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(BITS)) + " "
-        + " ".join(f"a{k}b" for k in range(BITS)) + " mirror_array",
-        "XSTART vdd 0 va stack pg x startup",
-    ]
+    ] + block_instances()
     lines += [f"VBIT{k} a{k} 0 0\nVBITB{k} a{k}b 0 {VDD}" for k in range(BITS)]
     lines += [
         ".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5",

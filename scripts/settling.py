@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.checks import CheckError, NotSettled, half_lsb, peak_deviation, settling_time, worst  # noqa: E402
 from measure.rawfile import RawFileError, read_raw  # noqa: E402
-from scripts.kit import SPICEINIT, model_header, standard_cells  # noqa: E402
+from scripts.kit import SPICEINIT, block_instances, model_header, standard_cells  # noqa: E402
 
 CORNER = "ss"
 TEMP = -20
@@ -42,10 +42,7 @@ def circuit(title, drivers):
         f"VSUPPLY supply 0 {VDD}",
         "RSUPPLY supply feed 10",
         "LSUPPLY feed vdd 1n",
-        "XCORE vdd 0 va vb dump pg pg vcasc stack x core",
-        "XARRAY vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(8)) + " "
-        + " ".join(f"a{k}b" for k in range(8)) + " mirror_array",
-        "XSTART vdd 0 va stack pg x startup",
+    ] + block_instances() + [
         f"CLVA va 0 {LOAD}",
         f"CLVB vb 0 {LOAD}",
     ]

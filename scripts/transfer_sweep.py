@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.rawfile import read_raw  # noqa: E402
 from measure.transfer import correction_fit, slope, trimmed_error  # noqa: E402
-from scripts.kit import SPICEINIT, model_header  # noqa: E402
+from scripts.kit import SPICEINIT, block_instances, model_header  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 CODES = list(range(0, 256, 8)) + [255]
@@ -29,11 +29,7 @@ def deck(corner, vdd, codes):
     lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in BLOCKS]
     lines += [
         f"VDD vdd 0 {vdd}",
-        "XCORE vdd 0 va vb dump pg pg vcasc stack x core",
-        "XARRAY vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(8)) + " "
-        + " ".join(f"a{k}b" for k in range(8)) + " mirror_array",
-        "XSTART vdd 0 va stack pg x startup",
-    ]
+    ] + block_instances()
     for k in range(8):
         lines += [f"VA{k} a{k} 0 0", f"VA{k}B a{k}b 0 {vdd}"]
     lines += [".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5", ".save v(va) v(vb) v(stack)", ".control"]

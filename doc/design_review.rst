@@ -37,14 +37,18 @@ Findings of the reviews
      - MN2 falls into triode at the low supply
      - blocker
      - nfet_01v8 follower lifts MN2's drain, nfet_01v8 cascode on MN2, deep n-well stack
-     - ``make headroom`` (VDS - VDsat of every device at ss, -20 C, 1.595 V); returnmap,
-       core_zero, core_ramp at three corners
+     - ``make headroom`` (VDS - VDsat of every device at ss, -20 C, 1.595 V): at least 0.102 V
+       at codes 0, 128 and 255 after XMBN went to 32/2 and XMCD to 1.9/1 (commit 4599ef1,
+       schematic); returnmap, core_zero, core_ramp at three corners (extracted)
    * - 4
      - the supply budget does not close
      - blocker
      - cascodes on every copy, MN2 cascode, copies built alike so VA and VB see equal drains
      - transfer sweep prints the crossing shift for 1.595 to 2.005 V (0.54 to 0.68 code at
-       -20 C); supply bench at -20 and 100 C
+       -20 C, commit 91abc5f, schematic); scratch operating points give 0.69 to 0.88 mV of
+       VA - VB at -20 C on the blocks of commit 4599ef1, over the 0.5 LSB budget, and three
+       attempts are in the design notes (pending: supply_budget); supply bench at -20 and
+       100 C (extracted)
    * - 5
      - the trim residual re-lands at each power-up
      - major
@@ -115,7 +119,8 @@ Findings of the reviews
      - blocker
      - deep n-well MN1 and MA1 and a = 0.146 bring VA to 1.06 V; unit VSD 0.37 V and cascode
        0.18 V at ss, -20 C, 1.595 V
-     - ``make headroom``; transfer sweep supply lines; supply bench
+     - ``make headroom`` (unit and cascode margins at least 0.102 V, commit 4599ef1,
+       schematic); transfer sweep supply lines; supply bench
    * - 17
      - MN2's drain follows the supply one for one
      - major
@@ -130,7 +135,7 @@ Findings of the reviews
      - ``make settling``; ``make mismatch`` (ten fixed-seed samples at tt, each array unit its
        own draw): array part at most 0.38 C, 3 sigma estimated at 0.66 C against the plan's
        0.4 C (pending: array_mismatch); array_bit_error on the extracted array alone, at most
-       0.16 % at the three corners
+       0.16 % at the three corners (clean-clone run of commit 4599ef1)
    * - 19
      - the CI budget needs shorter simulated time
      - major

@@ -313,14 +313,39 @@ Fix: XMBD and XMBN at 32/2 (drawn as two 16/2 fingers each) and XMCD at 1.9/1. `
 
 ## The crossing against the supply
 
-The plan budgets 0.5 LSB for the crossing's move over 1.595 to 2.005 V. Scratch operating points of the schematic core with the extracted array and start-up at -20 C, with the array at the code nearest the crossing, give a change of VA - VB of -0.84 mV (ss), -0.67 mV (ff) and -0.73 mV (tt) over that range, about 0.7 to 0.8 code. VB moves 0.95 to 1.16 mV and VA 0.28 to 0.31 mV: the core's current rises about 0.45 % over the range, and the strong-inversion VB diode turns that into about four times the volts of the weak-inversion stack.
+The plan budgets 0.5 LSB for the crossing's move over 1.595 to 2.005 V. Scratch operating points of the schematic core of commit e70cd41 with the extracted array and start-up at -20 C, with the array at the code nearest the crossing, give a change of VA - VB of -0.84 mV (ss), -0.67 mV (ff) and -0.73 mV (tt) over that range, about 0.7 to 0.8 code. VB moves 0.95 to 1.16 mV and VA 0.28 to 0.31 mV: the core's current rises about 0.45 % over the range, and the strong-inversion VB diode turns that into about four times the volts of the weak-inversion stack.
 Attempts (same runs):
 - A cascode on MP3 from VCASA, as the VA copy has, gave -0.71, -0.57 and -0.63 mV (ss, ff, tt), the best of the three.
 - MN2's cascode bias mirror at 32/8 instead of 16/4 gave -0.89, -0.73 and -0.79 mV.
 - The start-up's injector cut off the stack gave -0.83, -0.67 and -0.74 mV, so the start-up is not the source.
-None meets 0.5 LSB, and the supply row (1 LSB on the whole converter) holds, so the item stays open with its best figure. The source of the core's 0.45 % is not yet found. On the blocks of commit 4599ef1 (same scratch runs, ss, -20 C) the nodes that do not follow the supply are VBN and MN2's drain, which rise 41 and 37 mV over the 0.41 V, and the VA copy's cascode node AS, which falls 37 mV behind it as the short cascode's threshold drops with its VSD; X rises 3 mV more than the supply. Lengthening the follower's supply pfet XMFL (16/4 instead of 4/1) starved the follower and made the change ten times larger, so it was not pursued.
+On the core of commit 4599ef1 the same runs give -0.88 (ss), -0.69 (ff) and -0.76 mV (tt). None meets 0.5 LSB, and the supply row (1 LSB on the whole converter) holds, so the item stays open with its best figure. The source of the core's 0.45 % is not yet found. On the blocks of commit 4599ef1 (same scratch runs, ss, -20 C) the nodes that do not follow the supply are VBN and MN2's drain, which rise 41 and 37 mV over the 0.41 V, and the VA copy's cascode node AS, which falls 37 mV behind it as the short cascode's threshold drops with its VSD; X rises 3 mV more than the supply. Lengthening the follower's supply pfet XMFL (16/4 instead of 4/1) starved the follower and made the change ten times larger, so it was not pursued.
 
 ## Mismatch of the core
 
 `make mismatch` on the blocks of commit 4599ef1 (ten fixed seeds at tt, each array unit its own draw, ideal comparator, schematic) gives a worst error of 2.19 C (seed 6, at 0 C) after the one-point trim and the fixed correction, against 1.875 C on the blocks of commit 3ce997d, with the array's own part at most 0.43 C. Seed 4 moves every raw code by 5 to 6 codes, a ratio error that the one-point trim leaves as a slope error.
 Attempt: the VA stack and its copy at twice the area with the density kept (MA1 and MA2 at eight 16/1 fingers, the copy at 28 units with its cascode at 14 fingers) gave the same worst error of 2.19 C over the same seeds (seed 1, at 0 C), and seed 4 still moved by 5 to 6 codes. The draw that dominates therefore lies in MB, MN2, the stack MN1 and MN5, or the loop mirror, not in the VA stack and copy. The plan's accuracy budget has no line for the core, and temp_error's 3.0 C holds, so the item stays open with this figure until the dominant device is found.
+
+## The core alone fell to zero current
+
+Failure: the first core_supply bench took an operating point of the core alone with a nodeset and then altered the supply. At ff_hot the extracted core's operating point landed in the zero-current state (1.4 nA, VA 9 mV), so the bench printed 6267 mV/V. A DC sweep from that point stayed there.
+Fix: the bench starts every node near the conducting state with an initial condition and ramps the supply over 100 us in a transient, which the loop follows; it gives 0.72, 1.26 and 1.54 mV/V at tt, ss_cold and ff_hot (clean-clone run of commit 4599ef1, extracted).
+
+## The array's bench lost its results between operating points
+
+Failure: the first array_steps deck kept each bit's current in a vector, but every `op` opens a new plot, so the next line found no vector, and indexed assignment to a vector is refused.
+Fix: each result is carried in a variable (`set`) and the errors are composed into one vector at the end.
+
+## The VCASC label sat on the guard ring
+
+Failure: when the p-tap ring went round the array, the VCASC label at x = -3 um sat on the ring's metal, so LVS found VSS and VCASC shorted through the substrate. The merged extraction alone did not show it, because Magic named the ring after one of its two labels.
+Fix: the label moved onto the VCASC line inside the ring, and LVS matches.
+
+## The core's bias pfets broke the channel order
+
+Failure: XMBD and XMBN drawn as single 32 um fingers made the pfet group twice as tall, and no order of the core's channel tracks kept every riser from below under every riser from above ("no track order for PG, PGS, STACK").
+Fix: each is drawn as two 16/2 fingers of the old height, which netgen merges to the schematic's 32/2.
+
+## The first primitives' gate contacts
+
+Failure: the primitives' first test cell failed li.5 where a one-finger gate bar was only 0.27 um long, so li enclosed the licon by 0.05 um, and a 1.0 um bar with three licons by 0.075 um. A 40 um pfet also broke the latch-up rule (LU.3) with its n tap at one end only.
+Fix: a gate bar is at least 0.4 um long and its licons start 0.08 um inside, and every pfet row of the blocks has an n tap along it.

@@ -244,9 +244,9 @@ Fix: en now drops only at 45 us, and the bench reads valid, SHORT and the code b
 
 The core and the mirror array are drawn by `layout/core_array.py` (gdstk), built by `make layout`, which also extracts each block with its parallel fingers merged (`layout/extract.py`). Every 0.84/20 unit is one finger on its own diffusion island of two, whose middle strip is the shared VDD source.
 
-The array's 282 units fill 24 rows of 12 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below. Bit 0 and one unit of the fixed bank take the pair of places nearest the centre, and the other pairs are dealt out along a serpentine through the lower half by a smooth weighted round robin, so bits 6 and 7 reach every row. Every bit's centroid lies on the centre, bit 0's one unit lies 10.5 um and 3.6 um from it, and the fixed bank's centroid 0.39 um. Each pair of rows shares a channel of nine met2 tracks, one for each drain net, which ends on a column of met3 for each net at the right, and those columns run down to the steering pairs and drivers under the matrix. The steering pairs of a bit share one diffusion in the order VB, S, DUMP, S, with the VB-side gates joined above it and the DUMP-side gates below.
+The array's 282 units fill 24 rows of 12 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below. Bit 0 and one unit of the fixed bank take the pair of places nearest the centre, and the other pairs are dealt out along a serpentine through the lower half by a smooth weighted round robin, so bits 6 and 7 reach every row. Every bit's centroid lies on the centre, bit 0's one unit lies 10.5 um and 3.6 um from it, and the fixed bank's centroid 0.39 um (`make layout`, commit 4599ef1). Each pair of rows shares a channel of nine met2 tracks, one for each drain net, which ends on a column of met3 for each net at the right, and those columns run down to the steering pairs and drivers under the matrix. The steering pairs of a bit share one diffusion in the order VB, S, DUMP, S, with the VB-side gates joined above it and the DUMP-side gates below.
 
-In the core, MP3, MP4 and MPA fill one common-centroid pfet matrix of 16 rows of four with dummies all round, MA2 and MN5 sit in the middle of the 16/1 row with the copies around them, MA1 and MN1 sit in one deep n-well split into p-wells in the order MA1 MA1 | MN1 | MA1 MA1, and MB and MN2 share the centre of the 0.5/10 matrix, which MD's fingers fill around them. VA and VB leave on adjacent tracks of one length. Every group's centroid lies on its common one, but MD's, 0.5 um away.
+In the core, MP3, MP4 and MPA fill one common-centroid pfet matrix of 16 rows of four with dummies all round, MA2 and MN5 sit in the middle of the 16/1 row with the copies around them, MA1 and MN1 sit in one deep n-well split into p-wells in the order MA1 MA1 | MN1 | MA1 MA1, and MB and MN2 share the centre of the 0.5/10 matrix, which MD's fingers fill around them. VA and VB leave on adjacent tracks of one length. Every group's centroid lies on its common one, but MD's, 0.5 um away (same run).
 
 ## Every drawn finger was a device
 
@@ -286,7 +286,7 @@ The extracted transfer is the one that silicon follows, so the rows now judge it
 The real-number model (`model/canary_therm_model.sv`) takes its parameters from block simulations at the sweep's corner: VA, and VB at 17 array codes, of the core, array and start-up at each of the eight temperatures, and the comparator's input crossing at trim codes 31 to 33 (`benches/sweep.py`, `model/fit.py`).
 
 Failure: the first form held VA, and VB's threshold and square-law slope, as quadratics in temperature with VB = VT + S sqrt(M). The fit left 2.4 mV in VA and 1.9 mV in VB, about two LSB, and the model's raw codes at tt were up to two codes off the transistors' (scratch run on the extracted blocks of the CI run of commit 3729825). Quadratics in temperature times 1, sqrt(M), M and ln(M) still left 0.59 mV.
-Fix: each temperature keeps its own VA and its own VB curve, VB = VT + A ln(exp(k sqrt(M)) - 1) + R M, the EKV interpolation from weak to strong inversion with a mobility term, and the model interpolates between the temperatures with a cubic through the four nearest. The largest VB residual is 0.09 to 0.10 mV at tt, ss and ff, and model_agreement gives 1, 0 and 0 LSB at tt, ss_cold and ff_hot (`signoff sim signoff/canary_therm.toml sweep`, extracted).
+Fix: each temperature keeps its own VA and its own VB curve, VB = VT + A ln(exp(k sqrt(M)) - 1) + R M, the EKV interpolation from weak to strong inversion with a mobility term, and the model interpolates between the temperatures with a cubic through the four nearest. The largest VB residual is 0.09 to 0.10 mV at tt, ss and ff, and model_agreement gives 1, 0 and 0 LSB at tt, ss_cold and ff_hot (`signoff sim signoff/canary_therm.toml sweep` on the blocks of commit 5385759, model against extracted), and 1, 1 and 0 LSB in the clean-clone run of commit 4599ef1.
 
 ## sf and fs on the drawn units
 

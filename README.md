@@ -135,7 +135,7 @@ The corner figures come from the whole `signoff run` in `.ci/run` on a clean clo
 
 The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. The raw codes run from 202 to 67 at tt, 205 to 68 at ss_cold and 199 to 66 at ff_hot, at least 50 codes from either end, and the searched trim code is 32 at every temperature and corner. The largest error at ss_cold is 80 C read 1.25 C high. Before the headroom change of commit 4599ef1 the same sweep read 0 C 2.19 C low at ss_cold, and on the schematic, whose multi-finger units carry a corner-dependent ratio error that the drawn single fingers do not (design notes, "Multi-finger devices against single fingers"), it read every temperature within 0.94 C with raw codes 6 to 7 higher. The supply and ripple rows compare raw codes, because the output code clips at both temperature ends.
 
-Under ripple at tt, one of the eight phases moved the raw code by two, where the schematic's largest single-phase shift was one. The model's raw codes equal the transistors' at every temperature but 20 C at tt (172 against 173, which moves the code by one) and -20 C at ss_cold (204 against 205, code 1 against 0). The run took 3770 CPU-seconds (63 CPU-minutes: 3702 s user and 68 s system, the CPU time of `make test` that `.ci/run` prints) and 13.3 minutes of wall time on 8 cores, against the 90 CPU-minute budget; two mismatch runs shared the machine with it. The flow takes about 4 CPU-minutes, and the merged extraction keeps the transistor runs near the schematic's cost (design notes, "Every drawn finger was a device"). The run of commit 70233d1, before the headroom change and on a quiet machine, took 3473 CPU-seconds and 10.7 minutes. A last `.ci/run` on a clean clone of commit d9a90a8, which changes only documents and unused names in the layout scripts since commit 4599ef1, gave the same value in every row, both verdicts SIGNOFF PASS and exit 0, in 3652 CPU-seconds (61 CPU-minutes: 3583 s user and 69 s system) and 11.2 minutes of wall time.
+Under ripple at tt, one of the eight phases moved the raw code by two, where the schematic's largest single-phase shift was one. The model's raw codes equal the transistors' at every temperature but 20 C at tt (172 against 173, which moves the code by one) and -20 C at ss_cold (204 against 205, code 1 against 0). The run took 3770 CPU-seconds (63 CPU-minutes: 3702 s user and 68 s system, the CPU time of `make test` that `.ci/run` prints) and 13.3 minutes of wall time on 8 cores, against the 90 CPU-minute budget; two mismatch runs shared the machine with it. The flow takes about 4 CPU-minutes, and the merged extraction keeps the transistor runs near the schematic's cost (design notes, "Every drawn finger was a device"). The run of commit 70233d1, before the headroom change and on a quiet machine, took 3473 CPU-seconds and 10.7 minutes. A last `.ci/run` on a clean clone of commit c607062, which since commit 4599ef1 changes documents, unused names and the scripts' shared instance and via helpers (the same GDS), gave the same value in every row, both verdicts SIGNOFF PASS and exit 0, in 3537 CPU-seconds (59 CPU-minutes: 3470 s user and 67 s system) and 10.7 minutes of wall time on 8 cores.
 
 ### Runs outside CI
 

@@ -8,7 +8,7 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout_plots model_transfer model_mismatch datasheet_plots flow rtl synth correction gmid transfer headroom settling trim_step_off crossings mismatch pytest signoff test convert clean
+.PHONY: all layout layout_plots model_transfer model_mismatch datasheet_plots flow rtl synth correction gmid transfer headroom settling trim_step_off crossings mismatch supply_move sensitivity pytest signoff test convert clean
 
 all: rtl synth layout
 
@@ -89,9 +89,17 @@ headroom:
 settling:
 	$(PYTHON) scripts/settling.py
 
-# Ten fixed-seed mismatch samples of the core, array and outputs at tt and eight temperatures
+# Thirty fixed-seed mismatch samples of the core, array and outputs at tt and eight temperatures
 mismatch:
 	$(PYTHON) scripts/mismatch.py
+
+# Crossing move over the supply range at both temperature ends, on the merged extraction
+supply_move: layout
+	$(PYTHON) scripts/supply_move.py
+
+# One-sigma gate shift of every core transistor, read at -20 and 100 C after the trim
+sensitivity:
+	$(PYTHON) scripts/sensitivity.py
 
 # Records on the real-number model, fitted at tt, ss and ff from block simulations
 model_transfer: rtl layout

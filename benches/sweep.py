@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.rawfile import read_raw  # noqa: E402
 from measure.temperature import corrected_error, worst  # noqa: E402
-from scripts.correction import table  # noqa: E402
+from scripts.correction import TRANSFER, table  # noqa: E402
 from scripts.kit import SPICEINIT, block_instances, convert_fixture, rooted_netlists, standard_cells  # noqa: E402
 from model import fit  # noqa: E402
 
@@ -153,6 +153,32 @@ def first_raw(plot, temp):
     return tuple(values)
 
 
+def reading_lines(temps, raws, points=TRANSFER):
+    """Progress and figure lines of the error after the trim at 27 C and the fixed correction.
+
+    temp_error_c reads the correction on past codes 0 and 127, because the clipped code hides
+    a part that reads low at -20 C or high at 100 C. temp_error_clipped_c is the output's own.
+    """
+    _, unclipped = table(points, clip=False)
+    _, clipped = table(points)
+    errors = corrected_error(temps, raws, unclipped)
+    clipped_errors = corrected_error(temps, raws, clipped)
+    lines = [f"sweep: {temp} C reads {error:+.2f} C off after the trim at 27 C and the correction "
+             f"({clipped_error:+.2f} C with the code clipped)"
+             for temp, error, clipped_error in zip(temps, errors, clipped_errors)]
+
+    # Worst of each reading
+    value, index = worst(errors)
+    clipped_value, clipped_index = worst(clipped_errors)
+    lines += [
+        f"sweep: worst error {value:+.2f} C at {temps[index]} C, "
+        f"{clipped_value:+.2f} C at {temps[clipped_index]} C with the code clipped",
+        f"temp_error_c = {abs(value):.3f}",
+        f"temp_error_clipped_c = {abs(clipped_value):.3f}",
+    ]
+    return lines
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -176,13 +202,12 @@ def main():
         print(f"raw_{'m' if temp < 0 else ''}{abs(temp)}c = {raw:.0f}")
 
     # one-point trim at 27 C and the design's fixed correction
-    _, codes = table()
-    errors = corrected_error(TEMPS, raws, codes)
-    for temp, error in zip(TEMPS, errors):
-        print(f"sweep: {temp} C reads {error:+.2f} C off after the trim at 27 C and the correction")
-    value, index = worst(errors)
-    print(f"sweep: worst error {value:+.2f} C at {TEMPS[index]} C")
-    print(f"temp_error_c = {abs(value):.3f}")
+    try:
+        lines = reading_lines(TEMPS, raws)
+    except ValueError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
     print(f"raw_margin = {min(min(raws), 255 - max(raws)):.0f}")
 
     # model: parameters from block simulations at this corner, then the same eight temperatures
@@ -194,6 +219,7 @@ def main():
     except (RuntimeError, ValueError, FileNotFoundError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
+    _, codes = table()
     print("sweep: model parameters " + " ".join(f"{k}={v:.6g}" for k, v in params.items()))
     print(f"sweep: largest VB fit residual {residual * 1e3:.3f} mV over {len(fit.VB_CODES)} codes at each temperature")
     transistor_codes = [codes[raw - raws[0]] for raw in raws]

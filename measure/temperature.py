@@ -1,5 +1,7 @@
 """Temperature error after trim"""
 
+from collections.abc import Mapping
+
 import numpy as np
 
 LSB_C = 0.9375
@@ -65,7 +67,8 @@ def corrected_error(temps, raw, codes, trim_temp=TRIM_C):
     """Return the reading error in C of the output code at each temperature.
 
     The part's raw code at trim_temp is its offset, and codes maps the distance
-    raw - offset to the output code, as the logic's fixed correction does.
+    raw - offset to the output code, as the logic's fixed correction does. The
+    table can be clipped to 0 and 127 or run past them.
     """
     temps, raw = _readings(temps, raw)
     if np.any(raw != np.round(raw)) or np.any(raw < 0) or np.any(raw > 255):
@@ -74,7 +77,25 @@ def corrected_error(temps, raw, codes, trim_temp=TRIM_C):
     if len(trim) != 1:
         raise ValueError(f"the trim temperature {trim_temp} C must appear exactly once, found {len(trim)}")
 
+    # Refuse a list, because a negative distance would index it from the end
+    if not isinstance(codes, Mapping):
+        raise ValueError(f"the correction must map distances to codes, not {type(codes).__name__}")
+
     # Read every code through the correction from the part's own offset
     offset = int(raw[trim[0]])
-    reading = np.array([codes[int(r) - offset] * LSB_C + ZERO_CODE_C for r in raw])
+    read = []
+    for value in raw:
+        distance = int(value) - offset
+        try:
+            entry = codes[distance]
+        except KeyError:
+            raise ValueError(f"the correction holds no code for distance {distance}") from None
+        try:
+            code = float(entry)
+        except (TypeError, ValueError):
+            raise ValueError(f"the correction's code at distance {distance} is not a number: {entry!r}") from None
+        if not (np.isfinite(code) and code == round(code)):
+            raise ValueError(f"the correction's code at distance {distance} is {code}, not a whole number")
+        read.append(code)
+    reading = np.array(read) * LSB_C + ZERO_CODE_C
     return reading - temps

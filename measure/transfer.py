@@ -74,3 +74,35 @@ def trimmed_error(temps, code, fit, anchor, trim_temp=TRIM_C):
         raise TransferError(f"the trim temperature {trim_temp} C must appear exactly once")
     reading = np.polyval(fit, anchor + code - code[at[0]]) - np.polyval(fit, anchor) + trim_temp
     return reading - temps
+
+
+def fractional_crossing(code, below, above):
+    """Fractional code at which VA - VB passes zero between code and code + 1.
+
+    below is VA - VB at code, which must be above zero, and above is VA - VB at code + 1,
+    which must not be.
+    """
+    try:
+        below, above = float(below), float(above)
+    except (TypeError, ValueError):
+        raise TransferError(f"VA - VB is not a number: {below!r}, {above!r}") from None
+    if not (np.isfinite(below) and np.isfinite(above)):
+        raise TransferError(f"VA - VB is not finite: {below!r}, {above!r}")
+    if not below > 0 >= above:
+        raise TransferError(f"VA - VB does not fall through zero from code {code} ({below:+.4g} V) "
+                            f"to code {code + 1} ({above:+.4g} V)")
+    return code + below / (below - above)
+
+
+def output_lsb(move, local_slope):
+    """A move of the raw code in the output code's LSB, through the correction's local slope.
+
+    local_slope is the fixed correction's slope in C per raw code where the part reads.
+    """
+    try:
+        move, local_slope = float(move), float(local_slope)
+    except (TypeError, ValueError):
+        raise TransferError(f"move or slope is not a number: {move!r}, {local_slope!r}") from None
+    if not (np.isfinite(move) and np.isfinite(local_slope)) or local_slope == 0:
+        raise TransferError(f"need a finite move and a finite, non-zero slope, got {move!r} and {local_slope!r}")
+    return abs(move) * abs(local_slope) / LSB_C

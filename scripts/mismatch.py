@@ -8,6 +8,7 @@ import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -19,16 +20,23 @@ from measure.temperature import LSB_C, corrected_error, worst  # noqa: E402
 from scripts.correction import table  # noqa: E402
 from scripts.kit import SPICEINIT, block_instances, model_header  # noqa: E402
 
-SEEDS = list(range(1, 11))
+SEEDS = range(1, 31)
 TEMPS = [-20, 0, 20, 27, 40, 60, 80, 100]
 TRIM_C = 27
 CORNER = "tt"
 VDD = 1.8
 BITS = 8
 FIXED_UNITS = 27
-JOBS = 4
+JOBS = 3
 UNITS = r"XU\d|XFIX"
 NODES = {"va": "v(va)", "vb": "v(vb)"}
+THREE_SIGMA_GOAL_C = 2.0
+
+# Each point is solved at RELTOL and checked by a second solve at CHECK_RELTOL, which must
+# land within REPEAT_V on VA and VB
+RELTOL = 1e-4
+CHECK_RELTOL = 1e-3
+REPEAT_V = 2e-3
 
 # Void a point on any ngspice error and on a fallback to a transient operating point,
 # which can settle in another of the core's states
@@ -142,10 +150,68 @@ def largest(values):
     return abs(value), index
 
 
+@dataclass
+class Population:
+    mean: np.ndarray
+    sigma: np.ndarray
+    three_sigma: np.ndarray
+    widest: int
+    largest: float
+    sample: int
+    temp: int
+    met: bool
+
+
+def population(errors, goal=THREE_SIGMA_GOAL_C):
+    """Spread of the reading error over the samples, one row a sample and one column a temperature.
+
+    sigma is the sample standard deviation (n - 1), because the samples estimate the spread
+    of every part, so fewer than two samples are refused.
+    """
+    try:
+        errors = np.array(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("the errors are not numbers") from None
+    if errors.ndim != 2 or errors.shape[1] == 0:
+        raise ValueError(f"need one row of errors a sample, got the shape {errors.shape}")
+    if errors.shape[0] < 2:
+        raise ValueError(f"a sigma needs at least two samples, got {errors.shape[0]}")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("the errors hold NaN or infinity")
+
+    # Spread at each temperature, then the widest and the single worst reading
+    mean = errors.mean(axis=0)
+    sigma = errors.std(axis=0, ddof=1)
+    three_sigma = 3 * sigma
+    widest = int(np.argmax(three_sigma))
+    sample, temp = np.unravel_index(int(np.argmax(np.abs(errors))), errors.shape)
+    return Population(mean, sigma, three_sigma, widest, float(errors[sample, temp]), int(sample), int(temp),
+                      bool(three_sigma[widest] <= goal))
+
+
+def repeatable(solves, where):
+    """Refuse an operating point whose VA and VB a second solve at another tolerance does not repeat.
+
+    With series fingers in the core, ngspice can stop at a tight reltol on a state whose loop
+    currents do not balance and still report convergence, so every point is solved twice.
+    """
+    try:
+        first, second = ([float(value) for value in solves[name]] for name in ("check", "final"))
+    except (KeyError, ValueError):
+        raise RuntimeError(f"no repeat solve to compare at {where}") from None
+    if len(first) != 2 or len(second) != 2 or not all(math.isfinite(v) for v in first + second):
+        raise RuntimeError(f"unreadable repeat solve at {where}")
+    apart = max(abs(a - b) for a, b in zip(first, second))
+    if apart > REPEAT_V:
+        raise RuntimeError(f"the two solves differ by {apart * 1e3:.2f} mV at {where}")
+    return apart
+
+
 class Spice:
     """One ngspice in pipe mode, holding one mismatch draw for all its operating points."""
 
-    def __init__(self, folder, deck, seed):
+    def __init__(self, folder, deck, seed, vdd=VDD):
+        self.vdd = vdd
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
@@ -183,18 +249,23 @@ class Spice:
         commands = []
         for bit in range(BITS):
             high = (code >> bit) & 1
-            commands += [f"alter VBIT{bit} dc={VDD * high}", f"alter VBITB{bit} dc={VDD * (1 - high)}"]
-        commands += [f"option temp={temp}", "op"]
+            commands += [f"alter VBIT{bit} dc={self.vdd * high}", f"alter VBITB{bit} dc={self.vdd * (1 - high)}"]
+        commands += [f"option temp={temp}", f"option reltol={CHECK_RELTOL}", "op",
+                     "echo check $&v(va) $&v(vb)", "destroy all", f"option reltol={RELTOL}", "op",
+                     "echo final $&v(va) $&v(vb)"]
         names = list(probes)
         for start in range(0, len(names), 20):
             commands.append("echo values " + " ".join(f"$&{probes[name]}" for name in names[start:start + 20]))
         commands.append("destroy all")
 
         # Read the values back in order
-        fields = []
+        fields, solves = [], {}
         for line in self.command(commands):
             if line.startswith("values "):
                 fields += line.split()[1:]
+            elif line.startswith(("check ", "final ")):
+                solves[line.split()[0]] = line.split()[1:]
+        repeatable(solves, f"code {code}, {temp} C, see {self.folder / 'session.log'}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -269,7 +340,7 @@ def deck(folder, mismatch):
         ".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5",
         # Converge tightly, because at the default reltol one operating point stopped 0.3 mV
         # from the others, about half an LSB
-        ".option reltol=1e-6",
+        f".option reltol={RELTOL}",
         ".save v(va) v(vb)",
         ".end",
     ]
@@ -306,16 +377,20 @@ def run_sample(name, seed, folder, mismatch=True):
     return raws, profiles, sigmas
 
 
-def summary(name, raws, profiles, sigmas, codes):
-    """Per-sample figures: worst error after trim and correction, and the array's own part."""
-    error, at = largest(corrected_error(TEMPS, raws, codes))
+def summary(name, raws, profiles, sigmas, codes, unclipped):
+    """Per-sample figures: errors after trim and correction, unclipped and clipped, and the array's own part."""
+    errors = corrected_error(TEMPS, raws, unclipped)
+    clipped_errors = corrected_error(TEMPS, raws, codes)
+    error, at = worst(errors)
+    clipped, clipped_at = worst(clipped_errors)
     inl = max(np.abs(profile).max() for profile in profiles)
     trim = TEMPS.index(TRIM_C)
     part, _ = largest([profile[raw] - profiles[trim][raws[trim]] for profile, raw in zip(profiles, raws)])
-    report(f"{name}: raw {', '.join(str(raw) for raw in raws)}; worst error {error:.2f} C at {TEMPS[at]} C; "
+    report(f"{name}: raw {', '.join(str(raw) for raw in raws)}; worst error {error:+.2f} C at {TEMPS[at]} C, "
+           f"{clipped:+.2f} C at {TEMPS[clipped_at]} C with the code clipped; "
            f"array INL {inl:.3f} LSB ({inl * LSB_C:.2f} C), {part:.3f} LSB ({part * LSB_C:.2f} C) "
            f"at the crossings after the trim; unit sigma {100 * sigmas[trim]:.2f} % at {TRIM_C} C")
-    return error, inl * LSB_C, part * LSB_C
+    return errors, clipped_errors, inl * LSB_C, part * LSB_C
 
 
 def main():
@@ -326,6 +401,7 @@ def main():
     out = Path(args.out)
     seeds = [int(seed) for seed in args.seeds.split(",")]
     _, codes = table()
+    _, unclipped = table(clip=False)
 
     # Run the draw-free reference and every seed, one ngspice each
     runs = [("nominal", 1, False)] + [(f"seed {seed}", seed, True) for seed in seeds]
@@ -346,15 +422,35 @@ def main():
         return 1
 
     # Trim, correct and summarise each sample
-    figures = [summary(name, *result, codes) for (name, _, _), result in zip(runs, results)]
-    errors, inls, parts = zip(*figures[1:])
-    error, at = largest(errors)
+    figures = [summary(name, *result, codes, unclipped) for (name, _, _), result in zip(runs, results)]
+    errors, clipped_errors, inls, parts = zip(*figures[1:])
+    clipped_errors = np.array(clipped_errors)
+    clipped_sample, clipped_temp = np.unravel_index(int(np.argmax(np.abs(clipped_errors))), clipped_errors.shape)
+    clipped = clipped_errors[clipped_sample, clipped_temp]
     inl, inl_at = largest(inls)
     part, part_at = largest(parts)
-    report(f"mismatch: worst error at seed {seeds[at]}, largest array INL at seed {seeds[inl_at]}, "
+    report(f"mismatch: largest array INL at seed {seeds[inl_at]}, "
            f"largest array part after the trim at seed {seeds[part_at]}")
+
+    # Spread over the samples at each temperature
+    try:
+        spread = population(errors)
+    except ValueError as error:
+        report(f"mismatch: {error}")
+        return 1
+    for index, temp in enumerate(TEMPS):
+        report(f"mismatch: {temp} C over {len(seeds)} samples, mean {spread.mean[index]:+.3f} C, "
+               f"sigma {spread.sigma[index]:.3f} C, 3 sigma {spread.three_sigma[index]:.3f} C")
+    three_sigma = spread.three_sigma[spread.widest]
+    report(f"mismatch: largest 3 sigma {three_sigma:.3f} C at {TEMPS[spread.widest]} C, so the goal of "
+           f"{THREE_SIGMA_GOAL_C} C is {'met' if spread.met else 'not met'}")
+    report(f"mismatch: worst error {spread.largest:+.3f} C at seed {seeds[spread.sample]}, {TEMPS[spread.temp]} C, "
+           f"{clipped:+.3f} C at seed {seeds[clipped_sample]}, {TEMPS[clipped_temp]} C with the code clipped")
     report(f"mismatch: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} CPU-seconds in ngspice")
-    report(f"mismatch_temp_error_c = {error:.3f}")
+    report(f"mismatch_temp_error_c = {abs(spread.largest):.3f}")
+    report(f"mismatch_temp_error_clipped_c = {abs(clipped):.3f}")
+    report(f"mismatch_three_sigma_c = {three_sigma:.3f}")
+    report(f"mismatch_three_sigma_met = {int(spread.met)}")
     report(f"array_inl_c = {inl:.3f}")
     report(f"array_trimmed_inl_c = {part:.3f}")
     return 0

@@ -9,6 +9,8 @@ layout) and the schematic comparator, as the sweep does, and then run only the m
   error, the codes never reached and the largest code step;
 - mismatch: 200 fixed-seed samples of the comparator's offset before the trim and of the array's
   unit errors, each trimmed at 27 C and read at the seven temperatures of the sweep.
+Errors are read from the raw code through the fixed correction run on past codes 0 and 127, and
+the error of the clipped output code is given beside.
 """
 
 import argparse
@@ -24,8 +26,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sweep  # noqa: E402
-from measure.temperature import LSB_C, ZERO_CODE_C  # noqa: E402
+from measure.temperature import LSB_C, ZERO_CODE_C, worst  # noqa: E402
 from model import fit  # noqa: E402
+from scripts.correction import table  # noqa: E402
 from scripts.kit import SPICEINIT, model_header  # noqa: E402
 
 CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98, "sf": 1.8, "fs": 1.8}
@@ -68,49 +71,84 @@ def ideal_code(temp):
     return min(127, max(0, round((temp - ZERO_CODE_C) / LSB_C)))
 
 
+def read_errors(temps, runs, reference, unclipped):
+    """Errors in C of the model's conversions, unclipped and clipped.
+
+    The unclipped error reads the raw code's distance from reference, the part's raw code
+    at 27 C, through the unclipped table. The clipped error reads the model's output code.
+    """
+    if len(temps) != len(runs) or not temps:
+        raise ValueError(f"need one run a temperature, got {len(runs)} runs for {len(temps)} temperatures")
+    errors, clipped = [], []
+    for temp, run in zip(temps, runs):
+        try:
+            raw, code = run["raw"], run["code"]
+        except (KeyError, TypeError):
+            raise ValueError(f"the run at {temp} C gives no raw and output code: {run!r}") from None
+        for name, value, top in (("raw", raw, 255), ("output", code, 127), ("reference", reference, 255)):
+            if not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+                raise ValueError(f"the {name} code at {temp} C is {value!r}, not a whole number from 0 to {top}")
+        if raw - reference not in unclipped:
+            raise ValueError(f"the correction holds no code for distance {raw - reference}")
+        errors.append(unclipped[raw - reference] * LSB_C + ZERO_CODE_C - temp)
+        clipped.append(code * LSB_C + ZERO_CODE_C - temp)
+    return np.array(errors), np.array(clipped)
+
+
 def transfer(corner, params):
     temps = list(range(-20, 101))
     reference, runs = fit.model_codes(params, temps)
+    _, unclipped = table(clip=False)
+    errors, clipped = read_errors(temps, runs, reference, unclipped)
     codes = [run["code"] for run in runs]
-    errors = [code * LSB_C + ZERO_CODE_C - temp for temp, code in zip(temps, codes)]
-    inside = [e for t, e, c in zip(temps, errors, codes) if 0 < c < 127]
     reached = set(codes)
     missing = [c for c in range(min(codes), max(codes) + 1) if c not in reached]
     steps = np.diff(codes)
     with open(OUT / f"transfer_{corner}.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["temp_c", "raw", "code", "error_c"])
-        for temp, run, error in zip(temps, runs, errors):
-            writer.writerow([temp, run["raw"], run["code"], f"{error:.4f}"])
-    worst = max(inside, key=abs)
+        writer.writerow(["temp_c", "raw", "code", "error_c", "clipped_error_c"])
+        for temp, run, error, clipped_error in zip(temps, runs, errors, clipped):
+            writer.writerow([temp, run["raw"], run["code"], f"{error:.4f}", f"{clipped_error:.4f}"])
+    largest, at = worst(errors)
+    largest_clipped, clipped_at = worst(clipped)
     print(f"records: {corner}: transfer, raw {runs[0]['raw']} to {runs[-1]['raw']} (27 C: {reference}), "
-          f"largest error inside the code range {worst:+.2f} C, codes never reached {missing or 'none'}, "
+          f"largest error {largest:+.2f} C at {temps[at]} C, {largest_clipped:+.2f} C at {temps[clipped_at]} C "
+          f"with the code clipped, codes never reached {missing or 'none'}, "
           f"largest step {int(steps.max())} and smallest {int(steps.min())} codes a degree")
-    return worst, missing
+    return largest, largest_clipped, missing
 
 
 def mismatch(corner, params):
     rng = np.random.default_rng(SEED)
-    worst_errors = []
+    _, unclipped = table(clip=False)
+    worst_errors, worst_clipped = [], []
     with open(OUT / f"mismatch_{corner}.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["sample", "vos_mv", "worst_error_c", "at_c"])
+        writer.writerow(["sample", "vos_mv", "worst_error_c", "at_c", "worst_clipped_error_c", "clipped_at_c"])
         for sample in range(SAMPLES):
             draw = dict(params)
             draw["vos"] = params["vos"] + rng.normal(0.0, TRIM_CODE_SIGMA * params["trim_step"])
             draw["fixed_error"] = rng.normal(0.0, UNIT_SIGMA / np.sqrt(fit.FIXED_UNITS))
             for k in range(8):
                 draw[f"bit{k}_error"] = rng.normal(0.0, UNIT_SIGMA / np.sqrt(1 << k))
-            _, runs = fit.model_codes(draw, READ_TEMPS)
-            errors = [run["code"] * LSB_C + ZERO_CODE_C - temp for temp, run in zip(READ_TEMPS, runs)]
-            index = int(np.argmax(np.abs(errors)))
-            worst_errors.append(errors[index])
-            writer.writerow([sample, f"{draw['vos'] * 1e3:.3f}", f"{errors[index]:.4f}", READ_TEMPS[index]])
-    magnitudes = np.abs(worst_errors)
-    print(f"records: {corner}: mismatch, {SAMPLES} samples (seed {SEED}), largest |error| {magnitudes.max():.2f} C, "
-          f"mean {magnitudes.mean():.2f} C, {np.mean(magnitudes <= 3.0) * 100:.1f} % within 3.0 C and "
-          f"{np.mean(magnitudes <= 2.0) * 100:.1f} % within 2.0 C")
-    return magnitudes
+            reference, runs = fit.model_codes(draw, READ_TEMPS)
+            errors, clipped = read_errors(READ_TEMPS, runs, reference, unclipped)
+            error, at = worst(errors)
+            clipped_error, clipped_at = worst(clipped)
+            worst_errors.append(error)
+            worst_clipped.append(clipped_error)
+            writer.writerow([sample, f"{draw['vos'] * 1e3:.3f}", f"{error:.4f}", READ_TEMPS[at],
+                             f"{clipped_error:.4f}", READ_TEMPS[clipped_at]])
+
+    # Both readings over the samples
+    figures = []
+    for magnitudes in (np.abs(worst_errors), np.abs(worst_clipped)):
+        figures.append(f"largest |error| {magnitudes.max():.2f} C, mean {magnitudes.mean():.2f} C, "
+                       f"{np.mean(magnitudes <= 3.0) * 100:.1f} % within 3.0 C and "
+                       f"{np.mean(magnitudes <= 2.0) * 100:.1f} % within 2.0 C")
+    print(f"records: {corner}: mismatch, {SAMPLES} samples (seed {SEED}), {figures[0]}; "
+          f"with the code clipped, {figures[1]}")
+    return np.abs(worst_errors), np.abs(worst_clipped)
 
 
 def main():

@@ -5,6 +5,8 @@ import subprocess
 
 import pytest
 
+from conftest import case_transfer
+
 from scripts import correction
 from scripts.correction import TransferError, code_of, table
 
@@ -99,6 +101,50 @@ def test_table_is_monotonic():
         assert all(sign * step >= 0 for step in steps)
 
 
+# Codes past the ends
+def test_code_of_unclipped():
+    assert code_of(-40.0, clip=False) == -21
+    assert code_of(150.0, clip=False) == 181
+    assert code_of(-20.0 - 0.6 * 0.9375, clip=False) == -1
+    assert code_of(27.0, clip=False) == 50
+
+
+def test_unclipped_rising_line():
+    _, codes = table(RISING, clip=False)
+    assert codes[-50] == 0 and codes[-51] == -1 and codes[-255] == -205
+    assert codes[77] == 127 and codes[78] == 128 and codes[255] == 305
+
+
+def test_unclipped_falling_line():
+    _, codes = table(FALLING, clip=False)
+    assert codes[50] == 0 and codes[51] == -1 and codes[255] == -205
+    assert codes[-77] == 127 and codes[-78] == 128
+
+
+def test_unclipped_follows_the_end_tangents():
+    # The fit spans raw 90 to 215 with the anchor at 140, so distance -100 is on the
+    # tangent at raw 90 (-15.5 C, 0.8 C a code) and reads -55.5 C
+    _, codes = table(CURVED, degree=2, clip=False)
+    assert codes[75] == 128
+    assert codes[100] == 156
+    assert codes[-100] == -38
+
+
+@pytest.mark.parametrize("points", [correction.TRANSFER, CURVED, FALLING], ids=["typical", "curved", "falling"])
+def test_clipping_the_unclipped_table_gives_the_table(points):
+    _, codes = table(points)
+    _, unclipped = table(points, clip=False)
+    assert {d: min(127, max(0, code)) for d, code in unclipped.items()} == codes
+    assert min(unclipped.values()) < 0 and max(unclipped.values()) > 127
+
+
+def test_unclipped_typical_ends():
+    _, unclipped = table(case_transfer(), clip=False)
+    steps = [unclipped[d + 1] - unclipped[d] for d in range(-255, 255)]
+    assert all(step <= 0 for step in steps)
+    assert unclipped[35] == 1 and unclipped[39] == -6 and unclipped[-104] == 131
+
+
 # Refused transfers
 @pytest.mark.parametrize("points, message", [
     ([], "no transfer points"),
@@ -121,6 +167,11 @@ def test_refused(points, message):
 def test_refused_degree():
     with pytest.raises(TransferError, match="degree"):
         table(RISING, degree=4)
+
+
+def test_unclipped_refuses_the_same_transfers():
+    with pytest.raises(TransferError, match="not monotonic"):
+        table([(-20.0, 94.0), (10.0, 126.0), (40.0, 120.0), (70.0, 190.0), (100.0, 222.0)], clip=False)
 
 
 def test_main_fails_on_bad_points(tmp_path, capsys):

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scripts.mismatch import (NODES, SearchError, Spice, array_inl, deck, group_units, largest, search_code,
-                              split_fingers, unit_names)
+from scripts.mismatch import (NODES, SearchError, Spice, array_inl, deck, group_units, largest, population,
+                              search_code, split_fingers, unit_names)
 
 ROOT = Path(__file__).resolve().parent.parent
 IDEAL_BITS = [2.0 ** bit for bit in range(8)]
@@ -110,6 +110,56 @@ def test_largest_in_both_orders(values, value, index):
 def test_largest_of_nothing_fails():
     with pytest.raises(ValueError):
         largest([])
+
+
+# Spread over the samples
+def test_population_known_spread():
+    # Columns of sample sigma (n - 1) 0, sqrt(4 / 3) and sqrt(0.171875 / 3)
+    errors = [[0.5, 1.0, 0.25],
+              [0.5, -1.0, -0.25],
+              [0.5, 1.0, 0.25],
+              [0.5, -1.0, 0.0]]
+    spread = population(errors)
+    assert spread.mean == pytest.approx([0.5, 0.0, 0.0625])
+    assert spread.sigma == pytest.approx([0.0, np.sqrt(4 / 3), np.sqrt(0.171875 / 3)])
+    assert spread.three_sigma == pytest.approx(3 * spread.sigma)
+    assert spread.widest == 1
+    assert spread.three_sigma[1] == pytest.approx(3.4641, abs=1e-4)
+    assert not spread.met
+
+
+def test_population_meets_the_goal():
+    # Sample sigma 0.6 gives 1.8 C, and twice the spread fails
+    errors = np.array([[0.6 * value] for value in (1.0, -1.0, 1.0, -1.0, 0.0)])
+    assert population(errors).three_sigma[0] == pytest.approx(1.8)
+    assert population(errors).met
+    assert not population(2 * errors).met
+
+
+@pytest.mark.parametrize("errors, widest, largest, sample, temp", [
+    ([[0.1, -2.0], [0.3, 1.0]], 1, -2.0, 0, 1),
+    ([[-2.0, 0.1], [1.0, 0.3]], 0, -2.0, 0, 0),
+    ([[0.3, 1.0], [0.1, -2.0]], 1, -2.0, 1, 1),
+    ([[0.0, 0.0], [2.5, -0.5]], 0, 2.5, 1, 0),
+])
+def test_population_worst_in_both_orders(errors, widest, largest, sample, temp):
+    spread = population(errors)
+    assert spread.widest == widest
+    assert (spread.largest, spread.sample, spread.temp) == (largest, sample, temp)
+
+
+@pytest.mark.parametrize("errors, message", [
+    ([[0.5, -0.3]], "at least two samples"),
+    ([], "one row of errors a sample"),
+    ([0.5, -0.3], "one row of errors a sample"),
+    ([[0.5, float("nan")], [0.2, 0.1]], "NaN"),
+    ([[0.5, 0.1], [float("inf"), 0.1]], "NaN"),
+    ([[0.5, "high"], [0.2, 0.1]], "not numbers"),
+    ([[0.5, 0.1], [0.2]], "not numbers"),
+])
+def test_population_refuses(errors, message):
+    with pytest.raises(ValueError, match=message):
+        population(errors)
 
 
 # Finger split and unit grouping

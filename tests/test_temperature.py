@@ -1,7 +1,11 @@
 """Temperature error after trim"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
+
+from conftest import case_transfer
 
 from measure.temperature import LSB_C, convert_error, corrected_error, nominal_code, temp_error, worst
 
@@ -132,3 +136,117 @@ def test_corrected_uses_the_part_offset():
 def test_corrected_refuses(temps, raw):
     with pytest.raises(ValueError):
         corrected_error(temps, raw, falling_table())
+
+
+# Unclipped tables
+def unclipped_falling_table(codes_per_c=1.25):
+    return {d: int(np.floor((27 - d / codes_per_c + 20) / LSB_C + 0.5)) for d in range(-255, 256)}
+
+
+def test_unclipped_reads_past_both_ends():
+    # -33 C is code -14 and 107 C code 135, where the clipped codes read 13 C high and 7.94 C low
+    temps = np.array([27.0, -33.0, 107.0])
+    raw = 150 - 1.25 * (temps - 27)
+    errors = corrected_error(temps, raw, unclipped_falling_table())
+    clipped = corrected_error(temps, raw, falling_table())
+    assert errors[1] == pytest.approx(-0.125) and errors[2] == pytest.approx(-0.4375)
+    assert clipped[1] == pytest.approx(13.0) and clipped[2] == pytest.approx(-7.9375)
+
+
+def test_unclipped_shows_a_high_reading_at_the_top():
+    # Five codes low at 99 C reads 103 C, code 131, where the clipped code 127 reads 99.06 C
+    temps = np.array([27.0, 99.0])
+    raw = np.array([150, 150 - 1.25 * 72 - 5])
+    errors = corrected_error(temps, raw, unclipped_falling_table())
+    clipped = corrected_error(temps, raw, falling_table())
+    assert errors[1] == pytest.approx(3.8125) and clipped[1] == pytest.approx(0.0625)
+
+
+@pytest.mark.parametrize("temps, raw", [
+    ([-20.0, 100.0], [150, 100]),
+    ([27.0, 100.0], [150.5, 100]),
+    ([27.0, 100.0], [150, float("nan")]),
+    ([27.0, 100.0], [150, -3]),
+])
+def test_unclipped_refuses(temps, raw):
+    with pytest.raises(ValueError):
+        corrected_error(temps, raw, unclipped_falling_table())
+
+
+@pytest.mark.parametrize("codes, message", [
+    ({d: 50 for d in range(-10, 11)}, "no code for distance -40"),
+    ({**unclipped_falling_table(), -40: "high"}, "not a number"),
+    ({**unclipped_falling_table(), -40: 12.5}, "not a whole number"),
+    ({**unclipped_falling_table(), -40: float("nan")}, "not a whole number"),
+    ([50] * 511, "must map distances"),
+    (None, "must map distances"),
+])
+def test_garbled_table_fails(codes, message):
+    with pytest.raises(ValueError, match=message):
+        corrected_error([27.0, 100.0], [150, 110], codes)
+
+
+# The sweep's figures
+SWEEP_TEMPS = [27, -20, 0, 20, 40, 60, 80, 100]
+TYPICAL_RAWS = [166, 202, 188, 173, 154, 131, 103, 67]
+
+
+def sweep_figures(raws):
+    import sweep
+
+    lines = sweep.reading_lines(SWEEP_TEMPS, raws, case_transfer())
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    progress = [line for line in lines if line.startswith("sweep: ")]
+    return {name: float(value) for name, value in figures.items()}, progress
+
+
+@pytest.fixture(autouse=True)
+def benches_on_path(monkeypatch):
+    monkeypatch.syspath_prepend(str(Path(__file__).resolve().parent.parent / "benches"))
+
+
+def test_sweep_typical_part():
+    # Raw 202 at -20 C is code -1 without the clip, and raw 67 at 100 C code 128 with it off
+    figures, progress = sweep_figures(TYPICAL_RAWS)
+    assert set(figures) == {"temp_error_c", "temp_error_clipped_c"}
+    assert figures["temp_error_c"] == pytest.approx(0.9375, abs=1e-3)
+    assert figures["temp_error_clipped_c"] == pytest.approx(0.9375, abs=1e-3)
+    assert "sweep: -20 C reads -0.94 C off" in progress[1] and "(+0.00 C with the code clipped)" in progress[1]
+    assert "sweep: 100 C reads +0.00 C off" in progress[7] and "(-0.94 C with the code clipped)" in progress[7]
+    assert progress[-1] == "sweep: worst error -0.94 C at -20 C, -0.94 C at 100 C with the code clipped"
+
+
+def test_sweep_cold_part_hidden_by_the_clip():
+    # Raw 205 is 3.7 codes past the typical -20 C, about 1.5 C a code there, so it reads near -25.7 C
+    raws = TYPICAL_RAWS[:1] + [205] + TYPICAL_RAWS[2:]
+    figures, progress = sweep_figures(raws)
+    assert figures["temp_error_c"] == pytest.approx(6 * LSB_C, abs=1e-3)
+    assert figures["temp_error_clipped_c"] == pytest.approx(0.9375, abs=1e-3)
+    assert "sweep: -20 C reads -5.62 C off" in progress[1] and "(+0.00 C with the code clipped)" in progress[1]
+
+
+def test_sweep_hot_part_hidden_by_the_clip():
+    # Raw 62 is 5.3 codes past the typical 100 C, about 0.54 C a code there, so it reads near 102.9 C
+    raws = TYPICAL_RAWS[:7] + [62]
+    figures, progress = sweep_figures(raws)
+    assert figures["temp_error_c"] == pytest.approx(3 * LSB_C, abs=1e-3)
+    assert figures["temp_error_clipped_c"] == pytest.approx(0.9375, abs=1e-3)
+    assert progress[-1] == "sweep: worst error +2.81 C at 100 C, -0.94 C at 100 C with the code clipped"
+
+
+def test_sweep_worst_in_both_orders():
+    cold = TYPICAL_RAWS[:1] + [205] + TYPICAL_RAWS[2:7] + [64]
+    hot = TYPICAL_RAWS[:1] + [203] + TYPICAL_RAWS[2:7] + [60]
+    assert sweep_figures(cold)[1][-1].startswith("sweep: worst error -5.62 C at -20 C")
+    assert sweep_figures(hot)[1][-1].startswith("sweep: worst error +3.75 C at 100 C")
+
+
+@pytest.mark.parametrize("raws", [
+    TYPICAL_RAWS[:7],
+    TYPICAL_RAWS[:7] + [float("nan")],
+    TYPICAL_RAWS[:7] + [300],
+    [170] + TYPICAL_RAWS[1:7] + [66.5],
+])
+def test_sweep_refuses_garbled_codes(raws):
+    with pytest.raises(ValueError):
+        sweep_figures(raws)

@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Crossing move over the supply range at both temperature ends"""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.transfer import TransferError, fractional_crossing, output_lsb  # noqa: E402
+from scripts.correction import Fit, TRANSFER  # noqa: E402
+from scripts.kit import block_instances, model_header  # noqa: E402
+from scripts.mismatch import RELTOL, SearchError, Spice, search_code  # noqa: E402
+
+CORNERS = ["tt", "ss", "ff"]
+SUPPLIES = (1.62, 1.98)
+TEMPS = (27, -20, 100)
+ENDS = (-20, 100)
+BITS = 8
+
+
+def report(message):
+    print(message, flush=True)
+
+
+def netlists(schematic, core=None, array=None):
+    """Core, array and start-up netlists: the merged extraction of the drawn blocks unless asked otherwise."""
+    if schematic:
+        found = {name: ROOT / "spice" / f"{name}.sp" for name in ("core", "mirror_array")}
+    else:
+        found = {name: ROOT / "build" / "merged" / f"{name}.spice" for name in ("core", "mirror_array")}
+    if core is not None:
+        found["core"] = Path(core).resolve()
+    if array is not None:
+        found["mirror_array"] = Path(array).resolve()
+    found["startup"] = ROOT / "spice" / "startup.sp"
+    missing = [str(path) for path in found.values() if not path.is_file()]
+    if missing:
+        raise FileNotFoundError(f"no netlist at {', '.join(missing)} (make layout draws and extracts the blocks)")
+    return found
+
+
+def deck(corner, files):
+    lines = [f"* supply move at {corner}"] + model_header(corner)
+    lines += [f".include {path}" for path in files.values()]
+    lines += ["VDD vdd 0 1.8"] + block_instances()
+    lines += [f"VBIT{k} a{k} 0 0\nVBITB{k} a{k}b 0 1.8" for k in range(BITS)]
+    lines += [
+        ".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5 v(xcore.n5)=0.02 v(xcore.n1)=0.55 v(xcore.n2)=0.13 v(xcore.d2)=0.56",
+        # Converge tightly, because a crossing is read to a hundredth of a code
+        f".option reltol={RELTOL}",
+        ".save v(va) v(vb)",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def crossings(corner, files, folder):
+    """Fractional crossing code at every temperature and supply of the run."""
+    spice = Spice(folder, deck(corner, files), seed=1)
+    found = {}
+    try:
+        for temp in TEMPS:
+            for vdd in SUPPLIES:
+                spice.vdd = vdd
+                spice.command([f"alter VDD dc={vdd}"])
+
+                def difference(code):
+                    return spice.difference(code, temp)
+
+                code = search_code(difference)
+                found[(temp, vdd)] = fractional_crossing(code, difference(code), difference(code + 1))
+    finally:
+        spice.close()
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "supply_move"))
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--schematic", action="store_true", help="the schematic core and array, not the extraction")
+    parser.add_argument("--core", help="another core netlist, for a trial")
+    parser.add_argument("--array", help="another array netlist, for a trial")
+    args = parser.parse_args()
+    corners = args.corners.split(",")
+    try:
+        files = netlists(args.schematic, args.core, args.array)
+    except FileNotFoundError as error:
+        report(f"supply: {error}")
+        return 1
+    fit = Fit(TRANSFER)
+    source = "schematic" if args.schematic else "extracted"
+    if args.core or args.array:
+        source = "trial"
+    report(f"supply: core {files['core']}, array {files['mirror_array']}, schematic start-up, "
+           f"{SUPPLIES[0]} to {SUPPLIES[1]} V at {', '.join(corners)}")
+
+    # One ngspice a corner
+    with ThreadPoolExecutor(len(corners)) as pool:
+        jobs = {corner: pool.submit(crossings, corner, files, Path(args.out) / corner) for corner in corners}
+    results = {}
+    for corner, job in jobs.items():
+        try:
+            results[corner] = job.result()
+        except (RuntimeError, SearchError, TransferError) as error:
+            report(f"supply: {corner}: {error}")
+            return 1
+
+    # Move at each end, read through the correction's local slope where the part reads
+    worst = {temp: 0.0 for temp in ENDS}
+    for corner in corners:
+        found = results[corner]
+        trim = sum(found[(27, vdd)] for vdd in SUPPLIES) / len(SUPPLIES)
+        for temp in ENDS:
+            low, high = (found[(temp, vdd)] for vdd in SUPPLIES)
+            move = high - low
+            position = fit.raw_anchor + (low + high) / 2 - trim
+            local = abs(float(fit.slope(min(max(position, fit.low), fit.high))))
+            lsb = output_lsb(move, local)
+            worst[temp] = max(worst[temp], lsb)
+            report(f"supply: {corner}, {temp} C: raw {low:.2f} at {SUPPLIES[0]} V and {high:.2f} at "
+                   f"{SUPPLIES[1]} V, a move of {move:+.3f} raw code; {local:.3f} C a raw code there, "
+                   f"so {lsb:.3f} output LSB ({lsb * 0.9375:.3f} C)")
+        report(f"supply: {corner}, 27 C: raw {found[(27, SUPPLIES[0])]:.2f} and {found[(27, SUPPLIES[1])]:.2f}")
+    for temp in ENDS:
+        report(f"supply: largest move at {temp} C {worst[temp]:.3f} output LSB over {', '.join(corners)} ({source})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

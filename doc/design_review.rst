@@ -2,7 +2,7 @@ Design review
 =============
 
 The first table lists the findings of the design reviews of the plan (Design review of the
-canary-therm plan, sections 1 to 19) with the fix in this project and the test or run that covers
+canary-therm plan, sections 1 to 30) with the fix in this project and the test or run that covers
 each. The second lists the cases of the project's own second review. The sign-off rows named here
 simulate the drawn core and mirror array from their extracted layout and the other blocks on the
 schematic; the make targets run the schematic. Where a test is not built yet, the item is on the
@@ -142,6 +142,75 @@ Findings of the reviews
      - 16-clock conversions, sweep temperatures from their operating point in parallel, the
        drawn blocks simulated from a merged extraction, records on the real-number model
      - ``.ci/run`` CPU time: 58 CPU-minutes on a clean clone of commit 70233d1
+   * - 20
+     - the supply and ripple rows read raw codes, whose LSB at -20 C is one to two output LSB
+     - major
+     - the continuous crossing move is printed in raw codes and in output LSB through the
+       correction's local slope; the rows' own figures move to output LSB with the ninth bit
+     - ``make supply_move`` (op-points of the extracted core and array, 1.62 to 1.98 V, -20 and
+       100 C, tt, ss, ff); the rows' figures in output LSB are not built yet (next revision, with
+       the ninth bit)
+   * - 21
+     - I_T follows the supply through MP3's drain
+     - major
+     - the paths were measured one at a time with ideal stand-ins; MN2 as three by three fingers
+       lowers the move by about a fifth, and no route met 0.5 output LSB in three attempts
+       (design notes, "The crossing against the supply in output LSB"; pending: supply_budget)
+     - ``make supply_move``; ``make headroom`` prints the room from VDD to the stack against
+       what MP3 and a cascode need
+   * - 22
+     - the raw step at -20 C is 1.5 C, so 26 to 28 output codes are never reached
+     - major
+     - a ninth search bit with a half unit
+     - not built yet (next revision); the count of codes never reached stays in the model's
+       transfer records
+   * - 23
+     - the error rows clip at code 127, so a part that reads high at 100 C is not seen
+     - major
+     - the sweep, the mismatch run and the model's records read the correction without clipping
+       and print the clipped figure beside it; a 30-seed population
+     - sweep bench (temp_error_c unclipped, temp_error_clipped_c beside it); ``make mismatch``
+       over seeds 1 to 30; ``make model_transfer`` and ``make model_mismatch``; the batch row in
+       CI is not built yet (next revision)
+   * - 24
+     - the core's mismatch is set by the devices that set I_T
+     - major
+     - MN2 and MB as three in series of three 0.5/10 fingers (MN2's VGS sigma 0.80 mV against
+       2.48 mV); the stack as two by two 16/1 fingers was tried and dropped (design notes)
+     - ``make sensitivity`` (one device at a time at its own VGS sigma, -20, 27 and 100 C);
+       ``make mismatch`` (30 seeds); ``make transfer`` at five corners
+   * - 25
+     - power-down makes every code a first code, and no row checks its value
+     - major
+     - a restart row and a settle count from it
+     - not built yet (power-down revision)
+   * - 26
+     - neither way of fixing MP3's drain fits at ss, -20 C and 1.595 V
+     - blocker
+     - the room is written down on the headroom operating point (0.396 V against 0.452 V for
+       MP3 and a cascode); three supply attempts are recorded, and the item stays pending
+     - ``make headroom``; ``make transfer`` at five corners; return map at codes 0 and 255
+   * - 27
+     - a finer unit at 8 bits cannot give the 0.94 C step and the margins at sf and fs
+     - major
+     - the ninth bit with a half unit
+     - not built yet (next revision); raw margins at five corners in ``make transfer``
+   * - 28
+     - a supply figure from one conversion at each supply reports the crossing's place in a code
+     - major
+     - the largest output-code change that the continuous move can cause
+     - not built yet (next revision); ``make supply_move`` gives the continuous move now
+   * - 29
+     - the run-time count leaves out the ninth bit, the restart and the hub's flow
+     - major
+     - the whole run is timed on a clean clone at every landing
+     - ``.ci/run``'s printed CPU time, recorded in the README with its commit; the recount with
+       the ninth bit is not built yet
+   * - 30
+     - ripple is partly rectified into a shift of the code
+     - major
+     - find and reduce the rectifying path
+     - not built yet (next revision); the ripple row still holds at three corners
 
 Cases of the second review
 --------------------------

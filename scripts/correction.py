@@ -10,11 +10,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 
 # Typical transfer as (temperature in C, raw code)
-# Crossings of the transistor transfer sweep at tt and 1.8 V (make transfer, schematic)
+# Crossings of the transistor transfer sweep at tt and 1.8 V (make transfer, schematic, with MN2 and
+# MB as three by three fingers)
 TRANSFER = [
-    (-20.0, 201.92), (-10.0, 195.40), (0.0, 188.41), (10.0, 180.88), (20.0, 172.75),
-    (27.0, 166.63), (30.0, 163.90), (40.0, 154.18), (50.0, 143.46), (60.0, 131.53),
-    (70.0, 118.14), (80.0, 103.16), (90.0, 86.43), (100.0, 67.93),
+    (-20.0, 198.39), (-10.0, 191.41), (0.0, 183.87), (10.0, 175.72), (20.0, 166.90),
+    (27.0, 160.24), (30.0, 157.29), (40.0, 146.76), (50.0, 135.38), (60.0, 122.88),
+    (70.0, 109.17), (80.0, 94.17), (90.0, 77.78), (100.0, 59.88),
 ]
 DEGREE = 3
 
@@ -117,20 +118,24 @@ class Fit:
         return float(self.polynomial(raw))
 
 
-def code_of(temperature):
-    """Output code of a temperature, rounded half up and clipped."""
+def code_of(temperature, clip=True):
+    """Output code of a temperature, rounded half up, and clipped to 0 and 127 unless clip is false."""
     code = math.floor((temperature - CODE_ZERO_C) / CODE_STEP_C + 0.5)
-    return min(CODE_MAX, max(0, code))
+    return min(CODE_MAX, max(0, code)) if clip else code
 
 
-def table(points=TRANSFER, degree=DEGREE):
-    """Return the fit and the code for every distance from -255 to 255."""
+def table(points=TRANSFER, degree=DEGREE, clip=True):
+    """Return the fit and the code for every distance from -255 to 255.
+
+    With clip false the codes run on past 0 and 127 along the fit's end tangents, so a
+    reading beyond either end of the output keeps its error.
+    """
     fit = Fit(points, degree)
     reference = fit.temperature(fit.raw_anchor)
     codes = {}
     for distance in range(-DISTANCE_MAX, DISTANCE_MAX + 1):
         temperature = fit.temperature(fit.raw_anchor + distance) - reference + ANCHOR_C
-        codes[distance] = code_of(temperature)
+        codes[distance] = code_of(temperature, clip)
 
     # Check that the code rises with temperature
     steps = np.diff([codes[distance] for distance in sorted(codes)])

@@ -19,6 +19,8 @@ CHECK = ("ss", -20, 1.595)
 REFERENCE = ("tt", 27, 1.8)
 LIMIT = 0.1
 LOOP = "core.XMP4"
+ROOM_DEVICE = "core.XMP3"
+ROOM_CASCODE = "core.XMPAC"
 RUNNING = 0.1e-6
 BLOCKS = ["core", "mirror_array", "startup"]
 
@@ -30,17 +32,21 @@ INSTANCES = {
 }
 
 DIODE = "diode-connected, so VDS equals VGS"
+LOWER = "lower part of a series group, which works with the top one as one long device"
 LEAK = "held on by its gate at VSS as one third of the follower's leak, a resistor in triode"
 SKIPPED = {
     "core.XMN5": DIODE,
     "core.XMN1": DIODE,
+    **{f"core.XMN2{level}{k}": LOWER for level in "BC" for k in "123"},
     "core.XMBD": DIODE,
     "core.XMNB": DIODE,
     "core.XMCD": DIODE,
     "core.XMCAD": DIODE,
     "core.XMA2": DIODE,
     "core.XMA1": DIODE,
-    "core.XMB": DIODE,
+    "core.XMBA": DIODE,
+    "core.XMBB": LOWER,
+    "core.XMBC": LOWER,
     "core.XMD": DIODE,
     "core.XMFK1": LEAK,
     "core.XMFK2": LEAK,
@@ -211,6 +217,19 @@ def table(code, rows):
         report(f"  {name:<14} {label:<5} {span:>8.3f} {vdsat:>10.3f} {abs(current) * 1e6:>9.4f} {status}")
 
 
+def room(rows):
+    """The loop mirror's drain against what MP3 and a cascode under it would need at the check."""
+    found = {name: (span, vdsat) for name, _, span, vdsat, _, _ in rows}
+    for name in (ROOM_DEVICE, ROOM_CASCODE):
+        if name not in found:
+            raise CheckError(f"{name} is not among the checked devices")
+    span, vdsat = found[ROOM_DEVICE]
+    need = vdsat + LIMIT + found[ROOM_CASCODE][1] + LIMIT
+    return (f"headroom: room from VDD to the stack {span:.3f} V; MP3 needs {vdsat + LIMIT:.3f} V and a cascode "
+            f"like the VA copy's {found[ROOM_CASCODE][1] + LIMIT:.3f} V more, {need:.3f} V in all, "
+            f"so {need - span:.3f} V short")
+
+
 def worst_line(results):
     on = [((name, code), margin) for code, rows in results.items()
           for name, _, _, _, _, margin in rows if margin is not None]
@@ -263,6 +282,7 @@ def main():
     report(f"headroom: {low} device readings below {LIMIT} V over the three codes")
     report(f"headroom (reference at {REFERENCE[0]}, {REFERENCE[1]} C, {REFERENCE[2]} V): {worst_line(reference)}")
     report(f"headroom: {worst_line(check)}")
+    report(room(check[CODES[0]]))
     return 0
 
 

@@ -26,15 +26,30 @@ PLAN = {"a": 0.3, "stack": (16, 1, 1), "mn2": (0.5, 10, 1), "mb": (2, 4, 1), "dn
 
 
 def device(name, drain, gate, source, body, size):
-    width, length, fingers = size
+    """Instance lines of one device, or of its series-parallel copies.
+
+    size is (width, length, fingers) or (width, length, fingers, series, parallel): parallel
+    chains of series copies keep the device's W/L, and every copy draws its own mismatch.
+    A body of None puts each copy's body on the chain's bottom, as one isolated p-well does.
+    """
+    width, length, fingers = size[:3]
+    series, parallel = (size[3], size[4]) if len(size) == 5 else (1, 1)
     area, perimeter = 0.29 * width, 2 * width + 0.58 * fingers
-    return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__nfet_01v8 w={width} l={length} nf={fingers}"
-            f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    lines = []
+    for chain in range(parallel):
+        nodes = [source] + [f"{name}_{chain}_{k}" for k in range(1, series)] + [drain]
+        for k in range(series):
+            suffix = "" if series == parallel == 1 else f"_{chain}_{k}"
+            lines.append(f"X{name}{suffix} {nodes[k + 1]} {gate} {nodes[k]} {source if body is None else body}"
+                         f" sky130_fd_pr__nfet_01v8 w={width} l={length} nf={fingers}"
+                         f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    return "\n".join(lines)
 
 
 def deck(corner, design):
     """Core with an ideal unity loop mirror, the VA stack on a * I_T and MB held at VA."""
     a, stack, mn2, mb = design["a"], design["stack"], design["mn2"], design["mb"]
+    va_stack = design.get("va_stack", stack)
     upper = "{}" if design["dnw"] else "0"
     lines = [f"* idealised transfer study at {corner}"] + model_header(corner) + [
         "VDD vdd 0 1.8",
@@ -54,11 +69,11 @@ def deck(corner, design):
         "BSTARTG vdd gt I=1e-6*(1-tanh((v(gt)-0.7)*50))/2",
 
         # VA stacks at a and at a plus the common step
-        device("MA2", "va1", "va1", "0", "0", stack),
-        device("MA1", "va", "va", "va1", upper.format("va1"), stack),
+        device("MA2", "va1", "va1", "0", "0", va_stack),
+        device("MA1", "va", "va", "va1", upper.format("va1"), va_stack),
         f"FA vdd va VD2 {a}",
-        device("MC2", "vc1", "vc1", "0", "0", stack),
-        device("MC1", "vc", "vc", "vc1", upper.format("vc1"), stack),
+        device("MC2", "vc1", "vc1", "0", "0", va_stack),
+        device("MC1", "vc", "vc", "vc1", upper.format("vc1"), va_stack),
         f"FC vdd vc VD2 {a * (1 + COMMON_STEP)}",
 
         # MB held at VA, at VA plus 0.1 %, and at the stepped VA
@@ -106,20 +121,35 @@ def figures(values):
             "sensitivity": sensitivity, "loop_gain": loop_gain}
 
 
+def size(text):
+    """A device size from 'width,length,fingers' or 'width,length,fingers,series,parallel'."""
+    fields = text.split(",")
+    if len(fields) not in (3, 5):
+        raise argparse.ArgumentTypeError(f"a size is width,length,fingers[,series,parallel], not {text!r}")
+    width, length = float(fields[0]), float(fields[1])
+    counts = [int(field) for field in fields[2:]]
+    if width <= 0 or length <= 0 or min(counts) < 1:
+        raise argparse.ArgumentTypeError(f"sizes and counts must be positive: {text!r}")
+    return (width, length, *counts)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "transfer" / "study"))
     parser.add_argument("--plan", action="store_true", help="the plan's study sizes instead of the design")
     parser.add_argument("--a", type=float, help="VA stack density")
-    parser.add_argument("--mb", help="MB width,length in um and fingers")
+    parser.add_argument("--mb", help="MB width,length in um and fingers, and optionally series,parallel copies")
+    parser.add_argument("--mn2", help="MN2 in the same form")
+    parser.add_argument("--stack", help="MN5 and MN1 in the same form")
+    parser.add_argument("--va-stack", help="MA2 and MA1 in the same form (default: as the stack)")
     parser.add_argument("--no-dnw", action="store_true", help="body of the upper stack devices on VSS")
     args = parser.parse_args()
     design = dict(PLAN if args.plan else DESIGN)
     if args.a is not None:
         design["a"] = args.a
-    if args.mb:
-        width, length, fingers = args.mb.split(",")
-        design["mb"] = (float(width), float(length), int(fingers))
+    for key in ("mb", "mn2", "stack", "va_stack"):
+        if getattr(args, key):
+            design[key] = size(getattr(args, key))
     if args.no_dnw:
         design["dnw"] = False
     out = Path(args.out)

@@ -9,8 +9,18 @@ XMN5 S1 S1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=
 XMN1 STACK STACK S1 S1 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * threshold-referenced branch
-* strong inversion at one threshold of overdrive; MB is built of the same 0.5/10 finger
-XMN2 D2 STACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* strong inversion at one threshold of overdrive; three in series of three 0.5/10 fingers keep
+* the finger's W/L and its model bin, and cut the 2.2 mV VGS sigma of one finger to a third;
+* MB is built of the same groups
+XMN2A1 D2 STACK N2A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN2A2 D2 STACK N2A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN2A3 D2 STACK N2A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN2B1 N2A STACK N2B VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN2B2 N2A STACK N2B VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN2B3 N2A STACK N2B VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN2C1 N2B STACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN2C2 N2B STACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN2C3 N2B STACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cascode holds MN2's drain against the supply; weak inversion so it costs little headroom at X
 XMNC X VBN D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -71,8 +81,10 @@ XMA2 A1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=13
 XMA1 VA VA A1 A1 sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
 
 * VB diode
-* sixteen fingers of MN2's 0.5/10, so VB tracks MN2's threshold and overdrive at every corner
-XMB VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=10 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
+* sixteen of MN2's groups, so VB tracks MN2's threshold and overdrive at every corner
+XMBA VB VB NBA VSS sky130_fd_pr__nfet_01v8 w=24 l=10 nf=48 ad=6.96 as=6.96 pd=75.84 ps=75.84
+XMBB NBA VB NBB VSS sky130_fd_pr__nfet_01v8 w=24 l=10 nf=48 ad=6.96 as=6.96 pd=75.84 ps=75.84
+XMBC NBB VB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 nf=48 ad=6.96 as=6.96 pd=75.84 ps=75.84
 
 * dump
 * twice MB's width, so it stays near VB while it takes the units not steered to VB

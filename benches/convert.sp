@@ -14,10 +14,10 @@ xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 venable enable_source 0 pwl(0 {vdd} 2.2u {vdd} 2.205u 0)
 xenable enable_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
-* default offset 166, the typical raw code at 27 C, from tie cells
+* default offset 160, the typical raw code at 27 C, from tie cells
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 
-xdut vdd 0 clk en low high high low low high low high
+xdut vdd 0 clk en low low low low low high low high
 + code0 code1 code2 code3 code4 code5 code6
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 valid canary_therm
 

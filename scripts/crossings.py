@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scripts.kit import SPICEINIT, model_header, rooted_netlists, standard_cells  # noqa: E402
+from scripts.kit import SPICEINIT, block_netlist, model_header, rooted_netlists, standard_cells  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "canary_therm.toml"
 LOGIC_BUILD = ROOT / "build" / "rtl" / "canary_therm_cosim.vvp"
@@ -58,9 +58,7 @@ def configuration(path=CONFIG):
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
     decks = {bench["name"]: ROOT / bench["deck"] for bench in config.get("bench", []) if "deck" in bench}
-    cells = config["library"]["cells"]
-    schematic = config["library"]["schematic"]
-    return decks, [ROOT / schematic.format(cell=cell) for cell in cells]
+    return decks, [block_netlist(cell) for cell in config["library"]["cells"]]
 
 
 def expected_figures(deck_text):

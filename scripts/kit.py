@@ -89,3 +89,19 @@ def rooted_netlists(folder, logic_build="canary_therm_cosim.vvp", top=True):
         text = (ROOT / "spice" / "canary_therm.sp").read_text().replace("$ROOT", str(ROOT))
         (folder / "canary_therm.sp").write_text(text.replace(f"{ROOT}/spice/", ""))
     return folder / "canary_therm_ctrl.sp"
+
+
+DRAWN = ("core", "mirror_array")
+
+
+def block_netlist(cell, schematic=False):
+    """Netlist of one block: the merged extraction of a drawn block (make layout), else its schematic."""
+    if cell in DRAWN and not schematic:
+        path = ROOT / "build" / "merged" / f"{cell}.spice"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing; make layout draws and extracts it")
+        return path
+    path = ROOT / "spice" / f"{cell}.sp"
+    if not path.is_file():
+        raise FileNotFoundError(f"no schematic {path}")
+    return path

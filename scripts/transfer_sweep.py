@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.rawfile import read_raw  # noqa: E402
 from measure.transfer import correction_fit, slope, trimmed_error  # noqa: E402
-from scripts.kit import SPICEINIT, block_instances, model_header  # noqa: E402
+from scripts.kit import SPICEINIT, block_instances, block_netlist, model_header  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 CODES = list(range(0, 256, 8)) + [255]
@@ -24,9 +24,9 @@ BLOCKS = ["core", "mirror_array", "startup"]
 JOBS = 5
 
 
-def deck(corner, vdd, codes):
+def deck(corner, vdd, codes, schematic=False):
     lines = [f"* transfer sweep at {corner}, {vdd} V"] + model_header(corner)
-    lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in BLOCKS]
+    lines += [f".include {block_netlist(name, schematic)}" for name in BLOCKS]
     lines += [
         f"VDD vdd 0 {vdd}",
     ] + block_instances()
@@ -44,10 +44,10 @@ def deck(corner, vdd, codes):
     return "\n".join(lines) + "\n"
 
 
-def simulate(corner, vdd, codes, folder):
+def simulate(corner, vdd, codes, folder, schematic=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "sweep.sp").write_text(deck(corner, vdd, codes))
+    (folder / "sweep.sp").write_text(deck(corner, vdd, codes, schematic))
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "sweep.log").write_text(result.stdout + result.stderr)
     rows = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("point ")]
@@ -75,6 +75,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "transfer" / "sweep"))
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--schematic", action="store_true", help="the schematic core and array, not the extraction")
     args = parser.parse_args()
     out = Path(args.out)
     corners = args.corners.split(",")
@@ -82,10 +83,16 @@ def main():
     temps = np.array(TEMPS, dtype=float)
 
     # crossings at 1.8 V and at both supply ends
-    print(f"transfer: {len(CODES)} codes, {len(TEMPS)} temperatures at {', '.join(corners)}", flush=True)
+    try:
+        netlists = [block_netlist(name, args.schematic) for name in BLOCKS]
+    except FileNotFoundError as error:
+        print(f"transfer: {error}")
+        return 1
+    print(f"transfer: {len(CODES)} codes, {len(TEMPS)} temperatures at {', '.join(corners)}, "
+          f"{', '.join(str(path.relative_to(ROOT)) for path in netlists)}", flush=True)
     runs = [(c, v) for c in corners for v in (1.8,) + SUPPLIES]
     with ThreadPoolExecutor(JOBS) as pool:
-        results = dict(zip(runs, pool.map(lambda r: simulate(r[0], r[1], CODES, out / f"{r[0]}_{r[1]}"), runs)))
+        results = dict(zip(runs, pool.map(lambda r: simulate(r[0], r[1], CODES, out / f"{r[0]}_{r[1]}", args.schematic), runs)))
 
     # typical fit and correction
     failed = False

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.codes import codes_after_valid, edges, read_bus  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
-from scripts.kit import SPICEINIT, convert_fixture, model_header, rooted_netlists, standard_cells  # noqa: E402
+from scripts.kit import (SPICEINIT, block_netlist, convert_fixture, model_header, rooted_netlists,  # noqa: E402
+                         standard_cells)
 
 CORNERS = {"tt": ("tt", 1.8), "ss": ("ss", 1.62), "ff": ("ff", 1.98)}
 CELLS = ["core", "mirror_array", "startup", "comparator", "offset_trim"]
@@ -39,7 +40,7 @@ def deck(corner, temp, folder):
     process, vdd = CORNERS[corner]
     lines = [f"convert at {corner} with the trim moved"] + model_header(process)
     lines += [f".temp {temp}", f".param vdd={vdd}"]
-    lines += [f".include {ROOT / 'spice' / (cell + '.sp')}" for cell in CELLS]
+    lines += [f".include {block_netlist(cell)}" for cell in CELLS]
     lines += [f".include {standard_cells()}", f".include {folder / 'canary_therm.sp'}", convert_fixture()]
     lines += [".control", "set num_threads=1",
               "save valid " + " ".join(name[2:-1] for name in RAW_BITS + TRIM_BITS),

@@ -349,3 +349,60 @@ Fix: each is drawn as two 16/2 fingers of the old height, which netgen merges to
 
 Failure: the primitives' first test cell failed li.5 where a one-finger gate bar was only 0.27 um long, so li enclosed the licon by 0.05 um, and a 1.0 um bar with three licons by 0.075 um. A 40 um pfet also broke the latch-up rule (LU.3) with its n tap at one end only.
 Fix: a gate bar is at least 0.4 um long and its licons start 0.08 um inside, and every pfet row of the blocks has an n tap along it.
+
+## The crossing against the supply in output LSB
+
+`make supply_move` finds the crossing at -20, 27 and 100 C at 1.62 and 1.98 V on op-points of the merged extraction of the core and array with the schematic start-up, reads it to a hundredth of a code between the two codes either side, and turns the move into output LSB through the fixed correction's local slope where the part reads. On the blocks of commit 1449d81 it gave -0.72 (tt), -0.85 (ss) and -0.63 (ff) raw code at -20 C, 1.20, 1.41 and 1.05 output LSB through that revision's correction (1.57 C a raw code there), and at most 0.01 raw code at 100 C.
+
+The paths were taken apart on scratch copies of the schematic core of commit 1449d81 with the extracted array (tt, -20 C), one path at a time replaced by an ideal element:
+
+| change | move at -20 C |
+|---|---|
+| none | -0.72 raw code |
+| the stack fed by an exact copy of MP4's current, so MP3's drain no longer matters | -0.54 |
+| MN2's cascode bias VBN from an ideal source | -0.48 |
+| both | -0.33 |
+| both, and the copies' cascode biases VCASC and VCASA ideal | -0.31 |
+
+VBN rose 34 mV over the range, because XMBN's drain sits at its knee at 1.62 V and XMBS's drain follows the supply. What remains comes from the copies' short cascodes (L = 0.15), whose threshold drops as their VSD grows with the supply. AS and the units' sources rise by about 39 mV, so MPA's current rises 0.10 % and the array's 0.17 % against I_T, and the strong-inversion VB turns the array's share into about three times the volts of VA's.
+
+`make headroom` now prints the room for MP3's drain at ss, -20 C and 1.595 V: 0.396 V from VDD to the stack, against 0.296 V for MP3 and 0.156 V for a cascode like the VA copy's, 0.452 V in all.
+
+Attempts of this revision (scratch copies of the core, `scripts/supply_move.py --core`):
+- MN2's cascode with its gate on the stack, in its own p-well as MN1's twin (32/1), and the VBN branch removed: -0.50, -0.63 and -0.39 raw code with the single MN2, and 0.72, 0.93 and 0.55 output LSB on the core with MN2 of nine fingers (the correction of this revision). The return map keeps one equilibrium at codes 0 and 255 at tt and 27 C, at ss and -20 C on both supplies and at ff and 100 C, and the branch's 3.7 uA is saved. It is not taken yet, because the cascode needs another isolated p-well in the drawing and its headroom and start-up at the corners have not been run.
+- VBN's sink cascoded from the stack (XMBC): -0.56, -0.72 and -0.45 raw code, but XMBC sits 0.053 V below its VDsat at ss, -20 C and 1.595 V, because XMBD's 1.13 V of VSG leaves it no room. Rejected.
+- The VA copy's cascode at L = 0.5 (5.88 and 19.6 um wide): 0.00, -0.13 and +0.09 raw code, but only because MPA's VSD falls to 0.19 V, into its knee, so that its current rises 0.9 % with the supply and cancels the array's. That breaks MPA's 0.1 V margin. Rejected. The array's steering cascodes at L = 0.5 put the units into triode (-2.6 raw code at tt), and a split-length MP3 with a 20/1 or 40/1 drain half moved the crossing below code 0.
+
+MN2 of nine fingers, taken for its mismatch, also lowers the move, to -0.57, -0.72 and -0.46 raw code (schematic core, extracted array), because its drain pulls less on a three-finger stack. No route meets 0.5 output LSB, so supply_budget stays pending with the figure of the drawn blocks.
+
+## Mismatch of the core, device by device
+
+`make sensitivity` shifts the gate of one core transistor at a time by its own VGS sigma, which it takes from 40 fixed-seed copies of that instance at its own current, and reads the crossing at -20, 27 and 100 C (tt, 1.8 V, schematic, ideal comparator). On the core of commit 1449d81 it gives, at 1 sigma after the trim and the correction:
+
+| device | VGS sigma | C per mV at -20 and 100 C | -20 C | 100 C |
+|---|---|---|---|---|
+| MN2, 0.5/10 | 2.48 mV | -0.15, +0.33 | 0.37 C | 0.82 C |
+| MN5, 16/1 | 0.93 mV | +0.20, -0.35 | 0.19 C | 0.33 C |
+| MN1, 16/1 | 0.93 mV | +0.16, -0.32 | 0.15 C | 0.30 C |
+| MP4, 24 units | 0.32 mV | +0.45, -0.83 | 0.14 C | 0.26 C |
+| MPA, 14 units | 0.41 mV | -0.29, +0.15 | 0.12 C | 0.06 C |
+| MP3, 24 units | 0.32 mV | +0.06, +0.27 | 0.02 C | 0.09 C |
+| every other device | | | under 0.04 C | under 0.03 C |
+
+The root-sum-square is 0.49 C at -20 C and 0.97 C at 100 C. MN2 dominates at both ends. The idealised study (`scripts/transfer_study.py --mn2 ... --mb ... --stack ...`, five corners) took each remedy first:
+
+| MN2 and MB | stack | slope at ss, ff | error after trim at ss, ff |
+|---|---|---|---|
+| 0.5/10, as built | 16/1 | +0.24, -0.10 % | 0.51, 0.30 C |
+| two by two 0.5/10 | 16/1 | +0.68, -0.53 % | 0.90, 0.63 C |
+| three by three 0.5/10 | 16/1 | +0.77, -0.64 % | 0.95, 0.69 C |
+| two by two | two by two 16/1 | +0.63, -0.51 % | 0.92, 0.55 C |
+| four in series of 2/10 | two by two 16/1 | -5.1, +5.6 % | 2.9, 3.5 C |
+| two in series of 1/10 | two by two 16/1 | -2.8, +2.9 % | 2.1, 1.8 C |
+
+Width moves the model bin and the slope. MN2 and MB of three in series of three 0.5/10 fingers are built (MB sixteen such groups), with the density kept at 14 units. On transistors (`make transfer`, schematic) the slope is +1.01 % at ss and -0.79 % at ff, within the 1.5 % gate, the error after the trim and the correction 0.22, 1.07 and 0.69 C at tt, ss and ff against 0.10, 0.64 and 0.35 C before, sf and fs +6.64 and -7.11 % (4.13 and 4.06 C) against +8.6 and -8.6 %, and raw codes stay 33 or more from either end at the five corners. `make headroom` keeps every device 0.101 V or more above VDsat at ss, -20 C and 1.595 V, and the return map one equilibrium at codes 0 and 255 at the three corners (loop gain at most 0.59). `make sensitivity` then gives 0.34 C at -20 C and 0.60 C at 100 C, with MN5 (0.32 C), MN1 (0.30 C), MN2 (0.29 C) and MP4 (0.25 C) leading at 100 C.
+
+## Series fingers stopped ngspice on states that are not solutions
+
+Failure: with the stack as two by two 16/1 fingers, op-points at reltol = 1e-6 landed at -20 C on states of 3.7 to 5.4 uA whose loop currents did not balance (MP4 3.72 uA against MNC 2.48 uA), and ngspice reported them converged. A transient from the true state at the same code stayed at 2.09 uA, and the return map found one equilibrium. The transfer sweep then read no crossing at ff and -10 C and 4.87 C of error at ss. MN2 of nine fingers did the same at ss at a few codes. The kit's compatibility mode (ngbehavior=hsa) is needed for its nf handling, and without it the same points converged.
+Fix: the op-point scripts (`scripts/mismatch.py` and the scripts built on it) solve at reltol = 1e-4, which converged at every code tried at tt, ss and ff and -20, 27 and 100 C, and solve every point a second time at 1e-3, refusing the point when VA or VB differ by more than 2 mV. The stack stays a single 16/1 pair, because its series fingers failed at every tolerance tried.

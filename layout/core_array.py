@@ -4,9 +4,10 @@ Usage: python3 layout/core_array.py OUTDIR
 
 Writes OUTDIR/core.gds and OUTDIR/mirror_array.gds, each with one top cell of the block's
 name and its ports labelled on metal, and prints each cell's size and area.  The drawing is
-this core's and no other's: devices, rows and buses are placed by hand in numbers, and in the
-core a riser takes the first free place of a short list and the channel's tracks are put in
-the one order in which no riser from below passes one from above.
+this core's and no other's: devices, rows and buses are placed by hand in numbers.  In the
+core a riser takes the first free place of a short list, but the 0.5/10 matrix's risers take
+planned places over its columns, and the channel's tracks are put in the one order in which
+no riser from below passes one from above.
 """
 
 import os
@@ -228,6 +229,7 @@ class Routes:
     def __init__(self):
         self.risers = []   # net, x, y of the via, +1 up or -1 down
         self.shapes = []   # other met2: x0, y0, x1, y1, net
+        self.local = set()  # nets whose risers stay in their matrix, off the channel
 
     def clash(self, net, x, y, sense):
         # risers of one net either coincide or keep met2 spacing like any other pair
@@ -352,11 +354,13 @@ def implant_gaps(b, kind, islands):
 
 # ---- matrices of single-finger islands ------------------------------------------------------
 
-def matrix(b, routes, kind, x0, y0, rows, body, sense):
+def matrix(b, routes, kind, x0, y0, rows, body, sense, lanes=False, local=()):
     """Rows of single-finger islands in a tap ring, bottom row first.
 
     rows holds (w, [Unit, ...]).  Sources and dummies on the body net tie to the tap below,
     other terminals go to met2 risers placed over the gates, towards the channel (sense).
+    With lanes, the rows shaped like the first take planned risers (lane_plan), and the
+    local nets are joined on met3 inside the ring instead of in the channel.
     Returns the ring's outline and every placed island by name.
     """
     tap_kind = "n" if kind == "p" else "p"
@@ -381,15 +385,28 @@ def matrix(b, routes, kind, x0, y0, rows, body, sense):
         implant_gaps(b, kind, islands)
         placed.append(islands)
 
+    # plan what every island brings out
+    uses = {}
+    for _, units in rows:
+        for u in units:
+            for net in (u.gate, u.drain, u.source):
+                uses[net] = uses.get(net, 0) + 1
+    outs = [strips_out([u for u, _ in islands], body, uses) for islands in placed]
+    runs = [[ua.gate == ub.gate != body and da["bar_y"] == db["bar_y"]
+             for (ua, da), (ub, db) in zip(islands, islands[1:])] for islands in placed]
+    grid = []
+    if lanes:
+        shape = [u.l for u in rows[0][1]]
+        grid = [r for r, (_, units) in enumerate(rows) if [u.l for u in units] == shape]
+    plan = lane_plan(placed, outs, runs, grid, body)
+
     found = {}
     order = range(len(rows)) if sense < 0 else range(len(rows) - 1, -1, -1)
-    for r in order:
+    for r in sorted(order, key=lambda r: r not in grid):
         below = taps[r] + TAP
         above = taps[r + 1] if r + 1 < len(rows) else top
         islands = placed[r]
-        shared = [ua.gate == ub.gate != body and da["bar_y"] == db["bar_y"]
-                  for (ua, da), (ub, db) in zip(islands, islands[1:])]
-        for (ua, da), (ub, db), same in zip(islands, islands[1:], shared):
+        for (ua, da), (ub, db), same in zip(islands, islands[1:], runs[r]):
             if same:
                 join_bars(b, da, db)
             if ua.drain == ub.source != body:
@@ -405,21 +422,111 @@ def matrix(b, routes, kind, x0, y0, rows, body, sense):
                 near_drain = [d["x1"] + 0.6 + i * PITCH for i in range(3)]
                 near_source = [d["x0"] - 0.6 - i * PITCH for i in range(3)]
                 near_gate = [d["gate_x"]]
-            prev = islands[k - 1][0] if k else None
-            nxt = islands[k + 1][0] if k + 1 < len(islands) else None
+            y_mid = (d["y0"] + d["y1"]) / 2
+            for strip, net in outs[r][k]:
+                if r in grid:
+                    x = routes.add(net, plan[k, net], y_mid, sense)
+                else:
+                    x = routes.pick(net, near_source if strip == 0 else near_drain, y_mid, sense)
+                stub(b, d, strip, x)
             if u.source == body:
                 tie_down(b, d, 0, below)
-            elif not (prev and prev.drain == u.source):
-                stub(b, d, 0, routes.pick(u.source, near_source, (d["y0"] + d["y1"]) / 2, sense))
             if u.drain == body:
                 tie_down(b, d, 1, below)
-            elif not (nxt and nxt.source == u.drain):
-                stub(b, d, 1, routes.pick(u.drain, near_drain, (d["y0"] + d["y1"]) / 2, sense))
             if u.gate == body:
                 tie_up(b, d, above)
-            elif not (k and shared[k - 1]):
-                gate_via(b, d, routes.pick(u.gate, near_gate, sum(d["bar_y"]) / 2, sense))
+            elif not (k and runs[r][k - 1]):
+                y_bar = sum(d["bar_y"]) / 2
+                if r in grid:
+                    x = routes.add(u.gate, plan[k, u.gate], y_bar, sense)
+                else:
+                    x = routes.pick(u.gate, near_gate, y_bar, sense)
+                gate_via(b, d, x)
+
+    # join each local net's risers on met3 along a tap strip near their middle
+    taken = []
+    for net in local:
+        spots = {}
+        for n, x, y, _ in routes.risers:
+            if n == net:
+                spots.setdefault(x, []).append(y)
+        if not spots:
+            raise ValueError(f"matrix: local net {net} has no riser")
+        ys = [y for v in spots.values() for y in v]
+        middle = sum(ys) / len(ys)
+        y_bus = min((t + TAP / 2 for t in taps[1:] if t + TAP / 2 not in taken),
+                    key=lambda t: abs(t - middle))
+        taken.append(y_bus)
+        for x, v in spots.items():
+            b.rect("m2", x - HALF, min(v + [y_bus]) - HALF, x + HALF, max(v + [y_bus]) + HALF)
+            if len(spots) > 1:
+                b.via2(x - 0.2, y_bus - 0.2, x + 0.2, y_bus + 0.2)
+        if len(spots) > 1:
+            b.rect("m3", min(spots) - 0.2, y_bus - 0.2, max(spots) + 0.2, y_bus + 0.2)
+        b.label("m3" if len(spots) > 1 else "m2", net, min(spots), y_bus)
+        routes.local.add(net)
     return {"outer": (inner[0] - TAP, inner[1] - TAP, inner[2] + TAP, inner[3] + TAP), "found": found}
+
+
+def strips_out(units, body, uses):
+    """The strips of each island in a row that go to a riser, as (strip, net).
+
+    Strips joined across a gap need no riser unless their net goes on past the pair; then
+    one of the two takes it, the right one only if its other strip is on the body.
+    """
+    outs = [[] for _ in units]
+    for k, u in enumerate(units):
+        prev = units[k - 1] if k else None
+        nxt = units[k + 1] if k + 1 < len(units) else None
+        if u.source != body and not (prev and prev.drain == u.source):
+            outs[k].append((0, u.source))
+        if u.drain == body:
+            continue
+        if not (nxt and nxt.source == u.drain):
+            outs[k].append((1, u.drain))
+        elif uses[u.drain] > 2:
+            if nxt.drain == body != u.source:
+                outs[k + 1].append((0, u.drain))
+            else:
+                outs[k].append((1, u.drain))
+    return outs
+
+
+def lane_plan(placed, outs, runs, grid, body):
+    """One riser place for each net over each column of the grid rows, by (column, net).
+
+    An island with risers on both strips needs its source's left of its drain's, or their
+    met1 stubs would meet over the gate.  Each column's nets are ordered to keep that on
+    every row and packed towards the column's right end, which leaves the left end free for
+    the rows that pick their own places.
+    """
+    nets, before, gates = {}, {}, {}
+    for r in grid:
+        for k, (u, d) in enumerate(placed[r]):
+            column = nets.setdefault(k, [])
+            if gates.setdefault(k, d["gates"][0]) != d["gates"][0]:
+                raise ValueError(f"matrix: column {k} does not line up in row {r}")
+            wanted = [net for _, net in outs[r][k]]
+            if u.gate != body and not (k and runs[r][k - 1]):
+                wanted.append(u.gate)
+            column += [net for net in dict.fromkeys(wanted) if net not in column]
+            sides = dict(outs[r][k])
+            if len(sides) == 2 and sides[0] != sides[1]:
+                before.setdefault((k, sides[1]), set()).add(sides[0])
+    plan = {}
+    for k, column in nets.items():
+        order = []
+        while len(order) < len(column):
+            ready = [n for n in column if n not in order and before.get((k, n), set()) <= set(order)]
+            if not ready:
+                raise ValueError(f"matrix: no order of the risers over column {k}")
+            order.append(ready[0])
+        g0, g1 = gates[k]
+        if len(order) > int((g1 - g0 - 1.2) / PITCH) + 1:
+            raise ValueError(f"matrix: {len(order)} risers do not fit over column {k}")
+        for i, net in enumerate(order):
+            plan[k, net] = snap(g1 - 0.6 - (len(order) - 1 - i) * PITCH)
+    return plan
 
 
 def supply_risers(b, routes, net, outline, sense, count=2):
@@ -615,8 +722,20 @@ def pfet_group(b, routes, x0, y0):
 # MP3 (A), MP4 (B) and MPA (C) in common centroid with dummies (D), rows 0 to 7 of 16
 MIRROR_HALF = ["ABCB", "BABA", "ABAC", "ACBA", "BACB", "ABAC", "BCBA", "ABDC"]
 
-# MB (B) centred on MN2 (N) in a ring of MD (D) with one dummy (x), bottom row first
-DIODES = ["DDDDD", "DDBDD", "DBBBD", "DBBBD", "DBNBD", "DBBBD", "DBBBD", "DDBDD", "DDxDD", "DDDDD"]
+# MN2's levels (A B C) on a Latin square at the centre, MB's (a b c) in groups around it and
+# MD (D) in the outer rows with a dummy (x) in each corner, bottom row first.  A run of levels
+# is one series chain with its strips joined; MB's rows are point-symmetric about the centre
+DIODES = ["xDDDDDDDx", "DDDDDDDDD",
+          "cba abc cba", "abc cba abc", "cba abc cba", "abc cba abc", "cba abc cba",
+          "abc cba abc", "cba abc cba",
+          "abc C AB cba", "cba BC A abc", "abc ABC cba",
+          "abc cba abc", "cba abc cba", "abc cba abc", "cba abc cba", "abc cba abc",
+          "cba abc cba", "abc cba abc",
+          "DDDDDDDDD", "xDDDDDDDx"]
+
+# Nodes of MB's and MN2's series stacks, top down, and the inner ones kept in the matrix
+STACKS = {"MB": ("VB", ["VB", "NBA", "NBB", "VSS"]), "MN2": ("STACK", ["D2", "N2A", "N2B", "VSS"])}
+INNER = ["N2A", "N2B", "NBA", "NBB"]
 
 
 def point_mirror(half):
@@ -639,12 +758,37 @@ def mirror_rows():
 
 
 def diode_rows():
-    unit = {"B": Unit("MB", 10, "VB", "VB", "VSS"), "D": Unit("MD", 10, "DUMP", "DUMP", "VSS"),
-            "N": Unit("MN2", 10, "STACK", "D2", "VSS"), "x": Unit("dummy", 10, "VSS", "VSS", "VSS")}
-    rows = [(0.5, [unit[ch] for ch in line]) for line in DIODES]
+    fixed = {"D": Unit("MD", 10, "DUMP", "DUMP", "VSS"), "x": Unit("dummy", 10, "VSS", "VSS", "VSS")}
+    rows = []
+    for line in DIODES:
+        units = []
+        for run in line.split():
+            units += [fixed[ch] for ch in run] if run[0] in fixed else chain(run)
+        rows.append((0.5, units))
     rows.append((4, [Unit("MNC", 1, "VBN", "X", "D2", 1.2),
                      Unit("MNB", 20, "VBN", "VBN", "VSS", 1.5, 0.5)]))
     return rows
+
+
+def chain(run):
+    """Units of a run of series levels, each sharing a strip with the next.
+
+    A run written from the top level down (abc) puts each finger's upper node on its left,
+    one written upwards (cba) on its right.  A lone finger puts it on the right like a drain.
+    """
+    name = "MN2" if run.isupper() else "MB"
+    gate, nodes = STACKS[name]
+    levels = ["abc".index(ch.lower()) for ch in run]
+    steps = {b - a for a, b in zip(levels, levels[1:])}
+    if len(steps) > 1 or steps - {1, -1}:
+        raise ValueError(f"diode plan: {run} is not one series chain")
+    upwards = len(levels) == 1 or steps == {-1}
+    units = []
+    for level in levels:
+        upper, lower = nodes[level], nodes[level + 1]
+        left, right = (lower, upper) if upwards else (upper, lower)
+        units.append(Unit(name + "ABC"[level], 10, gate, right, left))
+    return units
 
 
 def centroids(found, names):
@@ -692,8 +836,9 @@ def track_order(routes, preferred, pair):
     """
     node = {net: "+".join(pair) if net in pair else net for net in preferred}
     before = {node[net]: set() for net in preferred}
-    for n, x, _, s in routes.risers:
-        for m, xd, _, sd in routes.risers:
+    risers = [riser for riser in routes.risers if riser[0] not in routes.local]
+    for n, x, _, s in risers:
+        for m, xd, _, sd in risers:
             if s > 0 > sd and node[n] != node[m] and abs(x - xd) < 2 * HALF + 0.14:
                 before[node[m]].add(node[n])
     order = []
@@ -722,6 +867,8 @@ def channel(b, routes, y0, order, ports, x_left):
         else:
             b.label("m1", net, lo + 0.3, y)
     for net, x, y, sense in routes.risers:
+        if net in routes.local:
+            continue
         t = ys[net]
         b.rect("m2", x - HALF, min(y, t) - HALF, x + HALF, max(y, t) + HALF)
         via(b, x, t)
@@ -739,7 +886,8 @@ def draw_core():
     pfets = pfet_group(b, routes, 0, 0)
     iso = iso_row(b, routes, pfets["nwell"][2] + 4.2, 0)
     stack = stack_row(b, routes, iso["outer"][2] + 2.0, 0)
-    diodes = matrix(b, routes, "n", stack["outer"][2] + 1.0, 0, diode_rows(), "VSS", +1)
+    diodes = matrix(b, routes, "n", stack["outer"][2] + 1.0, 0, diode_rows(), "VSS", +1,
+                    lanes=True, local=INNER)
     supply_risers(b, routes, "VSS", stack["outer"], +1)
     supply_risers(b, routes, "VSS", diodes["outer"], +1)
     supply_risers(b, routes, "VDD", pfets["outer"], +1, count=1)
@@ -783,7 +931,7 @@ def draw_core():
     print("mirror matrix:")
     centroids(mirror["found"], ["MP3", "MP4", "MPA"])
     print("diode matrix:")
-    centroids(diodes["found"], ["MB", "MN2", "MD"])
+    centroids(diodes["found"], ["MN2A", "MN2B", "MN2C", "MBA", "MBB", "MBC", "MD"])
     print("stack row:")
     centroids(stack["found"], ["MA2", "MN5", "MFS"])
     print("isolated wells:")

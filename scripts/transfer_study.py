@@ -19,9 +19,9 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TEMPS = [-20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 90, 100]
 COMMON_STEP = 0.01
 
-# Chosen design: stack and VA stack at 16/1 with deep n-well on the upper device,
-# MN2 0.5/10, MB sixteen fingers of MN2's geometry, VA stack density a = 0.15
-DESIGN = {"a": 0.15, "stack": (16, 1, 1), "mn2": (0.5, 10, 1), "mb": (8, 10, 16), "dnw": True}
+# Chosen design: stack and VA stack at 16/1 with deep n-well on the upper device, MN2 three
+# in series of three 0.5/10 fingers, MB sixteen such groups, VA stack density a = 0.146
+DESIGN = {"a": 0.146, "stack": (16, 1, 1), "mn2": (0.5, 10, 1, 3, 3), "mb": (8, 10, 16, 3, 3), "dnw": True}
 PLAN = {"a": 0.3, "stack": (16, 1, 1), "mn2": (0.5, 10, 1), "mb": (2, 4, 1), "dnw": False}
 
 

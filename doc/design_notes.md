@@ -400,7 +400,7 @@ The root-sum-square is 0.49 C at -20 C and 0.97 C at 100 C. MN2 dominates at bot
 | four in series of 2/10 | two by two 16/1 | -5.1, +5.6 % | 2.9, 3.5 C |
 | two in series of 1/10 | two by two 16/1 | -2.8, +2.9 % | 2.1, 1.8 C |
 
-Width moves the model bin and the slope. MN2 and MB of three in series of three 0.5/10 fingers are built (MB sixteen such groups), with the density kept at 14 units. On transistors (`make transfer`, schematic) the slope is +1.01 % at ss and -0.79 % at ff, within the 1.5 % gate, the error after the trim and the correction 0.22, 1.07 and 0.69 C at tt, ss and ff against 0.10, 0.64 and 0.35 C before, sf and fs +6.64 and -7.11 % (4.13 and 4.06 C) against +8.6 and -8.6 %, and raw codes stay 33 or more from either end at the five corners. `make headroom` keeps every device 0.101 V or more above VDsat at ss, -20 C and 1.595 V, and the return map one equilibrium at codes 0 and 255 at the three corners (loop gain at most 0.59). `make sensitivity` then gives 0.34 C at -20 C and 0.60 C at 100 C, with MN5 (0.32 C), MN1 (0.30 C), MN2 (0.29 C) and MP4 (0.25 C) leading at 100 C.
+Width moves the model bin and the slope. MN2 and MB of three in series of three 0.5/10 fingers are built (MB sixteen such groups), with the density kept at 14 units. On transistors (`make transfer`, schematic) the slope is +1.01 % at ss and -0.79 % at ff, within the 1.5 % gate, the error after the trim and the correction 0.22, 1.07 and 0.69 C at tt, ss and ff against 0.10, 0.64 and 0.35 C before, sf and fs +6.64 and -7.11 % (4.13 and 4.06 C) against +8.6 and -8.6 %, and raw codes stay 33 or more from either end at the five corners. On the drawn blocks (`make transfer`, extracted) the slope is +1.05 % at ss and -0.60 % at ff, the error after the trim and the correction 0.21, 0.72 and 0.61 C, and sf and fs +7.94 and -6.94 % (5.04 and 4.12 C). `make headroom` keeps every device 0.101 V or more above VDsat at ss, -20 C and 1.595 V, and the return map one equilibrium at codes 0 and 255 at the three corners (loop gain at most 0.59). `make sensitivity` then gives 0.31 C at -20 C and 0.63 C at 100 C at 1 sigma, with MN5 (0.34 C), MN1 (0.32 C), MN2 (0.31 C, VGS sigma 0.80 mV) and MP4 (0.27 C) leading at 100 C.
 
 ## Series fingers stopped ngspice on states that are not solutions
 

@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.codes import codes_after_valid, edges, read_bus  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
+from measure.transfer import LSB_C, output_lsb  # noqa: E402
+from scripts.correction import Fit, TRANSFER  # noqa: E402
 from scripts.kit import (SPICEINIT, block_netlist, convert_fixture, model_header, rooted_netlists,  # noqa: E402
                          standard_cells)
 
@@ -125,13 +127,19 @@ def main():
     base = [results[(temp, 0)][1] for temp in TEMPS]
     changes = {step: step_changes(base, [results[(temp, step)][1] for temp in TEMPS]) for step in (1, -1)}
 
-    # Mean change over the eight places of the crossing
+    # Mean change over the eight places of the crossing, in raw codes and through the correction
+    # at the part's own 27 C reading
     means, worst = largest_mean(changes)
+    fit = Fit(TRANSFER)
+    local = abs(float(fit.slope(fit.raw_anchor)))
     for step in (1, -1):
         largest = float(np.max(np.abs(changes[step])))
-        report(f"{options.corner}: trim {step:+d} moves the code by {means[step]:+.3f} LSB on average, "
-               f"{largest:.1f} LSB at most at one temperature")
-    print(f"code_change_lsb = {worst:.3f}")
+        report(f"{options.corner}: trim {step:+d} moves the raw code by {means[step]:+.3f} on average, "
+               f"{largest:.1f} at most at one temperature")
+    report(f"{options.corner}: {local:.3f} C a raw code at 27 C, so {output_lsb(worst, local):.3f} output LSB "
+           f"({output_lsb(worst, local) * LSB_C:.3f} C) on average")
+    print(f"raw_change = {worst:.3f}")
+    print(f"code_change_lsb = {output_lsb(worst, local):.3f}")
     return 0
 
 

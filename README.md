@@ -4,7 +4,7 @@ canary-therm is a direct temperature-to-digital converter IP for a SKY130 microc
 
 A five-transistor inverse-Widlar core sets a current I_T from thresholds and geometry. A fixed copy of I_T feeds a stack of two weak-inversion nfet_01v8 diodes, whose top is VA. A binary-weighted PMOS mirror array copies I_T with a gain M into a strong-inversion nfet_01v8 diode built of the core's own MN2 finger, whose top is VB. Every unit of the array stays on and steers its current to VB or to a dump, so the core never sees the code. VB rises with M, and the M at which VB crosses VA falls as temperature rises, because it is set by a thermal voltage against MN2's threshold-referenced overdrive. A successive-approximation search of the array finds that M. A comparator with a 6-bit offset trim, searched at power-up with its inputs shorted, makes each decision, and every conversion is a straight and a swapped search whose rounded mean is the raw code. The logic maps the raw code's distance from the part's own 27 C reading to the output code through a fixed correction taken from the typical corner.
 
-This revision is on transistors at tt, ss_cold and ff_hot. The core and the mirror array are drawn, and the converter's rows simulate their extracted layout with the other blocks on the schematic. A real-number model, fitted at each corner from block simulations, carries the logic's bench and the records too long for CI, and the logic goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
+This revision is on transistors at tt, ss_cold and ff_hot. MN2 and MB are built of three in series of three 0.5/10 fingers, so that each finger draws its own mismatch at the finger's W/L, and every temperature error is read through the fixed correction without clipping at codes 0 and 127. The core and the mirror array are drawn, and the converter's rows simulate their extracted layout with the other blocks on the schematic. A real-number model, fitted at each corner from block simulations, carries the logic's bench and the records too long for CI, and the logic goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -34,7 +34,7 @@ This revision is on transistors at tt, ss_cold and ff_hot. The core and the mirr
 
 | file | block |
 |---|---|
-| `spice/core.sp` | MN5, MN1 in deep n-well, MN2 with its cascode, loop mirror MP3/MP4, follower, cascode biases, VA copy and stack, MB, dump |
+| `spice/core.sp` | MN5, MN1 in deep n-well, MN2 of three by three 0.5/10 fingers with its cascode, loop mirror MP3/MP4, follower, cascode biases, VA copy and stack, MB of sixteen such groups, dump |
 | `spice/mirror_array.sp` | fixed bank of 27 units, bits of 1 to 128 units of pfet_01v8 0.84/20, steering pairs and their drivers |
 | `spice/startup.sp` | zero-current sensor, X kick and injector into the stack |
 | `spice/comparator.sp` | input switches, two-stage preamplifier, StrongARM latch, output latch |
@@ -51,7 +51,7 @@ This revision is on transistors at tt, ss_cold and ff_hot. The core and the mirr
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the CPU's logic |
 | clk | in | 1 MHz conversion clock |
 | en | in | high to convert; low resets the logic and clears code, raw and valid |
-| offset[7:0] | in | the part's raw code at 27 C (one-point trim); 166 is the typical value |
+| offset[7:0] | in | the part's raw code at 27 C (one-point trim); 160 is the typical value |
 | code[6:0] | out | (T + 20 C) / 0.9375 C, rising with temperature, clipped to 0 and 127 |
 | raw[7:0] | out | the search result before the trim and correction; it falls as temperature rises |
 | valid | out | high once a code is ready, low while en is low |
@@ -74,19 +74,19 @@ Change offset only while en is low, because the logic reads it into the code reg
 
 | block | size | area | extracted transistors, merged | wiring capacitance |
 |---|---|---|---|---|
-| core | 133.02 x 89.19 um | 11,863 um2 | 29, and 2 MIM capacitors | 2,072 fF |
+| core | 176.53 x 113.17 um | 19,978 um2 | 33, and 2 MIM capacitors | 2,852 fF |
 | mirror_array | 308.79 x 153.13 um | 47,286 um2 | 59, and 1 MIM capacitor | 11,683 fF |
 
-The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run of commit 4599ef1 described under Results.
+The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run of commit 34b7f63 described under Results.
 
-The array's 282 units (27 fixed and bits of 1 to 128) fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below, and every bit's centroid lies on the array's centre but bit 0's single unit (10.5 um, 3.6 um off) and the fixed bank's (0.39 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1 and MF in its own isolated p-well), MB and MN2 share the centre of the 0.5/10 matrix with MD's fingers around them, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
+The array's 282 units (27 fixed and bits of 1 to 128) fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below, and every bit's centroid lies on the array's centre but bit 0's single unit (10.5 um, 3.6 um off) and the fixed bank's (0.39 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1 and MF in its own isolated p-well), MN2's nine fingers sit at the centre of the 0.5/10 matrix with MB's 48 three-finger chains around them and MD's fingers at the top and bottom, every series level on the common centroid, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
 
-`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit 4599ef1 described under Results, it gave SIGNOFF PASS:
+`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit 34b7f63 described under Results, it gave SIGNOFF PASS:
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | array_bit_error: largest error of a bit's current against its binary weight, array alone | 0.089 % | 0.158 % | 0.047 % | at most 1 % |
-| core_supply_sensitivity: change of VA for 0.1 V of supply ramped over 100 us, core alone | 0.72 mV/V | 1.26 mV/V | 1.54 mV/V | at most 5 mV/V |
+| core_supply_sensitivity: change of VA for 0.1 V of supply ramped over 100 us, core alone | 0.548 mV/V | 1.01 mV/V | 1.485 mV/V | at most 5 mV/V |
 
 Its two planted faults, in the table of the next section, are caught.
 
@@ -104,59 +104,63 @@ The sign-off plants four faults in copies of the project, and each is caught:
 |---|---|---|
 | a bit-7 unit of the array with its drain via on the bit-6 track (layout) | `tests/faults/array_unit_on_wrong_track.patch` | LVS of the array |
 | bit 0's steering inputs crossed in the array's schematic and drawing alike (circuit) | `tests/faults/array_bit0_steering_crossed.patch` | array_bit_error, 200.9 % |
-| the VA copy sized at 12 units instead of 14 in the core's schematic and drawing alike (circuit) | `tests/faults/va_copy_twelve_units.patch` | convert_typical, 13.87 LSB; the model fitted on a patched copy moves from raw 166 to 154 at 27 C and its largest error at tt from 1.38 to 3.12 C (`scripts/model_records.py transfer --corner tt`) |
-| the mean of the two searches rounded down (logic) | `tests/faults/mean_rounded_down.patch` | logic_bench, 61 failures |
+| the VA copy sized at 12 units instead of 14 in the core's schematic and drawing alike (circuit) | `tests/faults/va_copy_twelve_units.patch` | convert_typical, 12.87 LSB; on the blocks of commit 4599ef1 the model fitted on a patched copy moved from raw 166 to 154 at 27 C and its largest error at tt from 1.38 to 3.12 C (`scripts/model_records.py transfer --corner tt`) |
+| the mean of the two searches rounded down (logic) | `tests/faults/mean_rounded_down.patch` | logic_bench, 58 failures |
 
 ## Results
 
-The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 4599ef1 with an empty HOME (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). Both configurations gave SIGNOFF PASS, and `.ci/run` exited 0. The items of `signoff/pending` are the project's own rows, which the sign-off does not judge.
+The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 34b7f63 with an empty HOME (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). Both configurations gave SIGNOFF PASS, and `.ci/run` exited 0. The items of `signoff/pending` are the project's own rows, which the sign-off does not judge.
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| convert_typical | 0.13 LSB (code 50, raw 166) | (tt only) | (tt only) | at most 8 LSB |
-| convert_valid | 1 (50, 50) | 1 (0, 0; raw 205) | 1 (127, 127; raw 66) | at least 1 |
-| temp_error | 0.94 C | 1.25 C | 0.94 C | at most 3.0 C (stretch 2.0 C) |
-| supply_code_change, -20 and 100 C | 0, 0 LSB | 1, 0 LSB | 1, 0 LSB | at most 1 LSB |
-| ripple_code_shift (largest single phase) | 0.375 LSB (2) | 0.25 LSB (1) | 0 LSB (1) | at most 1 LSB |
-| supply_current | 33.7 uA | (tt only) | (tt only) | at most 60 uA |
+| convert_typical | 0.13 LSB (code 50, raw 160) | (tt only) | (tt only) | at most 8 LSB |
+| convert_valid | 1 (50, 50) | 1 (0, 0; raw 201) | 1 (127, 127; raw 58) | at least 1 |
+| temp_error, unclipped (clipped) | 0.94 C (0.94 C) | 0.94 C (0.94 C) | 0.62 C (0.94 C) | at most 3.0 C (stretch 2.0 C) |
+| supply_code_change, -20 and 100 C (raw codes) | 0, 0 | 1, 0 | 0, 0 | at most 1 LSB |
+| ripple_code_shift, raw codes (largest single phase) | 0.125 (2) | 0 (1) | 0.25 (2) | at most 1 LSB |
+| supply_current | 32.8 uA | (tt only) | (tt only) | at most 60 uA |
 | first_code_time | 38.6 us | 38.5 us | 38.7 us | at most 150 us |
-| core_ramp_start | 1.5e-4 % | 5.2e-5 % | 1.6e-14 % | at most 1 % |
-| core_zero_start | 1.5e-4 % | 5.2e-5 % | 1.6e-14 % | at most 1 % |
+| core_ramp_start | 7.8e-5 % | 2.6e-5 % | 2.2e-5 % | at most 1 % |
+| core_zero_start | 7.8e-5 % | 2.6e-5 % | 2.2e-5 % | at most 1 % |
 | return_map, codes 0, 128, 255 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | exactly 1 |
-| core_loop_gain | 0.327 | 0.262 | 0.538 | at most 0.9 |
+| core_loop_gain | 0.333 | 0.260 | 0.590 | at most 0.9 |
 | comparator_offset, 30 samples at tt (schematic) | largest 0.625 mV | | | at most 1.0 mV |
 | comparator_noise (stretch, an estimate from .noise, schematic) | 0.126 mV rms | 0.119 mV rms | 0.149 mV rms | at most 0.3 mV rms |
 | comparator_staircase (the project's own row, schematic) | 0 | 0 | 0 | no wrong decision |
-| model_agreement (model against transistors) | 1 LSB | 1 LSB | 0 LSB | at most 1 LSB |
+| model_agreement (model against transistors) | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
 | logic_bench (model, 3029 checks) | 0 failures | (no corners) | | none |
 | logic_reset (Icarus, 161 samples) | 0 unknown outputs | (no corners) | | none |
-| logic_route (stock OpenROAD flow, 463 cells, 10,416 um2 of core) | 0 violations | (no corners) | | none |
-| logic_slack_slow, logic_slack_fast (5 % derate) | 0.482 ns, 0.112 ns | (the flow's own corners) | | at least 0 |
+| logic_route (stock OpenROAD flow, 472 cells, 10,370 um2 of core) | 0 violations | (no corners) | | none |
+| logic_slack_slow, logic_slack_fast (5 % derate) | 0.303 ns, 0.080 ns | (the flow's own corners) | | at least 0 |
 
-The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. The raw codes run from 202 to 67 at tt, 205 to 68 at ss_cold and 199 to 66 at ff_hot, at least 50 codes from either end, and the searched trim code is 32 at every temperature and corner. The largest error at ss_cold is 80 C read 1.25 C high. Before the headroom change of commit 4599ef1 the same sweep read 0 C 2.19 C low at ss_cold, and on the schematic, whose multi-finger units carry a corner-dependent ratio error that the drawn single fingers do not (design notes, "Multi-finger devices against single fingers"), it read every temperature within 0.94 C with raw codes 6 to 7 higher. The supply and ripple rows compare raw codes, because the output code clips at both temperature ends.
+The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. Its figure reads the correction on past codes 0 and 127, because the clipped code hides a part that reads low at -20 C or high at 100 C, and the clipped figure is printed beside it (temp_error_clipped_c). The raw codes run from 198 to 60 at tt, 201 to 60 at ss_cold and 196 to 58 at ff_hot, at least 54 codes from either end, and the searched trim code is 32 at every temperature and corner. The largest unclipped error is 0.94 C at tt (40 C), 0.94 C at ss_cold (-20 and 40 C) and 0.62 C at ff_hot (0 C), against 0.94, 1.25 and 0.94 C on the clipped code of the previous core (commit 4599ef1). The supply and ripple rows still compare raw codes, because the output code clips at both temperature ends. Near -20 C one raw code is one or two output codes, so their figures are not yet in the specification's LSB; `make supply_move` below gives the continuous move in output LSB.
 
-Under ripple at tt, one of the eight phases moved the raw code by two, where the schematic's largest single-phase shift was one. The model's raw codes equal the transistors' at every temperature but 20 C at tt (172 against 173, which moves the code by one) and -20 C at ss_cold (204 against 205, code 1 against 0). The run took 3770 CPU-seconds (63 CPU-minutes: 3702 s user and 68 s system, the CPU time of `make test` that `.ci/run` prints) and 13.3 minutes of wall time on 8 cores, against the 90 CPU-minute budget; two mismatch runs shared the machine with it. The flow takes about 4 CPU-minutes, and the merged extraction keeps the transistor runs near the schematic's cost (design notes, "Every drawn finger was a device"). The run of commit 70233d1, before the headroom change and on a quiet machine, took 3473 CPU-seconds and 10.7 minutes. A last `.ci/run` on a clean clone of commit c607062, which since commit 4599ef1 changes documents, unused names and the scripts' shared instance and via helpers (the same GDS), gave the same value in every row, both verdicts SIGNOFF PASS and exit 0, in 3537 CPU-seconds (59 CPU-minutes: 3470 s user and 67 s system) and 10.7 minutes of wall time on 8 cores.
+Under ripple at tt and at ff_hot, one of the eight phases moved the raw code by two (codes 158 to 161 against 160 quiet at tt, 56 to 60 against 58 at ff_hot), so the ripple is partly rectified (design review, finding 30). The model's raw codes differ from the transistors' by at most one code at every temperature and corner, which moves the output code by one at most. The run took 3920 CPU-seconds (65 CPU-minutes: 3848 s user and 72 s system, the CPU time of `make test` that `.ci/run` prints) and 12.0 minutes of wall time on 8 cores with nothing else running, against the 90 CPU-minute budget. The clean-clone run of commit c607062, before MN2 and MB were resized, took 3537 CPU-seconds and 10.7 minutes. The flow takes about 4 CPU-minutes, and the merged extraction keeps the transistor runs near the schematic's cost (design notes, "Every drawn finger was a device").
 
 ### Runs outside CI
 
-Each of these was run once on the schematic with the blocks and logic of commit 3ce997d, and its figures are as printed. They were not repeated after the core and the array were drawn, which removed the schematic's wire estimates of those blocks, split the steering pairs and the VA copy's cascode into the drawn fingers, and added the array's dummies to its schematic.
+Each of these was run on the blocks of commit 34b7f63 (MN2 and MB of nine fingers, the core and the array drawn), and its figures are as printed. Extracted means the merged extraction of the core and the array with the start-up and the other blocks on the schematic.
 
 | run | result |
 |---|---|
-| `make mismatch` (ten fixed-seed samples at tt and 1.8 V, each array unit its own draw, ideal comparator) | largest error after the one-point trim and the fixed correction 1.875 C (seed 4, at 100 C), against 0.94 C without mismatch; the array's own part at most 0.38 C, unit sigma 1.25 to 1.45 %; 3 sigma of the array estimated at 0.66 C at -20 C against the plan's 0.4 C (pending) |
-| `make trim_step_off` (eight temperatures from 27.0 to 27.8 C, trim one step up and down) | the mean code moves by 0.375 LSB at tt, 0.25 LSB at ss (1.62 V) and 0.25 LSB at ff (1.98 V), and by one LSB at two or three of the eight temperatures |
-| `make crossings` (core_zero, comp_staircase, trim_step, convert) | at ss, -20 C, 1.62 V and at ff, 100 C, 1.62 V, each also with R and C at the other corner: core_zero at most 1.4e-3 %, no wrong staircase decision, trim zero within 0.017 mV of 0 with 0.52 to 0.55 mV steps, convert valid with codes 0 (raw 210) and 127 (raw 59) |
-| `signoff sim signoff/canary_therm.toml power_on --corner tt` | with en high from power-up, no code by 44 us; after en falls and rises, the first code 39.5 us later |
+| `make supply_move` (op-points at 1.62 and 1.98 V, -20, 27 and 100 C, extracted) | the crossing moves -0.57 (tt), -0.69 (ss) and -0.49 (ff) raw code at -20 C, 0.87, 1.05 and 0.74 output LSB through the correction's local slope, and at most 0.011 raw code at 100 C; the plan's budget is 0.5 output LSB (pending: supply_budget); on the blocks of commit 1449d81 the same run gave -0.72, -0.85 and -0.63 raw code |
+| `make mismatch` (30 fixed-seed samples at tt and 1.8 V, each array unit its own draw, ideal comparator, schematic) | 3 sigma of the error after the trim and the correction, read without clipping, 1.27 C at -20 C and 2.62 C at 100 C, the largest (goal 2.0 C, pending: core_mismatch); the worst sample reads 1.88 C unclipped and 1.56 C clipped (seed 1, 100 C); the array's own part at most 0.45 C, unit sigma 1.24 to 1.46 % at 27 C; the same 30 seeds on the core of commit 1449d81 give 2.96 C (at -20 C) and 2.83 C (at 100 C), and 2.81 C worst unclipped |
+| `make sensitivity` (one core device at a time at its own VGS sigma, tt, 1.8 V, schematic) | 0.31 C at -20 C and 0.63 C at 100 C at 1 sigma, led at 100 C by MN5 (0.34 C), MN1 (0.32 C), MN2 (0.31 C) and MP4 (0.27 C); 0.49 and 0.97 C on the core of commit 1449d81, where MN2 alone gave 0.82 C |
+| `make transfer` (idealised study, then the transistor sweep at 33 codes, 14 temperatures and five corners, extracted) | slope +1.05 % (ss) and -0.60 % (ff) against tt, within the plan's 1.5 %; 0.21, 0.72 and 0.61 C after the trim and correction at tt, ss and ff (pending: transfer_curvature_ss); +7.94 and -6.94 % at sf and fs, 5.04 and 4.12 C (pending: transfer_sf_fs); raw codes 198.4 to 59.9 at tt and at least 44 from either end at every corner; 0.96 to 1.08 mV per raw code |
+| `make headroom` (ss, -20 C, 1.595 V, codes 0, 128, 255, schematic) | every checked device at least 0.101 V above VDsat (bit 0's VB-side steering cascode at code 255), MN2's upper fingers 0.116 V; from VDD to the stack 0.396 V against the 0.452 V that MP3 and a cascode under it need |
+| `make crossings` (core_zero, comp_staircase, trim_step, convert, extracted) | at ss, -20 C, 1.62 V and at ff, 100 C, 1.62 V, each also with R and C at the other corner: core_zero at most 2.0e-4 %, no wrong staircase decision, trim zero within 0.016 mV of 0 with 0.52 to 0.55 mV steps, convert valid with codes 0 (raw 201) and 127 (raw 58) |
+| `make trim_step_off` (eight temperatures from 27.0 to 27.8 C, trim one step up and down, extracted) | the mean code moves by 0.562 raw code at tt, 0.375 at ss (1.62 V) and 0.438 at ff (1.98 V), and by one raw code at most at any one temperature; at the correction's 1.03 C a raw code at 27 C that is 0.62, 0.41 and 0.48 output LSB (arithmetic on the printed figures; the script prints output LSB from now on), over the plan's 0.5 LSB at tt (pending: trim_residual) |
+| `signoff sim signoff/canary_therm.toml power_on --corner tt` (schematic, commit 3ce997d) | with en high from power-up, no code by 44 us; after en falls and rises, the first code 39.5 us later |
 
-The model records were run once on commit ab35fb4 (the blocks of commit 4599ef1), on the model fitted at each corner from the extracted core and array and the schematic comparator (`scripts/model_records.py`). Their figures are as printed. The make mismatch line above was also run again on those blocks: its worst error is 2.19 C (seed 6, at 0 C), the array's own part at most 0.43 C, and unit sigma 1.25 to 1.45 %.
+The model records were run on commit 34b7f63, on the model fitted at each corner from the extracted core and array and the schematic comparator (`scripts/model_records.py`), and read without clipping, with the clipped figure beside.
 
 | run | result |
 |---|---|
-| `make model_transfer` (every degree from -20 to 100 C, trim at 27 C) | raw 202 to 67 (tt), 204 to 68 (ss, 1.62 V) and 199 to 66 (ff, 1.98 V); largest error inside the code range -1.38 C (tt), +1.62 C (ss) and -1.00 C (ff); 26 to 28 of the 128 codes never reached, most of them near -20 C, where the raw code moves 1.5 C a code; no code step over two a degree |
-| `make model_mismatch` (200 samples, seed 8: each bit's units at 1.45 % unit sigma, the comparator's offset before the trim at 7.66 trim steps sigma) | largest error 0.94 C (tt), 2.19 C (ss) and 1.88 C (ff); mean of the samples' largest error 0.94, 1.19 and 0.97 C; all within 3.0 C, and 100, 95.0 and 100 % within 2.0 C; the core's own mismatch is not in this record |
-| `python3 scripts/model_records.py transfer --corner sf --corner fs` (1.8 V) | raw 197, 159, 51 (sf) and 206, 173, 82 (fs) at -20, 27 and 100 C, a slope of +8.1 and -8.1 % against tt, and 4.69 and 4.62 C of largest error after the trim and correction (pending: transfer_sf_fs) |
+| `make model_transfer` (every degree from -20 to 100 C, trim at 27 C) | raw 198 to 59 (tt), 200 to 60 (ss, 1.62 V) and 196 to 58 (ff, 1.98 V); largest error +1.12 C (tt, at -8 C), +1.50 C (ss, at 61 C) and +1.75 C (ff, at -18 C), the same on the clipped code; 25, 25 and 23 of the 128 codes never reached, where the raw code moves more than an output LSB a code; no code step over two a degree |
+| `make model_mismatch` (200 samples, seed 8: each bit's units at 1.45 % unit sigma, the comparator's offset before the trim at 7.66 trim steps sigma) | largest error 1.88 C (tt), 2.81 C (ss) and 1.88 C (ff) unclipped, and 1.88, 1.25 and 1.88 C clipped; all within 3.0 C, and 100, 99.5 and 100 % within 2.0 C; the core's own mismatch is not in this record |
+| `python3 scripts/model_records.py transfer --corner sf --corner fs` (1.8 V) | raw 193, 152, 43 (sf) and 202, 166, 74 (fs) at -20, 27 and 100 C, and +4.94 and -4.69 C of largest error after the trim and correction, -4.38 and -4.69 C clipped (pending: transfer_sf_fs) |
 
-The transfer sweep (`make transfer`, commit 91abc5f, schematic) gives 0.92 to 1.05 mV per LSB, a slope within +0.46 % (ss) and -0.23 % (ff) of typical, and 0.10, 0.64 and 0.35 C after the trim and correction at tt, ss and ff. At sf and fs the slope is +8.6 and -8.6 %, which the plan's gate does not allow (pending). The crossing moves by 0.54 to 0.68 code at -20 C for 1.595 to 2.005 V. `make headroom` (commit 4599ef1, schematic) finds every checked core and array device at least 0.102 V above VDsat at ss, -20 C and 1.595 V at codes 0, 128 and 255 (the least is bit 0's VB-side steering cascode at code 255), and MN2 0.143 V. `make settling` finds every single trial settled to half an LSB within 72 ns at ss, -20 C and 1.62 V. The transfer choice, its three attempts and every design failure are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`; what is open is in `signoff/pending`.
+`make settling` (commit 4599ef1, schematic) finds every single trial settled to half an LSB within 72 ns at ss, -20 C and 1.62 V. The transfer choice, its attempts and every design failure are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`; what is open is in `signoff/pending`.
 
 ## Set-up and use
 
@@ -181,14 +185,16 @@ Longer runs are make targets outside CI:
 | `make model_mismatch` | 200 fixed-seed samples of the array's units and the comparator's offset on the model at tt, ss and ff |
 | `make datasheet_plots` | the datasheet's transfer and error curves in `doc/`, from the model records and a whole sign-off run |
 | `make flow` | the logic through the stock OpenROAD flow, as the sign-off's flow bench runs it |
-| `make transfer` | the idealised transfer study and the transistor transfer sweep at tt, ss, ff, sf and fs |
+| `make transfer` | the idealised transfer study and the transistor transfer sweep at tt, ss, ff, sf and fs, on the merged extraction |
 | `make correction` | the fixed correction from the typical transfer points typed into `scripts/correction.py` |
-| `make headroom` | VDS - VDsat of every core and array device at ss, -20 C and 1.595 V |
+| `make headroom` | VDS - VDsat of every core and array device at ss, -20 C and 1.595 V, and the room for MP3's drain |
 | `make settling` | single array trials at ss, -20 C and 1.62 V against the half clock |
 | `make gmid` | gm/ID tables of the 1.8 V devices |
-| `make trim_step_off` | conversions near 27 C with the trim as searched and forced one step up and down, at tt, ss and ff |
-| `make mismatch` | ten fixed-seed mismatch samples of the core, array and outputs at tt, 1.8 V and eight temperatures, each array unit its own draw |
-| `make crossings` | the shortest bench of each block (core_zero, comp_staircase, trim_step, convert) at ss, -20 C, 1.62 V, at ff, 100 C, 1.62 V, and at both with R and C at their other corner |
+| `make trim_step_off` | conversions near 27 C with the trim as searched and forced one step up and down, at tt, ss and ff, on the merged extraction |
+| `make mismatch` | thirty fixed-seed mismatch samples of the core, array and outputs at tt, 1.8 V and eight temperatures, each array unit its own draw, with the mean, sigma and 3 sigma of the unclipped error at each temperature |
+| `make supply_move` | the continuous crossing move for 1.62 to 1.98 V at -20 and 100 C at tt, ss and ff, in raw codes and in output LSB, on the merged extraction |
+| `make sensitivity` | every core transistor shifted by its own VGS sigma, one at a time, and the error it leaves at -20 and 100 C after the trim |
+| `make crossings` | the shortest bench of each block (core_zero, comp_staircase, trim_step, convert) at ss, -20 C, 1.62 V, at ff, 100 C, 1.62 V, and at both with R and C at their other corner, on the merged extraction |
 
 ## Layout of the repository
 

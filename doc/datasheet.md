@@ -7,7 +7,7 @@ Every figure below names the run that made it and says where it comes from:
 - **schematic**: every block on the schematic;
 - **model**: the real-number SystemVerilog model, fitted at each corner from block simulations of the extracted core and array and the schematic comparator.
 
-"CI run" is the whole `signoff run` of `.ci/run` on a clean clone of commit 4599ef1, and "records" are `make model_transfer` and `make model_mismatch` on commit ab35fb4, which holds the same blocks.
+"CI run" is the whole `signoff run` of `.ci/run` on a clean clone of commit 34b7f63, and "records" are `make model_transfer` and `make model_mismatch` on the same blocks. Errors are read through the fixed correction without clipping at codes 0 and 127, with the figure of the clipped code beside them where it differs.
 
 ## Pins
 
@@ -16,7 +16,7 @@ Every figure below names the run that made it and says where it comes from:
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the CPU's logic |
 | clk | in | 1 MHz conversion clock |
 | en | in | high to convert; low resets the logic and clears code, raw and valid |
-| offset[7:0] | in | the part's raw code at 27 C, from its one-point trim; 166 is the typical value |
+| offset[7:0] | in | the part's raw code at 27 C, from its one-point trim; 160 is the typical value |
 | code[6:0] | out | (T + 20 C) / 0.9375 C, clipped to 0 and 127 |
 | raw[7:0] | out | the search result before the trim and correction; it falls as temperature rises |
 | valid | out | high once a code is ready, low while en is low |
@@ -35,15 +35,15 @@ You must hold en low while VDD rises and until VDD is within its range, for exam
 
 ![transfer](transfer.png)
 
-The left plot shows the raw code of the model at every degree (lines, records) and of the transistors at the eight temperatures of the sweep (dots, CI run, extracted). The right plot shows the output code after the one-point trim at 27 C (records, model). The model agrees with the transistors within one LSB of the code at the seven temperatures at every corner (model_agreement: 1, 1 and 0 LSB at tt, ss_cold and ff_hot, CI run, model against extracted), and its raw codes within one code.
+The left plot shows the raw code of the model at every degree (lines, records) and of the transistors at the eight temperatures of the sweep (dots, CI run, extracted). The right plot shows the output code after the one-point trim at 27 C (records, model). The model agrees with the transistors within one LSB of the code at the seven temperatures at every corner (model_agreement: 1, 1 and 1 LSB at tt, ss_cold and ff_hot, CI run, model against extracted), and its raw codes within one code.
 
 | corner | raw code at -20, 27 and 100 C | source |
 |---|---|---|
-| tt, 1.8 V | 202, 166, 67 | sweep, CI run, extracted |
-| ss, 1.62 V | 205, 169, 68 | sweep, CI run, extracted |
-| ff, 1.98 V | 199, 164, 66 | sweep, CI run, extracted |
+| tt, 1.8 V | 198, 160, 60 | sweep, CI run, extracted |
+| ss, 1.62 V | 201, 162, 60 | sweep, CI run, extracted |
+| ff, 1.98 V | 196, 158, 58 | sweep, CI run, extracted |
 
-The raw code moves about 1.5 C a code near -20 C and 0.55 C a code near 100 C, so near the cold end some output codes are never reached: 26 to 28 of the 128 codes at the three corners (records, model). No code moves by more than two between adjacent degrees.
+The raw code moves about 1.4 C a code near -20 C, about 1.0 C a code near 27 C and 0.55 C a code near 100 C, so where it moves more than an output LSB a code some output codes are never reached: 25, 25 and 23 of the 128 codes at tt, ss and ff (records, model). No code moves by more than two between adjacent degrees.
 
 ## Error after the trim
 
@@ -53,22 +53,24 @@ The plot shows the reading error, code times 0.9375 C minus 20 C against the tru
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| largest error at -20, 0, 20, 40, 60, 80 and 100 C (temp_error, at most 3.0 C) | 0.94 C | 1.25 C | 0.94 C | CI run, extracted |
-| largest error at every degree inside the code range | 1.38 C | 1.62 C | 1.00 C | records, model |
-| largest error over 200 mismatch samples of the array's units and the comparator's offset | 0.94 C | 2.19 C | 1.88 C | records, model |
-| samples within 2.0 C | 100 % | 95.0 % | 100 % | records, model |
+| largest error at -20, 0, 20, 40, 60, 80 and 100 C (temp_error, at most 3.0 C) | 0.94 C | 0.94 C | 0.62 C (0.94 C clipped) | CI run, extracted |
+| largest error at every degree from -20 to 100 C | 1.12 C | 1.50 C | 1.75 C | records, model |
+| largest error over 200 mismatch samples of the array's units and the comparator's offset | 1.88 C | 2.81 C (1.25 C clipped) | 1.88 C | records, model |
+| samples within 2.0 C | 100 % | 99.5 % | 100 % | records, model |
+| 3 sigma of the error over 30 transistor samples of the core and the array (tt, 1.8 V), at -20 and 100 C | 1.27 C, 2.62 C | | | `make mismatch`, schematic |
 
-The mismatch record draws each bit's error from a unit sigma of 1.45 % (`make mismatch`, schematic) and the comparator's offset before the trim from a sigma of 7.66 trim steps (the spread of the searched trim code over the 30 samples of comparator_offset, CI run). It leaves out the core's own mismatch, which moves the ratio at the crossing and which the one-point trim leaves as a slope error: 2.19 C at worst over ten transistor samples at tt, with the array's own part at most 0.43 C (`make mismatch` on the blocks of commit 4599ef1, schematic).
+The mismatch record draws each bit's error from a unit sigma of 1.45 % (`make mismatch`, schematic) and the comparator's offset before the trim from a sigma of 7.66 trim steps (the spread of the searched trim code over the 30 samples of comparator_offset, CI run). It leaves out the core's own mismatch, which moves the ratio at the crossing and which the one-point trim leaves as a slope error. Over 30 transistor samples at tt, with every array unit and every finger of MN2 its own draw, the worst sample reads 1.88 C (1.56 C on the clipped code) and 3 sigma reaches 2.62 C at 100 C, against 2.0 C for the population that the design aims at (`make mismatch`, schematic, commit 34b7f63).
 
 ## Supply, ripple and current
 
 | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
-| raw code change from 1.62 to 1.98 V, at -20 and 100 C | 0, 0 LSB | 1, 0 LSB | 1, 0 LSB | at most 1 LSB | supply_code_change, CI run, extracted |
-| mean raw code shift under 50 mV, 10 MHz ripple with 5 ns edges | 0.375 LSB | 0.25 LSB | 0 LSB | at most 1 LSB | ripple_code_shift, CI run, extracted |
-| supply current over a conversion | 33.7 uA | | | at most 60 uA | supply_current, CI run, extracted |
+| raw code change from 1.62 to 1.98 V, at -20 and 100 C | 0, 0 | 1, 0 | 0, 0 | at most 1 LSB | supply_code_change, CI run, extracted |
+| continuous crossing move from 1.62 to 1.98 V at -20 C, in output LSB through the correction | 0.87 LSB | 1.05 LSB | 0.74 LSB | | `make supply_move`, extracted |
+| mean raw code shift under 50 mV, 10 MHz ripple with 5 ns edges | 0.125 | 0 | 0.25 | at most 1 LSB | ripple_code_shift, CI run, extracted |
+| supply current over a conversion | 32.8 uA | | | at most 60 uA | supply_current, CI run, extracted |
 
-The analog blocks have no power-down input, so they draw their current whenever VDD is up.
+The supply and ripple rows compare raw codes. Near -20 C one raw code is one or two output codes, so the continuous move is given in output LSB beside them, and it is larger than one output LSB at ss. The continuous move at 100 C is at most 0.011 raw code. The analog blocks have no power-down input, so they draw their current whenever VDD is up.
 
 ## Comparator
 
@@ -82,12 +84,12 @@ The analog blocks have no power-down input, so they draw their current whenever 
 
 | block | size | area | source |
 |---|---|---|---|
-| core | 133.02 x 89.19 um | 11,863 um2 | `make layout`, CI run |
+| core | 176.53 x 113.17 um | 19,978 um2 | `make layout`, CI run |
 | mirror array | 308.79 x 153.13 um | 47,286 um2 | `make layout`, CI run |
-| search logic, placed and routed | 463 cells, 10,416 um2 of core at 35 % utilisation | stock OpenROAD flow, CI run |
+| search logic, placed and routed | 472 cells, 10,370 um2 of core at 35 % utilisation | stock OpenROAD flow, CI run |
 
 ![core](core_layout.png)
 
 ![mirror array](mirror_array_layout.png)
 
-The start-up, comparator and trim are not drawn yet. Both drawn blocks pass DRC in KLayout and Magic and LVS in netgen, and the routed logic has no routing violation and a worst slack of 0.48 ns at ss_100C_1v60 and 0.11 ns at ff_n40C_1v95 with a 5 % derate (CI run).
+The start-up, comparator and trim are not drawn yet. Both drawn blocks pass DRC in KLayout and Magic and LVS in netgen, and the routed logic has no routing violation and a worst slack of 0.30 ns at ss_100C_1v60 and 0.08 ns at ff_n40C_1v95 with a 5 % derate (CI run).

@@ -248,6 +248,8 @@ The array's 282 units fill 24 rows of 12 in a point-symmetric plan, with a dummy
 
 In the core, MP3, MP4 and MPA fill one common-centroid pfet matrix of 16 rows of four with dummies all round, MA2 and MN5 sit in the middle of the 16/1 row with the copies around them, MA1 and MN1 sit in one deep n-well split into p-wells in the order MA1 MA1 | MN1 | MA1 MA1, and MB and MN2 share the centre of the 0.5/10 matrix, which MD's fingers fill around them. VA and VB leave on adjacent tracks of one length. Every group's centroid lies on its common one, but MD's, 0.5 um away (same run).
 
+With MN2 and MB of three in series of three 0.5/10 fingers, the 0.5/10 matrix holds 21 rows of nine fingers. MN2's nine fingers sit at the centre in a Latin square, so that each series level has one finger in each of the three middle rows and columns. MB's 48 groups are placed as three-finger chains whose strips join, point-symmetric about MN2, and MD fills the two outer rows at the top and the bottom, with a dummy in each corner. The inner nets N2A, N2B, NBA and NBB run from their fingers to met2 columns inside the matrix and join on one met3 line along a tap strip, so none of them reaches the channel. Every level of MN2 and MB and MD's fingers have their centroid on the common one, and the core grew to 176.53 by 113.17 um (`make layout`, commit c7a9a7f). The `matrix` routine used to leave two joined strips without a riser, which holds only while their net goes nowhere else, so a joined node whose net continues now gets one stub.
+
 ## Every drawn finger was a device
 
 Failure: with the array extracted by Magic as signoff extracts it, each finger is a transistor, 469 in the array alone, and convert took 125 s at tt, the time of `signoff sim signoff/canary_therm.toml convert --corner tt` with the extraction, against 29 CPU-s on the schematic. With the core as well, CI would have gone far past its budget.
@@ -406,3 +408,16 @@ Width moves the model bin and the slope. MN2 and MB of three in series of three 
 
 Failure: with the stack as two by two 16/1 fingers, op-points at reltol = 1e-6 landed at -20 C on states of 3.7 to 5.4 uA whose loop currents did not balance (MP4 3.72 uA against MNC 2.48 uA), and ngspice reported them converged. A transient from the true state at the same code stayed at 2.09 uA, and the return map found one equilibrium. The transfer sweep then read no crossing at ff and -10 C and 4.87 C of error at ss. MN2 of nine fingers did the same at ss at a few codes. The kit's compatibility mode (ngbehavior=hsa) is needed for its nf handling, and without it the same points converged.
 Fix: the op-point scripts (`scripts/mismatch.py` and the scripts built on it) solve at reltol = 1e-4, which converged at every code tried at tt, ss and ff and -20, 27 and 100 C, and solve every point a second time at 1e-3, refusing the point when VA or VB differ by more than 2 mV. The stack stays a single 16/1 pair, because its series fingers failed at every tolerance tried.
+
+## Tests held the design's own transfer
+
+Failure: when the correction was typed in again from the sweep of MN2 and MB of nine fingers, eight tests of the unclipped reading failed, because their known answers were worked out on the raw codes of the previous transfer (202, 166 and 67 at -20, 27 and 100 C).
+Fix: the correction, sweep and records tests read a fixed typical transfer from `tests/cases/typical_transfer.csv`, and the sweep's reading takes the transfer as an argument, so the tests' answers no longer move with the design.
+
+## Three crossings of the return map at ss and 100 C
+
+A trial transfer sweep at ss on 1.595 V found no crossing at 100 C, because VA sat at 0.33 V at every code. The return map at ss, 100 C and 1.62 V crosses three times, at a mirror line of 0.99, 0.96 and 0.70 V (loop gains -0.41, 1.50 and 0.58), on the core of this revision and on that of commit 1449d81 alike (scratch runs of `benches/returnmap.sp`, schematic core, extracted array). The state at 0.99 V carries almost no current, and a DC solve can land there. core_zero and core_ramp start the core at the same condition to within 0.06 % of its operating point (`signoff sim signoff/canary_therm.toml core_zero core_ramp --corner ss_cold --at temp=100 --schematic`), so the start-up leaves that state on a power-up. ss and 100 C is not a corner of the sign-off, whose return_map row holds one equilibrium at the three corners, and the item stays open (return_map_ss_hot) until the start-up's sensor is shown to hold the low state away at every process and temperature.
+
+## The trim residual at tt
+
+`make trim_step_off` on the drawn blocks of this revision moves the mean code by 0.562 raw code at tt when the trim is forced one step off, against 0.375 on the schematic blocks of commit 3ce997d. Through the correction's slope at 27 C (1.03 C a raw code) that is 0.62 output LSB, over the 0.5 LSB of design review finding 5, and 0.41 and 0.48 output LSB at ss and ff. Eight temperatures an eighth of a code apart resolve the mean to an eighth, and the bound of half an LSB holds for the residual itself, so the figure sits within one eighth of it. The ninth search bit halves the raw step and with it the residual's share, and the item stays open (trim_residual) until then.

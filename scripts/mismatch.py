@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.temperature import LSB_C, corrected_error, worst  # noqa: E402
+from measure.transfer import fractional_crossing  # noqa: E402
 from scripts.correction import table  # noqa: E402
 from scripts.kit import SPICEINIT, block_instances, model_header  # noqa: E402
 
@@ -329,13 +330,15 @@ def deck(folder, mismatch):
         header[header.index(".param MC_MM_SWITCH=0")] = ".param MC_MM_SWITCH=1"
     units = folder / "mirror_array_units.sp"
     units.write_text(split_fingers((ROOT / "spice" / "mirror_array.sp").read_text()))
-    lines = [f"* mismatch at {CORNER}, {VDD} V"] + header + [
-        f".include {ROOT / 'spice' / 'core.sp'}",
-        f".include {units}",
-        f".include {ROOT / 'spice' / 'startup.sp'}",
-        f"VDD vdd 0 {VDD}",
-    ] + block_instances()
-    lines += [f"VBIT{k} a{k} 0 0\nVBITB{k} a{k}b 0 {VDD}" for k in range(BITS)]
+    netlists = [ROOT / "spice" / "core.sp", units, ROOT / "spice" / "startup.sp"]
+    return op_deck(f"* mismatch at {CORNER}, {VDD} V", header, netlists)
+
+
+def op_deck(title, header, netlists, vdd=VDD):
+    """Core, array and start-up for op-points, the array's bits on VBIT and VBITB sources."""
+    lines = [title] + header + [f".include {path}" for path in netlists] + [f"VDD vdd 0 {vdd}"]
+    lines += block_instances()
+    lines += [f"VBIT{k} a{k} 0 0\nVBITB{k} a{k}b 0 {vdd}" for k in range(BITS)]
     lines += [
         ".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5",
         # Converge tightly, because at the default reltol one operating point stopped 0.3 mV
@@ -345,6 +348,19 @@ def deck(folder, mismatch):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def crossing(spice, temp):
+    """The code on which the search ends at one temperature, and the fractional crossing above it."""
+    values = {}
+
+    def difference(code):
+        if code not in values:
+            values[code] = spice.difference(code, temp)
+        return values[code]
+
+    code = search_code(difference)
+    return code, fractional_crossing(code, difference(code), difference(code + 1))
 
 
 def run_sample(name, seed, folder, mismatch=True):

@@ -15,10 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.transfer import fractional_crossing  # noqa: E402
 from scripts.correction import ANCHOR_C, Fit, TRANSFER  # noqa: E402
-from scripts.kit import block_instances, model_header  # noqa: E402
-from scripts.mismatch import RELTOL, Spice, search_code  # noqa: E402
+from scripts.kit import model_header  # noqa: E402
+from scripts.mismatch import Spice, crossing, op_deck  # noqa: E402
 
 CORNER = "tt"
 VDD = 1.8
@@ -312,38 +311,15 @@ def values_of(spice, probes, temp):
 
 
 def converter_deck(core_path):
-    lines = [f"* core sensitivity at {CORNER}, {VDD} V"] + model_header(CORNER) + [
-        f".include {core_path}",
-        f".include {ROOT / 'spice' / 'mirror_array.sp'}",
-        f".include {ROOT / 'spice' / 'startup.sp'}",
-        f"VDD vdd 0 {VDD}",
-    ] + block_instances()
-    lines += [f"VBIT{k} a{k} 0 0\nVBITB{k} a{k}b 0 {VDD}" for k in range(BITS)]
-    lines += [
-        ".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5",
-        # Converge tightly, because a one-sigma shift of some devices moves the crossing by
-        # a few hundredths of a code
-        f".option reltol={RELTOL}",
-        ".save v(va) v(vb)",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    netlists = [core_path, ROOT / "spice" / "mirror_array.sp", ROOT / "spice" / "startup.sp"]
+    return op_deck(f"* core sensitivity at {CORNER}, {VDD} V", model_header(CORNER), netlists)
 
 
 def crossings(spice):
     """Fractional crossing code at every temperature of the run, and the code found at each."""
     found, codes = {}, {}
     for temp in TEMPS:
-        values = {}
-
-        def difference(code):
-            if code not in values:
-                values[code] = spice.difference(code, temp)
-            return values[code]
-
-        code = search_code(difference)
-        codes[temp] = code
-        found[temp] = fractional_crossing(code, difference(code), difference(code + 1))
+        codes[temp], found[temp] = crossing(spice, temp)
     return found, codes
 
 

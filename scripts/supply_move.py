@@ -9,10 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.transfer import TransferError, fractional_crossing, output_lsb  # noqa: E402
+from measure.transfer import TransferError, output_lsb  # noqa: E402
 from scripts.correction import Fit, TRANSFER  # noqa: E402
-from scripts.kit import block_instances, model_header  # noqa: E402
-from scripts.mismatch import RELTOL, SearchError, Spice, search_code  # noqa: E402
+from scripts.kit import model_header  # noqa: E402
+from scripts.mismatch import SearchError, Spice, crossing, op_deck  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 SUPPLIES = (1.62, 1.98)
@@ -43,18 +43,7 @@ def netlists(schematic, core=None, array=None):
 
 
 def deck(corner, files):
-    lines = [f"* supply move at {corner}"] + model_header(corner)
-    lines += [f".include {path}" for path in files.values()]
-    lines += ["VDD vdd 0 1.8"] + block_instances()
-    lines += [f"VBIT{k} a{k} 0 0\nVBITB{k} a{k}b 0 1.8" for k in range(BITS)]
-    lines += [
-        ".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5 v(xcore.n5)=0.02 v(xcore.n1)=0.55 v(xcore.n2)=0.13 v(xcore.d2)=0.56",
-        # Converge tightly, because a crossing is read to a hundredth of a code
-        f".option reltol={RELTOL}",
-        ".save v(va) v(vb)",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return op_deck(f"* supply move at {corner}", model_header(corner), files.values(), vdd=1.8)
 
 
 def crossings(corner, files, folder):
@@ -66,12 +55,7 @@ def crossings(corner, files, folder):
             for vdd in SUPPLIES:
                 spice.vdd = vdd
                 spice.command([f"alter VDD dc={vdd}"])
-
-                def difference(code):
-                    return spice.difference(code, temp)
-
-                code = search_code(difference)
-                found[(temp, vdd)] = fractional_crossing(code, difference(code), difference(code + 1))
+                found[(temp, vdd)] = crossing(spice, temp)[1]
     finally:
         spice.close()
     return found

@@ -544,12 +544,11 @@ def supply_risers(b, routes, net, outline, sense, count=2):
 def stack_row(b, routes, x0, y0):
     dummy = Unit("dummy", 1, "VSS", "VSS", "VSS")
     units = [dummy,
-             Unit("MFS", 1, "S1", "PG", "VSS"), Unit("MBS", 1, "S1", "BD", "VSS"),
+             Unit("MCS", 1, "S1", "VCASC", "VSS"), Unit("MFS", 1, "S1", "PG", "VSS"),
              Unit("MA2", 1, "A1", "A1", "VSS"), Unit("MA2", 1, "A1", "A1", "VSS"),
              Unit("MN5", 1, "S1", "S1", "VSS"),
              Unit("MA2", 1, "A1", "A1", "VSS"), Unit("MA2", 1, "A1", "A1", "VSS"),
-             Unit("MCS", 1, "S1", "VCASC", "VSS"), Unit("MFS", 1, "S1", "PG", "VSS"),
-             Unit("MCAS", 1, "S1", "VCASA", "VSS"),
+             Unit("MFS", 1, "S1", "PG", "VSS"), Unit("MCAS", 1, "S1", "VCASA", "VSS"),
              dummy]
     return device_row(b, routes, "n", x0, y0, 16, units, "VSS")
 
@@ -609,14 +608,15 @@ def route_row(b, routes, islands, body, below, y_via, above):
         routes.add(net, d["gate_x"], y, +1)
 
 
-# ---- isolated p-wells for MA1, MN1 and the follower MF --------------------------------------
+# ---- isolated p-wells for MA1, MN1, the follower MF and MN2's cascode MNC -------------------
 
 def iso_row(b, routes, x0, y0):
-    """One deep n-well split by nwell bars into p-wells A1 | S1 | A1 | PG."""
+    """One deep n-well split by nwell bars into p-wells A1 | S1 | A1 | PG | D2."""
     wells = [("A1", [Unit("MA1", 1, "VA", "VA", "A1"), Unit("MA1", 1, "VA", "VA", "A1")]),
              ("S1", [Unit("MN1", 1, "STACK", "STACK", "S1")]),
              ("A1", [Unit("MA1", 1, "VA", "VA", "A1"), Unit("MA1", 1, "VA", "VA", "A1")]),
-             ("PG", [Unit("MF", 1, "X", "FD", "PG")])]
+             ("PG", [Unit("MF", 1, "X", "FD", "PG")]),
+             ("D2", [Unit("MNC", 1, "STACK", "X", "D2"), Unit("MNC", 1, "STACK", "X", "D2")])]
     widths = {"MF": 8}
     margin, bar = 0.4, 0.84
     dx0, dy0 = x0 + 0.4, y0 + 0.4
@@ -664,11 +664,9 @@ def iso_row(b, routes, x0, y0):
 # ---- the small pfets ------------------------------------------------------------------------
 
 def pfet_group(b, routes, x0, y0):
-    units = [Unit("MBD", 2, "BD", "BD", "VDD"), Unit("MBD", 2, "BD", "BD", "VDD"),
-             Unit("MBN", 2, "BD", "VBN", "VDD"), Unit("MBN", 2, "BD", "VBN", "VDD"),
-             Unit("MFL", 1, "PG", "FD", "VDD"),
+    units = [Unit("MFL", 1, "PG", "FD", "VDD"),
              Unit("MCD", 1, "VCASC", "VCASC", "VDD"), Unit("MCAD", 1, "VCASA", "VCASA", "VDD")]
-    widths = {"MBD": 16, "MBN": 16, "MFL": 4, "MCD": 1.9, "MCAD": 1.5}
+    widths = {"MFL": 4, "MCD": 1.9, "MCAD": 1.5}
     x = x0 + TAP + 0.18
     y = y0 + TAP + 0.18
     islands = []
@@ -765,8 +763,6 @@ def diode_rows():
         for run in line.split():
             units += [fixed[ch] for ch in run] if run[0] in fixed else chain(run)
         rows.append((0.5, units))
-    rows.append((4, [Unit("MNC", 1, "VBN", "X", "D2", 1.2),
-                     Unit("MNB", 20, "VBN", "VBN", "VSS", 1.5, 0.5)]))
     return rows
 
 
@@ -894,7 +890,7 @@ def draw_core():
     bottom = max(s["outer"][3] for s in (stack, iso, pfets, diodes))
 
     # leave room for the channel
-    order = ["VSS", "S1", "D2", "VBN", "BD", "VCASC", "DUMP", "FD", "VCASA", "A1",
+    order = ["VSS", "S1", "D2", "VCASC", "DUMP", "FD", "VCASA", "A1",
              "VA", "VB", "AS", "X", "PG", "PGS", "STACK", "VDD"]
     ports = ["VDD", "VSS", "VA", "VB", "DUMP", "PG", "PGS", "VCASC", "STACK", "X"]
     y_channel = bottom + 0.8

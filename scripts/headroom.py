@@ -38,8 +38,6 @@ SKIPPED = {
     "core.XMN5": DIODE,
     "core.XMN1": DIODE,
     **{f"core.XMN2{level}{k}": LOWER for level in "BC" for k in "123"},
-    "core.XMBD": DIODE,
-    "core.XMNB": DIODE,
     "core.XMCD": DIODE,
     "core.XMCAD": DIODE,
     "core.XMA2": DIODE,

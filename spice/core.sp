@@ -21,8 +21,9 @@ XMN2B3 N2A STACK N2B VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd
 XMN2C1 N2B STACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN2C2 N2B STACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN2C3 N2B STACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cascode holds MN2's drain against the supply; weak inversion so it costs little headroom at X
-XMNC X VBN D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode holds MN2's drain near S1 whatever the supply: a twin of MN1 in its own p-well with
+* its gate on the stack; a bias from VDD moved MN2's drain by 34 mV over the supply range
+XMNC X STACK D2 D2 sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 
 * loop mirror
 * 24 array units each, so the array step is I_T / 24; MP3's gate has its own port (PGS),
@@ -47,15 +48,6 @@ XMFK3 FD VSS FK2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=
 XMFS PG S1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 * X is the dominant pole: tied to VDD, so X and PG ride on supply ripple together
 XCX X VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-
-* cascode bias for MN2
-* I_T from an MN5 copy, mirrored by wide pfets that need little headroom, into a 0.5/20
-* diode whose VGS sits above the stack, leaving MN2 about 0.15 V above its VDsat; at 32/2
-* XMBN keeps 0.10 V above its VDsat at ss, -20 C and 1.595 V, where 16/4 kept 0.07 V
-XMBS BD S1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMBD BD BD VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMBN VBN BD VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * cascode bias for the copies
 * a 1.9/1 diode on I_T sits about 0.34 V of VSG above the short steering cascodes,

@@ -250,6 +250,8 @@ In the core, MP3, MP4 and MPA fill one common-centroid pfet matrix of 16 rows of
 
 With MN2 and MB of three in series of three 0.5/10 fingers, the 0.5/10 matrix holds 21 rows of nine fingers. MN2's nine fingers sit at the centre in a Latin square, so that each series level has one finger in each of the three middle rows and columns. MB's 48 groups are placed as three-finger chains whose strips join, point-symmetric about MN2, and MD fills the two outer rows at the top and the bottom, with a dummy in each corner. The inner nets N2A, N2B, NBA and NBB run from their fingers to met2 columns inside the matrix and join on one met3 line along a tap strip, so none of them reaches the channel. Every level of MN2 and MB and MD's fingers have their centroid on the common one, and the core grew to 176.53 by 113.17 um (`make layout`, commit c7a9a7f). The `matrix` routine used to leave two joined strips without a riser, which holds only while their net goes nowhere else, so a joined node whose net continues now gets one stub.
 
+With MN2's cascode gated from the stack (commit 6f4f41d), MNC is drawn as two 16/1 fingers in a fifth isolated p-well at the right end of the well row, whose body is tied to D2, and XMBS, XMBD, XMBN and XMNB left the drawing with the nets VBN and BD. The 16/1 row was reordered so that MFS stays on its centroid without XMBS, and the core shrank to 169.03 by 106.25 um (`make layout`).
+
 ## Every drawn finger was a device
 
 Failure: with the array extracted by Magic as signoff extracts it, each finger is a transistor, 469 in the array alone, and convert took 125 s at tt, the time of `signoff sim signoff/canary_therm.toml convert --corner tt` with the extraction, against 29 CPU-s on the schematic. With the core as well, CI would have gone far past its budget.
@@ -371,11 +373,11 @@ VBN rose 34 mV over the range, because XMBN's drain sits at its knee at 1.62 V a
 `make headroom` now prints the room for MP3's drain at ss, -20 C and 1.595 V: 0.396 V from VDD to the stack, against 0.296 V for MP3 and 0.156 V for a cascode like the VA copy's, 0.452 V in all.
 
 Attempts of this revision (scratch copies of the core, `scripts/supply_move.py --core`):
-- MN2's cascode with its gate on the stack, in its own p-well as MN1's twin (32/1), and the VBN branch removed: -0.50, -0.63 and -0.39 raw code with the single MN2, and 0.72, 0.93 and 0.55 output LSB on the core with MN2 of nine fingers (the correction of this revision). The return map keeps one equilibrium at codes 0 and 255 at tt and 27 C, at ss and -20 C on both supplies and at ff and 100 C, and the branch's 3.7 uA is saved. It is not taken yet, because the cascode needs another isolated p-well in the drawing and its headroom and start-up at the corners have not been run.
+- MN2's cascode with its gate on the stack, in its own p-well as MN1's twin (32/1), and the VBN branch removed: -0.50, -0.63 and -0.39 raw code with the single MN2, and 0.72, 0.93 and 0.55 output LSB on the schematic core with MN2 of nine fingers (the correction of this revision). MN2's drain then sits about one weak-inversion VGS below the stack, near S1, which the supply does not move. The return map keeps one equilibrium at codes 0 and 255 at tt and 27 C, at ss and -20 C on both supplies and at ff and 100 C, `make headroom` leaves MN2's upper fingers 0.116 V above VDsat at ss, -20 C and 1.595 V, and core_zero, core_ramp, startup and convert pass at the three corners (`signoff sim ... --schematic`). This one is built (commit 6f4f41d), and it also saves the branch's two copies of I_T.
 - VBN's sink cascoded from the stack (XMBC): -0.56, -0.72 and -0.45 raw code, but XMBC sits 0.053 V below its VDsat at ss, -20 C and 1.595 V, because XMBD's 1.13 V of VSG leaves it no room. Rejected.
 - The VA copy's cascode at L = 0.5 (5.88 and 19.6 um wide): 0.00, -0.13 and +0.09 raw code, but only because MPA's VSD falls to 0.19 V, into its knee, so that its current rises 0.9 % with the supply and cancels the array's. That breaks MPA's 0.1 V margin. Rejected. The array's steering cascodes at L = 0.5 put the units into triode (-2.6 raw code at tt), and a split-length MP3 with a 20/1 or 40/1 drain half moved the crossing below code 0.
 
-MN2 of nine fingers, taken for its mismatch, also lowers the move, to -0.57, -0.72 and -0.46 raw code (schematic core, extracted array), because its drain pulls less on a three-finger stack. No route meets 0.5 output LSB, so supply_budget stays pending with the figure of the drawn blocks.
+MN2 of nine fingers, taken for its mismatch, also lowers the move, to -0.57, -0.72 and -0.46 raw code (schematic core, extracted array), because its drain pulls less on a three-finger stack. With both changes drawn, `make supply_move` gives -0.47, -0.58 and -0.39 raw code at -20 C, 0.72, 0.89 and 0.59 output LSB (extracted, commit 6f4f41d), a third less than on commit 1449d81. What remains comes from MP3's drain and from the copies' short cascodes. No route meets 0.5 output LSB, so supply_budget stays pending with that figure.
 
 ## Mismatch of the core, device by device
 
@@ -402,7 +404,7 @@ The root-sum-square is 0.49 C at -20 C and 0.97 C at 100 C. MN2 dominates at bot
 | four in series of 2/10 | two by two 16/1 | -5.1, +5.6 % | 2.9, 3.5 C |
 | two in series of 1/10 | two by two 16/1 | -2.8, +2.9 % | 2.1, 1.8 C |
 
-Width moves the model bin and the slope. MN2 and MB of three in series of three 0.5/10 fingers are built (MB sixteen such groups), with the density kept at 14 units. On transistors (`make transfer`, schematic) the slope is +1.01 % at ss and -0.79 % at ff, within the 1.5 % gate, the error after the trim and the correction 0.22, 1.07 and 0.69 C at tt, ss and ff against 0.10, 0.64 and 0.35 C before, sf and fs +6.64 and -7.11 % (4.13 and 4.06 C) against +8.6 and -8.6 %, and raw codes stay 33 or more from either end at the five corners. On the drawn blocks (`make transfer`, extracted) the slope is +1.05 % at ss and -0.60 % at ff, the error after the trim and the correction 0.21, 0.72 and 0.61 C, and sf and fs +7.94 and -6.94 % (5.04 and 4.12 C). `make headroom` keeps every device 0.101 V or more above VDsat at ss, -20 C and 1.595 V, and the return map one equilibrium at codes 0 and 255 at the three corners (loop gain at most 0.59). `make sensitivity` then gives 0.31 C at -20 C and 0.63 C at 100 C at 1 sigma, with MN5 (0.34 C), MN1 (0.32 C), MN2 (0.31 C, VGS sigma 0.80 mV) and MP4 (0.27 C) leading at 100 C.
+Width moves the model bin and the slope. MN2 and MB of three in series of three 0.5/10 fingers are built (MB sixteen such groups), with the density kept at 14 units. On transistors (`make transfer`, schematic) the slope is +1.01 % at ss and -0.79 % at ff, within the 1.5 % gate, the error after the trim and the correction 0.22, 1.07 and 0.69 C at tt, ss and ff against 0.10, 0.64 and 0.35 C before, sf and fs +6.64 and -7.11 % (4.13 and 4.06 C) against +8.6 and -8.6 %, and raw codes stay 33 or more from either end at the five corners. On the drawn blocks (`make transfer`, extracted) the slope is +1.05 % at ss and -0.60 % at ff, the error after the trim and the correction 0.21, 0.72 and 0.61 C, and sf and fs +7.94 and -6.94 % (5.04 and 4.12 C). `make headroom` keeps every device 0.101 V or more above VDsat at ss, -20 C and 1.595 V, and the return map one equilibrium at codes 0 and 255 at the three corners (loop gain at most 0.59). `make sensitivity` then gives 0.31 C at -20 C and 0.63 C at 100 C at 1 sigma, with MN5 (0.34 C), MN1 (0.32 C), MN2 (0.31 C, VGS sigma 0.80 mV) and MP4 (0.27 C) leading at 100 C. On the core with MN2's cascode gated from the stack (commit 6f4f41d) it gives 0.32 and 0.62 C, and `make mismatch` over seeds 1 to 30 gives 3 sigma of 1.47 C at -20 C and 2.18 C at 100 C, against 2.62 C on commit 74c62f3 and 2.96 C (at -20 C) on commit 1449d81. With 30 samples a sigma is known to about 13 %, so the goal of 2.0 C is missed, not by much, and the stack, the next lever, is the part whose series fingers ngspice cannot solve (below).
 
 ## Series fingers stopped ngspice on states that are not solutions
 

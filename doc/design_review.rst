@@ -154,9 +154,10 @@ Findings of the reviews
    * - 21
      - I_T follows the supply through MP3's drain
      - major
-     - the paths were measured one at a time with ideal stand-ins; MN2 as three by three fingers
-       lowers the move by about a fifth, and no route met 0.5 output LSB in three attempts
-       (design notes, "The crossing against the supply in output LSB"; pending: supply_budget)
+     - the paths were measured one at a time with ideal stand-ins; MN2's cascode gated from the
+       stack and MN2 of nine fingers lower the move by a third, to 0.59 to 0.89 output LSB, and
+       no route met 0.5 output LSB in three attempts (design notes, "The crossing against the
+       supply in output LSB"; pending: supply_budget)
      - ``make supply_move``; ``make headroom`` prints the room from VDD to the stack against
        what MP3 and a cascode need
    * - 22

@@ -4,7 +4,7 @@ canary-therm is a direct temperature-to-digital converter IP for a SKY130 microc
 
 A five-transistor inverse-Widlar core sets a current I_T from thresholds and geometry. A fixed copy of I_T feeds a stack of two weak-inversion nfet_01v8 diodes, whose top is VA. A binary-weighted PMOS mirror array copies I_T with a gain M into a strong-inversion nfet_01v8 diode built of the core's own MN2 finger, whose top is VB. Every unit of the array stays on and steers its current to VB or to a dump, so the core never sees the code. VB rises with M, and the M at which VB crosses VA falls as temperature rises, because it is set by a thermal voltage against MN2's threshold-referenced overdrive. A successive-approximation search of the array finds that M. A comparator with a 6-bit offset trim, searched at power-up with its inputs shorted, makes each decision, and every conversion is a straight and a swapped search whose rounded mean is the raw code. The logic maps the raw code's distance from the part's own 27 C reading to the output code through a fixed correction taken from the typical corner.
 
-This revision is on transistors at tt, ss_cold and ff_hot. MN2 and MB are built of three in series of three 0.5/10 fingers, so that each finger draws its own mismatch at the finger's W/L, and every temperature error is read through the fixed correction without clipping at codes 0 and 127. The core and the mirror array are drawn, and the converter's rows simulate their extracted layout with the other blocks on the schematic. A real-number model, fitted at each corner from block simulations, carries the logic's bench and the records too long for CI, and the logic goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
+This revision is on transistors at tt, ss_cold and ff_hot. MN2 and MB are built of three in series of three 0.5/10 fingers, so that each finger draws its own mismatch at the finger's W/L, MN2's cascode takes its gate from the stack so that MN2's drain no longer follows the supply, and every temperature error is read through the fixed correction without clipping at codes 0 and 127. The core and the mirror array are drawn, and the converter's rows simulate their extracted layout with the other blocks on the schematic. A real-number model, fitted at each corner from block simulations, carries the logic's bench and the records too long for CI, and the logic goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -74,19 +74,19 @@ Change offset only while en is low, because the logic reads it into the code reg
 
 | block | size | area | extracted transistors, merged | wiring capacitance |
 |---|---|---|---|---|
-| core | 176.53 x 113.17 um | 19,978 um2 | 33, and 2 MIM capacitors | 2,852 fF |
+| core | 169.03 x 106.25 um | 17,959 um2 | 29, and 2 MIM capacitors | 2,770 fF |
 | mirror_array | 308.79 x 153.13 um | 47,286 um2 | 59, and 1 MIM capacitor | 11,683 fF |
 
-The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run of commit 34b7f63 described under Results.
+The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run of commit 3f71da0 described under Results.
 
-The array's 282 units (27 fixed and bits of 1 to 128) fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below, and every bit's centroid lies on the array's centre but bit 0's single unit (10.5 um, 3.6 um off) and the fixed bank's (0.39 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1 and MF in its own isolated p-well), MN2's nine fingers sit at the centre of the 0.5/10 matrix with MB's 48 three-finger chains around them and MD's fingers at the top and bottom, every series level on the common centroid, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
+The array's 282 units (27 fixed and bits of 1 to 128) fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below, and every bit's centroid lies on the array's centre but bit 0's single unit (10.5 um, 3.6 um off) and the fixed bank's (0.39 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1, MF and MN2's cascode MNC in its own isolated p-well), MN2's nine fingers sit at the centre of the 0.5/10 matrix with MB's 48 three-finger chains around them and MD's fingers at the top and bottom, every series level on the common centroid, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
 
-`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit 34b7f63 described under Results, it gave SIGNOFF PASS:
+`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit 3f71da0 described under Results, it gave SIGNOFF PASS:
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | array_bit_error: largest error of a bit's current against its binary weight, array alone | 0.089 % | 0.158 % | 0.047 % | at most 1 % |
-| core_supply_sensitivity: change of VA for 0.1 V of supply ramped over 100 us, core alone | 0.548 mV/V | 1.01 mV/V | 1.485 mV/V | at most 5 mV/V |
+| core_supply_sensitivity: change of VA for 0.1 V of supply ramped over 100 us, core alone | 0.396 mV/V | 0.79 mV/V | 1.12 mV/V | at most 5 mV/V |
 
 Its two planted faults, in the table of the next section, are caught.
 
@@ -109,7 +109,7 @@ The sign-off plants four faults in copies of the project, and each is caught:
 
 ## Results
 
-The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 34b7f63 with an empty HOME (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). Both configurations gave SIGNOFF PASS, and `.ci/run` exited 0. The items of `signoff/pending` are the project's own rows, which the sign-off does not judge.
+The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 3f71da0 with an empty HOME and the shared lock beside it (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). Both configurations gave SIGNOFF PASS, and `.ci/run` exited 0. The items of `signoff/pending` are the project's own rows, which the sign-off does not judge.
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -118,12 +118,12 @@ The corner figures come from the whole `signoff run` in `.ci/run` on a clean clo
 | temp_error, unclipped (clipped) | 0.94 C (0.94 C) | 0.94 C (0.94 C) | 0.62 C (0.94 C) | at most 3.0 C (stretch 2.0 C) |
 | supply_code_change, -20 and 100 C (raw codes) | 0, 0 | 1, 0 | 0, 0 | at most 1 LSB |
 | ripple_code_shift, raw codes (largest single phase) | 0.125 (2) | 0 (1) | 0.25 (2) | at most 1 LSB |
-| supply_current | 32.8 uA | (tt only) | (tt only) | at most 60 uA |
+| supply_current | 30.2 uA | (tt only) | (tt only) | at most 60 uA |
 | first_code_time | 38.6 us | 38.5 us | 38.7 us | at most 150 us |
-| core_ramp_start | 7.8e-5 % | 2.6e-5 % | 2.2e-5 % | at most 1 % |
-| core_zero_start | 7.8e-5 % | 2.6e-5 % | 2.2e-5 % | at most 1 % |
+| core_ramp_start | 8.7e-5 % | 2.1e-14 % | 9.9e-3 % | at most 1 % |
+| core_zero_start | 8.7e-5 % | 2.1e-14 % | 9.8e-3 % | at most 1 % |
 | return_map, codes 0, 128, 255 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | exactly 1 |
-| core_loop_gain | 0.333 | 0.260 | 0.590 | at most 0.9 |
+| core_loop_gain | 0.328 | 0.254 | 0.585 | at most 0.9 |
 | comparator_offset, 30 samples at tt (schematic) | largest 0.625 mV | | | at most 1.0 mV |
 | comparator_noise (stretch, an estimate from .noise, schematic) | 0.126 mV rms | 0.119 mV rms | 0.149 mV rms | at most 0.3 mV rms |
 | comparator_staircase (the project's own row, schematic) | 0 | 0 | 0 | no wrong decision |
@@ -135,21 +135,21 @@ The corner figures come from the whole `signoff run` in `.ci/run` on a clean clo
 
 The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. Its figure reads the correction on past codes 0 and 127, because the clipped code hides a part that reads low at -20 C or high at 100 C, and the clipped figure is printed beside it (temp_error_clipped_c). The raw codes run from 198 to 60 at tt, 201 to 60 at ss_cold and 196 to 58 at ff_hot, at least 54 codes from either end, and the searched trim code is 32 at every temperature and corner. The largest unclipped error is 0.94 C at tt (40 C), 0.94 C at ss_cold (-20 and 40 C) and 0.62 C at ff_hot (0 C), against 0.94, 1.25 and 0.94 C on the clipped code of the previous core (commit 4599ef1). The supply and ripple rows still compare raw codes, because the output code clips at both temperature ends. Near -20 C one raw code is one or two output codes, so their figures are not yet in the specification's LSB; `make supply_move` below gives the continuous move in output LSB.
 
-Under ripple at tt and at ff_hot, one of the eight phases moved the raw code by two (codes 158 to 161 against 160 quiet at tt, 56 to 60 against 58 at ff_hot), so the ripple is partly rectified (design review, finding 30). The model's raw codes differ from the transistors' by at most one code at every temperature and corner, which moves the output code by one at most. The run took 3920 CPU-seconds (65 CPU-minutes: 3848 s user and 72 s system, the CPU time of `make test` that `.ci/run` prints) and 12.0 minutes of wall time on 8 cores with nothing else running, against the 90 CPU-minute budget. The clean-clone run of commit c607062, before MN2 and MB were resized, took 3537 CPU-seconds and 10.7 minutes. The flow takes about 4 CPU-minutes, and the merged extraction keeps the transistor runs near the schematic's cost (design notes, "Every drawn finger was a device").
+Under ripple at tt and at ff_hot, one of the eight phases moved the raw code by two (codes 159 to 162 against 160 quiet at tt, 56 to 60 against 58 at ff_hot), so the ripple is partly rectified (design review, finding 30). The model's raw codes differ from the transistors' by at most one code at every temperature and corner, which moves the output code by one at most. The run took 3861 CPU-seconds (64 CPU-minutes: 3792 s user and 69 s system, the CPU time of `make test` that `.ci/run` prints) and 11.6 minutes of wall time on 8 cores with nothing else running, against the 90 CPU-minute budget. The clean-clone run of commit 34b7f63, before MN2's cascode changed, took 3920 CPU-seconds and 12.0 minutes, and that of commit c607062, before MN2 and MB were resized, 3537 CPU-seconds and 10.7 minutes. The flow takes about 4 CPU-minutes, and the merged extraction keeps the transistor runs near the schematic's cost (design notes, "Every drawn finger was a device").
 
 ### Runs outside CI
 
-Each of these was run on the blocks of commit 34b7f63 (MN2 and MB of nine fingers, the core and the array drawn), and its figures are as printed. Extracted means the merged extraction of the core and the array with the start-up and the other blocks on the schematic.
+Each of these was run on the blocks of commit 6f4f41d (MN2 and MB of nine fingers, MN2's cascode gated from the stack, the core and the array drawn), which commit 3f71da0 holds unchanged, unless the row names another commit, and its figures are as printed. Extracted means the merged extraction of the core and the array with the start-up and the other blocks on the schematic.
 
 | run | result |
 |---|---|
-| `make supply_move` (op-points at 1.62 and 1.98 V, -20, 27 and 100 C, extracted) | the crossing moves -0.57 (tt), -0.69 (ss) and -0.49 (ff) raw code at -20 C, 0.87, 1.05 and 0.74 output LSB through the correction's local slope, and at most 0.011 raw code at 100 C; the plan's budget is 0.5 output LSB (pending: supply_budget); on the blocks of commit 1449d81 the same run gave -0.72, -0.85 and -0.63 raw code |
-| `make mismatch` (30 fixed-seed samples at tt and 1.8 V, each array unit its own draw, ideal comparator, schematic) | 3 sigma of the error after the trim and the correction, read without clipping, 1.27 C at -20 C and 2.62 C at 100 C, the largest (goal 2.0 C, pending: core_mismatch); the worst sample reads 1.88 C unclipped and 1.56 C clipped (seed 1, 100 C); the array's own part at most 0.45 C, unit sigma 1.24 to 1.46 % at 27 C; the same 30 seeds on the core of commit 1449d81 give 2.96 C (at -20 C) and 2.83 C (at 100 C), and 2.81 C worst unclipped |
-| `make sensitivity` (one core device at a time at its own VGS sigma, tt, 1.8 V, schematic) | 0.31 C at -20 C and 0.63 C at 100 C at 1 sigma, led at 100 C by MN5 (0.34 C), MN1 (0.32 C), MN2 (0.31 C) and MP4 (0.27 C); 0.49 and 0.97 C on the core of commit 1449d81, where MN2 alone gave 0.82 C |
-| `make transfer` (idealised study, then the transistor sweep at 33 codes, 14 temperatures and five corners, extracted) | slope +1.05 % (ss) and -0.60 % (ff) against tt, within the plan's 1.5 %; 0.21, 0.72 and 0.61 C after the trim and correction at tt, ss and ff (pending: transfer_curvature_ss); +7.94 and -6.94 % at sf and fs, 5.04 and 4.12 C (pending: transfer_sf_fs); raw codes 198.4 to 59.9 at tt and at least 44 from either end at every corner; 0.96 to 1.08 mV per raw code |
+| `make supply_move` (op-points at 1.62 and 1.98 V, -20, 27 and 100 C, extracted) | the crossing moves -0.47 (tt), -0.58 (ss) and -0.39 (ff) raw code at -20 C, 0.72, 0.89 and 0.59 output LSB through the correction's local slope, and at most 0.006 raw code at 100 C; the plan's budget is 0.5 output LSB (pending: supply_budget); on the blocks of commit 1449d81 the same run gave -0.72, -0.85 and -0.63 raw code |
+| `make mismatch` (30 fixed-seed samples at tt and 1.8 V, each array unit and each finger of MN2 its own draw, ideal comparator, schematic) | 3 sigma of the error after the trim and the correction, read without clipping, 1.47 C at -20 C and 2.18 C at 100 C, the largest (goal 2.0 C, pending: core_mismatch); the worst sample reads 1.88 C unclipped and clipped; the array's own part at most 0.43 C, unit sigma 1.25 to 1.49 % at 27 C; the same 30 seeds give 2.62 C on commit 74c62f3 and 2.96 C (at -20 C) on commit 1449d81, whose worst sample reads 2.81 C unclipped and 2.19 C clipped |
+| `make sensitivity` (one core device at a time at its own VGS sigma, tt, 1.8 V, schematic) | 0.32 C at -20 C and 0.62 C at 100 C at 1 sigma, led at 100 C by MN5 (0.32 C), MN1 (0.32 C), MN2 (0.31 C) and MP4 (0.27 C); 0.49 and 0.97 C on the core of commit 1449d81, where MN2 alone gave 0.82 C |
+| `make transfer` (idealised study, then the transistor sweep at 33 codes, 14 temperatures and five corners, extracted) | slope +1.04 % (ss) and -0.59 % (ff) against tt, within the plan's 1.5 %; 0.20, 0.71 and 0.59 C after the trim and correction at tt, ss and ff (pending: transfer_curvature_ss); +7.88 and -6.93 % at sf and fs, 5.01 and 4.12 C (pending: transfer_sf_fs); raw codes 198.5 to 59.9 at tt and at least 44 from either end at every corner; 0.96 to 1.08 mV per raw code |
 | `make headroom` (ss, -20 C, 1.595 V, codes 0, 128, 255, schematic) | every checked device at least 0.101 V above VDsat (bit 0's VB-side steering cascode at code 255), MN2's upper fingers 0.116 V; from VDD to the stack 0.396 V against the 0.452 V that MP3 and a cascode under it need |
-| `make crossings` (core_zero, comp_staircase, trim_step, convert, extracted) | at ss, -20 C, 1.62 V and at ff, 100 C, 1.62 V, each also with R and C at the other corner: core_zero at most 2.0e-4 %, no wrong staircase decision, trim zero within 0.016 mV of 0 with 0.52 to 0.55 mV steps, convert valid with codes 0 (raw 201) and 127 (raw 58) |
-| `make trim_step_off` (eight temperatures from 27.0 to 27.8 C, trim one step up and down, extracted) | the mean code moves by 0.562 raw code at tt, 0.375 at ss (1.62 V) and 0.438 at ff (1.98 V), and by one raw code at most at any one temperature; at the correction's 1.03 C a raw code at 27 C that is 0.62, 0.41 and 0.48 output LSB (arithmetic on the printed figures; the script prints output LSB from now on), over the plan's 0.5 LSB at tt (pending: trim_residual) |
+| `make crossings` (core_zero, comp_staircase, trim_step, convert, extracted) | at ss, -20 C, 1.62 V and at ff, 100 C, 1.62 V, each also with R and C at the other corner: core_zero at most 0.010 %, no wrong staircase decision, trim zero within 0.016 mV of 0 with 0.52 to 0.55 mV steps, convert valid with codes 0 (raw 201) and 127 (raw 58) |
+TRIMSTEP_ROW
 | `signoff sim signoff/canary_therm.toml power_on --corner tt` (schematic, commit 3ce997d) | with en high from power-up, no code by 44 us; after en falls and rises, the first code 39.5 us later |
 
 The model records were run on commit 34b7f63, on the model fitted at each corner from the extracted core and array and the schematic comparator (`scripts/model_records.py`), and read without clipping, with the clipped figure beside.

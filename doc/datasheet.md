@@ -7,7 +7,7 @@ Every figure below names the run that made it and says where it comes from:
 - **schematic**: every block on the schematic;
 - **model**: the real-number SystemVerilog model, fitted at each corner from block simulations of the extracted core and array and the schematic comparator.
 
-"CI run" is the whole `signoff run` of `.ci/run` on a clean clone of commit 34b7f63, and "records" are `make model_transfer` and `make model_mismatch` on the same blocks. Errors are read through the fixed correction without clipping at codes 0 and 127, with the figure of the clipped code beside them where it differs.
+"CI run" is the whole `signoff run` of `.ci/run` on a clean clone of commit 3f71da0, and "records" are `make model_transfer` and `make model_mismatch` on the same blocks. Errors are read through the fixed correction without clipping at codes 0 and 127, with the figure of the clipped code beside them where it differs.
 
 ## Pins
 
@@ -57,20 +57,20 @@ The plot shows the reading error, code times 0.9375 C minus 20 C against the tru
 | largest error at every degree from -20 to 100 C | 1.12 C | 1.50 C | 1.75 C | records, model |
 | largest error over 200 mismatch samples of the array's units and the comparator's offset | 1.88 C | 2.81 C (1.25 C clipped) | 1.88 C | records, model |
 | samples within 2.0 C | 100 % | 99.5 % | 100 % | records, model |
-| 3 sigma of the error over 30 transistor samples of the core and the array (tt, 1.8 V), at -20 and 100 C | 1.27 C, 2.62 C | | | `make mismatch`, schematic |
+| 3 sigma of the error over 30 transistor samples of the core and the array (tt, 1.8 V), at -20 and 100 C | 1.47 C, 2.18 C | | | `make mismatch`, schematic |
 
-The mismatch record draws each bit's error from a unit sigma of 1.45 % (`make mismatch`, schematic) and the comparator's offset before the trim from a sigma of 7.66 trim steps (the spread of the searched trim code over the 30 samples of comparator_offset, CI run). It leaves out the core's own mismatch, which moves the ratio at the crossing and which the one-point trim leaves as a slope error. Over 30 transistor samples at tt, with every array unit and every finger of MN2 its own draw, the worst sample reads 1.88 C (1.56 C on the clipped code) and 3 sigma reaches 2.62 C at 100 C, against 2.0 C for the population that the design aims at (`make mismatch`, schematic, commit 34b7f63).
+The mismatch record draws each bit's error from a unit sigma of 1.45 % (`make mismatch`, schematic) and the comparator's offset before the trim from a sigma of 7.66 trim steps (the spread of the searched trim code over the 30 samples of comparator_offset, CI run). It leaves out the core's own mismatch, which moves the ratio at the crossing and which the one-point trim leaves as a slope error. Over 30 transistor samples at tt, with every array unit and every finger of MN2 its own draw, the worst sample reads 1.88 C, clipped or not, and 3 sigma reaches 2.18 C at 100 C, against 2.0 C for the population that the design aims at (`make mismatch`, schematic, commit 6f4f41d).
 
 ## Supply, ripple and current
 
 | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
 | raw code change from 1.62 to 1.98 V, at -20 and 100 C | 0, 0 | 1, 0 | 0, 0 | at most 1 LSB | supply_code_change, CI run, extracted |
-| continuous crossing move from 1.62 to 1.98 V at -20 C, in output LSB through the correction | 0.87 LSB | 1.05 LSB | 0.74 LSB | | `make supply_move`, extracted |
+| continuous crossing move from 1.62 to 1.98 V at -20 C, in output LSB through the correction | 0.72 LSB | 0.89 LSB | 0.59 LSB | | `make supply_move`, extracted |
 | mean raw code shift under 50 mV, 10 MHz ripple with 5 ns edges | 0.125 | 0 | 0.25 | at most 1 LSB | ripple_code_shift, CI run, extracted |
-| supply current over a conversion | 32.8 uA | | | at most 60 uA | supply_current, CI run, extracted |
+| supply current over a conversion | 30.2 uA | | | at most 60 uA | supply_current, CI run, extracted |
 
-The supply and ripple rows compare raw codes. Near -20 C one raw code is one or two output codes, so the continuous move is given in output LSB beside them, and it is larger than one output LSB at ss. The continuous move at 100 C is at most 0.011 raw code. The analog blocks have no power-down input, so they draw their current whenever VDD is up.
+The supply and ripple rows compare raw codes. Near -20 C one raw code is one or two output codes, so the continuous move is given in output LSB beside them, and it is 0.59 to 0.89 output LSB. The continuous move at 100 C is at most 0.006 raw code. The analog blocks have no power-down input, so they draw their current whenever VDD is up.
 
 ## Comparator
 
@@ -84,7 +84,7 @@ The supply and ripple rows compare raw codes. Near -20 C one raw code is one or 
 
 | block | size | area | source |
 |---|---|---|---|
-| core | 176.53 x 113.17 um | 19,978 um2 | `make layout`, CI run |
+| core | 169.03 x 106.25 um | 17,959 um2 | `make layout`, CI run |
 | mirror array | 308.79 x 153.13 um | 47,286 um2 | `make layout`, CI run |
 | search logic, placed and routed | 472 cells, 10,370 um2 of core at 35 % utilisation | stock OpenROAD flow, CI run |
 

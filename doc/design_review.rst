@@ -54,9 +54,9 @@ Findings of the reviews
      - major
      - each conversion is a straight and a swapped search, raw their rounded mean
      - ``make trim_step_off``: the trim forced one step up and down moves the mean code by
-       0.562, 0.375 and 0.438 raw code at tt, ss and ff over eight temperatures an eighth of an
-       LSB apart, 0.62, 0.41 and 0.48 output LSB (extracted, commit 34b7f63; pending:
-       trim_residual); the sweep bench prints the trim code at each temperature
+       0.562, 0.250 and 0.375 raw code at tt, ss and ff over eight temperatures an eighth of an
+       LSB apart, 0.62, 0.28 and 0.41 output LSB (extracted, the blocks of commit 3f71da0;
+       pending: trim_residual); the sweep bench prints the trim code at each temperature
    * - 6
      - the slope-spread gate was too loose
      - major

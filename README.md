@@ -149,16 +149,16 @@ Each of these was run on the blocks of commit 6f4f41d (MN2 and MB of nine finger
 | `make transfer` (idealised study, then the transistor sweep at 33 codes, 14 temperatures and five corners, extracted) | slope +1.04 % (ss) and -0.59 % (ff) against tt, within the plan's 1.5 %; 0.20, 0.71 and 0.59 C after the trim and correction at tt, ss and ff (pending: transfer_curvature_ss); +7.88 and -6.93 % at sf and fs, 5.01 and 4.12 C (pending: transfer_sf_fs); raw codes 198.5 to 59.9 at tt and at least 44 from either end at every corner; 0.96 to 1.08 mV per raw code |
 | `make headroom` (ss, -20 C, 1.595 V, codes 0, 128, 255, schematic) | every checked device at least 0.101 V above VDsat (bit 0's VB-side steering cascode at code 255), MN2's upper fingers 0.116 V; from VDD to the stack 0.396 V against the 0.452 V that MP3 and a cascode under it need |
 | `make crossings` (core_zero, comp_staircase, trim_step, convert, extracted) | at ss, -20 C, 1.62 V and at ff, 100 C, 1.62 V, each also with R and C at the other corner: core_zero at most 0.010 %, no wrong staircase decision, trim zero within 0.016 mV of 0 with 0.52 to 0.55 mV steps, convert valid with codes 0 (raw 201) and 127 (raw 58) |
-TRIMSTEP_ROW
+| `make trim_step_off` (eight temperatures from 27.0 to 27.8 C, trim one step up and down, extracted) | the mean code moves by 0.562 raw code at tt, 0.250 at ss (1.62 V) and 0.375 at ff (1.98 V), and by one raw code at most at any one temperature; at the correction's 1.03 C a raw code at 27 C that is 0.62, 0.28 and 0.41 output LSB, over the plan's 0.5 LSB at tt (pending: trim_residual) |
 | `signoff sim signoff/canary_therm.toml power_on --corner tt` (schematic, commit 3ce997d) | with en high from power-up, no code by 44 us; after en falls and rises, the first code 39.5 us later |
 
-The model records were run on commit 34b7f63, on the model fitted at each corner from the extracted core and array and the schematic comparator (`scripts/model_records.py`), and read without clipping, with the clipped figure beside.
+The model records were run on the blocks of commit 3f71da0, on the model fitted at each corner from the extracted core and array and the schematic comparator (`scripts/model_records.py`), and read without clipping, with the clipped figure beside.
 
 | run | result |
 |---|---|
-| `make model_transfer` (every degree from -20 to 100 C, trim at 27 C) | raw 198 to 59 (tt), 200 to 60 (ss, 1.62 V) and 196 to 58 (ff, 1.98 V); largest error +1.12 C (tt, at -8 C), +1.50 C (ss, at 61 C) and +1.75 C (ff, at -18 C), the same on the clipped code; 25, 25 and 23 of the 128 codes never reached, where the raw code moves more than an output LSB a code; no code step over two a degree |
-| `make model_mismatch` (200 samples, seed 8: each bit's units at 1.45 % unit sigma, the comparator's offset before the trim at 7.66 trim steps sigma) | largest error 1.88 C (tt), 2.81 C (ss) and 1.88 C (ff) unclipped, and 1.88, 1.25 and 1.88 C clipped; all within 3.0 C, and 100, 99.5 and 100 % within 2.0 C; the core's own mismatch is not in this record |
-| `python3 scripts/model_records.py transfer --corner sf --corner fs` (1.8 V) | raw 193, 152, 43 (sf) and 202, 166, 74 (fs) at -20, 27 and 100 C, and +4.94 and -4.69 C of largest error after the trim and correction, -4.38 and -4.69 C clipped (pending: transfer_sf_fs) |
+| `make model_transfer` (every degree from -20 to 100 C, trim at 27 C) | raw 198 to 59 (tt), 201 to 60 (ss, 1.62 V) and 196 to 58 (ff, 1.98 V); largest error +1.12 C (tt, at 52 C), +1.50 C (ss, at 61 C) and +1.75 C (ff, at -18 C), the same on the clipped code; 25, 24 and 23 of the 128 codes never reached, where the raw code moves more than an output LSB a code; no code step over two a degree |
+| `make model_mismatch` (200 samples, seed 8: each bit's units at 1.45 % unit sigma, the comparator's offset before the trim at 7.66 trim steps sigma) | largest error 1.25 C (tt), 2.81 C (ss) and 1.88 C (ff) unclipped, and 1.25, 2.19 and 1.88 C clipped; all within 3.0 C, and 100, 99.5 and 100 % within 2.0 C; the core's own mismatch is not in this record |
+| `python3 scripts/model_records.py transfer --corner sf --corner fs` (1.8 V) | raw 193, 152, 43 (sf) and 203, 167, 74 (fs) at -20, 27 and 100 C, and -5.00 and -4.31 C of largest error after the trim and correction, the same clipped (pending: transfer_sf_fs) |
 
 `make settling` (commit 4599ef1, schematic) finds every single trial settled to half an LSB within 72 ns at ss, -20 C and 1.62 V. The transfer choice, its attempts and every design failure are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`; what is open is in `signoff/pending`.
 

@@ -43,7 +43,7 @@ The left plot shows the raw code of the model at every degree (lines, records) a
 | ss, 1.62 V | 201, 162, 60 | sweep, CI run, extracted |
 | ff, 1.98 V | 196, 158, 58 | sweep, CI run, extracted |
 
-The raw code moves about 1.4 C a code near -20 C, about 1.0 C a code near 27 C and 0.55 C a code near 100 C, so where it moves more than an output LSB a code some output codes are never reached: 25, 25 and 23 of the 128 codes at tt, ss and ff (records, model). No code moves by more than two between adjacent degrees.
+The raw code moves about 1.4 C a code near -20 C, about 1.0 C a code near 27 C and 0.55 C a code near 100 C, so where it moves more than an output LSB a code some output codes are never reached: 25, 24 and 23 of the 128 codes at tt, ss and ff (records, model). No code moves by more than two between adjacent degrees.
 
 ## Error after the trim
 
@@ -55,7 +55,7 @@ The plot shows the reading error, code times 0.9375 C minus 20 C against the tru
 |---|---|---|---|---|
 | largest error at -20, 0, 20, 40, 60, 80 and 100 C (temp_error, at most 3.0 C) | 0.94 C | 0.94 C | 0.62 C (0.94 C clipped) | CI run, extracted |
 | largest error at every degree from -20 to 100 C | 1.12 C | 1.50 C | 1.75 C | records, model |
-| largest error over 200 mismatch samples of the array's units and the comparator's offset | 1.88 C | 2.81 C (1.25 C clipped) | 1.88 C | records, model |
+| largest error over 200 mismatch samples of the array's units and the comparator's offset | 1.25 C | 2.81 C (2.19 C clipped) | 1.88 C | records, model |
 | samples within 2.0 C | 100 % | 99.5 % | 100 % | records, model |
 | 3 sigma of the error over 30 transistor samples of the core and the array (tt, 1.8 V), at -20 and 100 C | 1.47 C, 2.18 C | | | `make mismatch`, schematic |
 

@@ -11,14 +11,13 @@ sys.path.insert(0, str(ROOT))
 
 from measure.transfer import TransferError, output_lsb  # noqa: E402
 from scripts.correction import Fit, TRANSFER  # noqa: E402
-from scripts.kit import model_header  # noqa: E402
+from scripts.kit import block_netlist, model_header  # noqa: E402
 from scripts.mismatch import SearchError, Spice, crossing, op_deck  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 SUPPLIES = (1.62, 1.98)
 TEMPS = (27, -20, 100)
 ENDS = (-20, 100)
-BITS = 8
 
 
 def report(message):
@@ -27,18 +26,12 @@ def report(message):
 
 def netlists(schematic, core=None, array=None):
     """Core, array and start-up netlists: the merged extraction of the drawn blocks unless asked otherwise."""
-    if schematic:
-        found = {name: ROOT / "spice" / f"{name}.sp" for name in ("core", "mirror_array")}
-    else:
-        found = {name: ROOT / "build" / "merged" / f"{name}.spice" for name in ("core", "mirror_array")}
-    if core is not None:
-        found["core"] = Path(core).resolve()
-    if array is not None:
-        found["mirror_array"] = Path(array).resolve()
-    found["startup"] = ROOT / "spice" / "startup.sp"
-    missing = [str(path) for path in found.values() if not path.is_file()]
-    if missing:
-        raise FileNotFoundError(f"no netlist at {', '.join(missing)} (make layout draws and extracts the blocks)")
+    found = {name: block_netlist(name, schematic) for name in ("core", "mirror_array", "startup")}
+    for name, path in (("core", core), ("mirror_array", array)):
+        if path is not None:
+            found[name] = Path(path).resolve()
+            if not found[name].is_file():
+                raise FileNotFoundError(f"no netlist at {found[name]}")
     return found
 
 

@@ -280,7 +280,11 @@ def main():
     report(f"headroom: {low} device readings below {LIMIT} V over the three codes")
     report(f"headroom (reference at {REFERENCE[0]}, {REFERENCE[1]} C, {REFERENCE[2]} V): {worst_line(reference)}")
     report(f"headroom: {worst_line(check)}")
-    report(room(check[CODES[0]]))
+    try:
+        report(room(check[CODES[0]]))
+    except CheckError as error:
+        report(f"headroom: {error}")
+        return 1
     return 0
 
 

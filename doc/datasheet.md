@@ -68,6 +68,7 @@ The mismatch record draws each bit's error from a unit sigma of 1.45 % (`make mi
 | raw code change from 1.62 to 1.98 V, at -20 and 100 C | 0, 0 | 1, 0 | 0, 0 | at most 1 LSB | supply_code_change, CI run, extracted |
 | continuous crossing move from 1.62 to 1.98 V at -20 C, in output LSB through the correction | 0.72 LSB | 0.89 LSB | 0.59 LSB | | `make supply_move`, extracted |
 | mean raw code shift under 50 mV, 10 MHz ripple with 5 ns edges | 0.125 | 0 | 0.25 | at most 1 LSB | ripple_code_shift, CI run, extracted |
+| the same in output LSB, through the correction's local slope | 0.14 LSB | 0 LSB | 0.15 LSB | at most 1 LSB | arithmetic on the CI run's codes |
 | supply current over a conversion | 30.2 uA | | | at most 60 uA | supply_current, CI run, extracted |
 
 The supply and ripple rows compare raw codes. Near -20 C one raw code is one or two output codes, so the continuous move is given in output LSB beside them, and it is 0.59 to 0.89 output LSB. The continuous move at 100 C is at most 0.006 raw code. The analog blocks have no power-down input, so they draw their current whenever VDD is up.

@@ -372,7 +372,7 @@ VBN rose 34 mV over the range, because XMBN's drain sits at its knee at 1.62 V a
 
 `make headroom` now prints the room for MP3's drain at ss, -20 C and 1.595 V: 0.396 V from VDD to the stack, against 0.296 V for MP3 and 0.156 V for a cascode like the VA copy's, 0.452 V in all.
 
-Attempts of this revision (scratch copies of the core, `scripts/supply_move.py --core`):
+Attempts of this revision (scratch copies of the schematic core with the extracted array, `scripts/supply_move.py --core`):
 - MN2's cascode with its gate on the stack, in its own p-well as MN1's twin (32/1), and the VBN branch removed: -0.50, -0.63 and -0.39 raw code with the single MN2, and 0.72, 0.93 and 0.55 output LSB on the schematic core with MN2 of nine fingers (the correction of this revision). MN2's drain then sits about one weak-inversion VGS below the stack, near S1, which the supply does not move. The return map keeps one equilibrium at codes 0 and 255 at tt and 27 C, at ss and -20 C on both supplies and at ff and 100 C, `make headroom` leaves MN2's upper fingers 0.116 V above VDsat at ss, -20 C and 1.595 V, and core_zero, core_ramp, startup and convert pass at the three corners (`signoff sim ... --schematic`). This one is built (commit 6f4f41d), and it also saves the branch's two copies of I_T.
 - VBN's sink cascoded from the stack (XMBC): -0.56, -0.72 and -0.45 raw code, but XMBC sits 0.053 V below its VDsat at ss, -20 C and 1.595 V, because XMBD's 1.13 V of VSG leaves it no room. Rejected.
 - The VA copy's cascode at L = 0.5 (5.88 and 19.6 um wide): 0.00, -0.13 and +0.09 raw code, but only because MPA's VSD falls to 0.19 V, into its knee, so that its current rises 0.9 % with the supply and cancels the array's. That breaks MPA's 0.1 V margin. Rejected. The array's steering cascodes at L = 0.5 put the units into triode (-2.6 raw code at tt), and a split-length MP3 with a 20/1 or 40/1 drain half moved the crossing below code 0.
@@ -408,7 +408,7 @@ Width moves the model bin and the slope. MN2 and MB of three in series of three 
 
 ## Series fingers stopped ngspice on states that are not solutions
 
-Failure: with the stack as two by two 16/1 fingers, op-points at reltol = 1e-6 landed at -20 C on states of 3.7 to 5.4 uA whose loop currents did not balance (MP4 3.72 uA against MNC 2.48 uA), and ngspice reported them converged. A transient from the true state at the same code stayed at 2.09 uA, and the return map found one equilibrium. The transfer sweep then read no crossing at ff and -10 C and 4.87 C of error at ss. MN2 of nine fingers did the same at ss at a few codes. The kit's compatibility mode (ngbehavior=hsa) is needed for its nf handling, and without it the same points converged.
+Failure: with the stack as two by two 16/1 fingers, op-points at reltol = 1e-6 (scratch runs, schematic core, extracted array, tt) landed at -20 C on states of 3.7 to 5.4 uA whose loop currents did not balance (MP4 3.72 uA against MNC 2.48 uA), and ngspice reported them converged. A transient from the true state at the same code stayed at 2.09 uA, and the return map found one equilibrium. The transfer sweep then read no crossing at ff and -10 C and 4.87 C of error at ss. MN2 of nine fingers did the same at ss at a few codes. The kit's compatibility mode (ngbehavior=hsa) is needed for its nf handling, and without it the same points converged.
 Fix: the op-point scripts (`scripts/mismatch.py` and the scripts built on it) solve at reltol = 1e-4, which converged at every code tried at tt, ss and ff and -20, 27 and 100 C, and solve every point a second time at 1e-3, refusing the point when VA or VB differ by more than 2 mV. The stack stays a single 16/1 pair, because its series fingers failed at every tolerance tried.
 
 ## Tests held the design's own transfer

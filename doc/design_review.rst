@@ -206,8 +206,8 @@ Findings of the reviews
      - the run-time count leaves out the ninth bit, the restart and the hub's flow
      - major
      - the whole run is timed on a clean clone at every landing
-     - ``.ci/run``'s printed CPU time, recorded in the README with its commit (3861 and 3450
-       CPU-seconds on clean clones of commits 3f71da0 and b55301a, 8 cores); the recount with
+     - ``.ci/run``'s printed CPU time, recorded in the README with its commit (3861, 3450 and
+       3237 CPU-seconds on clean clones of commits 3f71da0, b55301a and f685cfc, 8 cores); the recount with
        the ninth bit is not built yet
    * - 30
      - ripple is partly rectified into a shift of the code

@@ -137,7 +137,7 @@ The corner figures come from the whole `signoff run` in `.ci/run` on a clean clo
 
 The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. Its figure reads the correction on past codes 0 and 127, because the clipped code hides a part that reads low at -20 C or high at 100 C, and the clipped figure is printed beside it (temp_error_clipped_c). The raw codes run from 198 to 60 at tt, 201 to 60 at ss_cold and 196 to 58 at ff_hot, at least 54 codes from either end, and the searched trim code is 32 at every temperature and corner. The largest unclipped error is 0.94 C at tt (40 C), 0.94 C at ss_cold (-20 and 40 C) and 0.62 C at ff_hot (0 C), against 0.94, 1.25 and 0.94 C on the clipped code of the previous core (commit 4599ef1). The supply and ripple rows still compare raw codes, because the output code clips at both temperature ends. Near -20 C one raw code is one or two output codes, so their figures are not yet in the specification's LSB. The rows below each give the figure in output LSB: the supply's as the continuous move of `make supply_move` (extracted, commit 6f4f41d), and the ripple's as the CI run's mean shift times the correction's local slope where the part reads (1.03 C a raw code at tt near 27 C, 0.57 C at ff_hot near 100 C), divided by 0.9375 C, which is arithmetic on the printed codes. One raw code at ss_cold and -20 C is 1.44 C, 1.54 output LSB.
 
-Under ripple at tt and at ff_hot, one of the eight phases moved the raw code by two (codes 159 to 162 against 160 quiet at tt, 56 to 60 against 58 at ff_hot), so the ripple is partly rectified (design review, finding 30). The model's raw codes differ from the transistors' by at most one code at every temperature and corner, which moves the output code by one at most. The run took 3861 CPU-seconds (64 CPU-minutes: 3792 s user and 69 s system, the CPU time of `make test` that `.ci/run` prints) and 11.6 minutes of wall time on 8 cores with nothing else running, against the 90 CPU-minute budget. A last `.ci/run` on a clean clone of commit b55301a, which since commit 3f71da0 changes documents, the open items' text and the supply-move script's netlist lookup, gave the same value in every row, both verdicts SIGNOFF PASS and exit 0, in 3450 CPU-seconds (58 CPU-minutes: 3389 s user and 61 s system) and 10.5 minutes of wall time on 8 cores. The clean-clone run of commit 34b7f63, before MN2's cascode changed, took 3920 CPU-seconds and 12.0 minutes, and that of commit c607062, before MN2 and MB were resized, 3537 CPU-seconds and 10.7 minutes. The flow takes about 4 CPU-minutes, and the merged extraction keeps the transistor runs near the schematic's cost (design notes, "Every drawn finger was a device").
+Under ripple at tt and at ff_hot, one of the eight phases moved the raw code by two (codes 159 to 162 against 160 quiet at tt, 56 to 60 against 58 at ff_hot), so the ripple is partly rectified (design review, finding 30). The model's raw codes differ from the transistors' by at most one code at every temperature and corner, which moves the output code by one at most. The run took 3861 CPU-seconds (64 CPU-minutes: 3792 s user and 69 s system, the CPU time of `make test` that `.ci/run` prints) and 11.6 minutes of wall time on 8 cores with nothing else running, against the 90 CPU-minute budget. Later `.ci/run`s on clean clones of commit b55301a and of commit f685cfc, which since commit 3f71da0 change documents, the open items' text, the supply-move script's netlist lookup and the headroom script's failure path, gave the same value in every row, both verdicts SIGNOFF PASS and exit 0, in 3450 CPU-seconds (58 CPU-minutes) and 10.5 minutes, and in 3237 CPU-seconds (54 CPU-minutes: 3182 s user and 55 s system) and 9.8 minutes of wall time on 8 cores. The clean-clone run of commit 34b7f63, before MN2's cascode changed, took 3920 CPU-seconds and 12.0 minutes, and that of commit c607062, before MN2 and MB were resized, 3537 CPU-seconds and 10.7 minutes. The flow takes about 4 CPU-minutes, and the merged extraction keeps the transistor runs near the schematic's cost (design notes, "Every drawn finger was a device").
 
 ### Runs outside CI
 

@@ -8,7 +8,7 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout_plots model_transfer model_mismatch datasheet_plots flow rtl synth correction gmid transfer headroom settling trim_step_off crossings mismatch supply_move sensitivity pytest signoff test convert clean
+.PHONY: all layout layout_plots model_transfer model_mismatch datasheet_plots flow rtl ctrl_smoke synth correction gmid transfer headroom settling trim_step_off crossings mismatch supply_move sensitivity pytest signoff test convert clean
 
 all: rtl synth layout
 
@@ -62,6 +62,28 @@ STEP_down := -1
 $(RTL_BUILD)/canary_therm_cosim_step_%.vvp: $(STEP_SOURCES)
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim_step -Pcanary_therm_cosim_step.STEP=$(STEP_$*) -o $@ $(STEP_SOURCES)
+
+# Run the logic wrapper against a comparator stand-in at tt and 1.8 V
+# The stand-in's pattern fixes every raw code, array trial and timing, so a
+# figure that differs means a bit or a node of the wrapper is out of order.
+SMOKE := build/ctrl_smoke
+SMOKE_FIGURES := raw_error=0 code_error=0 array_error=0 trim_error=0 valid=1 reset_error=0 \
+                 complement_error=0 conversion_clocks=18 first_code_clocks=42
+
+ctrl_smoke: $(RTL_BUILD)/canary_therm_cosim.vvp
+	rm -rf $(SMOKE)
+	mkdir -p $(SMOKE)
+	sed 's|$$ROOT|$(CURDIR)|g' spice/canary_therm_ctrl.sp > $(SMOKE)/canary_therm_ctrl.sp
+	{ head -n 1 benches/ctrl_smoke.sp; \
+	  $(PYTHON) -c 'from scripts.kit import model_header, standard_cells; print(*model_header("tt"), ".temp 27", ".param vdd=1.8", f".include {standard_cells()}", sep="\n")'; \
+	  sed -e 1d -e 's|$$ROOT/spice/canary_therm_ctrl.sp|canary_therm_ctrl.sp|' -e 's|$$ROOT|$(CURDIR)|g' benches/ctrl_smoke.sp; \
+	} > $(SMOKE)/run.sp
+	cd $(SMOKE) && ngspice -b run.sp > run.log 2>&1
+	@for figure in $(SMOKE_FIGURES); do \
+	  grep -qx "$${figure%%=*} = $${figure#*=}" $(SMOKE)/run.log || \
+	    { echo "ctrl_smoke: $${figure%%=*} is not $${figure#*=}, see $(SMOKE)/run.log"; exit 1; }; \
+	done
+	@echo "ctrl_smoke: every figure as expected"
 
 # Check that the logic synthesises
 synth: $(RTL_BUILD)/canary_therm_ctrl.synth.v

@@ -25,6 +25,7 @@ va4 s4 0 0
 va5 s5 0 0
 va6 s6 0 0
 va7 s7 0 0
+va8 s8 0 0
 vb0 t0 0 {vdd}
 vb1 t1 0 {vdd}
 vb2 t2 0 {vdd}
@@ -33,6 +34,7 @@ vb4 t4 0 {vdd}
 vb5 t5 0 {vdd}
 vb6 t6 0 {vdd}
 vb7 t7 0 {vdd}
+vb8 t8 0 {vdd}
 r0 s0 a0 1k
 r1 s1 a1 1k
 r2 s2 a2 1k
@@ -41,16 +43,18 @@ r4 s4 a4 1k
 r5 s5 a5 1k
 r6 s6 a6 1k
 r7 s7 a7 1k
-r8 t0 a0b 1k
-r9 t1 a1b 1k
-r10 t2 a2b 1k
-r11 t3 a3b 1k
-r12 t4 a4b 1k
-r13 t5 a5b 1k
-r14 t6 a6b 1k
-r15 t7 a7b 1k
+r8 s8 a8 1k
+r9 t0 a0b 1k
+r10 t1 a1b 1k
+r11 t2 a2b 1k
+r12 t3 a3b 1k
+r13 t4 a4b 1k
+r14 t5 a5b 1k
+r15 t6 a6b 1k
+r16 t7 a7b 1k
+r17 t8 a8b 1k
 
-xarray vdd 0 pg vcasc vb dump a0 a1 a2 a3 a4 a5 a6 a7 a0b a1b a2b a3b a4b a5b a6b a7b mirror_array
+xarray vdd 0 pg vcasc vb dump a0 a1 a2 a3 a4 a5 a6 a7 a8 a0b a1b a2b a3b a4b a5b a6b a7b a8b mirror_array
 
 .control
 set num_threads=1
@@ -116,6 +120,13 @@ alter vb7 dc = 0
 op
 let bit7 = i(vmeas) - $fixed
 set bit7 = $&bit7
+alter va7 dc = 0
+alter vb7 dc = $vd
+alter va8 dc = $vd
+alter vb8 dc = 0
+op
+let bit8 = i(vmeas) - $fixed
+set bit8 = $&bit8
 
 * every bit on
 alter va0 dc = $vd
@@ -132,25 +143,32 @@ alter va5 dc = $vd
 alter vb5 dc = 0
 alter va6 dc = $vd
 alter vb6 dc = 0
+alter va7 dc = $vd
+alter vb7 dc = 0
 op
 let total = i(vmeas) - $fixed
 
-* errors against the unit current of the full code
-let unit = total / 255
-let e0 = 100 * ($bit0 / unit - 1)
-let e1 = 100 * ($bit1 / (2 * unit) - 1)
-let e2 = 100 * ($bit2 / (4 * unit) - 1)
-let e3 = 100 * ($bit3 / (8 * unit) - 1)
-let e4 = 100 * ($bit4 / (16 * unit) - 1)
-let e5 = 100 * ($bit5 / (32 * unit) - 1)
-let e6 = 100 * ($bit6 / (64 * unit) - 1)
-let e7 = 100 * ($bit7 / (128 * unit) - 1)
-compose error values $&e0 $&e1 $&e2 $&e3 $&e4 $&e5 $&e6 $&e7
+* errors against the unit current of the full code, 511 half units
+let unit = total / 255.5
+let e0 = 100 * ($bit0 / (0.5 * unit) - 1)
+let e1 = 100 * ($bit1 / unit - 1)
+let e2 = 100 * ($bit2 / (2 * unit) - 1)
+let e3 = 100 * ($bit3 / (4 * unit) - 1)
+let e4 = 100 * ($bit4 / (8 * unit) - 1)
+let e5 = 100 * ($bit5 / (16 * unit) - 1)
+let e6 = 100 * ($bit6 / (32 * unit) - 1)
+let e7 = 100 * ($bit7 / (64 * unit) - 1)
+let e8 = 100 * ($bit8 / (128 * unit) - 1)
+compose error values $&e0 $&e1 $&e2 $&e3 $&e4 $&e5 $&e6 $&e7 $&e8
 let bit_error_pct = vecmax(abs(error))
 let fixed_error_pct = abs(100 * ($fixed / (27 * unit) - 1))
 let unit_na = unit * 1e9
+let half_na = $bit0 * 1e9
+let half_ratio = $bit0 / $bit1
 print error
 echo "unit_na = $&unit_na"
+echo "half_na = $&half_na"
+echo "half_ratio = $&half_ratio"
 echo "bit_error_pct = $&bit_error_pct"
 echo "fixed_error_pct = $&fixed_error_pct"
 .endc

@@ -8,23 +8,25 @@
 module canary_therm_cosim_step #(
     parameter int STEP = 1
 ) (
-    input  wire [10:0] inputs,
-    output wire [31:0] outputs
+    input  wire [11:0] inputs,
+    output wire [16:0] controls,
+    output wire [16:0] results
 );
 
-    wire [31:0] found;
+    wire [16:0] found;
     wire [5:0]  trim;
     wire        shorted;
     int         moved;
 
     canary_therm_cosim logic_under_test (
         .inputs(inputs),
-        .outputs(found)
+        .controls(found),
+        .results(results)
     );
 
     // Pick the trim and search fields
-    assign trim    = found[23:18];
-    assign shorted = found[16];
+    assign trim    = found[7:2];
+    assign shorted = found[0];
 
     // Move the settled trim and hold it within range
     always_comb begin
@@ -33,6 +35,6 @@ module canary_therm_cosim_step #(
         if (moved > 63) moved = 63;
     end
 
-    assign outputs = {found[31:24], shorted ? trim : 6'(moved), found[17:0]};
+    assign controls = {found[16:8], shorted ? trim : 6'(moved), found[1:0]};
 
 endmodule

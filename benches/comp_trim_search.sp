@@ -32,11 +32,11 @@ VEN enable_source 0 PWL(0 {vdd} 1.2u {vdd} 1.205u 0)
 XEN enable_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 
 * search logic, offset input low
-XCTRL vdd 0 clk en comp 0 0 0 0 0 0 0 0
-+ a0 a1 a2 a3 a4 a5 a6 a7 a0b a1b a2b a3b a4b a5b a6b a7b
+XCTRL vdd 0 clk en comp 0 0 0 0 0 0 0 0 0
++ a0 a1 a2 a3 a4 a5 a6 a7 a8 a0b a1b a2b a3b a4b a5b a6b a7b a8b
 + t0 t1 t2 t3 t4 t5 swap short
 + code0 code1 code2 code3 code4 code5 code6
-+ raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 valid canary_therm_ctrl
++ raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 valid canary_therm_ctrl
 XLOAD comp 0 0 vdd vdd comp_load sky130_fd_sc_hd__buf_1
 
 .control

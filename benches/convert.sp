@@ -14,29 +14,29 @@ xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 venable enable_source 0 pwl(0 {vdd} 2.2u {vdd} 2.205u 0)
 xenable enable_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
-* default offset 160, the typical raw code at 27 C, from tie cells
+* default offset 320, the typical raw code at 27 C, from tie cells
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 
-xdut vdd 0 clk en low low low low low high low high
+xdut vdd 0 clk en low low low low low low high low high
 + code0 code1 code2 code3 code4 code5 code6
-+ raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 valid canary_therm
++ raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 valid canary_therm
 
 * result readers on the bench side
 bcode code_value 0 v = (v(code0)>{vdd/2}) + 2*(v(code1)>{vdd/2}) + 4*(v(code2)>{vdd/2})
 + + 8*(v(code3)>{vdd/2}) + 16*(v(code4)>{vdd/2}) + 32*(v(code5)>{vdd/2}) + 64*(v(code6)>{vdd/2})
 braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2})
 + + 8*(v(raw3)>{vdd/2}) + 16*(v(raw4)>{vdd/2}) + 32*(v(raw5)>{vdd/2})
-+ + 64*(v(raw6)>{vdd/2}) + 128*(v(raw7)>{vdd/2})
++ + 64*(v(raw6)>{vdd/2}) + 128*(v(raw7)>{vdd/2}) + 256*(v(raw8)>{vdd/2})
 
 .control
 set num_threads=1
 save code_value raw_value valid i(vsupply)
-tran 20n 58.5u
+tran 20n 62.5u
 
 * find the first code and the next one
 meas tran valid_at when v(valid)=0.8 rise=1
 let first_at = valid_at + 0.5u
-let second_at = valid_at + 16.5u
+let second_at = valid_at + 18.5u
 meas tran first_code find code_value at=first_at
 meas tran second_code find code_value at=second_at
 meas tran first_raw find raw_value at=first_at

@@ -9,23 +9,23 @@ lsupply feed vdd 1n
 
 * clock and enable through kit inverters
 * enable is high from the start, so the logic never sees a falling edge until it drops
-* from 45 to 47 us, after the 39.5 us in which a reset logic gives its first code
+* from 45 to 47 us, after the 41.5 us in which a reset logic gives its first code
 vclock clock_source 0 pulse({vdd} 0 0.5u 5n 5n 495n 1u)
 xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 venable enable_source 0 pwl(0 0 45u 0 45.005u {vdd} 47u {vdd} 47.005u 0)
 xenable enable_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
-* default offset 160, the typical raw code at 27 C, from tie cells
+* default offset 320, the typical raw code at 27 C, from tie cells
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 
-xdut vdd 0 clk en low low low low low high low high
+xdut vdd 0 clk en low low low low low low high low high
 + code0 code1 code2 code3 code4 code5 code6
-+ raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 valid canary_therm
++ raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 valid canary_therm
 
 .control
 set num_threads=1
 save valid en raw0 code0 xdut.short
-tran 20n 88u
+tran 20n 93u
 
 * levels before enable first drops
 * registers that en has never reset stay unknown in Icarus, and d_cosim hands them over as low

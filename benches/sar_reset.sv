@@ -6,17 +6,18 @@ module sar_reset;
 
     localparam real PERIOD = 1000.0;
     localparam int SETTLE_CYCLES = 16;
-    localparam int FIRST_CODE_EDGE = 2 + SETTLE_CYCLES + 6 + 16;
+    localparam int CONVERSION_EDGES = 18;
+    localparam int FIRST_CODE_EDGE = 2 + SETTLE_CYCLES + 6 + CONVERSION_EDGES;
     localparam int LOW_EDGES = 8;
-    localparam int HIGH_EDGES = FIRST_CODE_EDGE + 2 * 16;
+    localparam int HIGH_EDGES = FIRST_CODE_EDGE + 2 * CONVERSION_EDGES;
     localparam int REPORT_LIMIT = 40;
 
     logic       clk = 1'b0;
     logic       en = 1'b0;
-    logic [7:0] offset = 8'd166;
+    logic [8:0] offset = 9'd332;
     real        temp_c = 27.0;
     wire  [6:0] code;
-    wire  [7:0] raw;
+    wire  [8:0] raw;
     wire        valid;
 
     canary_therm_model #(

@@ -8,7 +8,9 @@ module sar_tb;
     localparam int SETTLE_CYCLES = 16;
     localparam int SYNC_EDGES = 2;
     localparam int TRIM_BITS = 6;
-    localparam int ARRAY_BITS = 8;
+    localparam int ARRAY_BITS = 9;
+    localparam int ARRAY_TOP = (1 << ARRAY_BITS) - 1;
+    localparam int ARRAY_MID = 1 << (ARRAY_BITS - 1);
     localparam int CONVERSION_EDGES = 2 * ARRAY_BITS;
     localparam int SEARCH_START_EDGE = SYNC_EDGES + SETTLE_CYCLES + TRIM_BITS;
     localparam int FIRST_CODE_EDGE = SEARCH_START_EDGE + CONVERSION_EDGES;
@@ -24,15 +26,15 @@ module sar_tb;
     localparam real TRIM_STEP = 0.53e-3;
     // Place crossings this far inside a code edge, in codes
     localparam real EDGE_MARGIN = 0.02;
-    // A residual of about 0.001 code, so that both searches see the same crossing
+    // A residual of at most 0.003 code, so that both searches see the same crossing
     localparam real SMALL_RESIDUAL = 1.0e-6;
 
     logic       clk = 1'b0;
     logic       en = 1'b0;
-    logic [7:0] offset = 8'd166;
+    logic [8:0] offset = 9'd332;
     real        temp_c = 27.0;
     wire  [6:0] code;
-    wire  [7:0] raw;
+    wire  [8:0] raw;
     wire        valid;
 
     canary_therm_model #(
@@ -81,14 +83,14 @@ module sar_tb;
         return VT + SLOPE * $ln($exp(K * $sqrt(units)) - 1.0) + R * units;
     endfunction
 
-    // VB against array code
+    // VB against array code, which counts half units
     function automatic real vb_of(input int array_code);
-        return vb_units(real'(FIXED_UNITS + array_code));
+        return vb_units(FIXED_UNITS + array_code / 2.0);
     endfunction
 
-    // VA for a fractional crossing
+    // VA for a fractional crossing, in codes
     function automatic real va_crossing(input real position);
-        return vb_units(FIXED_UNITS + position);
+        return vb_units(FIXED_UNITS + position / 2.0);
     endfunction
 
     // Largest code kept by one search
@@ -96,7 +98,7 @@ module sar_tb;
     // while VB - VA + residual <= 0, so each ends on the last code that passes its own test.
     function automatic int search_result(input real va, input real residual, input bit swapped);
         int result = 0;
-        for (int array_code = 0; array_code < 256; array_code++) begin
+        for (int array_code = 0; array_code <= ARRAY_TOP; array_code++) begin
             real difference = va - vb_of(array_code);
             if (swapped ? (difference - residual >= 0.0) : (difference + residual > 0.0))
                 result = array_code;
@@ -106,7 +108,7 @@ module sar_tb;
 
     // Code through the correction
     function automatic logic [6:0] expected_code(input int raw_code, input int part_offset);
-        logic signed [8:0] distance = 9'(raw_code - part_offset);
+        logic signed [9:0] distance = 10'(raw_code - part_offset);
         return canary_therm_correction::code_of(distance);
     endfunction
 
@@ -148,7 +150,7 @@ module sar_tb;
         int          raw_expected = (straight + swapped + 1) / 2;
         logic [6:0]  code_expected = expected_code(raw_expected, offset);
         check(valid === 1'b1, $sformatf("%s: valid is %b", label, valid));
-        check(raw === 8'(raw_expected),
+        check(raw === 9'(raw_expected),
               $sformatf("%s: raw %0d, expected %0d (straight %0d, swapped %0d)",
                         label, raw, raw_expected, straight, swapped));
         check(code === code_expected,
@@ -156,7 +158,7 @@ module sar_tb;
     endtask
 
     // Run one conversion from the start of its straight search
-    task automatic convert(input real va, input real residual, input logic [7:0] part_offset,
+    task automatic convert(input real va, input real residual, input logic [8:0] part_offset,
                            input string label);
         int straight = search_result(va, residual, 1'b0);
         int swapped = search_result(va, residual, 1'b1);
@@ -164,7 +166,7 @@ module sar_tb;
         dut.vos = residual;
         offset = part_offset;
         wait_edges(CONVERSION_EDGES);
-        check(dut.controller.first === 8'(straight),
+        check(dut.controller.first === 9'(straight),
               $sformatf("%s: straight search %0d, expected %0d", label, dut.controller.first, straight));
         check_result(straight, swapped, label);
     endtask
@@ -182,7 +184,7 @@ module sar_tb;
         real residual;
         for (int trim = 0; trim < 64; trim++)
             if (vos - (trim - 32) * TRIM_STEP > 0.0) trim_expected = trim;
-        set_model(va_crossing(100.5), vos, TRIM_STEP);
+        set_model(va_crossing(200.5), vos, TRIM_STEP);
         restart();
         wait_edges(SEARCH_START_EDGE);
         check(dut.shorted === 1'b0, $sformatf("trim, vos %.2f steps: inputs still shorted", vos_steps));
@@ -201,9 +203,9 @@ module sar_tb;
     // Check the cleared outputs
     task automatic check_cleared(input string label);
         check(valid === 1'b0, $sformatf("%s: valid is %b", label, valid));
-        check(raw === 8'd0, $sformatf("%s: raw is %0d", label, raw));
+        check(raw === 9'd0, $sformatf("%s: raw is %0d", label, raw));
         check(code === 7'd0, $sformatf("%s: code is %0d", label, code));
-        check(dut.array === 8'd128, $sformatf("%s: array is %0d", label, dut.array));
+        check(dut.array === 9'(ARRAY_MID), $sformatf("%s: array is %0d", label, dut.array));
         check(dut.trim === 6'd32, $sformatf("%s: trim is %0d", label, dut.trim));
         check(dut.swap === 1'b0, $sformatf("%s: swap is %b", label, dut.swap));
         check(dut.shorted === 1'b1, $sformatf("%s: shorted is %b", label, dut.shorted));
@@ -218,7 +220,7 @@ module sar_tb;
 
         // Run up to the drop
         set_model(va_crossing(first_position), SMALL_RESIDUAL, 0.0);
-        offset = 8'd166;
+        offset = 9'd332;
         restart();
         wait_edges(drop_edge);
         if (drop_edge >= FIRST_CODE_EDGE) check_result(first_raw, first_raw, $sformatf("%s, before it", label));
@@ -246,14 +248,14 @@ module sar_tb;
 
     real trim_steps [18] = '{-40.0, -32.5, -31.9, -31.1, -20.4, -7.7, -1.5, -0.6, -0.2,
                              0.2, 0.6, 1.5, 7.7, 20.4, 31.1, 31.9, 32.5, 40.0};
-    real split_positions [8] = '{0.37, 1.81, 64.37, 127.81, 128.37, 200.81, 253.37, 254.81};
+    real split_positions [8] = '{0.37, 1.81, 128.37, 255.81, 256.37, 400.81, 509.37, 510.81};
     real split_codes [8] = '{-2.6, -1.45, -0.8, -0.3, 0.3, 0.8, 1.45, 2.6};
     int  drop_edges [7] = '{9, 21, SEARCH_START_EDGE + 4, SEARCH_START_EDGE + 12,
                             FIRST_CODE_EDGE + 4, FIRST_CODE_EDGE + 12, FIRST_CODE_EDGE + CONVERSION_EDGES};
     real placed;
     int  known;
     real split_residual;
-    int  offsets [5] = '{166, 0, 255, 100, 213};
+    int  offsets [5] = '{332, 0, 511, 200, 427};
     int  case_count;
 
     initial begin
@@ -268,14 +270,14 @@ module sar_tb;
         set_model(va_crossing(0.5), SMALL_RESIDUAL, 0.0);
         restart_to_search();
         case_count = 0;
-        for (int edge_code = 0; edge_code <= 256; edge_code++) begin
+        for (int edge_code = 0; edge_code <= ARRAY_TOP + 1; edge_code++) begin
             for (int side = -1; side <= 1; side += 2) begin
                 placed = edge_code + side * EDGE_MARGIN;
                 known = side < 0 ? edge_code - 1 : edge_code;
-                known = known < 0 ? 0 : known > 255 ? 255 : known;
-                convert(va_crossing(placed), SMALL_RESIDUAL, 8'(offsets[case_count % 5]),
+                known = known < 0 ? 0 : known > ARRAY_TOP ? ARRAY_TOP : known;
+                convert(va_crossing(placed), SMALL_RESIDUAL, 9'(offsets[case_count % 5]),
                         $sformatf("crossing %.2f", placed));
-                check(raw === 8'(known), $sformatf("crossing %.2f: raw %0d, expected the code below it, %0d",
+                check(raw === 9'(known), $sformatf("crossing %.2f: raw %0d, expected the code below it, %0d",
                                                    placed, raw, known));
                 case_count++;
             end
@@ -289,7 +291,7 @@ module sar_tb;
         foreach (split_positions[p]) begin
             foreach (split_codes[s]) begin
                 split_residual = va_crossing(split_positions[p] + split_codes[s]) - va_crossing(split_positions[p]);
-                convert(va_crossing(split_positions[p]), split_residual, 8'(offsets[case_count % 5]),
+                convert(va_crossing(split_positions[p]), split_residual, 9'(offsets[case_count % 5]),
                         $sformatf("crossing %.2f, residual %.2f codes", split_positions[p], split_codes[s]));
                 case_count++;
             end
@@ -298,7 +300,7 @@ module sar_tb;
 
         // en dropped in settle, trim, both searches and just after a code
         $display("sar_tb: en dropped");
-        foreach (drop_edges[k]) drop_case(drop_edges[k], 70.4 + 11 * k, 190.6 - 13 * k);
+        foreach (drop_edges[k]) drop_case(drop_edges[k], 140.4 + 22 * k, 381.6 - 26 * k);
 
         $display("sar_tb: %0d checks", checks);
         $display("failures = %0d", failures);

@@ -1,9 +1,12 @@
-supply: conversions at 1.62 V and, after a ramp in the same run, at 1.98 V
+supply: conversions at 1.62 V and, after a ramp in the same run, at 1.98 V, run by benches/supply.py
+
+* The bench starts from the operating point and runs the logic built with two settle cycles,
+* so valid rises at 29.5 us; the ramp falls inside the second conversion
 
 .include ../spice/canary_therm.sp
 
 * supply through its source impedance
-vsupply supply 0 pwl(0 1.62 46u 1.62 56u 1.98)
+vsupply supply 0 pwl(0 1.62 32u 1.62 42u 1.98)
 rsupply supply feed 10
 lsupply feed vdd 1n
 
@@ -14,36 +17,35 @@ xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 venable enable_source 0 pwl(0 {vdd} 2.2u {vdd} 2.205u 0)
 xenable enable_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 
-* default offset 160, the typical raw code at 27 C, from tie cells
+* default offset 320, the typical raw code at 27 C, from tie cells
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 
-xdut vdd 0 clk en low low low low low high low high
+xdut vdd 0 clk en low low low low low low high low high
 + code0 code1 code2 code3 code4 code5 code6
-+ raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 valid canary_therm
++ raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 valid canary_therm
 
 * result readers on the bench side
 bcode code_value 0 v = (v(code0)>{vdd/2}) + 2*(v(code1)>{vdd/2}) + 4*(v(code2)>{vdd/2})
 + + 8*(v(code3)>{vdd/2}) + 16*(v(code4)>{vdd/2}) + 32*(v(code5)>{vdd/2}) + 64*(v(code6)>{vdd/2})
 braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2})
 + + 8*(v(raw3)>{vdd/2}) + 16*(v(raw4)>{vdd/2}) + 32*(v(raw5)>{vdd/2})
-+ + 64*(v(raw6)>{vdd/2}) + 128*(v(raw7)>{vdd/2})
++ + 64*(v(raw6)>{vdd/2}) + 128*(v(raw7)>{vdd/2}) + 256*(v(raw8)>{vdd/2})
 
 .control
 set num_threads=1
 save code_value raw_value valid
-tran 20n 74.5u
+tran 20n 66.5u
 meas tran valid_at when v(valid)=0.8 rise=1
 let low_at = valid_at + 0.5u
-let high_at = valid_at + 32.5u
+let high_at = valid_at + 36.5u
 meas tran low_raw find raw_value at=low_at
 meas tran high_raw find raw_value at=high_at
 meas tran low_code find code_value at=low_at
 meas tran high_code find code_value at=high_at
-let code_change_lsb = abs(high_raw - low_raw)
+echo "valid_at = $&valid_at"
 echo "low_code = $&low_code"
 echo "high_code = $&high_code"
 echo "low_raw = $&low_raw"
 echo "high_raw = $&high_raw"
-echo "code_change_lsb = $&code_change_lsb"
 .endc
 .end

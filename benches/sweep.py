@@ -12,13 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.rawfile import read_raw  # noqa: E402
-from measure.temperature import corrected_error, worst  # noqa: E402
+from measure.temperature import RAW_BITS, RAW_MAX, corrected_error, worst  # noqa: E402
 from scripts.correction import TRANSFER, table  # noqa: E402
 from scripts.kit import SPICEINIT, block_instances, convert_fixture, rooted_netlists, standard_cells  # noqa: E402
 from model import fit  # noqa: E402
 
 TEMPS = [27, -20, 0, 20, 40, 60, 80, 100]
-STOP_US = 28.5
+STOP_US = 30.5
 JOBS = 4
 
 
@@ -65,7 +65,7 @@ def block_deck(header, netlist, temp):
         "rsupply supply feed 10",
         "lsupply feed vdd 1n",
     ] + block_instances()
-    for k in range(8):
+    for k in range(RAW_BITS):
         lines += [f"va{k} a{k} 0 0", f"vb{k} a{k}b 0 {{vdd}}"]
     lines += [
         ".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5 v(pg)={vdd-1.1} v(x)={vdd-0.5}",
@@ -77,7 +77,7 @@ def block_deck(header, netlist, temp):
     ]
     state = 0
     for code in fit.VB_CODES:
-        for k in range(8):
+        for k in range(RAW_BITS):
             bit = (code >> k) & 1
             if bit != (state >> k) & 1:
                 lines += [f"alter va{k} dc = {'$level' if bit else '0'}",
@@ -198,7 +198,7 @@ def main():
         return 1
     raws = [raw for raw, _ in readings]
     for temp, (raw, trim) in zip(TEMPS, readings):
-        print(f"sweep: {temp} C, raw {raw}, {raw} from 0 and {255 - raw} from 255, trim {trim}")
+        print(f"sweep: {temp} C, raw {raw}, {raw} from 0 and {RAW_MAX - raw} from {RAW_MAX}, trim {trim}")
         print(f"raw_{'m' if temp < 0 else ''}{abs(temp)}c = {raw:.0f}")
 
     # one-point trim at 27 C and the design's fixed correction
@@ -208,7 +208,7 @@ def main():
         print(f"sweep: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    print(f"raw_margin = {min(min(raws), 255 - max(raws)):.0f}")
+    print(f"raw_margin = {min(min(raws), RAW_MAX - max(raws)):.0f}")
 
     # model: parameters from block simulations at this corner, then the same eight temperatures
     print("sweep: fitting the model to block simulations of the core, array and comparator", flush=True)

@@ -14,6 +14,12 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/canary_therm_correction.sv \
                        $(PROJECT_DIR)/rtl/canary_therm_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)canary_therm_ctrl.sdc
 
+# Raise the memory limit for the correction
+# Yosys reads the correction's case statement over the 10-bit distance as a
+# ROM of 1024 by 7 bits, above the default limit of 4096, and then maps it to
+# gates. The design holds no RAM.
+export SYNTH_MEMORY_MAX_BITS = 8192
+
 # Repair at both corners
 # Synthesis keeps the platform's typical Liberty. Placement and the later steps repair
 # against the slow and fast views that run_flow.py reports. The slow view (1.60 V,

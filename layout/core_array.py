@@ -938,6 +938,7 @@ def draw_core():
 # ---- mirror array -------------------------------------------------------------------------
 
 UNIT_W, UNIT_L = 0.84, 20.0
+HALF_L = 19.43                    # the half unit's two series fingers, shortened to carry half a unit
 ISLAND = 3 * SD + 2 * UNIT_L      # two unit fingers on one shared source strip
 ISLAND_PITCH = ISLAND + 1.0
 ISLANDS = 7                       # 14 fingers a row: 12 units and a dummy at each end
@@ -945,28 +946,30 @@ PAIRS = 13                        # 26 rows: 24 of units and a dummy row top and
 PAIR_PITCH = 9.52
 ROW_B_SHIFT = 0.645               # keeps the two rows' drain columns apart in the channel
 TRACK0, TRACK_PITCH, TRACK_W = 2.9, 0.5, 0.26
-NETS = ["S0", "S1", "S2", "S3", "S4", "S5", "S6", "S7", "FS"]
-COUNTS = {"S7": 128, "S6": 64, "S5": 32, "S4": 16, "S3": 8, "S2": 4, "S1": 2, "S0": 1, "FS": 27}
+NETS = ["S0", "S1", "S2", "S3", "S4", "S5", "S6", "S7", "S8", "FS"]
+COUNTS = {"S8": 128, "S7": 64, "S6": 32, "S5": 16, "S4": 8, "S3": 4, "S2": 2, "S1": 1, "S0": 2,
+          "FS": 27}
 
 
 def centroid_plan(rows=24, cols=12):
     """Net of every unit place, point-symmetric about the matrix centre.
 
-    Bit 0 and one fixed unit share the pair of places nearest the centre; the other pairs
-    are dealt out by smooth weighted round robin along a serpentine through the lower half,
-    and three spare pairs become dummies."""
+    The four places nearest the centre hold one island of bit 0's two series fingers and, in
+    the row below, bit 1's unit beside one fixed unit.  The other pairs are dealt out by smooth
+    weighted round robin along a serpentine through the lower half, and two spare pairs become
+    dummies."""
     plan = {}
     r0, c0 = rows // 2 - 1, cols // 2 - 1
-    plan[(r0, c0)] = "S0"
-    plan[(rows - 1 - r0, cols - 1 - c0)] = "FS"
-    weights = {net: n // 2 for net, n in COUNTS.items() if n > 1}
-    weights["DUMMY"] = rows * cols // 2 - 1 - sum(weights.values())
+    centre = {(r0, c0): "S1", (r0, c0 + 1): "FS", (r0 + 1, c0): "S0", (r0 + 1, c0 + 1): "S0"}
+    plan.update(centre)
+    weights = {net: n // 2 for net, n in COUNTS.items() if net not in ("S0", "S1")}
+    weights["DUMMY"] = (rows * cols - len(centre)) // 2 - sum(weights.values())
     current = {net: 0 for net in weights}
     total = sum(weights.values())
     places = []
     for r in range(rows // 2):
         order = range(cols) if r % 2 == 0 else range(cols - 1, -1, -1)
-        places += [(r, c) for c in order if (r, c) != (r0, c0)]
+        places += [(r, c) for c in order if (r, c) not in centre]
     for r, c in places:
         for net in weights:
             current[net] += weights[net]
@@ -1007,14 +1010,20 @@ def draw_array():
             side = "bottom" if upper else "top"
             for island in range(ISLANDS):
                 x = island * ISLAND_PITCH + (ROW_B_SHIFT if upper else 0.0)
-                dev = b.mos("p", x, y, UNIT_W, UNIT_L, 2, gate_side=side)
+                nets = [plan.get((row - 1, 2 * island + finger - 1), "DUMMY") for finger in (0, 1)]
+                length = HALF_L if nets == ["S0", "S0"] else UNIT_L
+                dev = b.mos("p", x, y, UNIT_W, length, 2, gate_side=side)
                 src_y = (base + PAIR_PITCH + 0.1, y) if upper else (base + 0.1, y + UNIT_W)
-                b.strip_m1(dev, 1, *src_y)
-                for finger_side, strip in ((0, 0), (1, 2)):
-                    finger = 2 * island + finger_side
-                    active = 1 <= row <= 2 * PAIRS - 2 and 1 <= finger <= 2 * ISLANDS - 2
-                    net = plan[(row - 1, finger - 1)] if active else "DUMMY"
-                    if net == "DUMMY":
+                if nets == ["S0", "S0"]:
+                    # Run bit 0's two fingers in series through the middle strip (N0), which
+                    # stays on li, and take VDD on the left outer strip instead.
+                    nets = ["VDD", "S0"]
+                    n0_x = sum(dev["strips"][1]) / 2
+                    b.label("li", "N0", n0_x, y + UNIT_W / 2)
+                else:
+                    b.strip_m1(dev, 1, *src_y)
+                for strip, net in zip((0, 2), nets):
+                    if net in ("DUMMY", "VDD"):
                         b.strip_m1(dev, strip, *src_y)
                         continue
                     t = NETS.index(net)
@@ -1092,9 +1101,11 @@ def draw_array():
     x = xe + 3.0
 
     # one pair a bit: strips VB, S, DUMP, S, VB, ... with gates to VB on top, to DUMP below
-    for k in range(8):
-        n = max(1, 2 ** k // 8)
-        w = 0.42 * 2 ** k / n
+    # bit 0's pair is as wide as bit 1's, the least width that works
+    for k in range(9):
+        units = 2 ** (k - 1) if k else 1
+        n = max(1, units // 8)
+        w = 0.42 * units / n
         nets = [["VB", "S", "DUMP", "S"][i % 4] for i in range(2 * n + 1)]
         sides = [["top", "bottom", "bottom", "top"][i % 4] for i in range(2 * n)]
         xd_b = x

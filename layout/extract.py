@@ -3,9 +3,10 @@
 Usage: python3 layout/extract.py GDS_DIR OUT_DIR CELL [CELL ...]
 
 Magic extracts the capacitance of every wire (no resistance) and merges parallel devices into
-one instance with a multiplier, so each array bit simulates as one device instead of up to 128
-fingers.  Every label becomes a port in Magic; the subcircuit keeps the schematic's ports, in its order
-from spice/CELL.sp, and other labels name inner nets.
+one instance with a multiplier, so each whole-unit array bit simulates as one device instead of
+up to 128 fingers.  Series devices are not merged, so the half unit stays two fingers.  Every
+label becomes a port in Magic; the subcircuit keeps the schematic's ports, in its order from
+spice/CELL.sp, and other labels name inner nets.
 """
 
 import os

@@ -7,6 +7,9 @@ import numpy as np
 LSB_C = 0.9375
 ZERO_CODE_C = -20.0
 TRIM_C = 27.0
+# The search counts half units of the array in nine bits
+RAW_BITS = 9
+RAW_MAX = (1 << RAW_BITS) - 1
 
 
 def nominal_code(temp):
@@ -71,8 +74,8 @@ def corrected_error(temps, raw, codes, trim_temp=TRIM_C):
     table can be clipped to 0 and 127 or run past them.
     """
     temps, raw = _readings(temps, raw)
-    if np.any(raw != np.round(raw)) or np.any(raw < 0) or np.any(raw > 255):
-        raise ValueError("raw codes must be whole numbers from 0 to 255")
+    if np.any(raw != np.round(raw)) or np.any(raw < 0) or np.any(raw > RAW_MAX):
+        raise ValueError(f"raw codes must be whole numbers from 0 to {RAW_MAX}")
     trim = np.flatnonzero(temps == trim_temp)
     if len(trim) != 1:
         raise ValueError(f"the trim temperature {trim_temp} C must appear exactly once, found {len(trim)}")

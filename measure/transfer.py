@@ -1,5 +1,7 @@
 """Transfer figures from crossing ratios"""
 
+import math
+
 import numpy as np
 
 LSB_C = 0.9375
@@ -106,3 +108,30 @@ def output_lsb(move, local_slope):
     if not (np.isfinite(move) and np.isfinite(local_slope)) or local_slope == 0:
         raise TransferError(f"need a finite move and a finite, non-zero slope, got {move!r} and {local_slope!r}")
     return abs(move) * abs(local_slope) / LSB_C
+
+
+def supply_code_change(codes, distance, move, window=2):
+    """Largest output-code change that a supply move can cause near one place of the transfer.
+
+    The continuous move of the crossing, in raw codes, is rounded up to whole raw codes, because
+    wherever the crossing sits inside a raw code the read code can step that far. codes maps the
+    distance from the part's own 27 C reading to the output code, and the change is the largest
+    over the distances within window raw codes of where the part reads. Returns the change and
+    the whole raw codes.
+    """
+    try:
+        distance, move = float(distance), float(move)
+    except (TypeError, ValueError):
+        raise TransferError(f"distance or move is not a number: {distance!r}, {move!r}") from None
+    if not (np.isfinite(distance) and np.isfinite(move)):
+        raise TransferError(f"need a finite distance and move, got {distance!r} and {move!r}")
+    steps = math.ceil(abs(move))
+    direction = 1 if move >= 0 else -1
+    largest = 0
+    for start in range(math.floor(distance) - window, math.floor(distance) + window + 1):
+        try:
+            change = abs(codes[start + direction * steps] - codes[start])
+        except KeyError as missing:
+            raise TransferError(f"the correction holds no code for distance {missing}") from None
+        largest = max(largest, change)
+    return largest, steps

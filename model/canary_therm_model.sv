@@ -7,10 +7,10 @@ module canary_therm_model #(
 ) (
     input  logic       clk,
     input  logic       en,
-    input  logic [7:0] offset,
+    input  logic [8:0] offset,
     input  real        temp_c,
     output logic [6:0] code,
-    output logic [7:0] raw,
+    output logic [8:0] raw,
     output logic       valid
 );
 
@@ -28,11 +28,11 @@ module canary_therm_model #(
     real vos = 0.0, trim_step = 0.515e-3;
     // Unit errors of the fixed bank and of each bit, as fractions
     real fixed_error = 0.0;
-    real bit_error [0:7];
+    real bit_error [0:8];
 
     localparam int FIXED_UNITS = 27;
 
-    logic [7:0] array;
+    logic [8:0] array;
     logic [5:0] trim;
     logic       swap;
     logic       shorted;
@@ -88,15 +88,15 @@ module canary_therm_model #(
         return between(temperature, 1'b0, 0.0);
     endfunction
 
-    // Array into MB: units steered to VB
-    function automatic real units_of(input logic [7:0] bits);
+    // Array into MB: units steered to VB, bit k carrying 2^k half units
+    function automatic real units_of(input logic [8:0] bits);
         real m = FIXED_UNITS * (1.0 + fixed_error);
-        for (int k = 0; k < 8; k++)
-            if (bits[k]) m += (1 << k) * (1.0 + bit_error[k]);
+        for (int k = 0; k < 9; k++)
+            if (bits[k]) m += 0.5 * (1 << k) * (1.0 + bit_error[k]);
         return m;
     endfunction
 
-    function automatic real vb_of(input real temperature, input logic [7:0] bits);
+    function automatic real vb_of(input real temperature, input logic [8:0] bits);
         return between(temperature, 1'b1, units_of(bits));
     endfunction
 

@@ -6,10 +6,10 @@ module canary_therm_model_run;
 
     logic       clk = 1'b0;
     logic       en = 1'b0;
-    logic [7:0] offset;
+    logic [8:0] offset;
     real        temp_c;
     logic [6:0] code;
-    logic [7:0] raw;
+    logic [8:0] raw;
     logic       valid;
     int         value;
 
@@ -29,7 +29,8 @@ module canary_therm_model_run;
     initial begin
         if (!$value$plusargs("temp=%f", temp_c)) $fatal(1, "model run: no +temp");
         if (!$value$plusargs("offset=%d", value)) $fatal(1, "model run: no +offset");
-        offset = value[7:0];
+        if (value < 0 || value > 511) $fatal(1, "model run: offset %0d is not a 9-bit code", value);
+        offset = value[8:0];
 
         // Raise en between clock edges and wait for the first code
         #2200 en = 1'b1;

@@ -6,18 +6,21 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.temperature import RAW_MAX
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_RUN = ROOT / "build" / "rtl" / "canary_therm_model_run.vvp"
 
 FIXED_UNITS = 27
-VB_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 128, 144, 160, 176, 192, 208, 224, 240, 255]
+# Array codes count half units
+VB_CODES = list(range(0, RAW_MAX, 32)) + [RAW_MAX]
 TRIM_CODES = [31, 32, 33]
 REFERENCE_C = 27.0
 
 
 def units(code):
     """Units steered to VB at an array code."""
-    return FIXED_UNITS + np.asarray(code, dtype=float)
+    return FIXED_UNITS + np.asarray(code, dtype=float) / 2
 
 
 def fit_vb(unit_counts, vb, steps=400):
@@ -113,7 +116,7 @@ def parse_run(text):
         if not match:
             raise ValueError(f"the model run printed no {name}")
         found[name] = int(match.group(1))
-    if found["raw"] > 255 or found["code"] > 127 or found["trim"] > 63:
+    if found["raw"] > RAW_MAX or found["code"] > 127 or found["trim"] > 63:
         raise ValueError(f"the model run printed codes out of range: {found}")
     return found
 

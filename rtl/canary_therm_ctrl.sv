@@ -7,19 +7,22 @@ module canary_therm_ctrl #(
     input  logic       clk,
     input  logic       en,
     input  logic       comp,
-    input  logic [7:0] offset,
-    output logic [7:0] array,
+    input  logic [8:0] offset,
+    output logic [8:0] array,
     output logic [5:0] trim,
     output logic       swap,
     output logic       shorted,
     output logic [6:0] code,
-    output logic [7:0] raw,
+    output logic [8:0] raw,
     output logic       valid
 );
 
     localparam int COUNT_WIDTH = SETTLE_CYCLES > 1 ? $clog2(SETTLE_CYCLES) : 1;
     localparam logic [COUNT_WIDTH-1:0] SETTLE_LAST = COUNT_WIDTH'(SETTLE_CYCLES - 1);
-    localparam logic [7:0] ARRAY_MID = 8'd128;
+    // Bit 0 of the array steers half a unit, so the code counts half units
+    localparam logic [8:0] ARRAY_MID = 9'd256;
+    localparam logic [8:0] ARRAY_TOP = 9'h100;
+    localparam logic [8:0] TRIM_TOP = 9'h020;
     localparam logic [5:0] TRIM_ZERO = 6'd32;
 
     typedef enum logic [1:0] {
@@ -30,8 +33,8 @@ module canary_therm_ctrl #(
 
     phase_t                 phase;
     logic [COUNT_WIDTH-1:0] count;
-    logic [7:0]             probe;
-    logic [7:0]             first;
+    logic [8:0]             probe;
+    logic [8:0]             first;
     logic [1:0]             enable_sync;
     logic                   running;
 
@@ -50,20 +53,20 @@ module canary_therm_ctrl #(
     // across this edge, so every edge both settles one bit and sets the next.
     logic       array_keep;
     logic [5:0] trim_settled;
-    logic [7:0] array_settled;
+    logic [8:0] array_settled;
 
     assign array_keep    = (comp ^ swap) == KEEP_LEVEL;
     assign trim_settled  = comp ? trim : trim & ~probe[5:0];
     assign array_settled = array_keep ? array : array & ~probe;
 
     // Average the two searches
-    logic [8:0]        sum;
-    logic [7:0]        raw_next;
-    logic signed [8:0] distance;
+    logic [9:0]        sum;
+    logic [8:0]        raw_next;
+    logic signed [9:0] distance;
     logic [6:0]        code_next;
 
-    assign sum      = {1'b0, first} + {1'b0, array_settled} + 9'd1;
-    assign raw_next = sum[8:1];
+    assign sum      = {1'b0, first} + {1'b0, array_settled} + 10'd1;
+    assign raw_next = sum[9:1];
     // Correct from the part's own 27 C reading
     assign distance  = $signed({1'b0, raw_next}) - $signed({1'b0, offset});
     assign code_next = canary_therm_correction::code_of(distance);
@@ -73,14 +76,14 @@ module canary_therm_ctrl #(
         if (!running) begin
             phase   <= SETTLE;
             count   <= '0;
-            probe   <= 8'd0;
-            first   <= 8'd0;
+            probe   <= '0;
+            first   <= '0;
             array   <= ARRAY_MID;
             trim    <= TRIM_ZERO;
             swap    <= 1'b0;
             shorted <= 1'b1;
             code    <= 7'd0;
-            raw     <= 8'd0;
+            raw     <= '0;
             valid   <= 1'b0;
         end else begin
             case (phase)
@@ -88,7 +91,7 @@ module canary_therm_ctrl #(
                     count <= count + 1'b1;
                     if (count == SETTLE_LAST) begin
                         phase <= TRIM;
-                        probe <= 8'h20;
+                        probe <= TRIM_TOP;
                     end
                 end
 
@@ -99,7 +102,7 @@ module canary_therm_ctrl #(
                         trim    <= trim_settled;
                         shorted <= 1'b0;
                         phase   <= SEARCH;
-                        probe   <= 8'h80;
+                        probe   <= ARRAY_TOP;
                     end else begin
                         trim <= trim_settled | probe[6:1];
                     end
@@ -108,10 +111,10 @@ module canary_therm_ctrl #(
                 SEARCH: begin
                     probe <= probe >> 1;
                     if (!probe[0]) begin
-                        array <= array_settled | probe[7:1];
+                        array <= array_settled | probe[8:1];
                     end else begin
                         array <= ARRAY_MID;
-                        probe <= 8'h80;
+                        probe <= ARRAY_TOP;
                         swap  <= !swap;
                         if (!swap) begin
                             first <= array_settled;

@@ -7,15 +7,19 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.temperature import RAW_BITS, RAW_MAX  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
-# Typical transfer as (temperature in C, raw code)
-# Crossings of the transistor transfer sweep at tt and 1.8 V (make transfer, schematic, with MN2 and
-# MB as three by three fingers)
+# Typical transfer as (temperature in C, raw code in half units)
+# Crossings of the transistor transfer sweep at tt and 1.8 V (make transfer, schematic, the
+# nine-bit array with its half unit)
 TRANSFER = [
-    (-20.0, 198.39), (-10.0, 191.41), (0.0, 183.87), (10.0, 175.72), (20.0, 166.90),
-    (27.0, 160.24), (30.0, 157.29), (40.0, 146.76), (50.0, 135.38), (60.0, 122.88),
-    (70.0, 109.17), (80.0, 94.17), (90.0, 77.78), (100.0, 59.88),
+    (-20.0, 397.05), (-10.0, 383.04), (0.0, 367.94), (10.0, 351.59), (20.0, 333.91),
+    (27.0, 320.60), (30.0, 314.66), (40.0, 293.65), (50.0, 270.76), (60.0, 245.71),
+    (70.0, 218.28), (80.0, 188.27), (90.0, 155.50), (100.0, 119.77),
 ]
 DEGREE = 3
 
@@ -24,11 +28,13 @@ ANCHOR_C = 27.0
 CODE_ZERO_C = -20.0
 CODE_STEP_C = 0.9375
 CODE_MAX = 127
-DISTANCE_MAX = 255
+DISTANCE_MAX = RAW_MAX
+# The distance raw - offset in the logic, signed
+DISTANCE_BITS = RAW_BITS + 1
 
-# Accepted size of the transfer's slope, in C per raw code
-SLOPE_MIN = 0.3
-SLOPE_MAX = 2.0
+# Accepted size of the transfer's slope, in C per raw code of half a unit
+SLOPE_MIN = 0.15
+SLOPE_MAX = 1.0
 MINIMUM_POINTS = 4
 
 RTL_PATH = ROOT / "rtl" / "canary_therm_correction.sv"
@@ -79,6 +85,7 @@ class Fit:
         if degree not in (2, 3):
             raise TransferError(f"the fit's degree must be 2 or 3, not {degree}")
         temperatures, raws = checked_points(points)
+        self.span = (float(temperatures.min()), float(temperatures.max()))
         self.low = float(raws.min())
         self.high = float(raws.max())
         self.polynomial = np.polynomial.Polynomial.fit(raws, temperatures, degree)
@@ -110,6 +117,12 @@ class Fit:
                 high = middle
         return 0.5 * (low + high)
 
+    def raw_of(self, temperature):
+        """Raw code at which the typical transfer reads a temperature inside its span."""
+        if not self.span[0] <= temperature <= self.span[1]:
+            raise TransferError(f"{temperature} C is outside the transfer's span")
+        return self._solve(temperature)
+
     def temperature(self, raw):
         if raw < self.low:
             return float(self.polynomial(self.low) + self.slope(self.low) * (raw - self.low))
@@ -125,7 +138,7 @@ def code_of(temperature, clip=True):
 
 
 def table(points=TRANSFER, degree=DEGREE, clip=True):
-    """Return the fit and the code for every distance from -255 to 255.
+    """Return the fit and the code for every distance from -DISTANCE_MAX to DISTANCE_MAX.
 
     With clip false the codes run on past 0 and 127 along the fit's end tangents, so a
     reading beyond either end of the output keeps its error.
@@ -156,7 +169,7 @@ def saturated_span(codes):
 
 
 def distance_literal(distance):
-    return f"-9'sd{-distance}" if distance < 0 else f"9'sd{distance}"
+    return f"-{DISTANCE_BITS}'sd{-distance}" if distance < 0 else f"{DISTANCE_BITS}'sd{distance}"
 
 
 def rtl_text(fit, codes):
@@ -172,7 +185,7 @@ def rtl_text(fit, codes):
         "",
         "package canary_therm_correction;",
         "",
-        "    function automatic logic [6:0] code_of(input logic signed [8:0] distance);",
+        f"    function automatic logic [6:0] code_of(input logic signed [{DISTANCE_BITS - 1}:0] distance);",
         f"        if (distance <= {distance_literal(low)}) return 7'd{codes[-DISTANCE_MAX]};",
         f"        if (distance >= {distance_literal(high)}) return 7'd{codes[DISTANCE_MAX]};",
         "        case (distance)",

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from measure.checks import CheckError, saturation_margin, worst  # noqa: E402
 from scripts.kit import SPICEINIT, model_header  # noqa: E402
 
-CODES = (0, 128, 255)
+CODES = (0, 256, 511)
 CHECK = ("ss", -20, 1.595)
 REFERENCE = ("tt", 27, 1.8)
 LIMIT = 0.1
@@ -27,8 +27,8 @@ BLOCKS = ["core", "mirror_array", "startup"]
 # Instances of the two checked blocks, with the top nets on their ports
 INSTANCES = {
     "core": ("xcore", "vdd 0 va vb dump pg pg vcasc stack x"),
-    "mirror_array": ("xarray", "vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(8)) + " "
-                     + " ".join(f"a{k}b" for k in range(8))),
+    "mirror_array": ("xarray", "vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(9)) + " "
+                     + " ".join(f"a{k}b" for k in range(9))),
 }
 
 DIODE = "diode-connected, so VDS equals VGS"
@@ -51,7 +51,7 @@ SKIPPED = {
     "core.XMFK3": LEAK,
     "core.XMFL": "limits the follower's lift of PG and sits in triode at the operating point, "
                  "because its sink draws about half of what it can pass",
-    **{f"array.X{side}{k}": "gate switch of a steering pair" for side in ("NB", "PB", "ND", "PD") for k in range(8)},
+    **{f"array.X{side}{k}": "gate switch of a steering pair" for side in ("NB", "PB", "ND", "PD") for k in range(9)},
     "array.XDUM": "dummy fingers of the matrix, drain and source on VDD",
 }
 
@@ -109,12 +109,12 @@ def deck(corner, temp, vdd, checked):
         f"XARRAY {INSTANCES['mirror_array'][1]} mirror_array",
         "XSTART vdd 0 va stack pg x startup",
     ]
-    for k in range(8):
+    for k in range(9):
         lines += [f"VA{k} a{k} 0 0", f"VA{k}B a{k}b 0 {vdd}"]
     lines += [".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5", f".option temp={temp}", ".control"]
     nets = sorted({device[end] for device in checked for end in ("drain", "gate", "source")} - {"0"})
     for code in CODES:
-        for k in range(8):
+        for k in range(9):
             bit = (code >> k) & 1
             lines += [f"alter VA{k} dc={vdd * bit}", f"alter VA{k}B dc={vdd * (1 - bit)}"]
         lines += ["op", f'echo "code {code}"']

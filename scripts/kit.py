@@ -1,9 +1,13 @@
 """Model headers for the project's own ngspice runs"""
 
 import os
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.temperature import RAW_BITS  # noqa: E402
 
 RESCAP = {"tt": "typical", "sf": "typical", "fs": "typical", "ss": "high", "ff": "low"}
 PARAMETERS = {"typical": "nom", "high": "high", "low": "low"}
@@ -64,12 +68,12 @@ def convert_fixture():
 
 
 def block_instances():
-    """The core, the array and the start-up on the top's nets, with the array's code on a0..a7
-    and a0b..a7b."""
+    """The core, the array and the start-up on the top's nets, with the array's code on a0..a8
+    and a0b..a8b."""
     return [
         "XCORE vdd 0 va vb dump pg pg vcasc stack x core",
-        "XARRAY vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(8)) + " "
-        + " ".join(f"a{k}b" for k in range(8)) + " mirror_array",
+        "XARRAY vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(RAW_BITS)) + " "
+        + " ".join(f"a{k}b" for k in range(RAW_BITS)) + " mirror_array",
         "XSTART vdd 0 va stack pg x startup",
     ]
 

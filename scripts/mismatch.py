@@ -16,9 +16,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.temperature import LSB_C, corrected_error, worst  # noqa: E402
-from measure.transfer import fractional_crossing  # noqa: E402
-from scripts.correction import table  # noqa: E402
+from measure.temperature import LSB_C, RAW_BITS, corrected_error, worst  # noqa: E402
+from measure.transfer import TransferError, fractional_crossing  # noqa: E402
+from scripts.correction import TRANSFER, Fit, table  # noqa: E402
 from scripts.kit import SPICEINIT, block_instances, model_header  # noqa: E402
 
 SEEDS = range(1, 31)
@@ -26,10 +26,13 @@ TEMPS = [-20, 0, 20, 27, 40, 60, 80, 100]
 TRIM_C = 27
 CORNER = "tt"
 VDD = 1.8
-BITS = 8
-FIXED_UNITS = 27
+BITS = RAW_BITS
+# The fixed bank of 27 units, in the half units that the code counts
+FIXED_UNITS = 54
 JOBS = 3
-UNITS = r"XU\d|XFIX"
+UNITS = r"XU\d[AB]?|XFIX"
+# The half unit is two unit fingers in series, whose lower one carries the bit's current
+HALF_UNIT = "XU0B"
 NODES = {"va": "v(va)", "vb": "v(vb)"}
 THREE_SIGMA_GOAL_C = 2.0
 
@@ -89,6 +92,29 @@ def split_fingers(text, names=UNITS):
     return "\n".join(lines) + "\n"
 
 
+def expand_multipliers(text):
+    """Return a netlist with every device of multiplier M > 1 written out as M instances.
+
+    A merged extraction gives a bit's units, or a device's parallel fingers, as one instance
+    with M, and copies made with M share one mismatch draw.
+    """
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        multipliers = [field for field in fields if field.lower().startswith("m=")]
+        if not fields or not fields[0][:1] in "Xx" or not multipliers:
+            lines.append(line)
+            continue
+        if len(multipliers) > 1 or not re.fullmatch(r"m=\d+", multipliers[0], re.IGNORECASE):
+            raise ValueError(f"multiplier is not one whole number: {line}")
+        count = int(multipliers[0][2:])
+        if count < 1:
+            raise ValueError(f"multiplier below one: {line}")
+        rest = " ".join(field for field in fields[1:] if field is not multipliers[0])
+        lines += [f"{fields[0]}_{copy} {rest}" if count > 1 else f"{fields[0]} {rest}" for copy in range(count)]
+    return "\n".join(lines) + "\n"
+
+
 def search_code(difference, bits=BITS):
     """Return the code on which an ideal comparator's search ends, from VA - VB at a code.
 
@@ -121,12 +147,49 @@ def search_code(difference, bits=BITS):
     return code
 
 
+def near_code(difference, guess, bits=BITS, steps=8):
+    """Return the code on which the search ends, found from a guess near the crossing.
+
+    It is the code whose VA - VB is above zero while the next code's is not, so on a
+    transfer that falls with the code it is the code of search_code, found in a few points.
+    From each pair of neighbours the local slope gives the jump to the next pair.
+    """
+    top = (1 << bits) - 1
+    values = {}
+
+    def at(code):
+        if code not in values:
+            value = float(difference(code))
+            if not math.isfinite(value):
+                raise SearchError(f"VA - VB at code {code} is {value}")
+            values[code] = value
+        return values[code]
+
+    code = min(max(int(guess), 0), top - 1)
+    for _ in range(steps):
+        below, above = at(code), at(code + 1)
+        if below > 0 >= above:
+            return code
+        if code == top - 1 and above > 0:
+            raise SearchError(f"VA is above VB at every code, {above:+.3g} V at code {top}")
+        if code == 0 and below <= 0:
+            raise SearchError(f"VA is not above VB at code 0 ({below:+.3g} V), so the crossing is below the range")
+        if not below > above:
+            raise SearchError(f"VA - VB does not fall from code {code} to {code + 1}")
+        jump = math.floor(below / (below - above))
+        if jump == 0:
+            jump = -1
+        code = min(max(code + jump, 0), top - 1)
+    raise SearchError(f"no crossing within {steps} pairs of code {guess}")
+
+
 def array_inl(fixed, bits, fixed_units=FIXED_UNITS):
     """Return the array's integral nonlinearity in LSB at every code.
 
-    fixed is the current of the fixed bank into MB and bits are the currents of bits 0 up.
-    The LSB is the mean unit current of the whole array, so a common gain error of the
-    array, which the VA copy's ratio and the trim take up, is not counted.
+    fixed is the current of the fixed bank into MB and bits are the currents of bits 0 up,
+    and fixed_units is the fixed bank's size in LSB. The LSB is the mean current of the whole
+    array a code step, so a common gain error of the array, which the VA copy's ratio and the
+    trim take up, is not counted.
     """
     try:
         currents = np.array([fixed, *bits], dtype=float)
@@ -245,15 +308,20 @@ class Spice:
             raise RuntimeError(f"ngspice: {failed[0].strip()}, see {self.folder / 'session.log'}")
         return output
 
-    def point(self, code, temp, probes):
-        """Return the probes' values at one array code and temperature."""
+    def point(self, code, temp, probes, repeat=True):
+        """Return the probes' values at one array code and temperature.
+
+        Without repeat the point is solved once, at RELTOL, and its caller must check the
+        points that decide its result with repeat on.
+        """
         commands = []
         for bit in range(BITS):
             high = (code >> bit) & 1
             commands += [f"alter VBIT{bit} dc={self.vdd * high}", f"alter VBITB{bit} dc={self.vdd * (1 - high)}"]
-        commands += [f"option temp={temp}", f"option reltol={CHECK_RELTOL}", "op",
-                     "echo check $&v(va) $&v(vb)", "destroy all", f"option reltol={RELTOL}", "op",
-                     "echo final $&v(va) $&v(vb)"]
+        commands += [f"option temp={temp}"]
+        if repeat:
+            commands += [f"option reltol={CHECK_RELTOL}", "op", "echo check $&v(va) $&v(vb)", "destroy all"]
+        commands += [f"option reltol={RELTOL}", "op", "echo final $&v(va) $&v(vb)"]
         names = list(probes)
         for start in range(0, len(names), 20):
             commands.append("echo values " + " ".join(f"$&{probes[name]}" for name in names[start:start + 20]))
@@ -266,7 +334,8 @@ class Spice:
                 fields += line.split()[1:]
             elif line.startswith(("check ", "final ")):
                 solves[line.split()[0]] = line.split()[1:]
-        repeatable(solves, f"code {code}, {temp} C, see {self.folder / 'session.log'}")
+        if repeat:
+            repeatable(solves, f"code {code}, {temp} C, see {self.folder / 'session.log'}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -277,8 +346,8 @@ class Spice:
                                f"see {self.folder / 'session.log'}")
         return dict(zip(names, values))
 
-    def difference(self, code, temp):
-        values = self.point(code, temp, NODES)
+    def difference(self, code, temp, repeat=True):
+        values = self.point(code, temp, NODES, repeat)
         return values["va"] - values["vb"]
 
     def close(self):
@@ -301,25 +370,48 @@ def unit_names(netlist):
     return [line.split()[0] for line in netlist.splitlines() if pattern.match(line)]
 
 
-def group_units(currents, bits=BITS, fixed_units=FIXED_UNITS):
-    """Sum the units' currents into the fixed bank's and each bit's, checking every unit is there."""
+def group_units(currents, bits=BITS):
+    """Sum the units' currents into the fixed bank's and each bit's, checking every unit is there.
+
+    Bit 0 is the half unit, whose current is that of its lower finger alone; bit k above it
+    holds 2^(k - 1) unit fingers in parallel.
+    """
     fixed, sums, counts = 0.0, [0.0] * bits, [0] * bits
     fixed_count = 0
     for name, current in currents.items():
-        match = re.fullmatch(r"XFIX(_\d+)?|XU(\d)(_\d+)?", name, re.IGNORECASE)
+        match = re.fullmatch(r"XFIX(_\d+)?|XU(\d)(A|B|_\d+)?", name, re.IGNORECASE)
         if not match:
             raise ValueError(f"{name} is not an array unit")
         if match.group(0).upper().startswith("XFIX"):
             fixed += current
             fixed_count += 1
-        elif int(match.group(2)) < bits:
-            sums[int(match.group(2))] += current
-            counts[int(match.group(2))] += 1
-        else:
+            continue
+        bit = int(match.group(2))
+        if bit >= bits:
             raise ValueError(f"{name} is past bit {bits - 1}")
-    if fixed_count != fixed_units or counts != [2 ** bit for bit in range(bits)]:
+        if (bit == 0) != ((match.group(3) or "").upper() in ("A", "B")):
+            raise ValueError(f"{name} does not fit bit {bit}")
+        if name.upper() == "XU0A":
+            continue
+        sums[bit] += current
+        counts[bit] += 1
+    if fixed_count != FIXED_UNITS // 2 or counts != [1] + [2 ** (bit - 1) for bit in range(1, bits)]:
         raise ValueError(f"found {fixed_count} fixed units and {counts} bit units")
     return fixed, sums
+
+
+def unit_sigma(currents):
+    """Relative spread of the whole units' currents, the half unit's two fingers left out."""
+    values = np.array([current for name, current in currents.items() if not re.fullmatch(r"XU0[AB]", name, re.I)])
+    return values.std() / values.mean()
+
+
+def array_dnl(profile):
+    """Differential nonlinearity in LSB between neighbouring codes, from the INL at every code."""
+    profile = np.asarray(profile, dtype=float)
+    if profile.ndim != 1 or len(profile) < 2 or not np.all(np.isfinite(profile)):
+        raise ValueError("the INL must be a finite profile of at least two codes")
+    return np.diff(profile)
 
 
 def deck(folder, mismatch):
@@ -364,19 +456,23 @@ def crossing(spice, temp):
 
 
 def run_sample(name, seed, folder, mismatch=True):
-    """Raw codes, the array's INL and the unit current sigma at every temperature for one draw."""
+    """Raw codes, the array's INL, the unit current sigma and the core's crossing at every temperature for one draw.
+
+    The core's crossing is the fractional crossing with the array's INL there added back, so it
+    is the code at which an ideal array would cross.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     text = deck(folder, mismatch)
     probes = {unit: f"@m.xarray.{unit.lower()}.msky130_fd_pr__pfet_01v8[id]"
               for unit in unit_names((folder / "mirror_array_units.sp").read_text())}
     spice = Spice(folder, text, seed)
-    raws, profiles, sigmas = [], [], []
+    raws, profiles, sigmas, cores = [], [], [], []
     try:
         for temp in TEMPS:
             # Search the crossing as the converter would
             try:
-                raw = search_code(lambda code: spice.difference(code, temp))
-            except SearchError as error:
+                raw, fractional = crossing(spice, temp)
+            except (SearchError, TransferError) as error:
                 raise SearchError(f"{name} at {temp} C: {error}") from None
             raws.append(raw)
 
@@ -384,29 +480,68 @@ def run_sample(name, seed, folder, mismatch=True):
             currents = spice.point(raw, temp, probes)
             fixed, bits = group_units(currents)
             profiles.append(array_inl(fixed, bits))
-            values = np.array(list(currents.values()))
-            sigmas.append(values.std() / values.mean())
-            report(f"{name}: {temp} C raw {raw}, array INL {np.abs(profiles[-1]).max():.3f} LSB, "
-                   f"unit sigma {100 * sigmas[-1]:.2f} %")
+            sigmas.append(unit_sigma(currents))
+            cores.append(fractional + profiles[-1][raw])
+            report(f"{name}: {temp} C raw {raw}, crossing {fractional:.3f}, array INL {np.abs(profiles[-1]).max():.3f} LSB, "
+                   f"DNL {np.abs(array_dnl(profiles[-1])).max():.3f} LSB, unit sigma {100 * sigmas[-1]:.2f} %")
     finally:
         spice.close()
-    return raws, profiles, sigmas
+    return raws, profiles, sigmas, cores
 
 
-def summary(name, raws, profiles, sigmas, codes, unclipped):
-    """Per-sample figures: errors after trim and correction, unclipped and clipped, and the array's own part."""
+def write_core_population(path, seeds, nominal, cores):
+    """Write each sample's core shift, its crossing on an ideal array less the nominal one, in raw codes."""
+    nominal = np.asarray(nominal, dtype=float)
+    rows = np.asarray(cores, dtype=float) - nominal
+    if rows.ndim != 2 or rows.shape != (len(seeds), len(TEMPS)) or not np.all(np.isfinite(rows)):
+        raise ValueError(f"need one finite row of {len(TEMPS)} crossings a seed, got the shape {rows.shape}")
+    lines = ["seed," + ",".join(f"shift_{temp}c" for temp in TEMPS)]
+    lines += [f"{seed}," + ",".join(f"{value:.4f}" for value in row) for seed, row in zip(seeds, rows)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return rows
+
+
+def read_core_population(path):
+    """Temperatures and the core shifts of every sample from write_core_population's file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        raise ValueError(f"no core population at {path}; make mismatch writes it") from None
+    if not lines or not lines[0].startswith("seed,"):
+        raise ValueError(f"{path} has no header")
+    try:
+        temps = [int(name[len("shift_"):-1]) for name in lines[0].split(",")[1:]]
+        rows = np.array([[float(value) for value in line.split(",")[1:]] for line in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path} holds a garbled line") from None
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(temps) or not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path} needs at least two full rows of {len(temps)} shifts")
+    return temps, rows
+
+
+def summary(name, raws, profiles, sigmas, cores, codes, unclipped, fit):
+    """Per-sample figures: errors after trim and correction, unclipped and clipped, and the array's own part.
+
+    The array's part is its INL at each crossing less that at the trim's crossing, in LSB of
+    the raw code, read in C through the correction's local slope there.
+    """
     errors = corrected_error(TEMPS, raws, unclipped)
     clipped_errors = corrected_error(TEMPS, raws, codes)
     error, at = worst(errors)
     clipped, clipped_at = worst(clipped_errors)
     inl = max(np.abs(profile).max() for profile in profiles)
+    dnl = max(np.abs(array_dnl(profile)).max() for profile in profiles)
     trim = TEMPS.index(TRIM_C)
-    part, _ = largest([profile[raw] - profiles[trim][raws[trim]] for profile, raw in zip(profiles, raws)])
+    parts = []
+    for profile, raw in zip(profiles, raws):
+        local = abs(float(fit.slope(min(max(fit.raw_anchor + raw - raws[trim], fit.low), fit.high))))
+        parts.append((profile[raw] - profiles[trim][raws[trim]]) * local)
+    part, _ = largest(parts)
     report(f"{name}: raw {', '.join(str(raw) for raw in raws)}; worst error {error:+.2f} C at {TEMPS[at]} C, "
            f"{clipped:+.2f} C at {TEMPS[clipped_at]} C with the code clipped; "
-           f"array INL {inl:.3f} LSB ({inl * LSB_C:.2f} C), {part:.3f} LSB ({part * LSB_C:.2f} C) "
-           f"at the crossings after the trim; unit sigma {100 * sigmas[trim]:.2f} % at {TRIM_C} C")
-    return errors, clipped_errors, inl * LSB_C, part * LSB_C
+           f"array INL {inl:.3f} LSB, DNL {dnl:.3f} LSB, {part:.3f} C at the crossings after the trim; "
+           f"unit sigma {100 * sigmas[trim]:.2f} % at {TRIM_C} C")
+    return errors, clipped_errors, inl, dnl, part
 
 
 def main():
@@ -438,15 +573,27 @@ def main():
         return 1
 
     # Trim, correct and summarise each sample
-    figures = [summary(name, *result, codes, unclipped) for (name, _, _), result in zip(runs, results)]
-    errors, clipped_errors, inls, parts = zip(*figures[1:])
+    fit = Fit(TRANSFER)
+    figures = [summary(name, *result, codes, unclipped, fit) for (name, _, _), result in zip(runs, results)]
+    errors, clipped_errors, inls, dnls, parts = zip(*figures[1:])
     clipped_errors = np.array(clipped_errors)
     clipped_sample, clipped_temp = np.unravel_index(int(np.argmax(np.abs(clipped_errors))), clipped_errors.shape)
     clipped = clipped_errors[clipped_sample, clipped_temp]
     inl, inl_at = largest(inls)
+    dnl, dnl_at = largest(dnls)
     part, part_at = largest(parts)
-    report(f"mismatch: largest array INL at seed {seeds[inl_at]}, "
-           f"largest array part after the trim at seed {seeds[part_at]}")
+    report(f"mismatch: largest array INL {inl:.3f} LSB at seed {seeds[inl_at]}, largest DNL {dnl:.3f} LSB "
+           f"at seed {seeds[dnl_at]}, largest array part after the trim {part:.3f} C at seed {seeds[part_at]}")
+
+    # Keep the core's own shifts for the model's population
+    try:
+        shifts = write_core_population(out / "core_population.csv", seeds, results[0][3],
+                                       [result[3] for result in results[1:]])
+    except ValueError as error:
+        report(f"mismatch: {error}")
+        return 1
+    report(f"mismatch: core shift sigma {', '.join(f'{value:.3f}' for value in shifts.std(axis=0, ddof=1))} raw code "
+           f"at {TEMPS} C, written to {out / 'core_population.csv'}")
 
     # Spread over the samples at each temperature
     try:
@@ -467,7 +614,8 @@ def main():
     report(f"mismatch_temp_error_clipped_c = {abs(clipped):.3f}")
     report(f"mismatch_three_sigma_c = {three_sigma:.3f}")
     report(f"mismatch_three_sigma_met = {int(spread.met)}")
-    report(f"array_inl_c = {inl:.3f}")
+    report(f"array_inl_lsb = {inl:.3f}")
+    report(f"array_dnl_lsb = {dnl:.3f}")
     report(f"array_trimmed_inl_c = {part:.3f}")
     return 0
 

@@ -7,8 +7,11 @@ Both fit the model at each corner from block simulations of the extracted core a
 layout) and the schematic comparator, as the sweep does, and then run only the model:
 - transfer: the code at every degree from -20 to 100 C after the one-point trim at 27 C, its
   error, the codes never reached and the largest code step;
-- mismatch: 200 fixed-seed samples of the comparator's offset before the trim and of the array's
-  unit errors, each trimmed at 27 C and read at the seven temperatures of the sweep.
+- mismatch: 200 fixed-seed samples of the comparator's offset before the trim, of the array's
+  unit errors and of the core's shift, each trimmed at 27 C and read at the seven temperatures
+  of the sweep. The core's shifts are drawn from a normal population with the mean and
+  covariance over temperature of the transistor samples of make mismatch (tt, schematic), and
+  the same population serves at every corner.
 Errors are read from the raw code through the fixed correction run on past codes 0 and 127, and
 the error of the clipped output code is given beside.
 """
@@ -26,9 +29,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sweep  # noqa: E402
-from measure.temperature import LSB_C, ZERO_CODE_C, worst  # noqa: E402
+from measure.temperature import LSB_C, RAW_BITS, RAW_MAX, ZERO_CODE_C, worst  # noqa: E402
 from model import fit  # noqa: E402
 from scripts.correction import table  # noqa: E402
+from scripts.mismatch import population, read_core_population  # noqa: E402
 from scripts.kit import SPICEINIT, model_header  # noqa: E402
 
 CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98, "sf": 1.8, "fs": 1.8}
@@ -40,6 +44,7 @@ UNIT_SIGMA = 0.0145
 # Spread of the searched trim code over the 30 samples of comparator_offset at tt (7.66 codes)
 TRIM_CODE_SIGMA = 7.66
 READ_TEMPS = [-20, 0, 20, 40, 60, 80, 100]
+CORE_POPULATION = ROOT / "build" / "mismatch" / "core_population.csv"
 
 
 def corner_parameters(corner):
@@ -67,8 +72,13 @@ def corner_parameters(corner):
     return params
 
 
-def ideal_code(temp):
-    return min(127, max(0, round((temp - ZERO_CODE_C) / LSB_C)))
+def bit_sigma(k):
+    """Current sigma of array bit k, as a fraction.
+
+    Bit k from 1 up is 2^(k-1) units in parallel. Bit 0 is two unit fingers in series, which
+    average their errors as two units in parallel do.
+    """
+    return UNIT_SIGMA / np.sqrt(2 if k == 0 else 1 << (k - 1))
 
 
 def read_errors(temps, runs, reference, unclipped):
@@ -85,7 +95,7 @@ def read_errors(temps, runs, reference, unclipped):
             raw, code = run["raw"], run["code"]
         except (KeyError, TypeError):
             raise ValueError(f"the run at {temp} C gives no raw and output code: {run!r}") from None
-        for name, value, top in (("raw", raw, 255), ("output", code, 127), ("reference", reference, 255)):
+        for name, value, top in (("raw", raw, RAW_MAX), ("output", code, 127), ("reference", reference, RAW_MAX)):
             if not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
                 raise ValueError(f"the {name} code at {temp} C is {value!r}, not a whole number from 0 to {top}")
         if raw - reference not in unclipped:
@@ -118,10 +128,39 @@ def transfer(corner, params):
     return largest, largest_clipped, missing
 
 
+def vb_step(params, slot):
+    """VB's rise a code, in volts, where the fitted VB meets VA at one temperature slot of the model."""
+    codes = np.arange(RAW_MAX + 1)
+    vb = fit.vb_curve(params[f"vt{slot}"], params[f"a{slot}"], params[f"k{slot}"], params[f"r{slot}"], fit.units(codes))
+    if not np.all(np.diff(vb) > 0):
+        raise ValueError(f"the fitted VB does not rise with the code at {params[f't{slot}']} C")
+    code = int(np.clip(np.searchsorted(vb, params[f"va{slot}"]), 1, RAW_MAX)) - 1
+    return float(vb[code + 1] - vb[code])
+
+
+def core_draws(params, rng, count, path=CORE_POPULATION):
+    """Shifts of VA at every temperature slot of the model that reproduce count draws of the core's population.
+
+    A shift of the core's crossing by s raw codes is a shift of VA by s times VB's step a code there.
+    """
+    temps, shifts = read_core_population(path)
+    slots = {float(params[f"t{slot}"]): slot for slot in range(params["points"])}
+    missing = [temp for temp in temps if float(temp) not in slots]
+    if missing or len(temps) != params["points"]:
+        raise ValueError(f"the core population's temperatures {temps} are not the model's {sorted(slots)}")
+    mean = shifts.mean(axis=0)
+    covariance = np.cov(shifts, rowvar=False)
+    drawn = rng.multivariate_normal(mean, covariance, size=count, method="eigh")
+    steps = np.array([vb_step(params, slots[float(temp)]) for temp in temps])
+    return [{f"va{slots[float(temp)]}": params[f"va{slots[float(temp)]}"] + shift * step
+             for temp, shift, step in zip(temps, row, steps)} for row in drawn], shifts
+
+
 def mismatch(corner, params):
     rng = np.random.default_rng(SEED)
     _, unclipped = table(clip=False)
-    worst_errors, worst_clipped = [], []
+    cores, transistors = core_draws(params, np.random.default_rng(SEED + 1), SAMPLES)
+    worst_errors, worst_clipped, every = [], [], []
     with open(OUT / f"mismatch_{corner}.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["sample", "vos_mv", "worst_error_c", "at_c", "worst_clipped_error_c", "clipped_at_c"])
@@ -129,10 +168,12 @@ def mismatch(corner, params):
             draw = dict(params)
             draw["vos"] = params["vos"] + rng.normal(0.0, TRIM_CODE_SIGMA * params["trim_step"])
             draw["fixed_error"] = rng.normal(0.0, UNIT_SIGMA / np.sqrt(fit.FIXED_UNITS))
-            for k in range(8):
-                draw[f"bit{k}_error"] = rng.normal(0.0, UNIT_SIGMA / np.sqrt(1 << k))
+            for k in range(RAW_BITS):
+                draw[f"bit{k}_error"] = rng.normal(0.0, bit_sigma(k))
+            draw.update(cores[sample])
             reference, runs = fit.model_codes(draw, READ_TEMPS)
             errors, clipped = read_errors(READ_TEMPS, runs, reference, unclipped)
+            every.append(errors)
             error, at = worst(errors)
             clipped_error, clipped_at = worst(clipped)
             worst_errors.append(error)
@@ -148,6 +189,14 @@ def mismatch(corner, params):
                        f"{np.mean(magnitudes <= 2.0) * 100:.1f} % within 2.0 C")
     print(f"records: {corner}: mismatch, {SAMPLES} samples (seed {SEED}), {figures[0]}; "
           f"with the code clipped, {figures[1]}")
+
+    # Spread at each temperature, beside the core's transistor population
+    spread = population(every, goal=2.0)
+    print(f"records: {corner}: 3 sigma of the unclipped error "
+          + ", ".join(f"{value:.2f}" for value in spread.three_sigma) + f" C at {READ_TEMPS} C, largest "
+          f"{spread.three_sigma[spread.widest]:.2f} C at {READ_TEMPS[spread.widest]} C; the core's shift over "
+          f"{len(transistors)} transistor samples has a sigma of "
+          + ", ".join(f"{value:.3f}" for value in transistors.std(axis=0, ddof=1)) + " raw code")
     return np.abs(worst_errors), np.abs(worst_clipped)
 
 

@@ -15,13 +15,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.temperature import RAW_BITS  # noqa: E402
 from scripts.correction import ANCHOR_C, Fit, TRANSFER  # noqa: E402
 from scripts.kit import model_header  # noqa: E402
 from scripts.mismatch import Spice, crossing, op_deck  # noqa: E402
 
 CORNER = "tt"
 VDD = 1.8
-BITS = 8
+BITS = RAW_BITS
 TEMPS = (-20, 27, 100)
 ENDS = (-20, 100)
 COPIES = 40

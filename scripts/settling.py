@@ -18,7 +18,7 @@ from scripts.kit import SPICEINIT, block_instances, model_header, standard_cells
 CORNER = "ss"
 TEMP = -20
 VDD = 1.62
-STEPS = [(127, 128), (128, 127), (0, 1), (1, 0), (254, 255), (255, 254), (64, 192), (192, 64)]
+STEPS = [(255, 256), (256, 255), (0, 1), (1, 0), (510, 511), (511, 510), (128, 384), (384, 128)]
 EDGE = 0.2e-6
 RAMP = 5e-9
 AFTER = 2e-6
@@ -48,7 +48,7 @@ def circuit(title, drivers):
     ]
 
     # A_k from its inverted level, A_kB from its own level
-    for k in range(8):
+    for k in range(9):
         lines += [f"VN{k} a{k}_n 0 {drivers[k][0]}", f"XN{k} a{k}_n 0 0 vdd vdd a{k} sky130_fd_sc_hd__inv_1",
                   f"VL{k} a{k}_l 0 {drivers[k][1]}", f"XL{k} a{k}_l 0 0 vdd vdd a{k}b sky130_fd_sc_hd__inv_1"]
     lines += [".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5", f".option temp={TEMP} reltol={RELTOL}"]
@@ -77,10 +77,10 @@ def run(folder, name, text):
 
 def operating_points(codes, folder):
     """VA and VB at each code, on the same circuit as the transients."""
-    lines = circuit("* settling operating points", [(f"dc {VDD}", "dc 0")] * 8)
+    lines = circuit("* settling operating points", [(f"dc {VDD}", "dc 0")] * 9)
     lines.append(".control")
     for code in codes:
-        for k in range(8):
+        for k in range(9):
             inverted, level = levels(code, k)
             lines += [f"alter VN{k} dc={inverted}", f"alter VL{k} dc={level}"]
         lines += ["op", f'echo "point {code} $&v(va) $&v(vb)"']
@@ -102,7 +102,7 @@ def operating_points(codes, folder):
 def transient(start, end, folder):
     """VA and VB over one step from start to end, read from the raw file."""
     drivers = []
-    for k in range(8):
+    for k in range(9):
         before, after = levels(start, k), levels(end, k)
         pair = []
         for old, new in zip(before, after):

@@ -14,10 +14,11 @@ sys.path.insert(0, str(ROOT))
 
 from measure.rawfile import read_raw  # noqa: E402
 from measure.transfer import correction_fit, slope, trimmed_error  # noqa: E402
+from measure.temperature import RAW_BITS, RAW_MAX  # noqa: E402
 from scripts.kit import SPICEINIT, block_instances, block_netlist, model_header  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
-CODES = list(range(0, 256, 8)) + [255]
+CODES = list(range(0, RAW_MAX + 1, 16)) + [RAW_MAX]
 TEMPS = [-20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 90, 100]
 SUPPLIES = (1.595, 2.005)
 BLOCKS = ["core", "mirror_array", "startup"]
@@ -30,12 +31,12 @@ def deck(corner, vdd, codes, schematic=False):
     lines += [
         f"VDD vdd 0 {vdd}",
     ] + block_instances()
-    for k in range(8):
+    for k in range(RAW_BITS):
         lines += [f"VA{k} a{k} 0 0", f"VA{k}B a{k}b 0 {vdd}"]
     lines += [".nodeset v(stack)=1.1 v(va)=0.9 v(xcore.s1)=0.5", ".save v(va) v(vb) v(stack)", ".control"]
     points = " ".join(str(t) for t in TEMPS)
     for index, code in enumerate(codes):
-        for k in range(8):
+        for k in range(RAW_BITS):
             bit = (code >> k) & 1
             lines += [f"alter VA{k} dc={vdd * bit}", f"alter VA{k}B dc={vdd * (1 - bit)}"]
         lines += [f"foreach point {points}", "option temp=$point", "op",
@@ -119,6 +120,7 @@ def main():
               f" {min(volts):.3f} to {max(volts):.3f} mV per LSB;"
               f" slope {100 * (slope(temps, cross) / typical_slope - 1):+.2f} % against tt;"
               f" monotonic {bool(np.all(np.diff(cross) < 0) or np.all(np.diff(cross) > 0))}")
+        print(f"{corner}: raw margin {cross.min():.1f} codes from 0 and {RAW_MAX - cross.max():.1f} from {RAW_MAX}")
         print(f"{corner}: error after trim and correction {np.abs(error).max():.2f} C;"
               f" stack {stack[:, 0].max():.3f} V at -20 C")
 

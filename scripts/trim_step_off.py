@@ -23,15 +23,16 @@ from scripts.kit import (SPICEINIT, block_netlist, convert_fixture, model_header
 CORNERS = {"tt": ("tt", 1.8), "ss": ("ss", 1.62), "ff": ("ff", 1.98)}
 CELLS = ["core", "mirror_array", "startup", "comparator", "offset_trim"]
 BUILDS = {0: "canary_therm_cosim.vvp", 1: "canary_therm_cosim_step_up.vvp", -1: "canary_therm_cosim_step_down.vvp"}
-RAW_BITS = [f"v(raw{k})" for k in range(8)]
+RAW_BITS = [f"v(raw{k})" for k in range(9)]
 TRIM_BITS = [f"v(xdut.t{k})" for k in range(6)]
-# eight temperatures an eighth of an LSB apart, so the crossing meets the code edges at eight
-# places and a rounding step shows as an eighth of an LSB in the mean
-TEMPS = [round(27 + k * 0.9375 / 8, 4) for k in range(8)]
+# eight temperatures an eighth of a raw code apart on the typical transfer, so the crossing meets
+# the code edges at eight places and a rounding step shows as an eighth of a raw code in the mean
+RAW_STEP_C = abs(float(Fit(TRANSFER).slope(Fit(TRANSFER).raw_anchor)))
+TEMPS = [round(27 + k * RAW_STEP_C / 8, 4) for k in range(8)]
 JOBS = 4
-STOP_US = 58.5
+STOP_US = 62.5
 # the first two codes, half a microsecond after each is ready
-SAMPLES_US = (0.5, 16.5)
+SAMPLES_US = (0.5, 18.5)
 
 
 def report(message):

@@ -2,12 +2,13 @@
 
 .include $ROOT/spice/canary_therm_ctrl.sp
 
-.subckt canary_therm VDD VSS CLK EN OFF0 OFF1 OFF2 OFF3 OFF4 OFF5 OFF6 OFF7
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RAW0 RAW1 RAW2 RAW3 RAW4 RAW5 RAW6 RAW7 VALID
+.subckt canary_therm VDD VSS CLK EN OFF0 OFF1 OFF2 OFF3 OFF4 OFF5 OFF6 OFF7 OFF8
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RAW0 RAW1 RAW2 RAW3 RAW4 RAW5 RAW6 RAW7 RAW8 VALID
 
 * temperature core, array and start-up
 XCORE VDD VSS VA VB DUMP PG PG VCASC STACK X core
-XARRAY VDD VSS PG VCASC VB DUMP A0 A1 A2 A3 A4 A5 A6 A7 A0B A1B A2B A3B A4B A5B A6B A7B mirror_array
+XARRAY VDD VSS PG VCASC VB DUMP A0 A1 A2 A3 A4 A5 A6 A7 A8
++ A0B A1B A2B A3B A4B A5B A6B A7B A8B mirror_array
 XSTART VDD VSS VA STACK PG X startup
 
 * comparator and trim
@@ -17,9 +18,10 @@ XCOMP VDD VSS VA VB LATCH_CLK SWAP SHORT TRIMP TRIMN BIAS COMP comparator
 XTRIM VDD VSS T0 T1 T2 T3 T4 T5 TRIMP TRIMN BIAS offset_trim
 
 * search logic with its kit drivers
-XLOGIC VDD VSS CLK EN COMP OFF0 OFF1 OFF2 OFF3 OFF4 OFF5 OFF6 OFF7
-+ A0 A1 A2 A3 A4 A5 A6 A7 A0B A1B A2B A3B A4B A5B A6B A7B T0 T1 T2 T3 T4 T5 SWAP SHORT
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RAW0 RAW1 RAW2 RAW3 RAW4 RAW5 RAW6 RAW7 VALID canary_therm_ctrl
+XLOGIC VDD VSS CLK EN COMP OFF0 OFF1 OFF2 OFF3 OFF4 OFF5 OFF6 OFF7 OFF8
++ A0 A1 A2 A3 A4 A5 A6 A7 A8 A0B A1B A2B A3B A4B A5B A6B A7B A8B
++ T0 T1 T2 T3 T4 T5 SWAP SHORT
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RAW0 RAW1 RAW2 RAW3 RAW4 RAW5 RAW6 RAW7 RAW8 VALID canary_therm_ctrl
 
 * MOS decoupling
 * about 18 pF of gate puts sqrt(L/C) of a 1 nH supply feed near 7 ohm, under its series

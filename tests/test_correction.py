@@ -16,13 +16,14 @@ def line(raw_at_minus_20, codes_per_c, temperatures=(-20.0, 10.0, 40.0, 70.0, 10
 
 
 def curved(raw):
-    return 27.0 + 0.9 * (raw - 140.0) + 0.001 * (raw - 140.0) ** 2
+    return 27.0 + 0.45 * (raw - 280.0) + 0.00025 * (raw - 280.0) ** 2
 
 
-RISING = line(94.0, 128.0 / 120.0)
-FALLING = line(180.0, -128.0 / 120.0)
-STEEP = line(100.0, 1.0 / 1.2)
-CURVED = [(curved(raw), raw) for raw in (90.0, 120.0, 140.0, 170.0, 200.0, 215.0)]
+# Raw codes count half units, so a line of 256 codes over the range steps half an output LSB
+RISING = line(188.0, 256.0 / 120.0)
+FALLING = line(360.0, -256.0 / 120.0)
+STEEP = line(200.0, 1.0 / 0.6)
+CURVED = [(curved(raw), raw) for raw in (180.0, 240.0, 280.0, 340.0, 400.0, 430.0)]
 
 
 # Code scale
@@ -36,31 +37,31 @@ def test_code_of_ends_and_anchor():
 
 
 # Known linear transfers
-@pytest.mark.parametrize("distance, code", [(-40, 10), (-10, 40), (0, 50), (10, 60), (60, 110)])
+@pytest.mark.parametrize("distance, code", [(-80, 10), (-20, 40), (0, 50), (20, 60), (120, 110)])
 def test_rising_line(distance, code):
     _, codes = table(RISING)
     assert codes[distance] == code
 
 
-@pytest.mark.parametrize("distance, code", [(-60, 110), (-30, 80), (0, 50), (10, 40), (40, 10)])
+@pytest.mark.parametrize("distance, code", [(-120, 110), (-60, 80), (0, 50), (20, 40), (80, 10)])
 def test_falling_line(distance, code):
     _, codes = table(FALLING)
     assert codes[distance] == code
 
 
-@pytest.mark.parametrize("distance, code", [(-20, 25), (0, 50), (10, 63), (30, 89)])
+@pytest.mark.parametrize("distance, code", [(-40, 25), (0, 50), (20, 63), (60, 89)])
 def test_slope_is_applied(distance, code):
-    # 1.2 C per raw code, so code = round(50.13 + 1.28 d)
+    # 0.6 C per raw code, so code = round(50.13 + 0.64 d)
     _, codes = table(STEEP)
     assert codes[distance] == code
 
 
-@pytest.mark.parametrize("distance", [-50, -20, 0, 20, 50])
+@pytest.mark.parametrize("distance", [-100, -40, 0, 40, 100])
 def test_curvature_is_applied(distance):
     _, codes = table(CURVED, degree=2)
-    temperature = 27.0 + 0.9 * distance + 0.001 * distance ** 2
+    temperature = 27.0 + 0.45 * distance + 0.00025 * distance ** 2
     assert codes[distance] == math.floor((temperature + 20.0) / 0.9375 + 0.5)
-    assert codes[50] == 101 and codes[-50] == 5
+    assert codes[100] == 101 and codes[-100] == 5
 
 
 # Anchor at the part's own 27 C reading
@@ -83,21 +84,21 @@ def test_point_order_does_not_matter():
 # Clipping
 def test_clipping_rising():
     _, codes = table(RISING)
-    assert codes[-255] == 0 and codes[-51] == 0 and codes[-50] == 0
-    assert codes[76] == 126 and codes[77] == 127 and codes[255] == 127
+    assert codes[-511] == 0 and codes[-101] == 0 and codes[-100] == 0 and codes[-99] == 1
+    assert codes[152] == 126 and codes[153] == 127 and codes[511] == 127
     assert all(0 <= code <= 127 for code in codes.values())
 
 
 def test_clipping_falling():
     _, codes = table(FALLING)
-    assert codes[-255] == 127 and codes[-77] == 127 and codes[-76] == 126
-    assert codes[50] == 0 and codes[255] == 0
+    assert codes[-511] == 127 and codes[-153] == 127 and codes[-152] == 126
+    assert codes[100] == 0 and codes[511] == 0
 
 
 def test_table_is_monotonic():
     for points, sign in ((CURVED, 1), (FALLING, -1)):
         _, codes = table(points)
-        steps = [codes[d + 1] - codes[d] for d in range(-255, 255)]
+        steps = [codes[d + 1] - codes[d] for d in range(-511, 511)]
         assert all(sign * step >= 0 for step in steps)
 
 
@@ -111,23 +112,23 @@ def test_code_of_unclipped():
 
 def test_unclipped_rising_line():
     _, codes = table(RISING, clip=False)
-    assert codes[-50] == 0 and codes[-51] == -1 and codes[-255] == -205
-    assert codes[77] == 127 and codes[78] == 128 and codes[255] == 305
+    assert codes[-101] == 0 and codes[-102] == -1 and codes[-511] == -205
+    assert codes[153] == 127 and codes[155] == 128 and codes[511] == 306
 
 
 def test_unclipped_falling_line():
     _, codes = table(FALLING, clip=False)
-    assert codes[50] == 0 and codes[51] == -1 and codes[255] == -205
-    assert codes[-77] == 127 and codes[-78] == 128
+    assert codes[101] == 0 and codes[102] == -1 and codes[511] == -205
+    assert codes[-153] == 127 and codes[-155] == 128
 
 
 def test_unclipped_follows_the_end_tangents():
-    # The fit spans raw 90 to 215 with the anchor at 140, so distance -100 is on the
-    # tangent at raw 90 (-15.5 C, 0.8 C a code) and reads -55.5 C
+    # The fit spans raw 180 to 430 with the anchor at 280, so distance -200 is on the
+    # tangent at raw 180 (-15.5 C, 0.4 C a code) and reads -55.5 C
     _, codes = table(CURVED, degree=2, clip=False)
-    assert codes[75] == 128
-    assert codes[100] == 156
-    assert codes[-100] == -38
+    assert codes[150] == 128
+    assert codes[200] == 156
+    assert codes[-200] == -38
 
 
 @pytest.mark.parametrize("points", [correction.TRANSFER, CURVED, FALLING], ids=["typical", "curved", "falling"])
@@ -140,9 +141,9 @@ def test_clipping_the_unclipped_table_gives_the_table(points):
 
 def test_unclipped_typical_ends():
     _, unclipped = table(case_transfer(), clip=False)
-    steps = [unclipped[d + 1] - unclipped[d] for d in range(-255, 255)]
+    steps = [unclipped[d + 1] - unclipped[d] for d in range(-511, 511)]
     assert all(step <= 0 for step in steps)
-    assert unclipped[35] == 1 and unclipped[39] == -6 and unclipped[-104] == 131
+    assert unclipped[70] == 1 and unclipped[78] == -6 and unclipped[-208] == 131
 
 
 # Refused transfers
@@ -156,7 +157,7 @@ def test_unclipped_typical_ends():
     ([(-20.0, 94.0), (10.0,), (40.0, 158.0), (100.0, 222.0)], "not a (temperature, raw code) pair"),
     ([(-20.0, 94.0), (10.0, "high"), (40.0, 158.0), (100.0, 222.0)], "not a (temperature, raw code) pair"),
     (line(100.0, 0.25), "outside"),
-    (line(0.0, 3.5), "outside"),
+    (line(0.0, 7.5), "outside"),
     (line(94.0, 1.0, temperatures=(30.0, 50.0, 70.0, 100.0)), "do not span"),
 ])
 def test_refused(points, message):
@@ -188,8 +189,8 @@ def test_written_files(tmp_path):
     assert correction.main(["--rtl", str(rtl), "--bench", str(bench)], points=RISING) == 0
     text = rtl.read_text()
     assert text.startswith("// Generated by scripts/correction.py. Do not edit")
-    assert "-9'sd49: return 7'd1;" in text and "9'sd76: return 7'd126;" in text
-    assert "9'sd0: return 7'd50;" in text
+    assert "-10'sd99: return 7'd1;" in text and "10'sd152: return 7'd126;" in text
+    assert "10'sd0: return 7'd50;" in text
     assert bench.read_text().startswith("* Generated by scripts/correction.py. Do not edit")
     assert "0,50," in bench.read_text()
 
@@ -204,8 +205,8 @@ def test_rtl_matches_table(tmp_path):
     _, codes = table(CURVED)
     (tmp_path / "dump.sv").write_text(
         "module dump;\n"
-        "    initial for (int d = -255; d <= 255; d++)\n"
-        "        $display(\"%0d %0d\", d, canary_therm_correction::code_of(9'(d)));\n"
+        "    initial for (int d = -511; d <= 511; d++)\n"
+        "        $display(\"%0d %0d\", d, canary_therm_correction::code_of(10'(d)));\n"
         "endmodule\n")
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "dump.vvp"), str(rtl), str(tmp_path / "dump.sv")],
                    check=True)

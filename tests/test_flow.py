@@ -2,11 +2,14 @@
 
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from measure.temperature import RAW_BITS
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
 import run_flow  # noqa: E402
@@ -102,3 +105,11 @@ def test_script_prints_no_figure_without_the_flow(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# Synthesis memory limit against the correction's table
+def test_memory_limit_holds_the_correction_table():
+    config = (Path(run_flow.__file__).parent / "config.mk").read_text()
+    limits = [int(value) for value in re.findall(r"^export SYNTH_MEMORY_MAX_BITS = (\d+)$", config, re.MULTILINE)]
+    assert len(limits) == 1
+    assert limits[0] >= (1 << (RAW_BITS + 1)) * 7

@@ -23,18 +23,36 @@ def test_plan_counts_every_unit_once():
     assert counts["DUMMY"] == 24 * 12 - sum(core_array.COUNTS.values())
 
 
-def test_plan_is_point_symmetric_but_for_the_centre_pair():
+def test_plan_is_point_symmetric_but_for_the_centre_places():
     plan = core_array.centroid_plan()
     odd = [(r, c) for (r, c), net in plan.items() if plan[(23 - r, 11 - c)] != net]
-    assert sorted(odd) == [(11, 5), (12, 6)]
-    assert {plan[(11, 5)], plan[(12, 6)]} == {"S0", "FS"}
+    assert sorted(odd) == [(11, 5), (11, 6), (12, 5), (12, 6)]
+    assert (plan[(11, 5)], plan[(11, 6)]) == ("S1", "FS")
+
+
+def test_plan_keeps_the_half_unit_on_one_island():
+    plan = core_array.centroid_plan()
+    half = sorted(place for place, net in plan.items() if net == "S0")
+    assert half == [(12, 5), (12, 6)]
+    # plan column c is finger c + 1, and fingers 2i and 2i + 1 share island i
+    assert len({(c + 1) // 2 for _, c in half}) == 1
 
 
 def test_plan_spreads_the_large_bits_over_every_row():
     plan = core_array.centroid_plan()
-    for net in ("S7", "S6"):
+    for net in ("S8", "S7"):
         rows = {r for (r, c), n in plan.items() if n == net}
         assert rows == set(range(24)), net
+
+
+def test_schematic_dummies_match_the_drawing():
+    plan = core_array.centroid_plan()
+    spare = sum(1 for net in plan.values() if net == "DUMMY")
+    places = 2 * core_array.PAIRS * 2 * core_array.ISLANDS
+    path = os.path.join(ROOT, "spice", "mirror_array.sp")
+    words = next(line.split() for line in open(path) if line.startswith("XDUM "))
+    nf = int(next(word for word in words if word.startswith("nf="))[3:])
+    assert nf == places - len(plan) + spare
 
 
 NETLIST = """* extracted
@@ -74,7 +92,7 @@ def test_schematic_ports_reads_continuations(tmp_path):
 def test_schematic_ports_of_the_array():
     ports = extract.schematic_ports(os.path.join(ROOT, "spice", "mirror_array.sp"), "mirror_array")
     assert ports[:6] == ["VDD", "VSS", "PG", "VCASC", "VB", "DUMP"]
-    assert len(ports) == 22
+    assert ports[6:] == [f"A{k}" for k in range(9)] + [f"A{k}B" for k in range(9)]
 
 
 def test_schematic_ports_fails_on_a_garbled_file(tmp_path):
@@ -82,3 +100,19 @@ def test_schematic_ports_fails_on_a_garbled_file(tmp_path):
     spice.write_text("garbage\n")
     with pytest.raises(ValueError):
         extract.schematic_ports(str(spice), "blk")
+
+
+def test_merged_extraction_keeps_the_half_unit_in_series(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    print("drawing and extracting the mirror array")
+    core_array.write(core_array.draw_array(), str(tmp_path))
+    extract.extract(str(tmp_path), str(tmp_path / "merged"), "mirror_array")
+    text = (tmp_path / "merged" / "mirror_array.spice").read_text()
+    devices = [line.split() for line in extract.joined(text) if line[:1] in "Xx"]
+    half = [words for words in devices if "N0" in words[1:4]]
+    ends = sorted(tuple(sorted((words[1], words[3]))) for words in half)
+    assert ends == [("N0", "S0"), ("N0", "VDD")]
+    for words in half:
+        assert words[2] == "PG"
+        assert "w=0.84" in words and "l=19.43" in words
+        assert not any(word.lower().startswith("m=") for word in words)

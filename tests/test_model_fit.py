@@ -3,7 +3,14 @@
 import numpy as np
 import pytest
 
+from measure.temperature import RAW_MAX
 from model import fit
+
+
+def test_codes_count_half_units_over_the_whole_array():
+    assert fit.units([0, 1, 2, RAW_MAX]).tolist() == [27.0, 27.5, 28.0, 27 + RAW_MAX / 2]
+    assert fit.VB_CODES[0] == 0 and fit.VB_CODES[-1] == RAW_MAX
+    assert all(b > a for a, b in zip(fit.VB_CODES, fit.VB_CODES[1:]))
 
 
 def test_fit_vb_recovers_a_known_curve():
@@ -68,15 +75,18 @@ def test_parameters_refuse_repeated_temperatures():
 
 
 def test_parse_run_reads_the_three_codes():
-    text = "raw = 166\ncode = 50\ntrim = 32\nmodel/x.sv:45: $finish called\n"
-    assert fit.parse_run(text) == {"raw": 166, "code": 50, "trim": 32}
+    text = "raw = 332\ncode = 50\ntrim = 32\nmodel/x.sv:45: $finish called\n"
+    assert fit.parse_run(text) == {"raw": 332, "code": 50, "trim": 32}
+    assert fit.parse_run("raw = 511\ncode = 0\ntrim = 63\n")["raw"] == 511
 
 
 def test_parse_run_fails_on_a_missing_or_impossible_code():
     with pytest.raises(ValueError):
-        fit.parse_run("raw = 166\ncode = 50\n")
+        fit.parse_run("raw = 332\ncode = 50\n")
     with pytest.raises(ValueError):
-        fit.parse_run("raw = 300\ncode = 50\ntrim = 32\n")
+        fit.parse_run("raw = 512\ncode = 50\ntrim = 32\n")
+    with pytest.raises(ValueError):
+        fit.parse_run("raw = 332\ncode = 128\ntrim = 32\n")
 
 
 def test_plusargs_keep_integers():
@@ -94,22 +104,35 @@ def _flat_model(crossing_units, vos=0.0):
 
 
 def test_model_run_finds_a_known_crossing():
-    # VB meets VA at 127.5 units, 27 fixed and 100.5 steered, so both searches end at 100
-    run = fit.run_model(_flat_model(127.5), 50.0, 100)
-    assert run["raw"] == 100
+    # VB meets VA at 127.75 units, 27 fixed and 201.5 half units steered, so both searches end at 201
+    run = fit.run_model(_flat_model(127.75), 50.0, 201)
+    assert run["raw"] == 201
     assert run["code"] == fit_code_at_zero()
 
 
 def test_model_run_moves_with_the_crossing():
-    assert fit.run_model(_flat_model(227.5), 50.0, 0)["raw"] == 200
-    assert fit.run_model(_flat_model(47.5), 50.0, 0)["raw"] == 20
+    assert fit.run_model(_flat_model(227.75), 50.0, 0)["raw"] == 401
+    assert fit.run_model(_flat_model(47.75), 50.0, 0)["raw"] == 41
+    # The ninth bit reaches past 255
+    assert fit.run_model(_flat_model(157.25), 50.0, 0)["raw"] == 260
+
+
+def test_model_run_reaches_both_ends():
+    # A crossing past the array's 282.5 units reads the top code, one below the fixed bank the bottom
+    assert fit.run_model(_flat_model(300.0), 50.0, 0)["raw"] == RAW_MAX
+    assert fit.run_model(_flat_model(20.0), 50.0, 0)["raw"] == 0
 
 
 def test_model_run_trim_cancels_an_offset():
     # 4 mV before the trim is eight steps; the searched trim takes it out
-    run = fit.run_model(_flat_model(127.5, vos=4e-3), 50.0, 100)
-    assert run["raw"] == 100
+    run = fit.run_model(_flat_model(127.75, vos=4e-3), 50.0, 201)
+    assert run["raw"] == 201
     assert abs(run["trim"] - 40) <= 1
+
+
+def test_model_run_refuses_an_offset_wider_than_raw():
+    with pytest.raises(RuntimeError):
+        fit.run_model(_flat_model(127.75), 50.0, RAW_MAX + 1)
 
 
 def fit_code_at_zero():

@@ -35,8 +35,8 @@ CW VA VSS 5f
 
 
 def linear_fit():
-    """A transfer of exactly -1 C a raw code, 139 at 27 C."""
-    return Fit([(temp, 166.0 - temp) for temp in (-20.0, 0.0, 27.0, 60.0, 100.0)])
+    """A transfer of exactly -0.5 C a raw code, 278 at 27 C."""
+    return Fit([(temp, 332.0 - 2.0 * temp) for temp in (-20.0, 0.0, 27.0, 60.0, 100.0)])
 
 
 # Instance lines
@@ -201,8 +201,8 @@ def test_bad_spread_fails(values):
 # Reading errors
 def test_shift_error_from_known_crossings():
     fit = linear_fit()
-    nominal = {-20: 186.0, 27: 139.0, 100: 66.0}
-    shifted = {-20: 186.5, 27: 139.2, 100: 65.6}
+    nominal = {-20: 372.0, 27: 278.0, 100: 132.0}
+    shifted = {-20: 373.0, 27: 278.4, 100: 131.2}
     assert shift_error(fit, nominal, shifted, -20) == pytest.approx(-0.3, abs=1e-9)
     assert shift_error(fit, nominal, shifted, 100) == pytest.approx(0.6, abs=1e-9)
     assert per_millivolt(shift_error(fit, nominal, shifted, -20), 2e-3) == pytest.approx(-0.15, abs=1e-9)
@@ -211,23 +211,23 @@ def test_shift_error_from_known_crossings():
 
 def test_trim_takes_a_common_move():
     fit = Fit(TRANSFER)
-    nominal = {-20: 201.9, 27: 166.6, 100: 67.9}
+    nominal = {-20: 397.05, 27: 320.6, 100: 119.77}
     shifted = {temp: code + 0.7 for temp, code in nominal.items()}
     for temp in (-20, 100):
         assert shift_error(fit, nominal, shifted, temp) == pytest.approx(0, abs=1e-9)
 
 
 def test_higher_code_reads_colder():
-    # The raw code falls as temperature rises, about 1.5 C a code near -20 C
+    # The raw code falls as temperature rises, about 0.72 C a code near -20 C
     fit = Fit(TRANSFER)
-    nominal = {-20: 201.9, 27: 166.6, 100: 67.9}
-    error = shift_error(fit, nominal, {**nominal, -20: 202.9}, -20)
-    assert -2.0 < error < -1.0
+    nominal = {-20: 397.05, 27: 320.6, 100: 119.77}
+    error = shift_error(fit, nominal, {**nominal, -20: 398.05}, -20)
+    assert -0.9 < error < -0.5
 
 
 def test_missing_crossing_fails():
     with pytest.raises(ValueError, match="27"):
-        shift_error(linear_fit(), {-20: 186.0, 100: 66.0}, {-20: 186.0, 27: 139.0, 100: 66.0}, -20)
+        shift_error(linear_fit(), {-20: 372.0, 100: 132.0}, {-20: 372.0, 27: 278.0, 100: 132.0}, -20)
 
 
 # Sums

@@ -131,7 +131,7 @@ def test_corrected_uses_the_part_offset():
     ([27.0, 100.0], [150.5, 100]),
     ([27.0, 100.0], [150, float("nan")]),
     ([27.0, 100.0], [150]),
-    ([27.0, 100.0], [150, 300]),
+    ([27.0, 100.0], [150, 600]),
 ])
 def test_corrected_refuses(temps, raw):
     with pytest.raises(ValueError):
@@ -188,7 +188,7 @@ def test_garbled_table_fails(codes, message):
 
 # The sweep's figures
 SWEEP_TEMPS = [27, -20, 0, 20, 40, 60, 80, 100]
-TYPICAL_RAWS = [166, 202, 188, 173, 154, 131, 103, 67]
+TYPICAL_RAWS = [333, 404, 377, 345, 308, 263, 206, 136]
 
 
 def sweep_figures(raws):
@@ -206,28 +206,28 @@ def benches_on_path(monkeypatch):
 
 
 def test_sweep_typical_part():
-    # Raw 202 at -20 C is code -1 without the clip, and raw 67 at 100 C code 128 with it off
+    # Raw 136 at 100 C is code 128 without the clip, and the worst unclipped reading is code 21 at 0 C
     figures, progress = sweep_figures(TYPICAL_RAWS)
     assert set(figures) == {"temp_error_c", "temp_error_clipped_c"}
-    assert figures["temp_error_c"] == pytest.approx(0.9375, abs=1e-3)
+    assert figures["temp_error_c"] == pytest.approx(0.3125, abs=1e-3)
     assert figures["temp_error_clipped_c"] == pytest.approx(0.9375, abs=1e-3)
-    assert "sweep: -20 C reads -0.94 C off" in progress[1] and "(+0.00 C with the code clipped)" in progress[1]
+    assert "sweep: -20 C reads +0.00 C off" in progress[1] and "(+0.00 C with the code clipped)" in progress[1]
     assert "sweep: 100 C reads +0.00 C off" in progress[7] and "(-0.94 C with the code clipped)" in progress[7]
-    assert progress[-1] == "sweep: worst error -0.94 C at -20 C, -0.94 C at 100 C with the code clipped"
+    assert progress[-1] == "sweep: worst error -0.31 C at 0 C, -0.94 C at 100 C with the code clipped"
 
 
 def test_sweep_cold_part_hidden_by_the_clip():
-    # Raw 205 is 3.7 codes past the typical -20 C, about 1.5 C a code there, so it reads near -25.7 C
-    raws = TYPICAL_RAWS[:1] + [205] + TYPICAL_RAWS[2:]
+    # Raw 410 is 6.2 codes past the typical -20 C, about 0.78 C a code there, so it reads near -24.8 C
+    raws = TYPICAL_RAWS[:1] + [410] + TYPICAL_RAWS[2:]
     figures, progress = sweep_figures(raws)
-    assert figures["temp_error_c"] == pytest.approx(6 * LSB_C, abs=1e-3)
+    assert figures["temp_error_c"] == pytest.approx(5 * LSB_C, abs=1e-3)
     assert figures["temp_error_clipped_c"] == pytest.approx(0.9375, abs=1e-3)
-    assert "sweep: -20 C reads -5.62 C off" in progress[1] and "(+0.00 C with the code clipped)" in progress[1]
+    assert "sweep: -20 C reads -4.69 C off" in progress[1] and "(+0.00 C with the code clipped)" in progress[1]
 
 
 def test_sweep_hot_part_hidden_by_the_clip():
-    # Raw 62 is 5.3 codes past the typical 100 C, about 0.54 C a code there, so it reads near 102.9 C
-    raws = TYPICAL_RAWS[:7] + [62]
+    # Raw 126 is 10.1 codes past the typical 100 C, about 0.27 C a code there, so it reads near 102.7 C
+    raws = TYPICAL_RAWS[:7] + [126]
     figures, progress = sweep_figures(raws)
     assert figures["temp_error_c"] == pytest.approx(3 * LSB_C, abs=1e-3)
     assert figures["temp_error_clipped_c"] == pytest.approx(0.9375, abs=1e-3)
@@ -235,17 +235,17 @@ def test_sweep_hot_part_hidden_by_the_clip():
 
 
 def test_sweep_worst_in_both_orders():
-    cold = TYPICAL_RAWS[:1] + [205] + TYPICAL_RAWS[2:7] + [64]
-    hot = TYPICAL_RAWS[:1] + [203] + TYPICAL_RAWS[2:7] + [60]
-    assert sweep_figures(cold)[1][-1].startswith("sweep: worst error -5.62 C at -20 C")
-    assert sweep_figures(hot)[1][-1].startswith("sweep: worst error +3.75 C at 100 C")
+    cold = TYPICAL_RAWS[:1] + [410] + TYPICAL_RAWS[2:7] + [130]
+    hot = TYPICAL_RAWS[:1] + [406] + TYPICAL_RAWS[2:7] + [120]
+    assert sweep_figures(cold)[1][-1].startswith("sweep: worst error -4.69 C at -20 C")
+    assert sweep_figures(hot)[1][-1].startswith("sweep: worst error +4.69 C at 100 C")
 
 
 @pytest.mark.parametrize("raws", [
     TYPICAL_RAWS[:7],
     TYPICAL_RAWS[:7] + [float("nan")],
-    TYPICAL_RAWS[:7] + [300],
-    [170] + TYPICAL_RAWS[1:7] + [66.5],
+    TYPICAL_RAWS[:7] + [600],
+    [340] + TYPICAL_RAWS[1:7] + [135.5],
 ])
 def test_sweep_refuses_garbled_codes(raws):
     with pytest.raises(ValueError):

@@ -1,8 +1,10 @@
 """Tests of the crossing and output-move figures of the transfer"""
 
+import math
+
 import pytest
 
-from measure.transfer import TransferError, fractional_crossing, output_lsb
+from measure.transfer import TransferError, fractional_crossing, output_lsb, supply_code_change
 
 
 # Crossing between two codes
@@ -71,3 +73,43 @@ def test_move_sign_gives_the_same_size(move, slope):
 def test_move_refuses(move, slope, message):
     with pytest.raises(TransferError, match=message):
         output_lsb(move, slope)
+
+
+# Supply move through the correction
+def steps_of(slope_lsb):
+    """A falling correction of slope_lsb output codes a raw code, from -60 to 60."""
+    return {distance: math.floor(-distance * slope_lsb + 0.5) for distance in range(-60, 61)}
+
+
+def test_one_code_a_raw_code():
+    assert supply_code_change(steps_of(1.0), 10.3, -0.4) == (1, 1)
+    assert supply_code_change(steps_of(1.0), 10.3, -1.2) == (2, 2)
+
+
+def test_fine_raw_code_steps_once():
+    # Two raw codes a output code: a move under one raw code changes the code by at most one
+    assert supply_code_change(steps_of(0.5), 10.3, 0.8) == (1, 1)
+    assert supply_code_change(steps_of(0.5), 10.3, 2.0) == (1, 2)
+
+
+def test_coarse_raw_code_steps_twice():
+    # 1.5 codes a raw code: one raw code moves the output by one or two codes
+    assert supply_code_change(steps_of(1.5), -20.6, 0.3) == (2, 1)
+
+
+def test_no_move_is_no_change():
+    assert supply_code_change(steps_of(1.5), 0.0, 0.0) == (0, 0)
+
+
+def test_the_largest_place_is_found_in_both_directions():
+    codes = {distance: 0 for distance in range(-10, 11)}
+    codes.update({distance: 5 for distance in range(4, 11)})
+    assert supply_code_change(codes, 2.5, 0.5) == (5, 1)
+    assert supply_code_change(codes, 5.5, -0.5) == (5, 1)
+    assert supply_code_change(codes, -5.5, 0.5) == (0, 1)
+
+
+@pytest.mark.parametrize("distance, move", [(58.0, 4.0), (float("nan"), 0.5), ("far", 0.5), (1.0, float("inf"))])
+def test_supply_change_refuses(distance, move):
+    with pytest.raises(TransferError):
+        supply_code_change(steps_of(1.0), distance, move)

@@ -32,7 +32,7 @@ def plot(raw_codes, change_at, trim, valid_at=10e-6):
     time = np.linspace(0, 40e-6, 4001)
     vectors = {"v(valid)": Vector(np.where(time >= valid_at, SUPPLY, 0.0))}
     code = np.where(time < change_at, raw_codes[0], raw_codes[1])
-    for k in range(8):
+    for k in range(9):
         vectors[f"v(raw{k})"] = Vector(SUPPLY * ((code >> k) & 1))
     for k in range(6):
         vectors[f"v(xdut.t{k})"] = Vector(np.full_like(time, SUPPLY * ((trim >> k) & 1)))
@@ -40,10 +40,10 @@ def plot(raw_codes, change_at, trim, valid_at=10e-6):
 
 
 def test_readings_of_a_known_run():
-    # codes 166 then 171; the second is read 16.5 us after valid, so after the step at 20 us
-    trim, codes = trim_step_off.readings(plot((166, 171), 20e-6, 35), SUPPLY)
+    # codes 332 then 342; the second is read 18.5 us after valid, so after the step at 20 us
+    trim, codes = trim_step_off.readings(plot((332, 342), 20e-6, 35), SUPPLY)
     assert trim == 35
-    assert codes == [166, 171]
+    assert codes == [332, 342]
 
 
 def test_readings_without_valid_fail():

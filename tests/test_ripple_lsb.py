@@ -1,0 +1,38 @@
+"""Tests of the ripple shift in output LSB"""
+
+import pytest
+
+from benches.ripple_lsb import shifts
+from measure.transfer import TransferError
+
+# A straight transfer of 0.5 C a raw code, falling
+LINE = [(float(temp), 300.0 - 2.0 * temp) for temp in range(-20, 101, 10)] + [(27.0, 246.0)]
+LOG = "quiet_mean = 321\nripple_mean = 321.5\nmean_shift_raw = 0.5\nlargest_phase_shift_raw = 2\n"
+
+
+def test_known_shift():
+    local, figures = shifts(LOG, 27.0, LINE)
+    assert local == pytest.approx(0.5)
+    assert figures["mean_shift_lsb"] == pytest.approx(0.5 * 0.5 / 0.9375)
+    assert figures["largest_phase_shift_lsb"] == pytest.approx(2 * 0.5 / 0.9375)
+
+
+def test_slope_is_read_where_the_part_reads():
+    # Half as many C a raw code below 27 C reads a cold shift at about half the size
+    bent = [(float(temp), 300.0 - 2.0 * temp if temp >= 27 else 246.0 + 4.0 * (27 - temp)) for temp in range(-20, 101, 5)]
+    bent.append((27.0, 246.0))
+    cold, _ = shifts(LOG, -10.0, bent)
+    hot, _ = shifts(LOG, 80.0, bent)
+    assert hot > 1.5 * cold
+
+
+@pytest.mark.parametrize("log", ["", "mean_shift_raw = 0.5\n", "mean_shift_raw = many\nlargest_phase_shift_raw = 2\n",
+                                 "mean_shift_raw = nan\nlargest_phase_shift_raw = 2\n"])
+def test_missing_or_garbled_shift_fails(log):
+    with pytest.raises(TransferError):
+        shifts(log, 27.0, LINE)
+
+
+def test_temperature_outside_the_transfer_fails():
+    with pytest.raises(TransferError):
+        shifts(LOG, 140.0, LINE)

@@ -17,4 +17,4 @@ The bus holds 5 from 0.5 us, valid rises at 1 us, and the bus changes to 6 at 3 
 
 `mismatch_stub.sp` stands in for the core and the steered array in the mismatch script's tests. VB rises by 1 mV a code, and a bit counts only when its A source is high and its B source low. VA falls by 1 mV a degree, so the crossing sits at code 166.5 at 27 C, 93.5 at 100 C and 213.5 at -20 C.
 
-`typical_transfer.csv` is a fixed typical transfer (temperature, raw code), the transistor sweep's crossings at tt of an earlier core. The correction, sweep and records tests read it in place of the design's own transfer, so their known answers do not move when the design's transfer is typed in again.
+`typical_transfer.csv` is a fixed typical transfer (temperature, raw code in half units), the transistor sweep's crossings at tt of an earlier core, doubled from the eight-bit codes of that sweep. The correction, sweep and records tests read it in place of the design's own transfer, so their known answers do not move when the design's transfer is typed in again.

@@ -939,6 +939,7 @@ def draw_core():
 
 UNIT_W, UNIT_L = 0.84, 20.0
 HALF_L = 19.43                    # the half unit's two series fingers, shortened to carry half a unit
+HALF_STEER_L = 0.2                # the half unit's steering pair, lengthened for its VSD at half current
 ISLAND = 3 * SD + 2 * UNIT_L      # two unit fingers on one shared source strip
 ISLAND_PITCH = ISLAND + 1.0
 ISLANDS = 7                       # 14 fingers a row: 12 units and a dummy at each end
@@ -1101,16 +1102,17 @@ def draw_array():
     x = xe + 3.0
 
     # one pair a bit: strips VB, S, DUMP, S, VB, ... with gates to VB on top, to DUMP below
-    # bit 0's pair is as wide as bit 1's, the least width that works
+    # bit 0's pair is as wide as bit 1's, the least width that works, and longer for its half current
     for k in range(9):
         units = 2 ** (k - 1) if k else 1
         n = max(1, units // 8)
         w = 0.42 * units / n
+        length = HALF_STEER_L if k == 0 else 0.15
         nets = [["VB", "S", "DUMP", "S"][i % 4] for i in range(2 * n + 1)]
         sides = [["top", "bottom", "bottom", "top"][i % 4] for i in range(2 * n)]
         xd_b = x
         xs = x + 3.0
-        dev = b.mos("p", xs, steer_y - w / 2, w, 0.15, 2 * n, gate_gap=0.4, sides=sides)
+        dev = b.mos("p", xs, steer_y - w / 2, w, length, 2 * n, gate_gap=0.4, sides=sides)
         s_x = []
         for i, net in enumerate(nets):
             if net == "VB":

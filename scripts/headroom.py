@@ -53,6 +53,7 @@ SKIPPED = {
                  "because its sink draws about half of what it can pass",
     **{f"array.X{side}{k}": "gate switch of a steering pair" for side in ("NB", "PB", "ND", "PD") for k in range(9)},
     "array.XDUM": "dummy fingers of the matrix, drain and source on VDD",
+    "array.XU0A": "source-side finger of the half unit, which works with XU0B as one long device",
 }
 
 # Steering side that is on when bit k is high (B) or low (D)

@@ -22,9 +22,11 @@ XDUM VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=67.2 l=20 nf=80 ad=11.6 as=11.6 pd
 * each finger is 19.43 long, which centres the pair on half a unit over the three corners
 XU0A N0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=19.43 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XU0B S0 PG N0 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=19.43 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* its steering pair is the least width that works, as for bit 1
-XSB0 VB GB0 S0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSD0 DUMP GD0 S0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* its steering pair is bit 1's at L = 0.2: at half bit 1's current and L = 0.15 its VSG was 31 mV
+* lower, which left the VB side 0.077 V above VDsat at code 511, ss, -20 C and 1.595 V; at 0.2 the
+* pair and the half unit keep 0.125 and 0.120 V
+XSB0 VB GB0 S0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSD0 DUMP GD0 S0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * whole units, bits 1 to 8
 * steering pair
 * the side whose gate sits on VCASC is the unit's cascode, the other side's gate is at VDD;

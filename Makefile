@@ -8,7 +8,7 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout_plots model_transfer model_mismatch datasheet_plots flow rtl ctrl_smoke synth correction gmid transfer headroom settling trim_step_off crossings mismatch supply_move sensitivity pytest signoff test convert clean
+.PHONY: all layout layout_plots model_transfer model_mismatch datasheet_plots flow rtl ctrl_smoke synth correction gmid transfer headroom settling trim_step_off crossings mismatch supply_move sensitivity ripple_frequency pytest signoff test convert clean
 
 all: rtl synth layout
 
@@ -122,6 +122,10 @@ supply_move: layout
 # One-sigma gate shift of every core transistor, read at -20 and 100 C after the trim
 sensitivity:
 	$(PYTHON) scripts/sensitivity.py
+
+# The ripple bench at 3 and 27 MHz at tt, on the merged extraction
+ripple_frequency: rtl layout
+	$(PYTHON) scripts/ripple_frequency.py
 
 # Records on the real-number model, fitted at tt, ss and ff from block simulations
 model_transfer: rtl layout

@@ -6,7 +6,7 @@ rsupply supply feed 10
 lsupply feed vdd 1n
 
 xcore vdd 0 va vb dump pg pg vcasc stack x core
-xarray vdd 0 pg vcasc vb dump low low low low low low low high high high high high high high high low mirror_array
+xarray vdd 0 pg vcasc vb dump low low low low low low low low high high high high high high high high high low mirror_array
 xstart vdd 0 va stack pg x startup
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 * comparator inputs as load

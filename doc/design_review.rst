@@ -146,41 +146,45 @@ Findings of the reviews
    * - 20
      - the supply and ripple rows read raw codes, whose LSB at -20 C is one to two output LSB
      - major
-     - the continuous crossing move is printed in raw codes and in output LSB through the
-       correction's local slope; the rows' own figures move to output LSB with the ninth bit
-     - ``make supply_move`` (op-points of the extracted core and array, 1.62 to 1.98 V, -20 and
-       100 C, tt, ss, ff); the rows' figures in output LSB are not built yet (next revision, with
-       the ninth bit)
+     - both rows read output LSB: the supply row's figure is the largest output-code change that
+       the op-point move can cause (finding 28), and the ripple bench's post script reads its
+       mean shift through the correction's local slope where the part reads; the ninth bit
+       (finding 22)
+     - supply and ripple benches in CI at tt, ss_cold and ff_hot (supply_code_change,
+       ripple_code_shift); supply_code_change reads 2 LSB at ss_cold and -20 C (pending:
+       supply_code_change)
    * - 21
      - I_T follows the supply through MP3's drain
      - major
      - the paths were measured one at a time with ideal stand-ins; MN2's cascode gated from the
-       stack and MN2 of nine fingers lower the move by a third, to 0.59 to 0.89 output LSB, and
-       no route met 0.5 output LSB in three attempts (design notes, "The crossing against the
-       supply in output LSB"; pending: supply_budget)
-     - ``make supply_move``; ``make headroom`` prints the room from VDD to the stack against
-       what MP3 and a cascode need
+       stack and MN2 of nine fingers lower the move by a third, and six recorded attempts over
+       two revisions did not reach 0.5 output LSB (design notes, "The crossing against the supply
+       in output LSB" and "The supply row in output LSB at ss and -20 C"; pending:
+       supply_budget)
+     - ``make supply_move``; the supply bench; ``make headroom`` prints the room from VDD to the
+       stack against what MP3 and a cascode need
    * - 22
      - the raw step at -20 C is 1.5 C, so 26 to 28 output codes are never reached
      - major
-     - a ninth search bit with a half unit
-     - not built yet (next revision); the count of codes never reached stays in the model's
-       transfer records
+     - a ninth search bit with a half unit: the raw step is 0.72 C at -20 C
+     - ``make model_transfer``, an eighth of a degree apart from -20 to 100 C: no code is left
+       unreached at tt, ss, ff, sf or fs; ``make transfer`` prints the raw codes at five corners
    * - 23
      - the error rows clip at code 127, so a part that reads high at 100 C is not seen
      - major
-     - the sweep, the mismatch run and the model's records read the correction without clipping
-       and print the clipped figure beside it; a 30-seed population
-     - sweep bench (temp_error_c unclipped, temp_error_clipped_c beside it); ``make mismatch``
-       over seeds 1 to 30; ``make model_transfer`` and ``make model_mismatch``; the batch row in
-       CI is not built yet (next revision)
+     - the sweep, the mismatch run, the batch row and the model's records read the correction
+       without clipping and print the clipped figure beside it; a 30-seed population
+     - sweep bench (temp_error_c unclipped, temp_error_clipped_c beside it); the project's row
+       batch_error (ten fixed-seed samples in CI, each within 3.0 C); ``make mismatch`` over
+       seeds 1 to 30; ``make model_transfer`` and ``make model_mismatch``
    * - 24
      - the core's mismatch is set by the devices that set I_T
      - major
      - MN2 and MB as three in series of three 0.5/10 fingers (MN2's VGS sigma 0.80 mV against
        2.48 mV); the stack as two by two 16/1 fingers was tried and dropped (design notes)
      - ``make sensitivity`` (one device at a time at its own VGS sigma, -20, 27 and 100 C);
-       ``make mismatch`` (30 seeds); ``make transfer`` at five corners
+       ``make mismatch`` (30 seeds); ``make model_mismatch`` draws the core's shift from that
+       population; ``make transfer`` at five corners
    * - 25
      - power-down makes every code a first code, and no row checks its value
      - major
@@ -190,30 +194,35 @@ Findings of the reviews
      - neither way of fixing MP3's drain fits at ss, -20 C and 1.595 V
      - blocker
      - the room is written down on the headroom operating point (0.396 V against 0.452 V for
-       MP3 and a cascode); three supply attempts are recorded, and the item stays pending
+       MP3 and a cascode); the attempts are recorded, and the items stay pending
      - ``make headroom``; ``make transfer`` at five corners; return map at codes 0 and 255
    * - 27
      - a finer unit at 8 bits cannot give the 0.94 C step and the margins at sf and fs
      - major
-     - the ninth bit with a half unit
-     - not built yet (next revision); raw margins at five corners in ``make transfer``
+     - the ninth bit with a half unit of two 0.84/19.43 fingers in series
+     - ``make transfer`` (extracted): raw margins of at least 88 codes from either end at tt, ss,
+       ff, sf and fs; array_bit_error (the array alone, bit 0 within 0.45 % of half a unit)
    * - 28
      - a supply figure from one conversion at each supply reports the crossing's place in a code
      - major
-     - the largest output-code change that the continuous move can cause
-     - not built yet (next revision); ``make supply_move`` gives the continuous move now
+     - the row's figure is the largest output-code change that the continuous move, rounded up to
+       whole raw codes, can cause through the correction near that end; the whole converter's
+       own change is printed beside it
+     - the supply bench (``benches/supply.py``) at tt, ss_cold and ff_hot at -20 and 100 C in CI,
+       with tests of the reading in ``tests/test_transfer.py``
    * - 29
      - the run-time count leaves out the ninth bit, the restart and the hub's flow
      - major
-     - the whole run is timed on a clean clone at every landing
-     - ``.ci/run``'s printed CPU time, recorded in the README with its commit (3861, 3450 and
-       3237 CPU-seconds on clean clones of commits 3f71da0, b55301a and f685cfc, 8 cores); the recount with
-       the ninth bit is not built yet
+     - the whole run is timed on a clean clone at every landing, and the README gives CPU-seconds
+       per simulated microsecond of the longest benches
+     - ``.ci/run``'s printed CPU time, recorded in the README with its commit
    * - 30
      - ripple is partly rectified into a shift of the code
      - major
-     - find and reduce the rectifying path
-     - not built yet (next revision); the ripple row still holds at three corners
+     - MIM plates on STACK and VA in the top take the supply coupling of the drawn core's lines
+       off the weak-inversion stack and bring VA's share of a supply step down to VB's (design
+       notes, "Ripple rectified through the stack")
+     - ripple bench in CI, in output LSB; ``make ripple_frequency`` at 3 and 27 MHz at tt
 
 Cases of the second review
 --------------------------

@@ -31,9 +31,9 @@ def read_transfer(corner):
         raise FileNotFoundError(f"{path} is missing (make model_transfer)")
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
-    if len(rows) != 121:
-        raise ValueError(f"{path} holds {len(rows)} temperatures, not 121")
-    return ([int(r["temp_c"]) for r in rows], [int(r["raw"]) for r in rows],
+    if len(rows) != 961:
+        raise ValueError(f"{path} holds {len(rows)} temperatures, not 961 (-20 to 100 C an eighth of a degree apart)")
+    return ([float(r["temp_c"]) for r in rows], [int(r["raw"]) for r in rows],
             [int(r["code"]) for r in rows], [float(r["error_c"]) for r in rows])
 
 

@@ -5,8 +5,8 @@ Usage: python3 scripts/model_records.py transfer|mismatch [--corner tt|ss|ff ...
 
 Both fit the model at each corner from block simulations of the extracted core and array (make
 layout) and the schematic comparator, as the sweep does, and then run only the model:
-- transfer: the code at every degree from -20 to 100 C after the one-point trim at 27 C, its
-  error, the codes never reached and the largest code step;
+- transfer: the code at every eighth of a degree from -20 to 100 C after the one-point trim at
+  27 C, its error, the codes never reached and the largest code step;
 - mismatch: 200 fixed-seed samples of the comparator's offset before the trim, of the array's
   unit errors and of the core's shift, each trimmed at 27 C and read at the seven temperatures
   of the sweep. The core's shifts are drawn from a normal population with the mean and
@@ -44,6 +44,7 @@ UNIT_SIGMA = 0.0145
 # Spread of the searched trim code over the 30 samples of comparator_offset at tt (7.66 codes)
 TRIM_CODE_SIGMA = 7.66
 READ_TEMPS = [-20, 0, 20, 40, 60, 80, 100]
+STEP_C = 0.125
 CORE_POPULATION = ROOT / "build" / "mismatch" / "core_population.csv"
 
 
@@ -106,7 +107,8 @@ def read_errors(temps, runs, reference, unclipped):
 
 
 def transfer(corner, params):
-    temps = list(range(-20, 101))
+    # An eighth of a degree apart, finer than a raw code, so every raw code on the way is met
+    temps = [-20 + step * STEP_C for step in range(round(120 / STEP_C) + 1)]
     reference, runs = fit.model_codes(params, temps)
     _, unclipped = table(clip=False)
     errors, clipped = read_errors(temps, runs, reference, unclipped)
@@ -124,7 +126,7 @@ def transfer(corner, params):
     print(f"records: {corner}: transfer, raw {runs[0]['raw']} to {runs[-1]['raw']} (27 C: {reference}), "
           f"largest error {largest:+.2f} C at {temps[at]} C, {largest_clipped:+.2f} C at {temps[clipped_at]} C "
           f"with the code clipped, codes never reached {missing or 'none'}, "
-          f"largest step {int(steps.max())} and smallest {int(steps.min())} codes a degree")
+          f"largest step {int(steps.max())} and smallest {int(steps.min())} codes from one point to the next")
     return largest, largest_clipped, missing
 
 

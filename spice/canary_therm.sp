@@ -11,6 +11,15 @@ XARRAY VDD VSS PG VCASC VB DUMP A0 A1 A2 A3 A4 A5 A6 A7 A8
 + A0B A1B A2B A3B A4B A5B A6B A7B A8B mirror_array
 XSTART VDD VSS VA STACK PG X startup
 
+* ripple filters on the stack and VA
+* The drawn core couples about 75 fF of lines that follow VDD into STACK and 36 fF into VA and
+* its lower diode, so STACK carried a fifth of a fast supply step and VA an eighth. The stack's
+* weak-inversion diodes rectified it, which lowered the core current, and VA's step missed
+* VB's by a few LSB at a decision. These plates hold STACK near VSS, and bring VA's share
+* of a supply step down to VB's. MIM sits above the devices, so it takes no area of its own.
+XCSTACK STACK VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCVA VA VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
 * comparator and trim
 * the latch decides on the falling clk edge, half a cycle before the logic samples it
 XCLOCK CLK VSS VSS VDD VDD LATCH_CLK sky130_fd_sc_hd__inv_2

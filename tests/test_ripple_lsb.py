@@ -36,3 +36,22 @@ def test_missing_or_garbled_shift_fails(log):
 def test_temperature_outside_the_transfer_fails():
     with pytest.raises(TransferError):
         shifts(LOG, 140.0, LINE)
+
+
+# Ripple at other frequencies
+def test_sources_step_an_eighth_of_a_period():
+    from scripts.ripple_frequency import sources
+
+    lines = sources(3).splitlines()
+    assert len(lines) == 9
+    assert lines[0].startswith("vcentre ripple0 0 pulse(0 -0.025 169.3u")
+    assert "{169.3u + 0*41.6667n}" in lines[1] and "333.3333n 54)" in lines[1]
+    assert "{295.3u + 7*41.6667n}" in lines[8]
+    assert "5n 5n 161.6667n" in lines[8]
+
+
+def test_sources_refuse_a_period_off_the_clock():
+    from scripts.ripple_frequency import sources
+
+    with pytest.raises(ValueError):
+        sources(2.5)

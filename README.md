@@ -2,9 +2,9 @@
 
 canary-therm is a direct temperature-to-digital converter IP for a SKY130 microcontroller die. It gives a 7-bit code of about 0.94 C per LSB over -20 to 100 C from the 1.62 to 1.98 V supply that it shares with the CPU's logic, with no voltage reference and no ADC.
 
-A five-transistor inverse-Widlar core sets a current I_T from thresholds and geometry. A fixed copy of I_T feeds a stack of two weak-inversion nfet_01v8 diodes, whose top is VA. A binary-weighted PMOS mirror array copies I_T with a gain M into a strong-inversion nfet_01v8 diode built of the core's own MN2 finger, whose top is VB. Every unit of the array stays on and steers its current to VB or to a dump, so the core never sees the code. VB rises with M, and the M at which VB crosses VA falls as temperature rises, because it is set by a thermal voltage against MN2's threshold-referenced overdrive. A successive-approximation search of the array finds that M. A comparator with a 6-bit offset trim, searched at power-up with its inputs shorted, makes each decision, and every conversion is a straight and a swapped search whose rounded mean is the raw code. The logic maps the raw code's distance from the part's own 27 C reading to the output code through a fixed correction taken from the typical corner.
+A five-transistor inverse-Widlar core sets a current I_T from thresholds and geometry. A fixed copy of I_T feeds a stack of two weak-inversion nfet_01v8 diodes, whose top is VA. A binary-weighted PMOS mirror array copies I_T with a gain M into a strong-inversion nfet_01v8 diode built of the core's own MN2 finger, whose top is VB. Its lowest bit is a half unit, so the 9-bit search counts half units. Every unit of the array stays on and steers its current to VB or to a dump, so the core never sees the code. VB rises with M, and the M at which VB crosses VA falls as temperature rises, because it is set by a thermal voltage against MN2's threshold-referenced overdrive. A successive-approximation search of the array finds that M. A comparator with a 6-bit offset trim, searched at power-up with its inputs shorted, makes each decision, and every conversion is a straight and a swapped search whose rounded mean is the raw code. The logic maps the raw code's distance from the part's own 27 C reading to the output code through a fixed correction taken from the typical corner.
 
-This revision is on transistors at tt, ss_cold and ff_hot. MN2 and MB are built of three in series of three 0.5/10 fingers, so that each finger draws its own mismatch at the finger's W/L, MN2's cascode takes its gate from the stack so that MN2's drain no longer follows the supply, and every temperature error is read through the fixed correction without clipping at codes 0 and 127. The core and the mirror array are drawn, and the converter's rows simulate their extracted layout with the other blocks on the schematic. A real-number model, fitted at each corner from block simulations, carries the logic's bench and the records too long for CI, and the logic goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
+This revision adds a ninth search bit, a half unit in the array, so that the raw code moves about 0.72 C a code at -20 C and every output code from -20 to 100 C is reached. The supply and ripple rows read their figures in output LSB, and a batch row holds ten mismatch samples of the core and array within the specification's 3.0 C. MN2 and MB are built of three in series of three 0.5/10 fingers, so that each finger draws its own mismatch at the finger's W/L, MN2's cascode takes its gate from the stack, and every temperature error is read through the fixed correction without clipping at codes 0 and 127. The core and the mirror array are drawn, and the converter's rows simulate their extracted layout with the other blocks on the schematic. A real-number model, fitted at each corner from block simulations, carries the logic's bench and the records too long for CI, and the logic goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -17,7 +17,7 @@ This revision is on transistors at tt, ss_cold and ff_hot. MN2 and MB are built 
  (sensor,        |   PG (mirror line), VCASC (cascode bias)                   |
   X kick,        |                                                            |
   injector)      +--> VA copy (14 units + cascode) --> MA1 (deep n-well) / MA2 --> VA
-                 +--> mirror array: fixed bank (27) + bits of 1 to 128 units,    |
+                 +--> mirror array: fixed bank (27) + a half unit + bits of 1 to 128 units,
                       each unit steered by a pfet pair to MB or to the dump --> VB
                                                                                  |
              comparator: input switches (straight, swapped, shorted) <-----------+
@@ -26,16 +26,16 @@ This revision is on transistors at tt, ss_cold and ff_hot. MN2 and MB are built 
                  |
                  v  comp
              canary_therm_ctrl (SystemVerilog): settle, trim search, one clock a
-             trial, 16-clock conversions, raw = rounded mean,
+             trial, 18-clock conversions, raw = rounded mean,
              code = correction(raw - offset), valid
                  |
-   clk, en, offset[7:0] in        code[6:0], raw[7:0], valid out
+   clk, en, offset[8:0] in        code[6:0], raw[8:0], valid out
 ```
 
 | file | block |
 |---|---|
 | `spice/core.sp` | MN5, MN1 in deep n-well, MN2 of three by three 0.5/10 fingers with its cascode, loop mirror MP3/MP4, follower, cascode biases, VA copy and stack, MB of sixteen such groups, dump |
-| `spice/mirror_array.sp` | fixed bank of 27 units, bits of 1 to 128 units of pfet_01v8 0.84/20, steering pairs and their drivers |
+| `spice/mirror_array.sp` | fixed bank of 27 units, a half unit of two 0.84/19.43 fingers in series, bits of 1 to 128 units of pfet_01v8 0.84/20, steering pairs and their drivers |
 | `spice/startup.sp` | zero-current sensor, X kick and injector into the stack |
 | `spice/comparator.sp` | input switches, two-stage preamplifier, StrongARM latch, output latch |
 | `spice/offset_trim.sp` | 6-bit current trim into the first preamplifier stage |
@@ -51,18 +51,18 @@ This revision is on transistors at tt, ss_cold and ff_hot. MN2 and MB are built 
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the CPU's logic |
 | clk | in | 1 MHz conversion clock |
 | en | in | high to convert; low resets the logic and clears code, raw and valid |
-| offset[7:0] | in | the part's raw code at 27 C (one-point trim); 160 is the typical value |
+| offset[8:0] | in | the part's raw code at 27 C (one-point trim); 320 is the typical value |
 | code[6:0] | out | (T + 20 C) / 0.9375 C, rising with temperature, clipped to 0 and 127 |
-| raw[7:0] | out | the search result before the trim and correction; it falls as temperature rises |
+| raw[8:0] | out | the search result in half units of the array, before the trim and correction; it falls as temperature rises |
 | valid | out | high once a code is ready, low while en is low |
 
-After en rises the logic waits two synchroniser edges and 16 settle cycles, searches the trim in 6 clocks and then converts every 16 clocks, so the first code is valid on the 40th clock edge after en (39.3 us in the logic smoke deck `benches/ctrl_smoke.sp`, schematic kit cells with the logic in Icarus).
+After en rises the logic waits two synchroniser edges and 16 settle cycles, searches the trim in 6 clocks and then converts every 18 clocks, so the first code is valid on the 42nd clock edge after en (41.3 us in the logic smoke deck, `make ctrl_smoke`, schematic kit cells with the logic in Icarus).
 
 ## Integration
 
 en is the logic's only reset. You must hold en low while VDD rises and until VDD is within 1.62 to 1.98 V, for example by driving it from a CPU register that the die's power-on reset clears, and keep clk running while en is high. If en rises with the supply, the registers start at arbitrary values, and the IP can show a stale code with valid high, or stop in a search, until en falls. The `power_on` bench shows this case: with the supply up and en high from the start, no code comes (valid is still low at 44 us, where a reset logic gives its first code at 39.5 us), and after en falls and rises the first code comes 39.5 us later (`signoff sim signoff/canary_therm.toml power_on --corner tt`, schematic; no row uses it). Note that the analog blocks have no power-down input, so they draw their current whenever VDD is up, whatever the level of en.
 
-Change offset only while en is low, because the logic reads it into the code register at every conversion without a synchroniser. Read code and raw in step with clk: they change together every 16 clocks with no handshake, so a reader on an unrelated clock can catch a mix of old and new bits. The reset test judges the outputs from the first rising clock edge with en low, because en is the logic's only reset.
+Change offset only while en is low, because the logic reads it into the code register at every conversion without a synchroniser. Read code and raw in step with clk: they change together every 18 clocks with no handshake, so a reader on an unrelated clock can catch a mix of old and new bits. The reset test judges the outputs from the first rising clock edge with en low, because en is the logic's only reset.
 
 ## Layout
 
@@ -75,17 +75,17 @@ Change offset only while en is low, because the logic reads it into the code reg
 | block | size | area | extracted transistors, merged | wiring capacitance |
 |---|---|---|---|---|
 | core | 169.03 x 106.25 um | 17,959 um2 | 29, and 2 MIM capacitors | 2,770 fF |
-| mirror_array | 308.79 x 153.13 um | 47,286 um2 | 59, and 1 MIM capacitor | 11,683 fF |
+| mirror_array | 309.79 x 153.13 um | 47,439 um2 | 68, and 1 MIM capacitor | @ARRAYCAP@ fF |
 
-The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run of commit 3f71da0 described under Results.
+The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run described under Results.
 
-The array's 282 units (27 fixed and bits of 1 to 128) fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below, and every bit's centroid lies on the array's centre but bit 0's single unit (10.5 um, 3.6 um off) and the fixed bank's (0.39 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1, MF and MN2's cascode MNC in its own isolated p-well), MN2's nine fingers sit at the centre of the 0.5/10 matrix with MB's 48 three-finger chains around them and MD's fingers at the top and bottom, every series level on the common centroid, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
+The array's 282 units (27 fixed and bits of 1 to 128) and the half unit fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below. The half unit's two 0.84/19.43 fingers share one island at the centre of the matrix, with bit 1's unit and one fixed unit below them, and every other bit's centroid lies on the array's centre (bit 1's is 10.5 um and 3.6 um off, the half unit's 0.3 um and 3.6 um, the fixed bank's 0.36 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1, MF and MN2's cascode MNC in its own isolated p-well), MN2's nine fingers sit at the centre of the 0.5/10 matrix with MB's 48 three-finger chains around them and MD's fingers at the top and bottom, every series level on the common centroid, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
 
 `signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit 3f71da0 described under Results, it gave SIGNOFF PASS:
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| array_bit_error: largest error of a bit's current against its binary weight, array alone | 0.089 % | 0.158 % | 0.047 % | at most 1 % |
+| array_bit_error: largest error of a bit's current against its binary weight, array alone | @BIT_TT@ % | @BIT_SS@ % | @BIT_FF@ % | at most 1 % |
 | core_supply_sensitivity: change of VA for 0.1 V of supply ramped over 100 us, core alone | 0.396 mV/V | 0.79 mV/V | 1.12 mV/V | at most 5 mV/V |
 
 Its two planted faults, in the table of the next section, are caught.
@@ -94,18 +94,18 @@ Its two planted faults, in the table of the next section, are caught.
 
 `model/canary_therm_model.sv` is a real-number model of the converter around the same search RTL as the silicon. VA and the VB curve are kept at each of up to eight temperatures, with VB = VT + A ln(exp(k sqrt(M)) - 1) + R M for M units steered to MB (the EKV interpolation from weak to strong inversion, with a mobility term), and a cubic through the four nearest temperatures carries them in between. The comparator decides on VA - VB, straight or swapped, plus its residual offset, the offset before the trim less the trim code's steps from 32. The units of each bit and of the fixed bank can carry their own error.
 
-The sweep bench fits the model at its corner from block simulations: VA, and VB at 17 array codes, of the core, array and start-up at its eight temperatures, and the comparator's input crossing at trim codes 31 to 33 (`model/fit.py`). It then runs the model in Icarus at the same temperatures, trimmed at 27 C with its own raw code, and prints model_error_lsb, the largest difference between the model's code and the transistors' at the seven temperatures.
+The sweep bench fits the model at its corner from block simulations: VA, and VB at 17 array codes from 0 to 511, of the core, array and start-up at its eight temperatures, and the comparator's input crossing at trim codes 31 to 33 (`model/fit.py`). It then runs the model in Icarus at the same temperatures, trimmed at 27 C with its own raw code, and prints model_error_lsb, the largest difference between the model's code and the transistors' at the seven temperatures.
 
-`benches/sar_tb.sv` is the logic's self-checking bench around the model (3029 checks): the trim search at 18 offsets from -40 to +40 steps, a crossing just inside each side of every code edge with the code through the correction at five offsets, straight and swapped searches split by residual offsets, and en dropped at seven points of the sequence with the next code on exactly the 40th edge. `benches/sar_reset.sv` checks every output for unknown values over 161 samples from the first clock edge with en low through the first code. `flow/run_flow.py` runs the logic through the stock flow of `$FLOW_HOME` on sky130hd into `build/flow` and times the routed design in OpenROAD at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, each corner with its own RC extraction. The flow's own `make lvs` fails as installed and is not used.
+`benches/sar_tb.sv` is the logic's self-checking bench around the model (5589 checks): the trim search at 18 offsets from -40 to +40 steps, a crossing just inside each side of every code edge (1026 crossings) with the code through the correction at five offsets, straight and swapped searches split by residual offsets, and en dropped at seven points of the sequence with the next code on exactly the 42nd edge. `benches/sar_reset.sv` checks every output for unknown values over 173 samples from the first clock edge with en low through the first code. `make ctrl_smoke` runs the logic wrapper in ngspice against a comparator stand-in with a known pattern and checks raw, code, the array's nine trials and the trim. `flow/run_flow.py` runs the logic through the stock flow of `$FLOW_HOME` on sky130hd into `build/flow` and times the routed design in OpenROAD at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, each corner with its own RC extraction. The flow's own `make lvs` fails as installed and is not used.
 
 The sign-off plants four faults in copies of the project, and each is caught:
 
 | fault | patch | caught by |
 |---|---|---|
-| a bit-7 unit of the array with its drain via on the bit-6 track (layout) | `tests/faults/array_unit_on_wrong_track.patch` | LVS of the array |
-| bit 0's steering inputs crossed in the array's schematic and drawing alike (circuit) | `tests/faults/array_bit0_steering_crossed.patch` | array_bit_error, 200.9 % |
+| a bit-8 unit of the array with its drain via on the bit-7 track (layout) | `tests/faults/array_unit_on_wrong_track.patch` | LVS of the array |
+| the half unit's steering inputs crossed in the array's schematic and drawing alike (circuit) | `tests/faults/array_bit0_steering_crossed.patch` | array_bit_error, @FAULTBIT@ % |
 | the VA copy sized at 12 units instead of 14 in the core's schematic and drawing alike (circuit) | `tests/faults/va_copy_twelve_units.patch` | convert_typical, 12.87 LSB; on the blocks of commit 4599ef1 the model fitted on a patched copy moved from raw 166 to 154 at 27 C and its largest error at tt from 1.38 to 3.12 C (`scripts/model_records.py transfer --corner tt`) |
-| the mean of the two searches rounded down (logic) | `tests/faults/mean_rounded_down.patch` | logic_bench, 58 failures |
+| the mean of the two searches rounded down (logic) | `tests/faults/mean_rounded_down.patch` | logic_bench, @FAULTLOGIC@ failures |
 
 ## Results
 

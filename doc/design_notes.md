@@ -423,3 +423,48 @@ A trial transfer sweep at ss on 1.595 V found no crossing at 100 C, because VA s
 ## The trim residual at tt
 
 `make trim_step_off` on the drawn blocks of commit 3f71da0 moves the mean code by 0.562 raw code at tt when the trim is forced one step off, against 0.375 on the schematic blocks of commit 3ce997d. Through the correction's slope at 27 C (1.03 C a raw code) that is 0.62 output LSB, over the 0.5 LSB of design review finding 5, and 0.28 and 0.41 output LSB at ss and ff. The same run on the blocks of commit 34b7f63 gave 0.562, 0.375 and 0.438 raw code. Eight temperatures an eighth of a code apart resolve the mean to an eighth, and a trim step of about half a raw code bounds the residual itself, so the raw figure sits one eighth above that bound. The ninth search bit halves the raw step and with it the residual's share, and the item stays open (trim_residual) until then.
+
+## The ninth bit
+
+The raw step at -20 C was about 1.4 C, so one raw code moved the output by one or two codes and 25 to 28 output codes were never reached. A finer unit at 8 bits cannot hold the sf and fs corners inside the range (design review, finding 27), so the array gained a ninth bit: a half unit, with the fixed bank kept at 27 units. The code now counts half units, the search runs two 9-bit searches in 18 clocks, and raw and offset are 9 bits wide. On the drawn blocks (`make transfer`, extracted) the raw code runs from 397.0 to 119.8 at tt, 0.72 C a code near -20 C and 0.29 C near 100 C, with 88 codes or more from either end at tt, ss, ff, sf and fs, and one raw code is 0.47 to 0.58 mV of VB.
+
+## The half unit carried less than half a unit
+
+Failure: the half unit, two 0.84/20 fingers in series with their body on VDD, carried 0.483 of a unit at tt (0.482 at ss and -20 C, 0.483 at ff and 100 C), so array_bit_error read 2.6 to 3.1 % on bit 0 against its 1 % limit (array_steps, extracted and schematic alike). A scratch deck with the lower finger's body on its source gave 0.527, so the body effect is not the only cause: the model's current does not halve with twice the length.
+Fix: both fingers are 19.43 um long, which puts the pair within 0.45 % of half a unit at the three corners (array_steps: 0.4996, 0.4978 and 0.5012 of a unit at tt, ss_cold and ff_hot). The fingers keep the unit's width and sit on one island at the matrix centre.
+
+## The half unit's steering pair ran out of headroom
+
+Failure: with the half unit's steering pair at bit 1's 0.42/0.15, its VSG at half bit 1's current was 31 mV lower, so the VB side sat 0.077 V above VDsat at code 511, ss, -20 C and 1.595 V, under the 0.1 V of design review finding 3 (`make headroom`). The headroom script also flagged the half unit's source-side finger, which is in triode by design.
+Fix: the pair is 0.42/0.2, which leaves it 0.125 V and the half unit 0.120 V. At 0.3 the pair took 0.173 V and left the half unit 0.070 V. The headroom script checks the half unit through its drain-side finger, as it checks MN2's and MB's series groups through their top fingers.
+
+## The logic wrapper's outputs passed 32 bits
+
+Failure: at nine bits the logic hands 34 bits to ngspice (array 9, trim 6, swap, shorted, code 7, raw 9, valid), and Icarus hands over at most 32 bits a port through d_cosim.
+Fix: the wrapper splits its outputs over two vectors, the controls (array, trim, swap, shorted) and the results (code, raw, valid). `make ctrl_smoke` checks the bit order against a known comparator pattern, and a copy with RAW7 and RAW8 swapped reads raw_error 128.
+
+## The logic smoke deck had the old polarity
+
+Failure: the comparator stand-in of `benches/ctrl_smoke.sp` kept the polarity of the search before it was inverted, so at the commit before the ninth bit it read raw 255, 128 or 0 at every crossing and checked nothing.
+Fix: the stand-in follows the search's polarity, and `make ctrl_smoke` fails on any figure that is not its expected value.
+
+## Synthesis read the correction as a ROM
+
+Failure: the stock flow's synthesis stopped at nine bits, because Yosys reads the correction's case over a 10-bit distance as a 1024 by 7 ROM, 7168 bits, above the flow's default limit of 4096.
+Fix: `SYNTH_MEMORY_MAX_BITS = 8192` in `flow/config.mk`. The ROM is mapped to gates and the design holds no memory; a test checks the limit against the table's size.
+
+## The supply row in output LSB at ss and -20 C
+
+The supply row's figure is now the largest output-code change that the supply can cause wherever the crossing sits inside a raw code: the continuous move on op-points of the extracted core and array at 1.62 and 1.98 V, rounded up to whole raw codes and read through the fixed correction within two raw codes of where the part reads (`benches/supply.py`). At ss_cold and -20 C the crossing moves -1.157 raw code (401.98 to 400.82, from its 324.26 at 27 C), two raw codes when rounded up, and two raw codes there are 1.44 C, up to two output codes. tt and ff move 0.94 and 0.77 raw code and read one. The row therefore misses its 1 LSB at ss_cold (pending: supply_code_change), although the whole converter's own transient reads the same output code at both supplies there (raw 402 and 400, code 0 with the default offset).
+
+The move at ss, -20 C was taken apart on op-points of the schematic core and array (scratch runs, `scripts/supply_move.py --schematic --core`). Over 1.62 to 1.98 V MP3's current rises 0.45 % and I_T (MN2) 0.12 %, and the copies' drains rise 33 mV less than VDD because the L = 0.15 cascodes' threshold falls with their VSD, so a unit's current rises a further 0.20 % and MPA's 0.10 %. With MP3's drain held at a fixed VSD by an ideal source the move falls from -1.093 to -0.737 raw code.
+
+Attempts of this revision, each on the schematic core and array at ss, -20 C:
+- MP3 as twelve 0.84/10 fingers, out of the long-L model bin: -1.092 raw code, no change; with MP4 the same, -1.217. Rejected.
+- The VA copy's cascode bias diode at the array's 1.9/1 and its cascode as two 2.94 um fingers, so that MPA's drain sits at the wide bits' 1.31 V and its current follows the units' (0.323 % against 0.324 %): -0.999 raw code, and -0.833 and -0.672 at tt and ff. One raw code when rounded up, but with no margin, and the core's drawing and the transfer at five corners would change with it. Not built.
+- Every copy's cascode at L = 0.25 with the bias diodes narrowed to 0.55/1 so that the units keep their VSD: the drains then follow VDD to within 15 mV, but the units sit 40 mV nearer their knee, and the copies' current still rises 0.35 %. Rejected.
+
+## Ripple rectified through the stack
+
+Failure: under the ripple bench's phase-stepped 10 MHz ripple the codes spread over the eight phases and their mean moved: 318 to 323 against 320 quiet at tt (mean +0.5 raw code, 0.28 output LSB) and 115 to 118 against 116 at ff_hot (ripple bench, signoff sim, extracted, nine bits, before the fix). The drawn core couples about 75 fF of lines that follow VDD into STACK and 36 fF into VA and its lower diode, so STACK carried about a fifth of a fast supply step and VA an eighth, against VB's smaller share. The stack's weak-inversion diodes rectified what reached STACK, which lowered the core's current, and VA's step missed VB's by a few LSB at a decision.
+Fix: MIM plates in the top hold STACK near VSS (22.4 x 22.4 um, about 1 pF) and bring VA's share of a supply step down to VB's (15.8 x 15.8 um). They sit above the core's devices, so they need no area of their own once the top is drawn. With them the codes read 319 to 321 at tt (mean +0.125 raw code, 0.07 output LSB), 402 at every phase at ss_cold and 115 to 118 at ff_hot (mean +0.625 raw code, 0.19 output LSB; ripple bench, signoff sim, extracted). At tt the mean shift is 0.07 output LSB at 3 MHz and at 27 MHz as well (`make ripple_frequency`, extracted), with single phases up to two raw codes at 3 MHz and one at 27 MHz. first_code_time stays at 40.5 to 40.7 us.

@@ -250,11 +250,13 @@ Cases of the second review
        next and prints the largest single-phase shift beside the mean
    * - 4
      - The skewed corners sf and fs can change the slope by several percent.
-     - measured: +8.6 % (sf) and -8.6 % (fs) in the transfer sweep (pending: transfer_sf_fs)
+     - measured: +7.88 % (sf) and -6.93 % (fs) in the transfer sweep (``make transfer``,
+       extracted, commit 37a7778; pending: transfer_sf_fs)
    * - 5
      - The array's drains follow the supply while MP4's hardly moves.
      - every copy is cascoded from a VDD-referred bias, so the units' drains hold their VSD; the
-       crossing moves 0.54 to 0.68 code at -20 C over 1.595 to 2.005 V (transfer sweep)
+       crossing moves 0.88 (ff) to 1.37 (ss) half-unit codes at -20 C over 1.595 to 2.005 V
+       (``make transfer``, extracted, commit 37a7778)
 
 Notes of the review without a failing case
 ------------------------------------------

@@ -60,7 +60,7 @@ After en rises the logic waits two synchroniser edges and 16 settle cycles, sear
 
 ## Integration
 
-en is the logic's only reset. You must hold en low while VDD rises and until VDD is within 1.62 to 1.98 V, for example by driving it from a CPU register that the die's power-on reset clears, and keep clk running while en is high. If en rises with the supply, the registers start at arbitrary values, and the IP can show a stale code with valid high, or stop in a search, until en falls. The `power_on` bench shows this case: with the supply up and en high from the start, no code comes (valid is still low at 44 us, where a reset logic gives its first code at 39.5 us), and after en falls and rises the first code comes 39.5 us later (`signoff sim signoff/canary_therm.toml power_on --corner tt`, schematic; no row uses it). Note that the analog blocks have no power-down input, so they draw their current whenever VDD is up, whatever the level of en.
+en is the logic's only reset. You must hold en low while VDD rises and until VDD is within 1.62 to 1.98 V, for example by driving it from a CPU register that the die's power-on reset clears, and keep clk running while en is high. If en rises with the supply, the registers start at arbitrary values, and the IP can show a stale code with valid high, or stop in a search, until en falls. The `power_on` bench shows this case: with the supply up and en high from the start, no code comes (valid is still low at 44 us, where a reset logic gives its first code at 41.5 us), and after en falls and rises the first code comes 41.5 us later (`signoff sim signoff/canary_therm.toml power_on --corner tt`, extracted core and array, commit d14e725; no row uses it). Note that the analog blocks have no power-down input, so they draw their current whenever VDD is up, whatever the level of en.
 
 Change offset only while en is low, because the logic reads it into the code register at every conversion without a synchroniser. Read code and raw in step with clk: they change together every 18 clocks with no handshake, so a reader on an unrelated clock can catch a mix of old and new bits. The reset test judges the outputs from the first rising clock edge with en low, because en is the logic's only reset.
 
@@ -75,17 +75,17 @@ Change offset only while en is low, because the logic reads it into the code reg
 | block | size | area | extracted transistors, merged | wiring capacitance |
 |---|---|---|---|---|
 | core | 169.03 x 106.25 um | 17,959 um2 | 29, and 2 MIM capacitors | 2,770 fF |
-| mirror_array | 309.79 x 153.13 um | 47,439 um2 | 68, and 1 MIM capacitor | @ARRAYCAP@ fF |
+| mirror_array | 309.79 x 153.13 um | 47,439 um2 | 68, and 1 MIM capacitor | 12,169 fF |
 
 The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run described under Results.
 
 The array's 282 units (27 fixed and bits of 1 to 128) and the half unit fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below. The half unit's two 0.84/19.43 fingers share one island at the centre of the matrix, with bit 1's unit and one fixed unit below them, and every other bit's centroid lies on the array's centre (bit 1's is 10.5 um and 3.6 um off, the half unit's 0.3 um and 3.6 um, the fixed bank's 0.36 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1, MF and MN2's cascode MNC in its own isolated p-well), MN2's nine fingers sit at the centre of the 0.5/10 matrix with MB's 48 three-finger chains around them and MD's fingers at the top and bottom, every series level on the common centroid, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
 
-`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit 3f71da0 described under Results, it gave SIGNOFF PASS:
+`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit d14e725 described under Results, it gave SIGNOFF PASS:
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| array_bit_error: largest error of a bit's current against its binary weight, array alone | @BIT_TT@ % | @BIT_SS@ % | @BIT_FF@ % | at most 1 % |
+| array_bit_error: largest error of a bit's current against its binary weight, array alone | 0.094 % | 0.387 % | 0.215 % | at most 1 % |
 | core_supply_sensitivity: change of VA for 0.1 V of supply ramped over 100 us, core alone | 0.396 mV/V | 0.79 mV/V | 1.12 mV/V | at most 5 mV/V |
 
 Its two planted faults, in the table of the next section, are caught.
@@ -103,66 +103,68 @@ The sign-off plants four faults in copies of the project, and each is caught:
 | fault | patch | caught by |
 |---|---|---|
 | a bit-8 unit of the array with its drain via on the bit-7 track (layout) | `tests/faults/array_unit_on_wrong_track.patch` | LVS of the array |
-| the half unit's steering inputs crossed in the array's schematic and drawing alike (circuit) | `tests/faults/array_bit0_steering_crossed.patch` | array_bit_error, @FAULTBIT@ % |
+| the half unit's steering inputs crossed in the array's schematic and drawing alike (circuit) | `tests/faults/array_bit0_steering_crossed.patch` | array_bit_error, 200.6 % |
 | the VA copy sized at 12 units instead of 14 in the core's schematic and drawing alike (circuit) | `tests/faults/va_copy_twelve_units.patch` | convert_typical, 12.87 LSB; on the blocks of commit 4599ef1 the model fitted on a patched copy moved from raw 166 to 154 at 27 C and its largest error at tt from 1.38 to 3.12 C (`scripts/model_records.py transfer --corner tt`) |
-| the mean of the two searches rounded down (logic) | `tests/faults/mean_rounded_down.patch` | logic_bench, @FAULTLOGIC@ failures |
+| the mean of the two searches rounded down (logic) | `tests/faults/mean_rounded_down.patch` | logic_bench, 52 failures |
 
 ## Results
 
-The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit 3f71da0 with an empty HOME and the shared lock beside it (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). Both configurations gave SIGNOFF PASS, and `.ci/run` exited 0. The items of `signoff/pending` are the project's own rows, which the sign-off does not judge.
+The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit d14e725 with an empty HOME and the shared lock beside it (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). The models configuration gave SIGNOFF OPEN, because its one failure, supply_code_change at ss_cold and -20 C, is on the pending list, and the layout configuration gave SIGNOFF PASS; `.ci/run` exited 0. The other items of `signoff/pending` are the project's own rows, which the sign-off does not judge.
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| convert_typical | 0.13 LSB (code 50, raw 160) | (tt only) | (tt only) | at most 8 LSB |
-| convert_valid | 1 (50, 50) | 1 (0, 0; raw 201) | 1 (127, 127; raw 58) | at least 1 |
-| temp_error, unclipped (clipped) | 0.94 C (0.94 C) | 0.94 C (0.94 C) | 0.62 C (0.94 C) | at most 3.0 C (stretch 2.0 C) |
-| supply_code_change, -20 and 100 C (raw codes) | 0, 0 | 1, 0 | 0, 0 | at most 1 LSB |
-| the same, continuous move at -20 C in output LSB (`make supply_move`, extracted) | 0.72 | 0.89 | 0.59 | (plan: 0.5) |
-| ripple_code_shift, raw codes (largest single phase) | 0.125 (2) | 0 (1) | 0.25 (2) | at most 1 LSB |
-| the same mean shift in output LSB, through the correction's local slope | 0.14 | 0 | 0.15 | at most 1 LSB |
+| convert_typical | 0.13 LSB (code 50, raw 320) | (tt only) | (tt only) | at most 8 LSB |
+| convert_valid | 1 | 1 | 1 | at least 1 |
+| temp_error, unclipped | 0.62 C (0.94 C clipped) | 0.94 C | 0.94 C | at most 3.0 C (stretch 2.0 C) |
+| supply_code_change, -20 and 100 C | 1, 1 LSB | 2, 1 LSB | 1, 1 LSB | at most 1 LSB |
+| ripple_code_shift | 0.07 LSB | 0.00 LSB | 0.19 LSB | at most 1 LSB |
 | supply_current | 30.2 uA | (tt only) | (tt only) | at most 60 uA |
-| first_code_time | 38.6 us | 38.5 us | 38.7 us | at most 150 us |
-| core_ramp_start | 8.7e-5 % | 2.1e-14 % | 9.9e-3 % | at most 1 % |
-| core_zero_start | 8.7e-5 % | 2.1e-14 % | 9.8e-3 % | at most 1 % |
+| first_code_time | 40.6 us | 40.5 us | 40.7 us | at most 150 us |
+| core_ramp_start | 1.7e-04 % | 1.2e-04 % | 1.2e-05 % | at most 1 % |
+| core_zero_start | 1.7e-04 % | 1.2e-04 % | 3.6e-05 % | at most 1 % |
 | return_map, codes 0, 128, 255 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | exactly 1 |
 | core_loop_gain | 0.328 | 0.254 | 0.585 | at most 0.9 |
 | comparator_offset, 30 samples at tt (schematic) | largest 0.625 mV | | | at most 1.0 mV |
 | comparator_noise (stretch, an estimate from .noise, schematic) | 0.126 mV rms | 0.119 mV rms | 0.149 mV rms | at most 0.3 mV rms |
 | comparator_staircase (the project's own row, schematic) | 0 | 0 | 0 | no wrong decision |
-| model_agreement (model against transistors) | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
-| logic_bench (model, 3029 checks) | 0 failures | (no corners) | | none |
-| logic_reset (Icarus, 161 samples) | 0 unknown outputs | (no corners) | | none |
-| logic_route (stock OpenROAD flow, 472 cells, 10,370 um2 of core) | 0 violations | (no corners) | | none |
-| logic_slack_slow, logic_slack_fast (5 % derate) | 0.303 ns, 0.080 ns | (the flow's own corners) | | at least 0 |
+| batch_error (the project's own row, ten fixed-seed samples at tt, ideal comparator) | largest 1.88 C | | | each at most 3.0 C (stretch 2.0 C) |
+| model_agreement (model against transistors) | 0 LSB | 1 LSB | 1 LSB | at most 1 LSB |
+| logic_bench (model, 5589 checks) | 0 failures | (no corners) | | none |
+| logic_reset (Icarus, 173 samples) | 0 unknown outputs | (no corners) | | none |
+| logic_route (stock OpenROAD flow, 537 cells, 12,466 um2 of core) | 0 violations | (no corners) | | none |
+| logic_slack_slow, logic_slack_fast (5 % derate) | 0.299 ns, 0.079 ns | (the flow's own corners) | | at least 0 |
 
-The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. Its figure reads the correction on past codes 0 and 127, because the clipped code hides a part that reads low at -20 C or high at 100 C, and the clipped figure is printed beside it (temp_error_clipped_c). The raw codes run from 198 to 60 at tt, 201 to 60 at ss_cold and 196 to 58 at ff_hot, at least 54 codes from either end, and the searched trim code is 32 at every temperature and corner. The largest unclipped error is 0.94 C at tt (40 C), 0.94 C at ss_cold (-20 and 40 C) and 0.62 C at ff_hot (0 C), against 0.94, 1.25 and 0.94 C on the clipped code of the previous core (commit 4599ef1). The supply and ripple rows still compare raw codes, because the output code clips at both temperature ends. Near -20 C one raw code is one or two output codes, so their figures are not yet in the specification's LSB. The rows below each give the figure in output LSB: the supply's as the continuous move of `make supply_move` (extracted, commit 6f4f41d), and the ripple's as the CI run's mean shift times the correction's local slope where the part reads (1.03 C a raw code at tt near 27 C, 0.57 C at ff_hot near 100 C), divided by 0.9375 C, which is arithmetic on the printed codes. One raw code at ss_cold and -20 C is 1.44 C, 1.54 output LSB.
+The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. Its figure reads the correction on past codes 0 and 127, because the clipped code hides a part that reads low at -20 C or high at 100 C, and the clipped figure is printed beside it (0.94, 0.94 and 0.94 C at tt, ss_cold and ff_hot). The raw codes run from 397 to 120 at tt, 402 to 120 at ss_cold and 392 to 116 at ff_hot, at least 109 codes from either end of 0 to 511 (raw_margin 114, 109 and 116).
 
-Under ripple at tt and at ff_hot, one of the eight phases moved the raw code by two (codes 159 to 162 against 160 quiet at tt, 56 to 60 against 58 at ff_hot), so the ripple is partly rectified (design review, finding 30). The model's raw codes differ from the transistors' by at most one code at every temperature and corner, which moves the output code by one at most. The run took 3861 CPU-seconds (64 CPU-minutes: 3792 s user and 69 s system, the CPU time of `make test` that `.ci/run` prints) and 11.6 minutes of wall time on 8 cores with nothing else running, against the 90 CPU-minute budget. Later `.ci/run`s on clean clones of commit b55301a and of commit f685cfc, which since commit 3f71da0 change documents, the open items' text, the supply-move script's netlist lookup and the headroom script's failure path, gave the same value in every row, both verdicts SIGNOFF PASS and exit 0, in 3450 CPU-seconds (58 CPU-minutes) and 10.5 minutes, and in 3237 CPU-seconds (54 CPU-minutes: 3182 s user and 55 s system) and 9.8 minutes of wall time on 8 cores. The clean-clone run of commit 34b7f63, before MN2's cascode changed, took 3920 CPU-seconds and 12.0 minutes, and that of commit c607062, before MN2 and MB were resized, 3537 CPU-seconds and 10.7 minutes. The flow takes about 4 CPU-minutes, and the merged extraction keeps the transistor runs near the schematic's cost (design notes, "Every drawn finger was a device").
+The supply row's figure is the largest output-code change that the crossing's continuous move on op-points of the core and array can cause wherever the crossing sits inside a raw code (`benches/supply.py`): the move, -0.93, -1.14 and -0.77 raw code at -20 C at tt, ss_cold and ff_hot, is rounded up to whole raw codes and read through the fixed correction near where the part reads. At ss_cold and -20 C two raw codes can move the output by two codes, which misses the row (pending: supply_code_change); the whole converter's own transient changes the output code by 1, 0 and 2 (raw codes 397 to 396, 402 to 400 and 394 to 392; at ss_cold the default offset holds the code at 0) at -20 C at the three corners. The ripple row reads its mean raw shift through the correction's local slope where the part reads: 0.125, 0 and 0.625 raw code at tt, ss_cold and ff_hot.
+
+The batch row finds the raw code at the sweep's eight temperatures for each of ten fixed-seed mismatch samples on op-points of the core, array and start-up, every array unit and every finger its own draw, with an ideal comparator, and reads the error after the one-point trim and the fixed correction without clipping. The largest of the ten is 1.88 C, and the ten read 1.88, 0.94, 0.94, 0.62, 0.94, 0.94, 0.94, 0.94, 0.94, 0.94 C.
+
+The run took 3851 CPU-seconds (64 CPU-minutes, the CPU time of `make test` that `.ci/run` prints) and 11.3 minutes of wall time on 8 cores with nothing else running, against the 90 CPU-minute budget. At nine bits the longest benches cost, per corner at tt, about 0.72 CPU-seconds a simulated microsecond for a conversion (convert, 62.5 us in 45 CPU-seconds), 0.73 for the supply ramp's start (startup, 48 us in 35 CPU-seconds) and 1.5 for the ripple bench (314.5 us in 471 CPU-seconds), whose 5 ns edges set its time step (`signoff sim` of each bench, timed). These were timed on the blocks of commit 37a7778, before the ripple plates. The ripple bench at three corners is about a third of the run, and the batch row about 7 CPU-minutes (two samples took 79 CPU-seconds in a timed `signoff sim`). The sweep and the supply bench start from the operating point with the logic built with two settle cycles; convert, startup and ripple run the product's logic with its 16 settle cycles, and startup and the core's ramp and zero benches must start from zero.
 
 ### Runs outside CI
 
-Each of these was run on the blocks of commit 6f4f41d (MN2 and MB of nine fingers, MN2's cascode gated from the stack, the core and the array drawn), which commit 3f71da0 holds unchanged, unless the row names another commit, and its figures are as printed. Extracted means the merged extraction of the core and the array with the start-up and the other blocks on the schematic.
+Each of these was run on the blocks of commit 37a7778 (the ninth bit, MN2 and MB of nine fingers, the core and the array drawn), unless the row names commit d14e725, whose blocks add only the ripple plates in the top, which no operating point sees, and its figures are as printed. Extracted means the merged extraction of the core and the array with the start-up and the other blocks on the schematic.
 
 | run | result |
 |---|---|
-| `make supply_move` (op-points at 1.62 and 1.98 V, -20, 27 and 100 C, extracted) | the crossing moves -0.47 (tt), -0.58 (ss) and -0.39 (ff) raw code at -20 C, 0.72, 0.89 and 0.59 output LSB through the correction's local slope, and at most 0.006 raw code at 100 C; the plan's budget is 0.5 output LSB (pending: supply_budget); on the blocks of commit 1449d81 the same run gave -0.72, -0.85 and -0.63 raw code |
-| `make mismatch` (30 fixed-seed samples at tt and 1.8 V, each array unit and each finger of MN2 its own draw, ideal comparator, schematic) | 3 sigma of the error after the trim and the correction, read without clipping, 1.47 C at -20 C and 2.18 C at 100 C, the largest (goal 2.0 C, pending: core_mismatch); the worst sample reads 1.88 C unclipped and clipped; the array's own part at most 0.43 C, unit sigma 1.25 to 1.49 % at 27 C; the same 30 seeds give 2.62 C on commit 74c62f3 and 2.96 C (at -20 C) on commit 1449d81, whose worst sample reads 2.81 C unclipped and 2.19 C clipped |
-| `make sensitivity` (one core device at a time at its own VGS sigma, tt, 1.8 V, schematic) | 0.32 C at -20 C and 0.62 C at 100 C at 1 sigma, led at 100 C by MN5 (0.32 C), MN1 (0.32 C), MN2 (0.31 C) and MP4 (0.27 C); 0.49 and 0.97 C on the core of commit 1449d81, where MN2 alone gave 0.82 C |
-| `make transfer` (idealised study, then the transistor sweep at 33 codes, 14 temperatures and five corners, extracted) | slope +1.04 % (ss) and -0.59 % (ff) against tt, within the plan's 1.5 %; 0.20, 0.71 and 0.59 C after the trim and correction at tt, ss and ff (pending: transfer_curvature_ss); +7.88 and -6.93 % at sf and fs, 5.01 and 4.12 C (pending: transfer_sf_fs); raw codes 198.5 to 59.9 at tt and at least 44 from either end at every corner; 0.96 to 1.08 mV per raw code |
-| `make headroom` (ss, -20 C, 1.595 V, codes 0, 128, 255, schematic) | every checked device at least 0.101 V above VDsat (bit 0's VB-side steering cascode at code 255), MN2's upper fingers 0.116 V; from VDD to the stack 0.396 V against the 0.452 V that MP3 and a cascode under it need |
-| `make crossings` (core_zero, comp_staircase, trim_step, convert, extracted) | at ss, -20 C, 1.62 V and at ff, 100 C, 1.62 V, each also with R and C at the other corner: core_zero at most 0.010 %, no wrong staircase decision, trim zero within 0.016 mV of 0 with 0.52 to 0.55 mV steps, convert valid with codes 0 (raw 201) and 127 (raw 58) |
-| `make trim_step_off` (eight temperatures from 27.0 to 27.8 C, trim one step up and down, extracted) | the mean code moves by 0.562 raw code at tt, 0.250 at ss (1.62 V) and 0.375 at ff (1.98 V), and by one raw code at most at any one temperature; at the correction's 1.03 C a raw code at 27 C that is 0.62, 0.28 and 0.41 output LSB, over the plan's 0.5 LSB at tt (pending: trim_residual) |
-| `signoff sim signoff/canary_therm.toml power_on --corner tt` (schematic, commit 3ce997d) | with en high from power-up, no code by 44 us; after en falls and rises, the first code 39.5 us later |
+| `make transfer` (the transistor sweep at 33 codes, 14 temperatures and five corners, extracted) | raw 397.0, 320.6 and 119.8 at -20, 27 and 100 C at tt; at least 88 codes from either end at tt, ss, ff, sf and fs; 0.47 to 0.58 mV of VB a raw code; slope +1.03 % (ss) and -0.59 % (ff) against tt; 0.21, 0.71 and 0.59 C after the trim and correction at tt, ss and ff (pending: transfer_curvature_ss); +7.88 and -6.93 % at sf and fs, 5.01 and 4.11 C (pending: transfer_sf_fs) |
+| `make mismatch` (30 fixed-seed samples at tt and 1.8 V, each array unit and each finger of MN2 its own draw, ideal comparator, schematic) | 3 sigma of the error after the trim and the correction, read without clipping, 1.60 C at -20 C and 2.04 C at 100 C, the largest (goal 2.0 C, pending: core_mismatch); the worst sample reads 1.88 C unclipped and 1.25 C clipped; the array's INL at most 0.95 LSB and its DNL at most 1.30 LSB of the half-unit code, and its own part of the error after the trim at most 0.51 C; unit sigma 1.2 to 1.8 %; the core's shift over the samples, with the array's INL taken out, has a sigma of 2.51 raw codes at -20 C and 1.15 at 100 C (written for `make model_mismatch`) |
+| the supply bench of the CI run (op-points at 1.62 and 1.98 V, extracted, commit d14e725) | the crossing moves -0.93, -1.14 and -0.77 raw code at -20 C at tt, ss_cold and ff_hot; at the correction's 0.72 C a raw code there that is 0.71, 0.87 and 0.59 output LSB (arithmetic on the printed moves), against the plan's 0.5 (pending: supply_budget); `make supply_move` was not run at nine bits |
+| `make headroom` (ss, -20 C, 1.595 V, codes 0, 256 and 511, schematic) | every checked device at least 0.100 V above VDsat (bit 1's VB-side steering cascode at code 511), the half unit 0.120 V and its steering pair 0.125 V; from VDD to the stack 0.396 V against the 0.452 V that MP3 and a cascode under it need |
+| `make trim_step_off` (eight temperatures a raw code apart from 27 C, the trim one step up and down, extracted, commit d14e725's blocks) | the mean code moves by 0.500 raw code at tt, 0.250 at ss (1.62 V) and 0.125 at ff (1.98 V); at 0.516 C a raw code at 27 C that is 0.28, 0.14 and 0.07 output LSB, within the 0.5 LSB of design review finding 5 |
+| `make ripple_frequency` (the ripple bench at 3 and 27 MHz, tt, extracted, commit d14e725's blocks) | mean shift 0.125 raw code, 0.07 output LSB, at both; single phases 319 to 322 at 3 MHz and 319 to 320 at 27 MHz against 320 quiet |
+| `make settling` | last run at eight bits (commit 4599ef1, schematic): every single trial settled to half an LSB within 72 ns at ss, -20 C and 1.62 V; not run at nine bits |
 
-The model records were run on the blocks of commit 3f71da0, on the model fitted at each corner from the extracted core and array and the schematic comparator (`scripts/model_records.py`), and read without clipping, with the clipped figure beside.
+The model records were run on the blocks of commit 37a7778, on the model fitted at each corner from the extracted core and array and the schematic comparator (`scripts/model_records.py`), and read without clipping, with the clipped figure beside.
 
 | run | result |
 |---|---|
-| `make model_transfer` (every degree from -20 to 100 C, trim at 27 C) | raw 198 to 59 (tt), 201 to 60 (ss, 1.62 V) and 196 to 58 (ff, 1.98 V); largest error +1.12 C (tt, at 52 C), +1.50 C (ss, at 61 C) and +1.75 C (ff, at -18 C), the same on the clipped code; 25, 24 and 23 of the 128 codes never reached, where the raw code moves more than an output LSB a code; no code step over two a degree |
-| `make model_mismatch` (200 samples, seed 8: each bit's units at 1.45 % unit sigma, the comparator's offset before the trim at 7.66 trim steps sigma) | largest error 1.25 C (tt), 2.81 C (ss) and 1.88 C (ff) unclipped, and 1.25, 2.19 and 1.88 C clipped; all within 3.0 C, and 100, 99.5 and 100 % within 2.0 C; the core's own mismatch is not in this record |
-| `python3 scripts/model_records.py transfer --corner sf --corner fs` (1.8 V) | raw 193, 152, 43 (sf) and 203, 167, 74 (fs) at -20, 27 and 100 C, and -5.00 and -4.31 C of largest error after the trim and correction, the same clipped (pending: transfer_sf_fs) |
+| `make model_transfer` (an eighth of a degree apart from -20 to 100 C, trim at 27 C) | raw 397 to 119 (tt), 402 to 121 (ss, 1.62 V) and 392 to 117 (ff, 1.98 V); largest error 0.88 C (tt), 1.44 C (ss) and 1.12 C (ff), and 0.94, 1.19 and 1.12 C on the clipped code; no code of 0 to 127 left unreached, and no step of more than one code from one point to the next |
+| `make model_mismatch` (200 samples, seed 8: each bit's units at 1.45 % unit sigma, the comparator's offset before the trim at 7.66 trim steps sigma, the core's shift from the population of `make mismatch`) | 3 sigma of the unclipped error 1.92 C (tt), 2.02 C (ss) and 2.26 C (ff), each the largest at 100 C; largest error 2.81, 2.81 and 1.88 C unclipped and 1.56, 1.56 and 1.88 C clipped; all within 3.0 C, and 99.5, 97.0 and 100 % within 2.0 C |
+| `python3 scripts/model_records.py transfer --corner sf --corner fs` (1.8 V) | raw 387, 305, 87 (sf) and 406, 334, 148 (fs) at -20, 27 and 100 C; largest error +5.25 and -4.44 C after the trim and correction, +4.56 and -4.44 C clipped (pending: transfer_sf_fs) |
 
-`make settling` (commit 4599ef1, schematic) finds every single trial settled to half an LSB within 72 ns at ss, -20 C and 1.62 V. The transfer choice, its attempts and every design failure are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`; what is open is in `signoff/pending`.
+The transfer choice, its attempts and every design failure are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`; what is open is in `signoff/pending`.
 
 ## Set-up and use
 
@@ -183,8 +185,8 @@ Longer runs are make targets outside CI:
 | target | what it runs |
 |---|---|
 | `make layout_plots` | the pictures of the drawn core and array in `doc/`, from the GDS of `make layout` |
-| `make model_transfer` | the model's code at every degree from -20 to 100 C at tt, ss and ff, fitted from block simulations |
-| `make model_mismatch` | 200 fixed-seed samples of the array's units and the comparator's offset on the model at tt, ss and ff |
+| `make model_transfer` | the model's code an eighth of a degree apart from -20 to 100 C at tt, ss and ff, fitted from block simulations |
+| `make model_mismatch` | 200 fixed-seed samples of the core's shift (from `make mismatch`), the array's units and the comparator's offset on the model at tt, ss and ff |
 | `make datasheet_plots` | the datasheet's transfer and error curves in `doc/`, from the model records and a whole sign-off run |
 | `make flow` | the logic through the stock OpenROAD flow, as the sign-off's flow bench runs it |
 | `make transfer` | the idealised transfer study and the transistor transfer sweep at tt, ss, ff, sf and fs, on the merged extraction |
@@ -193,9 +195,11 @@ Longer runs are make targets outside CI:
 | `make settling` | single array trials at ss, -20 C and 1.62 V against the half clock |
 | `make gmid` | gm/ID tables of the 1.8 V devices |
 | `make trim_step_off` | conversions near 27 C with the trim as searched and forced one step up and down, at tt, ss and ff, on the merged extraction |
-| `make mismatch` | thirty fixed-seed mismatch samples of the core, array and outputs at tt, 1.8 V and eight temperatures, each array unit its own draw, with the mean, sigma and 3 sigma of the unclipped error at each temperature |
+| `make mismatch` | thirty fixed-seed mismatch samples of the core, array and outputs at tt, 1.8 V and eight temperatures, each array unit its own draw, with the mean, sigma and 3 sigma of the unclipped error at each temperature, the array's INL and DNL, and the core's shift for the model |
 | `make supply_move` | the continuous crossing move for 1.62 to 1.98 V at -20 and 100 C at tt, ss and ff, in raw codes and in output LSB, on the merged extraction |
 | `make sensitivity` | every core transistor shifted by its own VGS sigma, one at a time, and the error it leaves at -20 and 100 C after the trim |
+| `make ripple_frequency` | the ripple bench at 3 and 27 MHz at tt, on the merged extraction |
+| `make ctrl_smoke` | the logic wrapper in ngspice against a comparator stand-in with a known pattern |
 | `make crossings` | the shortest bench of each block (core_zero, comp_staircase, trim_step, convert) at ss, -20 C, 1.62 V, at ff, 100 C, 1.62 V, and at both with R and C at their other corner, on the merged extraction |
 
 ## Layout of the repository

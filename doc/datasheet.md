@@ -7,7 +7,7 @@ Every figure below names the run that made it and says where it comes from:
 - **schematic**: every block on the schematic;
 - **model**: the real-number SystemVerilog model, fitted at each corner from block simulations of the extracted core and array and the schematic comparator.
 
-"CI run" is the whole `signoff run` of `.ci/run` on a clean clone of commit @COMMIT@, and "records" are `make model_transfer` and `make model_mismatch` on the blocks of commit 37a7778, which that commit holds unchanged. Errors are read through the fixed correction without clipping at codes 0 and 127, with the figure of the clipped code beside them where it differs.
+"CI run" is the whole `signoff run` of `.ci/run` on a clean clone of commit d14e725, and "records" are `make model_transfer` and `make model_mismatch` on the blocks of commit 37a7778, which that commit holds unchanged. Errors are read through the fixed correction without clipping at codes 0 and 127, with the figure of the clipped code beside them where it differs.
 
 ## Pins
 
@@ -28,20 +28,20 @@ You must hold en low while VDD rises and until VDD is within its range, for exam
 | figure | value | source |
 |---|---|---|
 | first code after en | on the 42nd rising clock edge | logic bench (`sar`, model) |
-| first code after a 1 us supply ramp reaches 1.62 V | @FIRST_TT@ us (tt), @FIRST_SS@ us (ss_cold), @FIRST_FF@ us (ff_hot); at most 150 us | first_code_time, CI run, extracted |
+| first code after a 1 us supply ramp reaches 1.62 V | 40.6 us (tt), 40.5 us (ss_cold), 40.7 us (ff_hot); at most 150 us | first_code_time, CI run, extracted |
 | conversion time | 18 clocks, 18 us | logic bench (model) |
 
 ## Transfer
 
 ![transfer](transfer.png)
 
-The left plot shows the raw code of the model an eighth of a degree apart (lines, records) and of the transistors at the eight temperatures of the sweep (dots, CI run, extracted). The right plot shows the output code after the one-point trim at 27 C (records, model). The model agrees with the transistors within one LSB of the code at the seven temperatures at every corner (model_agreement: @MODEL_TT@, @MODEL_SS@ and @MODEL_FF@ LSB at tt, ss_cold and ff_hot, CI run, model against extracted).
+The left plot shows the raw code of the model an eighth of a degree apart (lines, records) and of the transistors at the eight temperatures of the sweep (dots, CI run, extracted). The right plot shows the output code after the one-point trim at 27 C (records, model). The model agrees with the transistors within one LSB of the code at the seven temperatures at every corner (model_agreement: 0, 1 and 1 LSB at tt, ss_cold and ff_hot, CI run, model against extracted).
 
 | corner | raw code at -20, 27 and 100 C | source |
 |---|---|---|
-| tt, 1.8 V | @RAW_TT@ | sweep, CI run, extracted |
-| ss, 1.62 V | @RAW_SS@ | sweep, CI run, extracted |
-| ff, 1.98 V | @RAW_FF@ | sweep, CI run, extracted |
+| tt, 1.8 V | 397, 320, 120 | sweep, CI run, extracted |
+| ss, 1.62 V | 402, 324, 120 | sweep, CI run, extracted |
+| ff, 1.98 V | 392, 316, 116 | sweep, CI run, extracted |
 
 The raw code moves about 0.72 C a code near -20 C, 0.52 C near 27 C and 0.29 C near 100 C, so every output code from -20 to 100 C is reached at tt, ss and ff, and at sf and fs (records, model, an eighth of a degree apart). The raw code stays at least 88 codes from either end of 0 to 511 at tt, ss, ff, sf and fs (`make transfer`, extracted), and one raw code is 0.47 to 0.58 mV of VB there.
 
@@ -53,9 +53,9 @@ The plot shows the reading error, code times 0.9375 C minus 20 C against the tru
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| largest error at -20, 0, 20, 40, 60, 80 and 100 C (temp_error, at most 3.0 C) | @ERR_TT@ | @ERR_SS@ | @ERR_FF@ | CI run, extracted |
+| largest error at -20, 0, 20, 40, 60, 80 and 100 C (temp_error, at most 3.0 C) | 0.62 C (0.94 C clipped) | 0.94 C | 0.94 C | CI run, extracted |
 | largest error from -20 to 100 C, an eighth of a degree apart | 0.88 C (0.94 C clipped) | 1.44 C (1.19 C clipped) | 1.12 C | records, model |
-| largest error of ten mismatch samples of the core, array and start-up (batch_error, the project's own row, each within 3.0 C) | @BATCH@ | | | CI run, extracted, ideal comparator |
+| largest error of ten mismatch samples of the core, array and start-up (batch_error, the project's own row, each within 3.0 C) | 1.88 C | | | CI run, extracted, ideal comparator |
 | 3 sigma of the error over 200 mismatch samples of the core, the array's units and the comparator's offset | 1.92 C | 2.02 C | 2.26 C | records, model |
 | largest error over the same samples | 2.81 C (1.56 C clipped) | 2.81 C (1.56 C clipped) | 1.88 C | records, model |
 | samples within 2.0 C | 99.5 % | 97.0 % | 100 % | records, model |
@@ -67,20 +67,20 @@ The mismatch record draws each bit's error from a unit sigma of 1.45 %, the comp
 
 | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
-| largest output-code change that the supply can cause from 1.62 to 1.98 V, at -20 and 100 C | @SUP_TT@ | @SUP_SS@ | @SUP_FF@ | at most 1 LSB | supply_code_change, CI run, extracted |
-| continuous crossing move from 1.62 to 1.98 V at -20 C | @MOVE_TT@ raw code | @MOVE_SS@ raw code | @MOVE_FF@ raw code | | supply bench, CI run, extracted |
-| the whole converter's own change of the code at -20 C | @TRANS_TT@ | @TRANS_SS@ | @TRANS_FF@ | | supply bench, CI run, extracted |
-| mean code shift under 50 mV, 10 MHz ripple with 5 ns edges, in output LSB | @RIP_TT@ | @RIP_SS@ | @RIP_FF@ | at most 1 LSB | ripple_code_shift, CI run, extracted |
-| supply current over a conversion | @IDD@ uA | | | at most 60 uA | supply_current, CI run, extracted |
+| largest output-code change that the supply can cause from 1.62 to 1.98 V, at -20 and 100 C | 1, 1 LSB | 2, 1 LSB | 1, 1 LSB | at most 1 LSB | supply_code_change, CI run, extracted |
+| continuous crossing move from 1.62 to 1.98 V at -20 C | 0.93 raw code | 1.14 raw code | 0.77 raw code | | supply bench, CI run, extracted |
+| the whole converter's own change of the code at -20 C | 1 (raw 1) | 0 (raw 2) | 2 (raw 2) | | supply bench, CI run, extracted |
+| mean code shift under 50 mV, 10 MHz ripple with 5 ns edges, in output LSB | 0.07 LSB | 0.00 LSB | 0.19 LSB | at most 1 LSB | ripple_code_shift, CI run, extracted |
+| supply current over a conversion | 30.2 uA | | | at most 60 uA | supply_current, CI run, extracted |
 
-The supply row's figure is the largest change of the output code that the crossing's move on op-points can cause wherever the crossing sits inside a raw code: the move is rounded up to whole raw codes and read through the fixed correction near where the part reads. At ss_cold and -20 C the crossing moves 1.16 raw codes, which rounds up to two, and two raw codes there can move the output by two codes, so that row misses its limit. At 100 C every move is under 0.02 raw code, which still rounds up to one. The ripple figure reads the mean shift of the raw code through the correction's local slope where the part reads. The ripple's shift at other frequencies at tt is @RIPFREQ@ (`make ripple_frequency`, extracted). The analog blocks have no power-down input, so they draw their current whenever VDD is up.
+The supply row's figure is the largest change of the output code that the crossing's move on op-points can cause wherever the crossing sits inside a raw code: the move is rounded up to whole raw codes and read through the fixed correction near where the part reads. At ss_cold and -20 C the crossing moves 1.14 raw codes, which rounds up to two, and two raw codes there can move the output by two codes, so that row misses its limit. The whole converter's own conversions are printed beside it: at ss_cold the default offset holds the code at 0, and at ff_hot the rounded mean of the two searches adds a raw code to the move. At 100 C every move is under 0.02 raw code, which still rounds up to one. The ripple figure reads the mean shift of the raw code through the correction's local slope where the part reads. The ripple's shift at other frequencies at tt is a mean of 0.07 output LSB at 3 MHz and at 27 MHz, as at 10 MHz (`make ripple_frequency`, extracted). The analog blocks have no power-down input, so they draw their current whenever VDD is up.
 
 ## Comparator
 
 | figure | value | source |
 |---|---|---|
-| offset after the trim search, 30 mismatch samples at tt | at most @OFFSET@ mV (1.0 mV limit), about 1.3 raw codes of 0.47 to 0.58 mV | comparator_offset, CI run, schematic |
-| input-referred noise, an estimate from .noise | @NOISE@ mV rms, about a quarter of a raw code | comparator_noise, CI run, schematic |
+| offset after the trim search, 30 mismatch samples at tt | at most 0.625 mV (1.0 mV limit), about 1.3 raw codes of 0.47 to 0.58 mV | comparator_offset, CI run, schematic |
+| input-referred noise, an estimate from .noise | 0.119 to 0.149 mV rms, about a quarter of a raw code | comparator_noise, CI run, schematic |
 | trim step | 0.42 (ss), 0.52 (tt), 0.63 (ff) mV | records, schematic comparator |
 | mean code move with the trim one step off, eight temperatures a raw code apart from 27 C | 0.28 (tt), 0.14 (ss), 0.07 (ff) output LSB | `make trim_step_off`, extracted |
 
@@ -92,10 +92,10 @@ The straight and the swapped search see the residual offset with opposite signs,
 |---|---|---|---|
 | core | 169.03 x 106.25 um | 17,959 um2 | `make layout`, CI run |
 | mirror array | 309.79 x 153.13 um | 47,439 um2 | `make layout`, CI run |
-| search logic, placed and routed | @CELLS@ cells, 12,466 um2 of core | stock OpenROAD flow, CI run |
+| search logic, placed and routed | 537 cells, 12,466 um2 of core | stock OpenROAD flow, CI run |
 
 ![core](core_layout.png)
 
 ![mirror array](mirror_array_layout.png)
 
-The start-up, comparator and trim are not drawn yet. Both drawn blocks pass DRC in KLayout and Magic and LVS in netgen, and the routed logic has no routing violation and a worst slack of @SLOW@ ns at ss_100C_1v60 and @FAST@ ns at ff_n40C_1v95 with a 5 % derate (CI run).
+The start-up, comparator and trim are not drawn yet. Both drawn blocks pass DRC in KLayout and Magic and LVS in netgen, and the routed logic has no routing violation and a worst slack of 0.299 ns at ss_100C_1v60 and 0.079 ns at ff_n40C_1v95 with a 5 % derate (CI run).

@@ -455,7 +455,7 @@ Fix: `SYNTH_MEMORY_MAX_BITS = 8192` in `flow/config.mk`. The ROM is mapped to ga
 
 ## The supply row in output LSB at ss and -20 C
 
-The supply row's figure is now the largest output-code change that the supply can cause wherever the crossing sits inside a raw code: the continuous move on op-points of the extracted core and array at 1.62 and 1.98 V, rounded up to whole raw codes and read through the fixed correction within two raw codes of where the part reads (`benches/supply.py`). At ss_cold and -20 C the crossing moves -1.157 raw code (401.98 to 400.82, from its 324.26 at 27 C), two raw codes when rounded up, and two raw codes there are 1.44 C, up to two output codes. tt and ff move 0.94 and 0.77 raw code and read one. The row therefore misses its 1 LSB at ss_cold (pending: supply_code_change), although the whole converter's own transient reads the same output code at both supplies there (raw 402 and 400, code 0 with the default offset).
+The supply row's figure is now the largest output-code change that the supply can cause wherever the crossing sits inside a raw code: the continuous move on op-points of the extracted core and array at 1.62 and 1.98 V, rounded up to whole raw codes and read through the fixed correction within two raw codes of where the part reads (`benches/supply.py`). At ss_cold and -20 C the crossing moves -1.141 raw code (401.98 to 400.84, from its 324.27 at 27 C), two raw codes when rounded up, and two raw codes there are 1.44 C, up to two output codes. tt and ff move 0.93 and 0.77 raw code and read one (supply bench, CI run of commit d14e725, extracted). The row therefore misses its 1 LSB at ss_cold (pending: supply_code_change). The whole converter's own transient, one conversion at each supply, reads raw 397 and 396 at tt, 402 and 400 at ss_cold and 394 and 392 at ff_hot, a change of 1, 0 and 2 output codes (at ss_cold the default offset holds the code at 0). At ff the rounded mean of the two searches adds a raw code to a move of 0.77, so the whole converter can move further than the op-point figure.
 
 The move at ss, -20 C was taken apart on op-points of the schematic core and array (scratch runs, `scripts/supply_move.py --schematic --core`). Over 1.62 to 1.98 V MP3's current rises 0.45 % and I_T (MN2) 0.12 %, and the copies' drains rise 33 mV less than VDD because the L = 0.15 cascodes' threshold falls with their VSD, so a unit's current rises a further 0.20 % and MPA's 0.10 %. With MP3's drain held at a fixed VSD by an ideal source the move falls from -1.093 to -0.737 raw code.
 

@@ -29,16 +29,17 @@ Findings of the reviews
    * - 2
      - a 7-bit search has no range for process offset
      - blocker
-     - 8-bit raw search, offset input holding the part's raw code at 27 C, code from the distance
-     - sweep bench prints the raw code at each temperature and its distance from 0 and 255,
+     - 9-bit raw search in half units (8 bits before the ninth bit), offset input holding the
+       part's raw code at 27 C, code from the distance
+     - sweep bench prints the raw code at each temperature and its distance from 0 and 511,
        and raw_margin; the transfer sweep prints the raw codes at -20, 27 and 100 C at five
-       corners (41 to 220)
+       corners (88 to 406, ``make transfer``, extracted, commit 37a7778)
    * - 3
      - MN2 falls into triode at the low supply
      - blocker
      - nfet_01v8 follower lifts MN2's drain, nfet_01v8 cascode on MN2, deep n-well stack
-     - ``make headroom`` (VDS - VDsat of every device at ss, -20 C, 1.595 V): at least 0.102 V
-       at codes 0, 128 and 255 after XMBN went to 32/2 and XMCD to 1.9/1 (commit 4599ef1,
+     - ``make headroom`` (VDS - VDsat of every device at ss, -20 C, 1.595 V): at least 0.100 V
+       at codes 0, 256 and 511 with the half unit's steering pair at 0.42/0.2 (commit 37a7778,
        schematic); returnmap, core_zero, core_ramp at three corners (extracted)
    * - 4
      - the supply budget does not close
@@ -140,9 +141,10 @@ Findings of the reviews
    * - 19
      - the CI budget needs shorter simulated time
      - major
-     - 16-clock conversions, sweep temperatures from their operating point in parallel, the
-       drawn blocks simulated from a merged extraction, records on the real-number model
-     - ``.ci/run`` CPU time: 58 CPU-minutes on a clean clone of commit 70233d1
+     - short conversions (16 clocks, 18 with the ninth bit), sweep temperatures from their
+       operating point in parallel, the drawn blocks simulated from a merged extraction, records
+       on the real-number model
+     - ``.ci/run`` CPU time: 64 CPU-minutes on a clean clone of commit d14e725
    * - 20
      - the supply and ripple rows read raw codes, whose LSB at -20 C is one to two output LSB
      - major

@@ -122,7 +122,7 @@ The corner figures come from the whole `signoff run` in `.ci/run` on a clean clo
 | first_code_time | 40.6 us | 40.5 us | 40.7 us | at most 150 us |
 | core_ramp_start | 1.7e-04 % | 1.2e-04 % | 1.2e-05 % | at most 1 % |
 | core_zero_start | 1.7e-04 % | 1.2e-04 % | 3.6e-05 % | at most 1 % |
-| return_map, codes 0, 128, 255 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | exactly 1 |
+| return_map, codes 0, 128, 255 of the whole units (the half unit follows their lowest bit, so codes 0, 256 and 511) | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | exactly 1 |
 | core_loop_gain | 0.328 | 0.254 | 0.585 | at most 0.9 |
 | comparator_offset, 30 samples at tt (schematic) | largest 0.625 mV | | | at most 1.0 mV |
 | comparator_noise (stretch, an estimate from .noise, schematic) | 0.126 mV rms | 0.119 mV rms | 0.149 mV rms | at most 0.3 mV rms |

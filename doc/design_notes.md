@@ -422,7 +422,7 @@ A trial transfer sweep at ss on 1.595 V found no crossing at 100 C, because VA s
 
 ## The trim residual at tt
 
-`make trim_step_off` on the drawn blocks of commit 3f71da0 moves the mean code by 0.562 raw code at tt when the trim is forced one step off, against 0.375 on the schematic blocks of commit 3ce997d. Through the correction's slope at 27 C (1.03 C a raw code) that is 0.62 output LSB, over the 0.5 LSB of design review finding 5, and 0.28 and 0.41 output LSB at ss and ff. The same run on the blocks of commit 34b7f63 gave 0.562, 0.375 and 0.438 raw code. Eight temperatures an eighth of a code apart resolve the mean to an eighth, and a trim step of about half a raw code bounds the residual itself, so the raw figure sits one eighth above that bound. The ninth search bit halves the raw step and with it the residual's share, and the item stays open (trim_residual) until then.
+`make trim_step_off` on the drawn blocks of commit 3f71da0 moves the mean code by 0.562 raw code at tt when the trim is forced one step off, against 0.375 on the schematic blocks of commit 3ce997d. Through the correction's slope at 27 C (1.03 C a raw code) that is 0.62 output LSB, over the 0.5 LSB of design review finding 5, and 0.28 and 0.41 output LSB at ss and ff. The same run on the blocks of commit 34b7f63 gave 0.562, 0.375 and 0.438 raw code. Eight temperatures an eighth of a code apart resolve the mean to an eighth, and a trim step of about half a raw code bounds the residual itself, so the raw figure sits one eighth above that bound. The ninth search bit halves the raw step and with it the residual's share, and the item stays open (trim_residual) until then. With the ninth bit the same run moves the mean code by 0.500, 0.250 and 0.125 raw code at tt, ss and ff, 0.28, 0.14 and 0.07 output LSB at 0.516 C a raw code (`make trim_step_off`, extracted, the blocks of commit d14e725), and the item is closed.
 
 ## The ninth bit
 

@@ -9,11 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.temperature import corrected_error, worst  # noqa: E402
+from benches.sweep import TEMPS  # noqa: E402
 from scripts.correction import TRANSFER, Fit, table  # noqa: E402
 from scripts.mismatch import (SearchError, Spice, expand_multipliers, near_code, op_deck,  # noqa: E402
                               split_fingers)
 
-TEMPS = [27, -20, 0, 20, 40, 60, 80, 100]
 
 
 def report(message):

@@ -15,9 +15,9 @@ from measure.temperature import TRIM_C  # noqa: E402
 from measure.transfer import TransferError, supply_code_change  # noqa: E402
 from scripts.correction import table  # noqa: E402
 from scripts.kit import SPICEINIT, rooted_netlists, standard_cells  # noqa: E402
-from scripts.mismatch import SearchError, Spice, crossing, op_deck  # noqa: E402
+from scripts.mismatch import SearchError, Spice, op_deck  # noqa: E402
+from scripts.supply_move import SUPPLIES, crossings_at  # noqa: E402
 
-SUPPLIES = (1.62, 1.98)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
@@ -28,15 +28,7 @@ def report(message):
 def crossings(folder, header, netlist, temp, vdd):
     """Fractional crossings of the core and array on op-points at both supplies, and at 27 C at the corner's supply."""
     spice = Spice(folder / "op", op_deck("* supply move", header.splitlines(), [netlist], vdd=vdd), seed=1)
-    found = {}
-    try:
-        for supply, at in [(SUPPLIES[0], temp), (SUPPLIES[1], temp), (vdd, TRIM_C)]:
-            spice.vdd = supply
-            spice.command([f"alter VDD dc={supply}"])
-            found[(supply, at)] = crossing(spice, at)[1]
-    finally:
-        spice.close()
-    return found
+    return crossings_at(spice, [(temp, SUPPLIES[0]), (temp, SUPPLIES[1]), (TRIM_C, vdd)])
 
 
 def transient(folder, header, netlist):
@@ -83,7 +75,7 @@ def main():
             return 1
 
     # Move of the crossing, read through the correction from the part's own 27 C reading
-    low, high, trim = found[(SUPPLIES[0], temp)], found[(SUPPLIES[1], temp)], found[(vdd, TRIM_C)]
+    low, high, trim = found[(temp, SUPPLIES[0])], found[(temp, SUPPLIES[1])], found[(TRIM_C, vdd)]
     move = high - low
     distance = low - trim
     _, unclipped = table(clip=False)

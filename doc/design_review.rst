@@ -55,9 +55,10 @@ Findings of the reviews
      - major
      - each conversion is a straight and a swapped search, raw their rounded mean
      - ``make trim_step_off``: the trim forced one step up and down moves the mean code by
-       0.562, 0.250 and 0.375 raw code at tt, ss and ff over eight temperatures an eighth of an
-       LSB apart, 0.62, 0.28 and 0.41 output LSB (extracted, the blocks of commit 3f71da0;
-       pending: trim_residual); the sweep bench prints the trim code at each temperature
+       0.500, 0.250 and 0.125 raw code at tt, ss and ff over eight temperatures an eighth of a
+       raw code apart, 0.28, 0.14 and 0.07 output LSB (extracted, the nine-bit blocks of commit
+       d14e725; 0.62 output LSB at tt at eight bits, commit 3f71da0); the sweep bench prints the
+       trim code at each temperature
    * - 6
      - the slope-spread gate was too loose
      - major

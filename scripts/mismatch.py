@@ -115,14 +115,8 @@ def expand_multipliers(text):
     return "\n".join(lines) + "\n"
 
 
-def search_code(difference, bits=BITS):
-    """Return the code on which an ideal comparator's search ends, from VA - VB at a code.
-
-    A trial bit is kept when VA - VB is above zero, as the comparator's output is high
-    there and the straight search keeps the bit. The code is therefore the last one below
-    the crossing. An exact tie drops the bit here and keeps it in the swapped search, so
-    the converter's rounded mean would read the tie code, one above.
-    """
+def checked(difference):
+    """VA - VB at a code, asked of difference once a code and refused when it is not finite."""
     values = {}
 
     def at(code):
@@ -132,6 +126,19 @@ def search_code(difference, bits=BITS):
                 raise SearchError(f"VA - VB at code {code} is {value}")
             values[code] = value
         return values[code]
+
+    return at
+
+
+def search_code(difference, bits=BITS):
+    """Return the code on which an ideal comparator's search ends, from VA - VB at a code.
+
+    A trial bit is kept when VA - VB is above zero, as the comparator's output is high
+    there and the straight search keeps the bit. The code is therefore the last one below
+    the crossing. An exact tie drops the bit here and keeps it in the swapped search, so
+    the converter's rounded mean would read the tie code, one above.
+    """
+    at = checked(difference)
 
     code = 0
     for bit in reversed(range(bits)):
@@ -155,15 +162,7 @@ def near_code(difference, guess, bits=BITS, steps=8):
     From each pair of neighbours the local slope gives the jump to the next pair.
     """
     top = (1 << bits) - 1
-    values = {}
-
-    def at(code):
-        if code not in values:
-            value = float(difference(code))
-            if not math.isfinite(value):
-                raise SearchError(f"VA - VB at code {code} is {value}")
-            values[code] = value
-        return values[code]
+    at = checked(difference)
 
     code = min(max(int(guess), 0), top - 1)
     for _ in range(steps):
@@ -482,8 +481,8 @@ def run_sample(name, seed, folder, mismatch=True):
             profiles.append(array_inl(fixed, bits))
             sigmas.append(unit_sigma(currents))
             cores.append(fractional + profiles[-1][raw])
-            report(f"{name}: {temp} C raw {raw}, crossing {fractional:.3f}, array INL {np.abs(profiles[-1]).max():.3f} LSB, "
-                   f"DNL {np.abs(array_dnl(profiles[-1])).max():.3f} LSB, unit sigma {100 * sigmas[-1]:.2f} %")
+            report(f"{name}: {temp} C raw {raw}, crossing {fractional:.3f}, array INL {np.abs(profiles[-1]).max():.3f} raw code, "
+                   f"DNL {np.abs(array_dnl(profiles[-1])).max():.3f} raw code, unit sigma {100 * sigmas[-1]:.2f} %")
     finally:
         spice.close()
     return raws, profiles, sigmas, cores
@@ -539,7 +538,7 @@ def summary(name, raws, profiles, sigmas, cores, codes, unclipped, fit):
     part, _ = largest(parts)
     report(f"{name}: raw {', '.join(str(raw) for raw in raws)}; worst error {error:+.2f} C at {TEMPS[at]} C, "
            f"{clipped:+.2f} C at {TEMPS[clipped_at]} C with the code clipped; "
-           f"array INL {inl:.3f} LSB, DNL {dnl:.3f} LSB, {part:.3f} C at the crossings after the trim; "
+           f"array INL {inl:.3f} raw code, DNL {dnl:.3f} raw code, {part:.3f} C at the crossings after the trim; "
            f"unit sigma {100 * sigmas[trim]:.2f} % at {TRIM_C} C")
     return errors, clipped_errors, inl, dnl, part
 
@@ -582,7 +581,7 @@ def main():
     inl, inl_at = largest(inls)
     dnl, dnl_at = largest(dnls)
     part, part_at = largest(parts)
-    report(f"mismatch: largest array INL {inl:.3f} LSB at seed {seeds[inl_at]}, largest DNL {dnl:.3f} LSB "
+    report(f"mismatch: largest array INL {inl:.3f} raw code at seed {seeds[inl_at]}, largest DNL {dnl:.3f} raw code "
            f"at seed {seeds[dnl_at]}, largest array part after the trim {part:.3f} C at seed {seeds[part_at]}")
 
     # Keep the core's own shifts for the model's population
@@ -605,6 +604,10 @@ def main():
         report(f"mismatch: {temp} C over {len(seeds)} samples, mean {spread.mean[index]:+.3f} C, "
                f"sigma {spread.sigma[index]:.3f} C, 3 sigma {spread.three_sigma[index]:.3f} C")
     three_sigma = spread.three_sigma[spread.widest]
+    clipped_spread = population(clipped_errors)
+    report(f"mismatch: with the code clipped, 3 sigma "
+           + ", ".join(f"{value:.3f}" for value in clipped_spread.three_sigma) + f" C at {TEMPS} C, largest "
+           f"{clipped_spread.three_sigma[clipped_spread.widest]:.3f} C at {TEMPS[clipped_spread.widest]} C")
     report(f"mismatch: largest 3 sigma {three_sigma:.3f} C at {TEMPS[spread.widest]} C, so the goal of "
            f"{THREE_SIGMA_GOAL_C} C is {'met' if spread.met else 'not met'}")
     report(f"mismatch: worst error {spread.largest:+.3f} C at seed {seeds[spread.sample]}, {TEMPS[spread.temp]} C, "
@@ -614,8 +617,8 @@ def main():
     report(f"mismatch_temp_error_clipped_c = {abs(clipped):.3f}")
     report(f"mismatch_three_sigma_c = {three_sigma:.3f}")
     report(f"mismatch_three_sigma_met = {int(spread.met)}")
-    report(f"array_inl_lsb = {inl:.3f}")
-    report(f"array_dnl_lsb = {dnl:.3f}")
+    report(f"array_inl_raw = {inl:.3f}")
+    report(f"array_dnl_raw = {dnl:.3f}")
     report(f"array_trimmed_inl_c = {part:.3f}")
     return 0
 

@@ -162,7 +162,7 @@ def mismatch(corner, params):
     rng = np.random.default_rng(SEED)
     _, unclipped = table(clip=False)
     cores, transistors = core_draws(params, np.random.default_rng(SEED + 1), SAMPLES)
-    worst_errors, worst_clipped, every = [], [], []
+    worst_errors, worst_clipped, every, every_clipped = [], [], [], []
     with open(OUT / f"mismatch_{corner}.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["sample", "vos_mv", "worst_error_c", "at_c", "worst_clipped_error_c", "clipped_at_c"])
@@ -176,6 +176,7 @@ def mismatch(corner, params):
             reference, runs = fit.model_codes(draw, READ_TEMPS)
             errors, clipped = read_errors(READ_TEMPS, runs, reference, unclipped)
             every.append(errors)
+            every_clipped.append(clipped)
             error, at = worst(errors)
             clipped_error, clipped_at = worst(clipped)
             worst_errors.append(error)
@@ -199,6 +200,9 @@ def mismatch(corner, params):
           f"{spread.three_sigma[spread.widest]:.2f} C at {READ_TEMPS[spread.widest]} C; the core's shift over "
           f"{len(transistors)} transistor samples has a sigma of "
           + ", ".join(f"{value:.3f}" for value in transistors.std(axis=0, ddof=1)) + " raw code")
+    clipped_spread = population(every_clipped, goal=2.0)
+    print(f"records: {corner}: 3 sigma of the clipped error, largest "
+          f"{clipped_spread.three_sigma[clipped_spread.widest]:.2f} C at {READ_TEMPS[clipped_spread.widest]} C")
     return np.abs(worst_errors), np.abs(worst_clipped)
 
 

@@ -39,19 +39,23 @@ def deck(corner, files):
     return op_deck(f"* supply move at {corner}", model_header(corner), files.values(), vdd=1.8)
 
 
-def crossings(corner, files, folder):
-    """Fractional crossing code at every temperature and supply of the run."""
-    spice = Spice(folder, deck(corner, files), seed=1)
+def crossings_at(spice, points):
+    """Fractional crossing code at each (temperature, supply) point, on one ngspice, which it closes."""
     found = {}
     try:
-        for temp in TEMPS:
-            for vdd in SUPPLIES:
-                spice.vdd = vdd
-                spice.command([f"alter VDD dc={vdd}"])
-                found[(temp, vdd)] = crossing(spice, temp)[1]
+        for temp, vdd in points:
+            spice.vdd = vdd
+            spice.command([f"alter VDD dc={vdd}"])
+            found[(temp, vdd)] = crossing(spice, temp)[1]
     finally:
         spice.close()
     return found
+
+
+def crossings(corner, files, folder):
+    """Fractional crossing code at every temperature and supply of the run."""
+    spice = Spice(folder, deck(corner, files), seed=1)
+    return crossings_at(spice, [(temp, vdd) for temp in TEMPS for vdd in SUPPLIES])
 
 
 def main():

@@ -149,19 +149,19 @@ Each of these was run on the blocks of commit 37a7778 (the ninth bit, MN2 and MB
 | run | result |
 |---|---|
 | `make transfer` (the transistor sweep at 33 codes, 14 temperatures and five corners, extracted) | raw 397.0, 320.6 and 119.8 at -20, 27 and 100 C at tt; at least 88 codes from either end at tt, ss, ff, sf and fs; 0.47 to 0.58 mV of VB a raw code; slope +1.03 % (ss) and -0.59 % (ff) against tt; 0.21, 0.71 and 0.59 C after the trim and correction at tt, ss and ff (pending: transfer_curvature_ss); +7.88 and -6.93 % at sf and fs, 5.01 and 4.11 C (pending: transfer_sf_fs) |
-| `make mismatch` (30 fixed-seed samples at tt and 1.8 V, each array unit and each finger of MN2 its own draw, ideal comparator, schematic) | 3 sigma of the error after the trim and the correction, read without clipping, 1.60 C at -20 C and 2.04 C at 100 C, the largest (goal 2.0 C, pending: core_mismatch); the worst sample reads 1.88 C unclipped and 1.25 C clipped; the array's INL at most 0.95 LSB and its DNL at most 1.30 LSB of the half-unit code, and its own part of the error after the trim at most 0.51 C; unit sigma 1.2 to 1.8 %; the core's shift over the samples, with the array's INL taken out, has a sigma of 2.51 raw codes at -20 C and 1.15 at 100 C (written for `make model_mismatch`) |
+| `make mismatch` (30 fixed-seed samples at tt and 1.8 V, each array unit and each finger of MN2 its own draw, ideal comparator, schematic) | 3 sigma of the error after the trim and the correction, read without clipping, 1.60 C at -20 C and 2.04 C at 100 C, the largest (goal 2.0 C, pending: core_mismatch), and 1.76 C at 80 C on the clipped code, which holds every sample at code 127 at 100 C; the worst sample reads 1.88 C unclipped and 1.25 C clipped; the array's INL at most 0.95 raw code and its DNL at most 1.30 raw code (a raw code is a half unit, 0.3 to 0.7 C), and its own part of the error after the trim at most 0.51 C; unit sigma 1.2 to 1.8 %; the core's shift over the samples, with the array's INL taken out, has a sigma of 2.51 raw codes at -20 C and 1.15 at 100 C (written for `make model_mismatch`) |
 | the supply bench of the CI run (op-points at 1.62 and 1.98 V, extracted, commit d14e725) | the crossing moves -0.93, -1.14 and -0.77 raw code at -20 C at tt, ss_cold and ff_hot; at the correction's 0.72 C a raw code there that is 0.71, 0.87 and 0.59 output LSB (arithmetic on the printed moves), against the plan's 0.5 (pending: supply_budget); `make supply_move` was not run at nine bits |
 | `make headroom` (ss, -20 C, 1.595 V, codes 0, 256 and 511, schematic) | every checked device at least 0.100 V above VDsat (bit 1's VB-side steering cascode at code 511), the half unit 0.120 V and its steering pair 0.125 V; from VDD to the stack 0.396 V against the 0.452 V that MP3 and a cascode under it need |
 | `make trim_step_off` (eight temperatures a raw code apart from 27 C, the trim one step up and down, extracted, commit d14e725's blocks) | the mean code moves by 0.500 raw code at tt, 0.250 at ss (1.62 V) and 0.125 at ff (1.98 V); at 0.516 C a raw code at 27 C that is 0.28, 0.14 and 0.07 output LSB, within the 0.5 LSB of design review finding 5 |
 | `make ripple_frequency` (the ripple bench at 3 and 27 MHz, tt, extracted, commit d14e725's blocks) | mean shift 0.125 raw code, 0.07 output LSB, at both; single phases 319 to 322 at 3 MHz and 319 to 320 at 27 MHz against 320 quiet |
-| `make settling` | last run at eight bits (commit 4599ef1, schematic): every single trial settled to half an LSB within 72 ns at ss, -20 C and 1.62 V; not run at nine bits |
+| `make settling` | last run at eight bits (commit 4599ef1, schematic): every single trial settled to half an eight-bit raw code within 72 ns at ss, -20 C and 1.62 V; not run at nine bits |
 
 The model records were run on the blocks of commit 37a7778, on the model fitted at each corner from the extracted core and array and the schematic comparator (`scripts/model_records.py`), and read without clipping, with the clipped figure beside.
 
 | run | result |
 |---|---|
 | `make model_transfer` (an eighth of a degree apart from -20 to 100 C, trim at 27 C) | raw 397 to 119 (tt), 402 to 121 (ss, 1.62 V) and 392 to 117 (ff, 1.98 V); largest error 0.88 C (tt), 1.44 C (ss) and 1.12 C (ff), and 0.94, 1.19 and 1.12 C on the clipped code; no code of 0 to 127 left unreached, and no step of more than one code from one point to the next |
-| `make model_mismatch` (200 samples, seed 8: each bit's units at 1.45 % unit sigma, the comparator's offset before the trim at 7.66 trim steps sigma, the core's shift from the population of `make mismatch`) | 3 sigma of the unclipped error 1.92 C (tt), 2.02 C (ss) and 2.26 C (ff), each the largest at 100 C; largest error 2.81, 2.81 and 1.88 C unclipped and 1.56, 1.56 and 1.88 C clipped; all within 3.0 C, and 99.5, 97.0 and 100 % within 2.0 C |
+| `make model_mismatch` (200 samples, seed 8: each bit's units at 1.45 % unit sigma, the comparator's offset before the trim at 7.66 trim steps sigma, the core's shift from the population of `make mismatch`) | 3 sigma of the unclipped error 1.92 C (tt), 2.02 C (ss) and 2.26 C (ff), each the largest at 100 C, and 1.57, 1.44 and 1.45 C on the clipped code (at 80 C); largest error 2.81, 2.81 and 1.88 C unclipped and 1.56, 1.56 and 1.88 C clipped; all within 3.0 C, and 99.5, 97.0 and 100 % within 2.0 C |
 | `python3 scripts/model_records.py transfer --corner sf --corner fs` (1.8 V) | raw 387, 305, 87 (sf) and 406, 334, 148 (fs) at -20, 27 and 100 C; largest error +5.25 and -4.44 C after the trim and correction, +4.56 and -4.44 C clipped (pending: transfer_sf_fs) |
 
 The transfer choice, its attempts and every design failure are in `doc/design_notes.md`; the review findings and the test of each are in `doc/design_review.rst`; what is open is in `signoff/pending`.

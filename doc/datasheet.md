@@ -56,12 +56,12 @@ The plot shows the reading error, code times 0.9375 C minus 20 C against the tru
 | largest error at -20, 0, 20, 40, 60, 80 and 100 C (temp_error, at most 3.0 C) | 0.62 C (0.94 C clipped) | 0.94 C | 0.94 C | CI run, extracted |
 | largest error from -20 to 100 C, an eighth of a degree apart | 0.88 C (0.94 C clipped) | 1.44 C (1.19 C clipped) | 1.12 C | records, model |
 | largest error of ten mismatch samples of the core, array and start-up (batch_error, the project's own row, each within 3.0 C) | 1.88 C | | | CI run, extracted, ideal comparator |
-| 3 sigma of the error over 200 mismatch samples of the core, the array's units and the comparator's offset | 1.92 C | 2.02 C | 2.26 C | records, model |
+| 3 sigma of the error over 200 mismatch samples of the core, the array's units and the comparator's offset | 1.92 C (1.57 C clipped) | 2.02 C (1.44 C clipped) | 2.26 C (1.45 C clipped) | records, model |
 | largest error over the same samples | 2.81 C (1.56 C clipped) | 2.81 C (1.56 C clipped) | 1.88 C | records, model |
 | samples within 2.0 C | 99.5 % | 97.0 % | 100 % | records, model |
-| 3 sigma of the error over 30 transistor samples of the core and the array (tt, 1.8 V), at -20 and 100 C | 1.60 C, 2.04 C | | | `make mismatch`, schematic |
+| 3 sigma of the error over 30 transistor samples of the core and the array (tt, 1.8 V), at -20 and 100 C | 1.60 C, 2.04 C (largest 1.76 C clipped, at 80 C) | | | `make mismatch`, schematic |
 
-The mismatch record draws each bit's error from a unit sigma of 1.45 %, the comparator's offset before the trim from a sigma of 7.66 trim steps (the spread of the searched trim code over the 30 samples of comparator_offset), and the core's own shift at each temperature from a normal population with the mean and covariance of the 30 transistor samples of `make mismatch` (tt, schematic): a sigma of 2.51 raw codes at -20 C, 2.13 at 27 C and 1.15 at 100 C, with the array's INL at each crossing taken out. That population is applied at every corner. Over the 30 transistor samples themselves the worst sample reads 1.88 C unclipped and 1.25 C clipped, and 3 sigma reaches 2.04 C at 100 C, against 2.0 C for the population that the design aims at. The array alone shows an INL of at most 0.95 LSB and a DNL of at most 1.30 LSB of the half-unit code over those samples.
+The mismatch record draws each bit's error from a unit sigma of 1.45 %, the comparator's offset before the trim from a sigma of 7.66 trim steps (the spread of the searched trim code over the 30 samples of comparator_offset), and the core's own shift at each temperature from a normal population with the mean and covariance of the 30 transistor samples of `make mismatch` (tt, schematic): a sigma of 2.51 raw codes at -20 C, 2.13 at 27 C and 1.15 at 100 C, with the array's INL at each crossing taken out. That population is applied at every corner. Over the 30 transistor samples themselves the worst sample reads 1.88 C unclipped and 1.25 C clipped, and 3 sigma reaches 2.04 C at 100 C, against 2.0 C for the population that the design aims at. The array alone shows an INL of at most 0.95 raw code and a DNL of at most 1.30 raw code (half units, 0.3 to 0.7 C a code) over those samples.
 
 ## Supply, ripple and current
 

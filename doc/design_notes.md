@@ -469,3 +469,13 @@ Attempts of this revision, each on the schematic core and array at ss, -20 C:
 Failure: under the ripple bench's phase-stepped 10 MHz ripple the codes spread over the eight phases and their mean moved: 318 to 323 against 320 quiet at tt (mean +0.5 raw code, 0.28 output LSB) and 115 to 118 against 116 at ff_hot (ripple bench, signoff sim, extracted, nine bits, before the fix). The drawn core couples about 75 fF of lines that follow VDD into STACK and 36 fF into VA and its lower diode, so STACK carried about a fifth of a fast supply step and VA an eighth, against VB's smaller share. The stack's weak-inversion diodes rectified what reached STACK, which lowered the core's current, and VA's step missed VB's by a few LSB at a decision.
 The path was taken apart on a scratch bench of the extracted core and array, the start-up, comparator and trim with the array code held at a crossing and the clock period stepped so that eight decisions cover one ripple period (eight-bit blocks of commit 6bfcf36, tt, trip points from five input offsets). The trip point moved by up to 1.87, 1.26 and 0.40 mV from phase to phase at 3, 10 and 27 MHz, a linear term that the eight phases average out, and its mean by +0.005, +0.035 and +0.085 mV, which grew with frequency: STACK's mean fell by 0.25 mV at 10 MHz and the core's current with it. Straight and swapped trips agreed to 0.007 mV, so the comparator's own bias is not the path, and an ideal supply gave the same result, so the feed is not either. Removing the 26 fF from A1 to VDD halved VA's share.
 Fix: MIM plates in the top hold STACK near VSS (22.4 x 22.4 um, about 1 pF) and bring VA's share of a supply step down to VB's (15.8 x 15.8 um, about 0.5 pF). On the scratch bench the mean trip shift is then -0.005, -0.012 and -0.021 mV and the phase spread 0.56, 0.28 and 0.08 mV. A 1 pF plate on VA recovered too slowly from the comparator's kick after the first large array steps (the first quiet conversion at 10 MHz read one code low), so it was not kept. The mean of the bench's eight codes reports where the crossing sits inside a code as much as the ripple: at eight bits, moving the temperature by 0.25 C changed the figure before the fix from 0.125 to 0.375 raw code. The trip points are therefore the measure of the path, and the row's figure the check of the whole converter. They sit above the core's devices, so they need no area of their own once the top is drawn. With them the codes read 319 to 321 at tt (mean +0.125 raw code, 0.07 output LSB), 402 at every phase at ss_cold and 115 to 118 at ff_hot (mean +0.625 raw code, 0.19 output LSB; ripple bench, signoff sim, extracted). At tt the mean shift is 0.07 output LSB at 3 MHz and at 27 MHz as well (`make ripple_frequency`, extracted), with single phases up to two raw codes at 3 MHz and one at 27 MHz. first_code_time stays at 40.5 to 40.7 us.
+
+## Two core benches kept the eight-bit array
+
+Failure: the first whole sign-off run at nine bits (working tree of commit 37a7778) voided core_ramp and core_zero at every corner, because their decks still gave the array eight inputs a side ("Too few parameters for subcircuit type mirror_array").
+Fix: both decks steer nine-bit code 256, the middle of the range, as code 128 was at eight bits.
+
+## The model's record counted codes that a coarse grid skipped
+
+Failure: at nine bits the model's transfer record, read at every degree, still listed 14 to 24 codes never reached at each corner, and up to two codes a step. A degree is wider than an output LSB of 0.9375 C, so the grid itself skipped codes.
+Fix: the record reads the model an eighth of a degree apart, finer than a raw code, and then finds no code left unreached at tt, ss, ff, sf or fs (`make model_transfer`, the blocks of commit 37a7778).

@@ -218,8 +218,8 @@ Findings of the reviews
      - major
      - the whole run is timed on a clean clone at every landing, and the README gives CPU-seconds
        per simulated microsecond of the longest benches
-     - ``.ci/run``'s printed CPU time, recorded in the README with its commit (3851 and 4003
-       CPU-seconds on clean clones of commits d14e725 and 777626c, 8 cores)
+     - ``.ci/run``'s printed CPU time, recorded in the README with its commit (3851, 4003 and
+       4019 CPU-seconds on clean clones of commits d14e725, 777626c and 4a0f13c, 8 cores)
    * - 30
      - ripple is partly rectified into a shift of the code
      - major

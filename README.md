@@ -140,7 +140,7 @@ The supply row's figure is the largest output-code change that the crossing's co
 
 The batch row finds the raw code at the sweep's eight temperatures for each of ten fixed-seed mismatch samples on op-points of the core, array and start-up, every array unit and every finger its own draw, with an ideal comparator, and reads the error after the one-point trim and the fixed correction without clipping. The largest of the ten is 1.88 C, and the ten read 1.88, 0.94, 0.94, 0.62, 0.94, 0.94, 0.94, 0.94, 0.94, 0.94 C.
 
-The run took 3851 CPU-seconds (64 CPU-minutes, the CPU time of `make test` that `.ci/run` prints) and 11.3 minutes of wall time on 8 cores with nothing else running, against the 90 CPU-minute budget. A later `.ci/run` on a clean clone of commit 777626c, which since commit d14e725 changes only documents, gave the same value in every row, the same verdicts and exit 0, in 4003 CPU-seconds (67 CPU-minutes: 3936 s user and 67 s system) and 11.5 minutes of wall time. At nine bits the longest benches cost, per corner at tt, about 0.72 CPU-seconds a simulated microsecond for a conversion (convert, 62.5 us in 45 CPU-seconds), 0.73 for the supply ramp's start (startup, 48 us in 35 CPU-seconds) and 1.5 for the ripple bench (314.5 us in 471 CPU-seconds), whose 5 ns edges set its time step (`signoff sim` of each bench, timed). These were timed on the blocks of commit 37a7778, before the ripple plates. The ripple bench at three corners is about a third of the run, and the batch row about 7 CPU-minutes (two samples took 79 CPU-seconds in a timed `signoff sim`). The sweep and the supply bench start from the operating point with the logic built with two settle cycles; convert, startup and ripple run the product's logic with its 16 settle cycles, and startup and the core's ramp and zero benches must start from zero.
+The run took 3851 CPU-seconds (64 CPU-minutes, the CPU time of `make test` that `.ci/run` prints) and 11.3 minutes of wall time on 8 cores with nothing else running, against the 90 CPU-minute budget. A later `.ci/run` on a clean clone of commit 777626c, which since commit d14e725 changes only documents, gave the same value in every row, the same verdicts and exit 0, in 4003 CPU-seconds (67 CPU-minutes: 3936 s user and 67 s system) and 11.5 minutes of wall time. The last, on a clean clone of commit 4a0f13c, which since then shares two script helpers, reads the array's INL in raw codes and prints the clipped 3 sigma beside the unclipped one, gave the same values (first_code_time and supply_current differ in the fifth digit), the same verdicts and exit 0, in 4019 CPU-seconds (67 CPU-minutes: 3952 s user and 67 s system) and 11.6 minutes of wall time. At nine bits the longest benches cost, per corner at tt, about 0.72 CPU-seconds a simulated microsecond for a conversion (convert, 62.5 us in 45 CPU-seconds), 0.73 for the supply ramp's start (startup, 48 us in 35 CPU-seconds) and 1.5 for the ripple bench (314.5 us in 471 CPU-seconds), whose 5 ns edges set its time step (`signoff sim` of each bench, timed). These were timed on the blocks of commit 37a7778, before the ripple plates. The ripple bench at three corners is about a third of the run, and the batch row about 7 CPU-minutes (two samples took 79 CPU-seconds in a timed `signoff sim`). The sweep and the supply bench start from the operating point with the logic built with two settle cycles; convert, startup and ripple run the product's logic with its 16 settle cycles, and startup and the core's ramp and zero benches must start from zero.
 
 ### Runs outside CI
 

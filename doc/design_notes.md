@@ -426,17 +426,17 @@ A trial transfer sweep at ss on 1.595 V found no crossing at 100 C, because VA s
 
 ## The ninth bit
 
-The raw step at -20 C was about 1.4 C, so one raw code moved the output by one or two codes and 25 to 28 output codes were never reached. A finer unit at 8 bits cannot hold the sf and fs corners inside the range (design review, finding 27), so the array gained a ninth bit: a half unit, with the fixed bank kept at 27 units. The code now counts half units, the search runs two 9-bit searches in 18 clocks, and raw and offset are 9 bits wide. On the drawn blocks (`make transfer`, extracted) the raw code runs from 397.0 to 119.8 at tt, 0.72 C a code near -20 C and 0.29 C near 100 C, with 88 codes or more from either end at tt, ss, ff, sf and fs, and one raw code is 0.47 to 0.58 mV of VB.
+The raw step at -20 C was about 1.4 C, so one raw code moved the output by one or two codes and 25 to 28 output codes were never reached. A finer unit at 8 bits cannot hold the sf and fs corners inside the range (design review, finding 27), so the array gained a ninth bit: a half unit, with the fixed bank kept at 27 units. The code now counts half units, the search runs two 9-bit searches in 18 clocks, and raw and offset are 9 bits wide. On the drawn blocks (`make transfer`, extracted, commit 37a7778) the raw code runs from 397.0 to 119.8 at tt, 0.72 C a code near -20 C and 0.29 C near 100 C, with 88 codes or more from either end at tt, ss, ff, sf and fs, and one raw code is 0.47 to 0.58 mV of VB.
 
 ## The half unit carried less than half a unit
 
 Failure: the half unit, two 0.84/20 fingers in series with their body on VDD, carried 0.483 of a unit at tt (0.482 at ss and -20 C, 0.483 at ff and 100 C), so array_bit_error read 2.6 to 3.1 % on bit 0 against its 1 % limit (array_steps, extracted and schematic alike). A scratch deck with the lower finger's body on its source gave 0.527, so the body effect is not the only cause: the model's current does not halve with twice the length.
-Fix: both fingers are 19.43 um long, which puts the pair within 0.45 % of half a unit at the three corners (array_steps: 0.4996, 0.4978 and 0.5012 of a unit at tt, ss_cold and ff_hot). The fingers keep the unit's width and sit on one island at the matrix centre.
+Fix: both fingers are 19.43 um long, which puts the pair within 0.45 % of half a unit at the three corners (array_steps of the layout configuration, extracted, commit 6e92dca: 0.4996, 0.4978 and 0.5012 of a unit at tt, ss_cold and ff_hot). The fingers keep the unit's width and sit on one island at the matrix centre.
 
 ## The half unit's steering pair ran out of headroom
 
-Failure: with the half unit's steering pair at bit 1's 0.42/0.15, its VSG at half bit 1's current was 31 mV lower, so the VB side sat 0.077 V above VDsat at code 511, ss, -20 C and 1.595 V, under the 0.1 V of design review finding 3 (`make headroom`). The headroom script also flagged the half unit's source-side finger, which is in triode by design.
-Fix: the pair is 0.42/0.2, which leaves it 0.125 V and the half unit 0.120 V. At 0.3 the pair took 0.173 V and left the half unit 0.070 V. The headroom script checks the half unit through its drain-side finger, as it checks MN2's and MB's series groups through their top fingers.
+Failure: with the half unit's steering pair at bit 1's 0.42/0.15, its VSG at half bit 1's current was 31 mV lower, so the VB side sat 0.077 V above VDsat at code 511, ss, -20 C and 1.595 V, under the 0.1 V of design review finding 3 (`make headroom`, schematic, commit 6e92dca). The headroom script also flagged the half unit's source-side finger, which is in triode by design.
+Fix: the pair is 0.42/0.2, which leaves it 0.125 V and the half unit 0.120 V (`make headroom`, schematic, commit 37a7778). At 0.3 the pair took 0.173 V and left the half unit 0.070 V (scratch run). The headroom script checks the half unit through its drain-side finger, as it checks MN2's and MB's series groups through their top fingers.
 
 ## The logic wrapper's outputs passed 32 bits
 

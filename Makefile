@@ -8,20 +8,26 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout_plots model_transfer model_mismatch datasheet_plots flow rtl ctrl_smoke synth correction gmid transfer headroom settling trim_step_off crossings mismatch supply_move sensitivity ripple_frequency pytest signoff test convert clean
+.PHONY: all layout layout_plots model_transfer model_mismatch datasheet_plots flow rtl ctrl_smoke synth correction gmid transfer headroom settling trim_step_off crossings mismatch supply_move sensitivity ripple_frequency power_on pytest signoff test convert clean
 
 all: rtl synth layout
 
-# Draw the core and the array, and extract them with parallel fingers merged
-LAYOUT_CELLS := core mirror_array
+# Draw the analog blocks, and extract them with parallel fingers merged
+LAYOUT_CELLS := core mirror_array startup comparator offset_trim
+LAYOUT_SCRIPT_core := core_array
+LAYOUT_SCRIPT_mirror_array := core_array
+LAYOUT_SCRIPT_startup := startup
+LAYOUT_SCRIPT_comparator := comparator
+LAYOUT_SCRIPT_offset_trim := offset_trim
 
 layout: $(foreach cell,$(LAYOUT_CELLS),build/merged/$(cell).spice)
 
 .SECONDARY: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
 
-build/gds/%.gds: layout/core_array.py
+.SECONDEXPANSION:
+build/gds/%.gds: layout/$$(LAYOUT_SCRIPT_$$*).py layout/core_array.py
 	mkdir -p build/gds
-	$(PYTHON) layout/core_array.py build/gds
+	$(PYTHON) layout/$(LAYOUT_SCRIPT_$*).py build/gds
 
 build/merged/%.spice: build/gds/%.gds layout/extract.py spice/%.sp
 	$(PYTHON) layout/extract.py build/gds build/merged $*
@@ -32,6 +38,9 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout_plots: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds core doc/core_layout.png 700
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/mirror_array.gds mirror_array doc/mirror_array_layout.png 900
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/startup.gds startup doc/startup_layout.png 500
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/comparator.gds comparator doc/comparator_layout.png 700
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/offset_trim.gds offset_trim doc/offset_trim_layout.png 700
 
 rtl: $(RTL_BUILD)/canary_therm_cosim.vvp $(RTL_BUILD)/canary_therm_cosim_settled.vvp $(RTL_BUILD)/canary_therm_model_run.vvp
 
@@ -47,11 +56,12 @@ $(RTL_BUILD)/canary_therm_cosim.vvp: $(COSIM_SOURCES)
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim -o $@ $(COSIM_SOURCES)
 
-# The same logic with a two-cycle settle phase, for the comparator bench and the sweep, which
-# start from the operating point and have no start-up to wait for
+# Bench-only logic with a two-cycle settle phase and the power-down held off, for the comparator
+# bench, the sweep, the supply and the ripple, which start from the operating point and have no
+# restart to wait for
 $(RTL_BUILD)/canary_therm_cosim_settled.vvp: $(COSIM_SOURCES)
 	mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim -Pcanary_therm_cosim.SETTLE_CYCLES=2 -o $@ $(COSIM_SOURCES)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s canary_therm_cosim -Pcanary_therm_cosim.SETTLE_CYCLES=2 -Pcanary_therm_cosim.HOLD_POWER=1 -o $@ $(COSIM_SOURCES)
 
 # The logic with its trim moved one step after the search, for trim_step_off
 STEP_SOURCES := $(COSIM_SOURCES) benches/canary_therm_cosim_step.sv
@@ -68,7 +78,7 @@ $(RTL_BUILD)/canary_therm_cosim_step_%.vvp: $(STEP_SOURCES)
 # figure that differs means a bit or a node of the wrapper is out of order.
 SMOKE := build/ctrl_smoke
 SMOKE_FIGURES := raw_error=0 code_error=0 array_error=0 trim_error=0 valid=1 reset_error=0 \
-                 complement_error=0 conversion_clocks=18 first_code_clocks=42
+                 complement_error=0 power_down_error=0 conversion_clocks=18 first_code_clocks=106
 
 ctrl_smoke: $(RTL_BUILD)/canary_therm_cosim.vvp
 	rm -rf $(SMOKE)
@@ -126,6 +136,10 @@ sensitivity:
 # The ripple bench at 3 and 27 MHz at tt, on the merged extraction
 ripple_frequency: rtl layout
 	$(PYTHON) scripts/ripple_frequency.py
+
+# Power-on with en high from the start, at tt, on the drawn blocks
+power_on: rtl layout
+	$(PYTHON) scripts/power_on.py
 
 # Records on the real-number model, fitted at tt, ss and ff from block simulations
 model_transfer: rtl layout

@@ -9,11 +9,11 @@ module canary_therm_cosim_step #(
     parameter int STEP = 1
 ) (
     input  wire [11:0] inputs,
-    output wire [16:0] controls,
+    output wire [17:0] controls,
     output wire [16:0] results
 );
 
-    wire [16:0] found;
+    wire [17:0] found;
     wire [5:0]  trim;
     wire        shorted;
     int         moved;
@@ -25,8 +25,8 @@ module canary_therm_cosim_step #(
     );
 
     // Pick the trim and search fields
-    assign trim    = found[7:2];
-    assign shorted = found[0];
+    assign trim    = found[8:3];
+    assign shorted = found[1];
 
     // Move the settled trim and hold it within range
     always_comb begin
@@ -35,6 +35,6 @@ module canary_therm_cosim_step #(
         if (moved > 63) moved = 63;
     end
 
-    assign controls = {found[16:8], shorted ? trim : 6'(moved), found[1:0]};
+    assign controls = {found[17:9], shorted ? trim : 6'(moved), found[2:0]};
 
 endmodule

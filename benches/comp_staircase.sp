@@ -36,7 +36,7 @@ RA0 source_a0 ina0 150k
 RB0 source_b0 inb0 80k
 CA0 ina0 0 200f
 CB0 inb0 0 200f
-XC0 vdd 0 ina0 inb0 latch_clock low low trimp0 trimn0 bias0 comp0 comparator
+XC0 vdd 0 ina0 inb0 latch_clock low low trimp0 trimn0 bias0 comp0 0 comparator
 XT0 vdd 0 low low low low low high trimp0 trimn0 bias0 offset_trim
 XL0 comp0 0 0 vdd vdd load0 sky130_fd_sc_hd__buf_1
 
@@ -56,7 +56,7 @@ RA1 source_a1 ina1 150k
 RB1 source_b1 inb1 80k
 CA1 ina1 0 200f
 CB1 inb1 0 200f
-XC1 vdd 0 ina1 inb1 latch_clock low low trimp1 trimn1 bias1 comp1 comparator
+XC1 vdd 0 ina1 inb1 latch_clock low low trimp1 trimn1 bias1 comp1 0 comparator
 XT1 vdd 0 low low low low low high trimp1 trimn1 bias1 offset_trim
 XL1 comp1 0 0 vdd vdd load1 sky130_fd_sc_hd__buf_1
 
@@ -76,7 +76,7 @@ RA2 source_a2 ina2 150k
 RB2 source_b2 inb2 80k
 CA2 ina2 0 200f
 CB2 inb2 0 200f
-XC2 vdd 0 ina2 inb2 latch_clock low low trimp2 trimn2 bias2 comp2 comparator
+XC2 vdd 0 ina2 inb2 latch_clock low low trimp2 trimn2 bias2 comp2 0 comparator
 XT2 vdd 0 low low low low low high trimp2 trimn2 bias2 offset_trim
 XL2 comp2 0 0 vdd vdd load2 sky130_fd_sc_hd__buf_1
 

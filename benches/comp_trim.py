@@ -18,7 +18,7 @@ COMMON_MODE = 1.05
 # The trim search ends on the clock edge at 10.5 us: en at 1.2 us, two synchroniser edges, two
 # settle cycles of the bench's logic build and six trials of one clock; change it with the logic
 SEARCH_READ_US = 11.4
-# The bench runs the logic built with two settle cycles instead of the product's sixteen,
+# The bench runs the logic built with two settle cycles and the power-down held off,
 # because its inputs are static from the start and it has no core to wait for
 LOGIC_BUILD = "canary_therm_cosim_settled.vvp"
 # From -1 to +1 mV in 0.25 mV steps: a trip point outside is already above the 1 mV limit

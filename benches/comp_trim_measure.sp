@@ -6,7 +6,7 @@ comparator trip point with the trim code held
 * comparator and trim
 * Keep these two instances first, in the same order as in the search deck, so that a
 * sample draws the same mismatch in both decks.
-XC vdd 0 ina inb latch_clock swap short trimp trimn bias comp comparator
+XC vdd 0 ina inb latch_clock swap short trimp trimn bias comp 0 comparator
 XT vdd 0 t0 t1 t2 t3 t4 t5 trimp trimn bias offset_trim
 
 * supply

@@ -7,7 +7,7 @@ comparator trim search
 * comparator and trim
 * Keep these two instances first, in the same order as in the measurement deck, so that a
 * sample draws the same mismatch in both decks.
-XC vdd 0 ina inb latch_clock swap short trimp trimn bias comp comparator
+XC vdd 0 ina inb latch_clock swap short trimp trimn bias comp 0 comparator
 XT vdd 0 t0 t1 t2 t3 t4 t5 trimp trimn bias offset_trim
 
 * supply
@@ -34,7 +34,7 @@ XEN enable_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 * search logic, offset input low
 XCTRL vdd 0 clk en comp 0 0 0 0 0 0 0 0 0
 + a0 a1 a2 a3 a4 a5 a6 a7 a8 a0b a1b a2b a3b a4b a5b a6b a7b a8b
-+ t0 t1 t2 t3 t4 t5 swap short
++ t0 t1 t2 t3 t4 t5 swap short pd pdb
 + code0 code1 code2 code3 code4 code5 code6
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 valid canary_therm_ctrl
 XLOAD comp 0 0 vdd vdd comp_load sky130_fd_sc_hd__buf_1

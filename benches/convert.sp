@@ -1,4 +1,7 @@
-convert: one power-up, trim and two conversions
+convert: trim and two conversions from the operating point, run by benches/convert.py
+
+* The bench runs the logic built with two settle cycles and the power-down held off, so valid
+* rises at 29.5 us at every corner; the restart bench converts after the product's own restart
 
 .include ../spice/canary_therm.sp
 
@@ -31,7 +34,7 @@ braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2
 .control
 set num_threads=1
 save code_value raw_value valid i(vsupply)
-tran 20n 62.5u
+tran 20n 48.5u
 
 * find the first code and the next one
 meas tran valid_at when v(valid)=0.8 rise=1
@@ -49,6 +52,7 @@ echo "first_raw = $&first_raw"
 echo "second_raw = $&second_raw"
 echo "valid = $&agree"
 echo "code_error_lsb = $&code_error_lsb"
+echo "valid_at = $&valid_at"
 
 * mean supply current over the second conversion
 meas tran supply_current avg i(vsupply) from=$&first_at to=$&second_at

@@ -5,9 +5,9 @@ vsupply supply 0 dc {vdd} pwl(0 0 1m {vdd} 1.2m {vdd})
 rsupply supply feed 10
 lsupply feed vdd 1n
 
-xcore vdd 0 va vb dump pg pg vcasc stack x core
+xcore vdd 0 va vb dump pg pg vcasc stack x vcasa core
 xarray vdd 0 pg vcasc vb dump low low low low low low low low high high high high high high high high high low mirror_array
-xstart vdd 0 va stack pg x startup
+xstart vdd 0 va stack pg x vcasc vcasa 0 vdd startup
 xtie 0 0 vdd vdd high low sky130_fd_sc_hd__conb_1
 * comparator inputs as load
 cva va 0 100f

@@ -6,7 +6,7 @@ vsupply supply 0 pwl(0 {vdd-0.05} 100u {vdd-0.05} 200u {vdd+0.05} 300u {vdd+0.05
 rsupply supply feed 10
 lsupply feed vdd 1n
 
-xcore vdd 0 va vb dump pg pg vcasc stack x core
+xcore vdd 0 va vb dump pg pg vcasc stack x vcasa core
 * comparator inputs as load
 cva va 0 100f
 cvb vb 0 100f

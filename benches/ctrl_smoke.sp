@@ -26,28 +26,28 @@ xctrl vdd 0 clk en comp
 + a0 a1 a2 a3 a4 a5 a6 a7 a8
 + a0b a1b a2b a3b a4b a5b a6b a7b a8b
 + t0 t1 t2 t3 t4 t5
-+ swap short
++ swap short pd pdb
 + code0 code1 code2 code3 code4 code5 code6
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8
 + valid canary_therm_ctrl
 
 * Crossing and input offset of the stand-in, in array codes
 * Each pair of conversions has one crossing and both signs of the offset.
-* A value changes at 26.25 us plus 18 us a conversion, after the last
+* A value changes at 90.25 us plus 18 us a conversion, after the last
 * decision of one conversion and before the first of the next. The
 * crossings give raw codes and output codes in which no two bits of a bus
 * follow the same pattern, so a swap of any two bits changes a result.
 vcrossing crossing 0 pwl(0 2.6
-+ 62.25u 2.6 62.251u 255.6 98.25u 255.6 98.251u 179.6
-+ 134.25u 179.6 134.251u 214.6 170.25u 214.6 170.251u 276.8
-+ 206.25u 276.8 206.251u 0.5 224.25u 0.5 224.251u 511.5)
++ 126.25u 2.6 126.251u 255.6 162.25u 255.6 162.251u 179.6
++ 198.25u 179.6 198.251u 214.6 234.25u 214.6 234.251u 276.8
++ 270.25u 276.8 270.251u 0.5 288.25u 0.5 288.251u 511.5)
 voffset input_offset 0 pwl(0 1.3
-+ 44.25u 1.3 44.251u -1.3 62.25u -1.3 62.251u 1.3
-+ 80.25u 1.3 80.251u -1.3 98.25u -1.3 98.251u 1.3
-+ 116.25u 1.3 116.251u -1.3 134.25u -1.3 134.251u 1.3
-+ 152.25u 1.3 152.251u -1.3 170.25u -1.3 170.251u 1.3
-+ 188.25u 1.3 188.251u -1.3 206.25u -1.3 206.251u 0.3
-+ 224.25u 0.3 224.251u -0.3)
++ 108.25u 1.3 108.251u -1.3 126.25u -1.3 126.251u 1.3
++ 144.25u 1.3 144.251u -1.3 162.25u -1.3 162.251u 1.3
++ 180.25u 1.3 180.251u -1.3 198.25u -1.3 198.251u 1.3
++ 216.25u 1.3 216.251u -1.3 234.25u -1.3 234.251u 1.3
++ 252.25u 1.3 252.251u -1.3 270.25u -1.3 270.251u 0.3
++ 288.25u 0.3 288.251u -0.3)
 
 * Comparator stand-in
 * The output is high when VA - VB plus the offset is positive, and VB rises
@@ -87,8 +87,8 @@ xtable distance table_code correction_table
 .control
 set num_threads=1
 save array_code trim_code complement_code raw_value code_value valid_value table_code
-+ crossing input_offset v(en) v(swap)
-tran 5n 254u
++ crossing input_offset v(en) v(swap) v(pd) v(pdb)
+tran 5n 318u
 
 * Check that en low clears the outputs
 meas tran reset_peak max v(raw_value) from=0 to=3u
@@ -105,14 +105,28 @@ let first_code_us = (valid_at - en_at) / 1u
 let first_code_clocks = floor(first_code_us) + 1
 let conversion_clocks = floor((swap_last - swap_first) / 11 / 1u + 0.5)
 
+* Check the power-down in both polarities
+* en rises at 3.2 us, so the synchronised enable releases the switches at the
+* edge of 4.5 us, the second after it
+let power_down_error = 0
+foreach when 2u 4.2u 4.7u 314u
+  meas tran pd_read find v(pd) at=$when
+  meas tran pdb_read find v(pdb) at=$when
+  let pd_expected = {vdd} * ($when < 4.5u)
+  if abs(pd_read - pd_expected) > 0.1 * {vdd} | abs(pdb_read - ({vdd} - pd_expected)) > 0.1 * {vdd}
+    let power_down_error = power_down_error + 1
+    echo "power-down at $when: pd $&pd_read pdb $&pdb_read"
+  end
+end
+
 * Read the trials of the straight search of conversion 2
-* It starts at 62.5 us on the mid-code, and its stand-in keeps a trial while
+* It starts at 126.5 us on the mid-code, and its stand-in keeps a trial while
 * the code is below 256.9, so each later trial adds one lower bit to 256.
 compose expected_trials values 256 384 320 288 272 264 260 258 257
 let array_error = 0
 let trial = 0
 repeat 9
-  let trial_at = 62.75u + 1u * trial
+  let trial_at = 126.75u + 1u * trial
   meas tran trial_read find v(array_code) at=$&trial_at
   let trial_read = floor(trial_read + 0.5)
   let expected = expected_trials[trial]
@@ -130,7 +144,7 @@ let raw_error = 0
 let code_error = 0
 let conversion = 0
 repeat 12
-  let running_at = 35.5u + 18u * conversion
+  let running_at = 99.5u + 18u * conversion
   let result_at = running_at + 18u
   meas tran crossing_read find v(crossing) at=$&running_at
   meas tran offset_read find v(input_offset) at=$&running_at
@@ -161,6 +175,7 @@ echo "trim_error = $&trim_error"
 echo "valid = $&valid"
 echo "reset_error = $&reset_error"
 echo "complement_error = $&complement_error"
+echo "power_down_error = $&power_down_error"
 echo "conversion_clocks = $&conversion_clocks"
 echo "first_code_us = $&first_code_us"
 echo "first_code_clocks = $&first_code_clocks"

@@ -33,7 +33,7 @@ XB0 sw0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_1
 XB5 hi 0 0 vdd vdd b5 sky130_fd_sc_hd__buf_1
 
 * comparator, trim and the logic buffer on OUT
-XC vdd 0 ina inb clk swap short trimp trimn bias out comparator
+XC vdd 0 ina inb clk swap short trimp trimn bias out 0 comparator
 XT vdd 0 b0 b0 b0 b0 b0 b5 trimp trimn bias offset_trim
 XL out 0 0 vdd vdd outb sky130_fd_sc_hd__buf_1
 

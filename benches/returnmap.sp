@@ -7,9 +7,9 @@ lsupply feed vdd 1n
 
 * loop broken at MP3's gate
 * MP3 feeds the stack from pgin; the follower, MP4 and the array stay on pgout
-xcore vdd 0 va vb dump pgout pgin vcasc stack x core
+xcore vdd 0 va vb dump pgout pgin vcasc stack x vcasa core
 xarray vdd 0 pgout vcasc vb dump a0 a1 a2 a3 a4 a5 a6 a7 a8 a0b a1b a2b a3b a4b a5b a6b a7b a8b mirror_array
-xstart vdd 0 va stack pgout x startup
+xstart vdd 0 va stack pgout x vcasc vcasa 0 vdd startup
 vin pgin 0 {vdd}
 
 * array code from the code parameter, in whole units

@@ -1,22 +1,24 @@
-ripple: eight conversions, then eight more with supply ripple
+ripple: eight conversions, then eight more with supply ripple, run by benches/ripple.py
+
+* The bench starts from the operating point and runs the logic built with two settle cycles and
+* the power-down held off, so valid rises at 29.5 us at every corner; it prints no figure when not
 
 .include ../spice/canary_therm.sp
 
 * supply through its source impedance, with the ripple in series
-* 50 mV peak-to-peak at 10 MHz with 5 ns edges, centred on vdd from 169.3 us, 0.2 us before the
-* ninth conversion begins; the logic's timing puts valid at 43.5 us at every corner, and the
-* bench prints no figure when it does not
-vcentre ripple0 0 pulse(0 -25m 169.3u 5n 5n 200u 400u 1)
+* 50 mV peak-to-peak at 10 MHz with 5 ns edges, centred on vdd from 155.3 us, 0.2 us before the
+* ninth conversion begins
+vcentre ripple0 0 pulse(0 -25m 155.3u 5n 5n 200u 400u 1)
 * Step the ripple's phase by an eighth of its period from one conversion to the next, so the
 * eight conversions see eight phases. Each train covers one conversion of 18 us.
-vphase0 ripple1 ripple0 pulse(0 50m {169.3u + 0*12.5n} 5n 5n 45n 100n 180)
-vphase1 ripple2 ripple1 pulse(0 50m {187.3u + 1*12.5n} 5n 5n 45n 100n 180)
-vphase2 ripple3 ripple2 pulse(0 50m {205.3u + 2*12.5n} 5n 5n 45n 100n 180)
-vphase3 ripple4 ripple3 pulse(0 50m {223.3u + 3*12.5n} 5n 5n 45n 100n 180)
-vphase4 ripple5 ripple4 pulse(0 50m {241.3u + 4*12.5n} 5n 5n 45n 100n 180)
-vphase5 ripple6 ripple5 pulse(0 50m {259.3u + 5*12.5n} 5n 5n 45n 100n 180)
-vphase6 ripple7 ripple6 pulse(0 50m {277.3u + 6*12.5n} 5n 5n 45n 100n 180)
-vphase7 ripple8 ripple7 pulse(0 50m {295.3u + 7*12.5n} 5n 5n 45n 100n 180)
+vphase0 ripple1 ripple0 pulse(0 50m {155.3u + 0*12.5n} 5n 5n 45n 100n 180)
+vphase1 ripple2 ripple1 pulse(0 50m {173.3u + 1*12.5n} 5n 5n 45n 100n 180)
+vphase2 ripple3 ripple2 pulse(0 50m {191.3u + 2*12.5n} 5n 5n 45n 100n 180)
+vphase3 ripple4 ripple3 pulse(0 50m {209.3u + 3*12.5n} 5n 5n 45n 100n 180)
+vphase4 ripple5 ripple4 pulse(0 50m {227.3u + 4*12.5n} 5n 5n 45n 100n 180)
+vphase5 ripple6 ripple5 pulse(0 50m {245.3u + 5*12.5n} 5n 5n 45n 100n 180)
+vphase6 ripple7 ripple6 pulse(0 50m {263.3u + 6*12.5n} 5n 5n 45n 100n 180)
+vphase7 ripple8 ripple7 pulse(0 50m {281.3u + 7*12.5n} 5n 5n 45n 100n 180)
 vsupply supply ripple8 {vdd}
 rsupply supply feed 10
 lsupply feed vdd 1n
@@ -45,7 +47,7 @@ braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2
 .control
 set num_threads=1
 save code_value raw_value valid
-tran 20n 314.5u
+tran 20n 300.5u
 meas tran valid_at when v(valid)=0.8 rise=1
 let at0 = valid_at + 0.5u
 meas tran raw0 find raw_value at=at0
@@ -97,11 +99,11 @@ echo "ripple codes, phase 0 to 7 eighths: $&raw8 $&raw9 $&raw10 $&raw11 $&raw12 
 echo "quiet_mean = $&quiet_mean"
 echo "ripple_mean = $&ripple_mean"
 * the ninth conversion must begin after the ripple starts
-if valid_at > 43.4u & valid_at < 43.6u
+if valid_at > 29.4u & valid_at < 29.6u
   echo "mean_shift_raw = $&mean_shift_raw"
   echo "largest_phase_shift_raw = $&largest_phase_shift_raw"
 else
-  echo "ripple: valid rose at $&valid_at s, not at 43.5 us, so the ripple does not start with a conversion"
+  echo "ripple: valid rose at $&valid_at s, not at 29.5 us, so the ripple does not start with a conversion"
 end
 .endc
 .end

@@ -1,7 +1,5 @@
-#!/usr/bin/env python3
 """Ripple shift of the code in output LSB"""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -28,21 +26,3 @@ def shifts(log, temp, points=TRANSFER):
     except CorrectionError as error:
         raise TransferError(str(error)) from None
     return local, {name.replace("_raw", "_lsb"): output_lsb(value, local) for name, value in raw.items()}
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    try:
-        local, figures = shifts((folder / "run.log").read_text(), temp)
-    except (OSError, TransferError) as error:
-        print(f"ripple: {error}", file=sys.stderr)
-        return 1
-    print(f"ripple: {local:.3f} C a raw code where the typical transfer reads {temp:g} C")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -5,7 +5,7 @@
 module sar_reset;
 
     localparam real PERIOD = 1000.0;
-    localparam int SETTLE_CYCLES = 16;
+    localparam int SETTLE_CYCLES = 80;
     localparam int CONVERSION_EDGES = 18;
     localparam int FIRST_CODE_EDGE = 2 + SETTLE_CYCLES + 6 + CONVERSION_EDGES;
     localparam int LOW_EDGES = 8;
@@ -40,11 +40,11 @@ module sar_reset;
 
     // Count the logic's outputs that hold an x or z bit
     task automatic sample(input string moment);
-        logic [31:0] bits [7];
-        string names [7] = '{"array", "trim", "swap", "shorted", "code", "raw", "valid"};
+        logic [31:0] bits [8];
+        string names [8] = '{"array", "trim", "swap", "shorted", "power_down", "code", "raw", "valid"};
         bits = '{32'(dut.controller.array), 32'(dut.controller.trim), 32'(dut.controller.swap),
-                 32'(dut.controller.shorted), 32'(dut.controller.code), 32'(dut.controller.raw),
-                 32'(dut.controller.valid)};
+                 32'(dut.controller.shorted), 32'(dut.controller.power_down), 32'(dut.controller.code),
+                 32'(dut.controller.raw), 32'(dut.controller.valid)};
         samples++;
         foreach (bits[k]) begin
             if ($isunknown(bits[k])) begin

@@ -5,7 +5,7 @@
 module sar_tb;
 
     localparam real PERIOD = 1000.0;
-    localparam int SETTLE_CYCLES = 16;
+    localparam int SETTLE_CYCLES = 80;
     localparam int SYNC_EDGES = 2;
     localparam int TRIM_BITS = 6;
     localparam int ARRAY_BITS = 9;
@@ -209,6 +209,7 @@ module sar_tb;
         check(dut.trim === 6'd32, $sformatf("%s: trim is %0d", label, dut.trim));
         check(dut.swap === 1'b0, $sformatf("%s: swap is %b", label, dut.swap));
         check(dut.shorted === 1'b1, $sformatf("%s: shorted is %b", label, dut.shorted));
+        check(dut.power_down === 1'b1, $sformatf("%s: power_down is %b", label, dut.power_down));
     endtask
 
     // Drop en a number of edges after it rose, then check the restart
@@ -240,10 +241,27 @@ module sar_tb;
         for (int edge_count = 1; edge_count <= FIRST_CODE_EDGE; edge_count++) begin
             wait_edges(1);
             if (valid === 1'b1 && seen == 0) seen = edge_count;
+            if (edge_count <= SYNC_EDGES + 1)
+                check(dut.power_down === 1'(edge_count < SYNC_EDGES),
+                      $sformatf("%s: power_down %b after edge %0d of the restart", label, dut.power_down, edge_count));
         end
         check(seen == FIRST_CODE_EDGE,
               $sformatf("%s: first code after en rose on edge %0d, expected %0d", label, seen, FIRST_CODE_EDGE));
         check_result(second_raw, second_raw, $sformatf("%s, code after restart", label));
+    endtask
+
+    // Pulse en for less than a clock between two edges; the analog half must stay down
+    task automatic runt_case(input real width);
+        string label = $sformatf("en pulsed for %.2f of a clock", width);
+        @(posedge clk);
+        en = 1'b0;
+        #(PERIOD * 0.3);
+        en = 1'b1;
+        #(PERIOD * width);
+        en = 1'b0;
+        check(dut.power_down === 1'b1, $sformatf("%s: power_down is %b during the pulse", label, dut.power_down));
+        wait_edges(SYNC_EDGES + 1);
+        check_cleared(label);
     endtask
 
     real trim_steps [18] = '{-40.0, -32.5, -31.9, -31.1, -20.4, -7.7, -1.5, -0.6, -0.2,
@@ -301,6 +319,11 @@ module sar_tb;
         // en dropped in settle, trim, both searches and just after a code
         $display("sar_tb: en dropped");
         foreach (drop_edges[k]) drop_case(drop_edges[k], 140.4 + 22 * k, 381.6 - 26 * k);
+
+        // Runt pulses on en
+        $display("sar_tb: runt pulses on en");
+        runt_case(0.1);
+        runt_case(0.6);
 
         $display("sar_tb: %0d checks", checks);
         $display("failures = %0d", failures);

@@ -31,7 +31,7 @@ braw raw_value 0 v = (v(raw0)>{vdd/2}) + 2*(v(raw1)>{vdd/2}) + 4*(v(raw2)>{vdd/2
 .control
 set num_threads=1
 save code_value raw_value valid supply
-tran 20n 48u
+tran 20n 112u
 * time the ramp at the source, because at ss_cold the die settles 0.4 mV under 1.62 V,
 * the current's drop across the feed, and reaches 1.62 V only on a later glitch
 meas tran supply_at when v(supply)=1.6199 rise=1

@@ -2,8 +2,6 @@
 """Output-code change over the supply range at one temperature"""
 
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,11 +12,9 @@ sys.path.insert(0, str(ROOT))
 from measure.temperature import TRIM_C  # noqa: E402
 from measure.transfer import TransferError, supply_code_change  # noqa: E402
 from scripts.correction import table  # noqa: E402
-from scripts.kit import SPICEINIT, rooted_netlists, standard_cells  # noqa: E402
+from scripts.kit import converter_run  # noqa: E402
 from scripts.mismatch import SearchError, Spice, op_deck  # noqa: E402
 from scripts.supply_move import SUPPLIES, crossings_at  # noqa: E402
-
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
 def report(message):
@@ -34,19 +30,7 @@ def crossings(folder, header, netlist, temp, vdd):
 def transient(folder, header, netlist):
     """The whole converter's own codes before and after the supply ramp, from the supply deck."""
     text = (ROOT / "benches" / "supply.sp").read_text()
-    include = ".include ../spice/canary_therm.sp"
-    if include not in text:
-        raise RuntimeError(f"benches/supply.sp has no line '{include}'")
-    rooted_netlists(folder, "canary_therm_cosim_settled.vvp")
-    parts = [header, f".include {netlist}", f".include {standard_cells()}", ".include canary_therm.sp"]
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "transient.sp").write_text(text.replace(include, "\n".join(parts)))
-    result = subprocess.run(["ngspice", "-b", "transient.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "transient.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^Error|Unable to open|mismatched XSPICE", output, re.M):
-        raise RuntimeError(f"ngspice failed in the transient, see {folder / 'transient.log'}")
-    values = dict(FIGURE.findall(output))
+    values = converter_run(folder, header, netlist, text, "canary_therm_cosim_settled.vvp", "transient")
     if not 29.4e-6 < float(values.get("valid_at", "nan")) < 29.6e-6:
         raise RuntimeError(f"valid did not rise at 29.5 us in the transient, see {folder / 'transient.log'}")
     try:

@@ -41,7 +41,7 @@ XB4 level4 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_1
 XB5 level5 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_1
 
 * comparator and trim
-XC vdd 0 ina inb clk swap short trimp trimn bias out comparator
+XC vdd 0 ina inb clk swap short trimp trimn bias out 0 comparator
 XT vdd 0 t0 t1 t2 t3 t4 t5 trimp trimn bias offset_trim
 
 .control

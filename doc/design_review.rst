@@ -109,7 +109,7 @@ Findings of the reviews
      - the first review's tests are not all built
      - major
      - headroom, settling, trim forced one step off, power-on case and ripple phase built
-     - ``make headroom``, ``make settling``, ``make trim_step_off``, the power_on bench and
+     - ``make headroom``, ``make settling``, ``make trim_step_off``, ``make power_on`` and
        the phase-stepped ripple bench
    * - 15
      - a correction read in absolute raw acts as a slope error
@@ -191,8 +191,14 @@ Findings of the reviews
    * - 25
      - power-down makes every code a first code, and no row checks its value
      - major
-     - a restart row and a settle count from it
-     - not built yet (power-down revision)
+     - switches in the start-up and comparator take the analog blocks to zero current while en
+       is low; the settle count is 80 cycles, set from the core's restart at ff and 100 C (design
+       notes, Restart after power-down and the settle count); the sweep, supply and ripple
+       benches run a bench-only build that holds the power-down off
+     - restart_code (first raw code after 1 ms of power-down against the code from the operating
+       point, at ss_cold and ff_hot, within one raw code), restart_time and power_down_current,
+       all from the restart bench, which toggles en twice and drops it once in the middle of a
+       conversion; the logic bench checks the power-down's release and runt pulses on en
    * - 26
      - neither way of fixing MP3's drain fits at ss, -20 C and 1.595 V
      - blocker
@@ -241,9 +247,9 @@ Cases of the second review
    * - 1
      - Only en low resets the logic. On silicon en can rise with the supply, so the flip-flops
        never see a reset while powered.
-     - the README states an integration requirement (en low while VDD rises), and the power_on
-       bench shows that with en high from the start no code comes until en falls; the choice is
-       in the design notes
+     - the README states an integration requirement (en low while VDD rises), and
+       ``make power_on`` shows that with en high from the start no code comes until en falls;
+       the choice is in the design notes
    * - 2
      - One clock of settling after a 64-code step leaves a few percent of the step.
      - changed by the new array: a step moves only VB, which settles in under 0.2 us at tt

@@ -45,6 +45,11 @@ set analog_controls [get_ports {array[*] trim[*] swap shorted}]
 set_output_delay -clock clk -clock_fall -max 150 $analog_controls
 set_output_delay -clock clk -clock_fall -min 0 $analog_controls
 
+# Power-down
+# The switches release into a settle phase of 96 cycles, so half a period is ample.
+set_output_delay -clock clk -max 500 [get_ports power_down]
+set_output_delay -clock clk -min 0 [get_ports power_down]
+
 # Results for the CPU
 # code, raw and valid are read as registers, with half the period left to the CPU's side.
 set cpu_results [get_ports {code[*] raw[*] valid}]

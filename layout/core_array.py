@@ -666,7 +666,7 @@ def iso_row(b, routes, x0, y0):
 def pfet_group(b, routes, x0, y0):
     units = [Unit("MFL", 1, "PG", "FD", "VDD"),
              Unit("MCD", 1, "VCASC", "VCASC", "VDD"), Unit("MCAD", 1, "VCASA", "VCASA", "VDD")]
-    widths = {"MFL": 4, "MCD": 1.9, "MCAD": 1.5}
+    widths = {"MFL": 8, "MCD": 1.9, "MCAD": 1.5}
     x = x0 + TAP + 0.18
     y = y0 + TAP + 0.18
     islands = []
@@ -892,7 +892,7 @@ def draw_core():
     # leave room for the channel
     order = ["VSS", "S1", "D2", "VCASC", "DUMP", "FD", "VCASA", "A1",
              "VA", "VB", "AS", "X", "PG", "PGS", "STACK", "VDD"]
-    ports = ["VDD", "VSS", "VA", "VB", "DUMP", "PG", "PGS", "VCASC", "STACK", "X"]
+    ports = ["VDD", "VSS", "VA", "VB", "DUMP", "PG", "PGS", "VCASC", "STACK", "X", "VCASA"]
     y_channel = bottom + 0.8
     y_mirror = y_channel + len(order) * PITCH + 0.8
 

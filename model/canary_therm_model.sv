@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module canary_therm_model #(
-    parameter int SETTLE_CYCLES = 16
+    parameter int SETTLE_CYCLES = 80
 ) (
     input  logic       clk,
     input  logic       en,
@@ -36,6 +36,7 @@ module canary_therm_model #(
     logic [5:0] trim;
     logic       swap;
     logic       shorted;
+    logic       power_down;
     logic       comp;
 
     real value;
@@ -110,7 +111,8 @@ module canary_therm_model #(
         if (shorted)   difference = residual;
         else if (swap) difference = vb - va + residual;
         else           difference = va - vb + residual;
-        comp <= difference > 0.0;
+        // The output latch is cleared while powered down
+        comp <= !power_down && difference > 0.0;
     end
 
     initial comp = 1'b0;
@@ -127,6 +129,7 @@ module canary_therm_model #(
         .trim(trim),
         .swap(swap),
         .shorted(shorted),
+        .power_down(power_down),
         .code(code),
         .raw(raw),
         .valid(valid)

@@ -34,11 +34,11 @@ module canary_therm_model_run;
 
         // Raise en between clock edges and wait for the first code
         #2200 en = 1'b1;
-        repeat (100) begin
+        repeat (200) begin
             @(posedge clk);
             if (valid) break;
         end
-        if (!valid) $fatal(1, "model run: no code within 100 clocks");
+        if (!valid) $fatal(1, "model run: no code within 200 clocks");
         #1;
         $display("raw = %0d", raw);
         $display("code = %0d", code);

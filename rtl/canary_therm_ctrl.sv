@@ -1,8 +1,9 @@
 // canary-therm search logic
 
 module canary_therm_ctrl #(
-    parameter int SETTLE_CYCLES = 16,
-    parameter bit KEEP_LEVEL = 1'b1
+    parameter int SETTLE_CYCLES = 80,
+    parameter bit KEEP_LEVEL = 1'b1,
+    parameter bit HOLD_POWER = 1'b0
 ) (
     input  logic       clk,
     input  logic       en,
@@ -12,6 +13,7 @@ module canary_therm_ctrl #(
     output logic [5:0] trim,
     output logic       swap,
     output logic       shorted,
+    output logic       power_down,
     output logic [6:0] code,
     output logic [8:0] raw,
     output logic       valid
@@ -47,6 +49,12 @@ module canary_therm_ctrl #(
     end
 
     assign running = enable_sync[1];
+
+    // Power the analog blocks down until the synchronised enable
+    // The switches release on the same edge that starts the settle phase, so
+    // the settle count is the core's restart time. A bench-only build holds
+    // them released for benches that start from the operating point.
+    assign power_down = HOLD_POWER ? 1'b0 : !running;
 
     // Settle the trial bit
     // The comparator decided in the low half of the cycle and holds its output

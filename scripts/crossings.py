@@ -19,6 +19,8 @@ from scripts.kit import SPICEINIT, block_netlist, model_header, rooted_netlists,
 CONFIG = ROOT / "signoff" / "canary_therm.toml"
 LOGIC_BUILD = ROOT / "build" / "rtl" / "canary_therm_cosim.vvp"
 BENCHES = ["core_zero", "comp_staircase", "trim_step", "convert"]
+# Command benches whose deck runs here as it is, with the logic build that their script gives it
+COMMAND_DECKS = {"convert": ("benches/convert.sp", "canary_therm_cosim_settled.vvp")}
 JOBS = 4
 SEED = 1
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
@@ -58,6 +60,8 @@ def configuration(path=CONFIG):
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
     decks = {bench["name"]: ROOT / bench["deck"] for bench in config.get("bench", []) if "deck" in bench}
+    named = {bench["name"] for bench in config.get("bench", [])}
+    decks.update({name: ROOT / deck for name, (deck, _) in COMMAND_DECKS.items() if name in named})
     return decks, [block_netlist(cell) for cell in config["library"]["cells"]]
 
 
@@ -75,7 +79,7 @@ def resolve(path, deck):
     return path if path.is_absolute() else (deck.parent / path).resolve()
 
 
-def compose(deck, condition, cells, folder):
+def compose(deck, condition, cells, folder, logic_build="canary_therm_cosim.vvp"):
     """Run deck of one bench at one condition: the kit's models, temperature, supply and cells
     ahead of the bench's own lines."""
     lines = deck.read_text().splitlines()
@@ -102,7 +106,7 @@ def compose(deck, condition, cells, folder):
             continue
         if path == top:
             # The top's logic wrapper needs the project's root written into its d_cosim model
-            rooted_netlists(folder)
+            rooted_netlists(folder, logic_build)
             out.append(f".include {folder / 'canary_therm.sp'}")
         else:
             out.append(f".include {path}")
@@ -134,7 +138,8 @@ def run(deck, condition, cells, out):
 
     # Give every run its own .spiceinit, because ngspice reads it from the working folder
     (folder / ".spiceinit").write_text(SPICEINIT + "set numdgt=10\n")
-    (folder / "run.sp").write_text(compose(deck, condition, cells, folder))
+    logic_build = COMMAND_DECKS.get(deck.stem, (None, "canary_therm_cosim.vvp"))[1]
+    (folder / "run.sp").write_text(compose(deck, condition, cells, folder, logic_build))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

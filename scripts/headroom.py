@@ -26,7 +26,7 @@ BLOCKS = ["core", "mirror_array", "startup"]
 
 # Instances of the two checked blocks, with the top nets on their ports
 INSTANCES = {
-    "core": ("xcore", "vdd 0 va vb dump pg pg vcasc stack x"),
+    "core": ("xcore", "vdd 0 va vb dump pg pg vcasc stack x vcasa"),
     "mirror_array": ("xarray", "vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(9)) + " "
                      + " ".join(f"a{k}b" for k in range(9))),
 }
@@ -108,7 +108,7 @@ def deck(corner, temp, vdd, checked):
         f"VDD vdd 0 {vdd}",
         f"XCORE {INSTANCES['core'][1]} core",
         f"XARRAY {INSTANCES['mirror_array'][1]} mirror_array",
-        "XSTART vdd 0 va stack pg x startup",
+        "XSTART vdd 0 va stack pg x vcasc vcasa 0 vdd startup",
     ]
     for k in range(9):
         lines += [f"VA{k} a{k} 0 0", f"VA{k}B a{k}b 0 {vdd}"]

@@ -1,6 +1,8 @@
 """Model headers for the project's own ngspice runs"""
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -71,10 +73,10 @@ def block_instances():
     """The core, the array and the start-up on the top's nets, with the array's code on a0..a8
     and a0b..a8b."""
     return [
-        "XCORE vdd 0 va vb dump pg pg vcasc stack x core",
+        "XCORE vdd 0 va vb dump pg pg vcasc stack x vcasa core",
         "XARRAY vdd 0 pg vcasc vb dump " + " ".join(f"a{k}" for k in range(RAW_BITS)) + " "
         + " ".join(f"a{k}b" for k in range(RAW_BITS)) + " mirror_array",
-        "XSTART vdd 0 va stack pg x startup",
+        "XSTART vdd 0 va stack pg x vcasc vcasa 0 vdd startup",
     ]
 
 
@@ -95,7 +97,33 @@ def rooted_netlists(folder, logic_build="canary_therm_cosim.vvp", top=True):
     return folder / "canary_therm_ctrl.sp"
 
 
-DRAWN = ("core", "mirror_array")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+
+def converter_run(folder, header, netlist, text, logic_build, name):
+    """Run a deck of the whole converter on the given netlists and logic build; returns its figures.
+
+    The deck's include of the top is replaced by the kit's header, the blocks' netlist, the standard
+    cells and rooted copies of the top and the logic wrapper in folder.
+    """
+    include = ".include ../spice/canary_therm.sp"
+    if include not in text:
+        raise RuntimeError(f"the {name} deck has no line '{include}'")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    rooted_netlists(folder, logic_build)
+    parts = [header, f".include {netlist}", f".include {standard_cells()}", ".include canary_therm.sp"]
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text.replace(include, "\n".join(parts)))
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^Error|Unable to open|mismatched XSPICE", output, re.M):
+        raise RuntimeError(f"ngspice failed in the {name} run, see {folder / name}.log")
+    return dict(FIGURE.findall(output))
+
+
+DRAWN = ("core", "mirror_array", "startup", "comparator", "offset_trim")
 
 
 def block_netlist(cell, schematic=False):

@@ -18,7 +18,7 @@ from scripts.kit import SPICEINIT, block_netlist, model_header, rooted_netlists,
 CELLS = ["core", "mirror_array", "startup", "comparator", "offset_trim"]
 CORNERS = {"tt": ("tt", 1.8, 27)}
 FREQUENCIES_MHZ = (3, 27)
-START_US = 169.3
+START_US = 155.3
 CONVERSION_US = 18
 AMPLITUDE = 0.05
 EDGE_NS = 5
@@ -62,7 +62,7 @@ def simulate(corner, frequency_mhz):
     folder = ROOT / "build" / "ripple_frequency" / f"{corner}_{frequency_mhz}mhz"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    rooted_netlists(folder)
+    rooted_netlists(folder, "canary_therm_cosim_settled.vvp")
     (folder / "ripple.sp").write_text(deck(corner, frequency_mhz, folder))
     report(f"{corner}, {frequency_mhz} MHz: running")
     result = subprocess.run(["ngspice", "-b", "ripple.sp"], cwd=folder, capture_output=True, text=True)

@@ -28,7 +28,7 @@ ENDS = (-20, 100)
 COPIES = 40
 SEED = 1
 JOBS = 3
-PORTS = ["VDD", "VSS", "VA", "VB", "DUMP", "PG", "PGS", "VCASC", "STACK", "X"]
+PORTS = ["VDD", "VSS", "VA", "VB", "DUMP", "PG", "PGS", "VCASC", "STACK", "X", "VCASA"]
 FET = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.IGNORECASE)
 PASSIVE = re.compile(r"sky130_fd_pr__(cap|res|diode|ind)_\w+", re.IGNORECASE)
 

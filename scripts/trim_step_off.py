@@ -30,7 +30,7 @@ TRIM_BITS = [f"v(xdut.t{k})" for k in range(6)]
 RAW_STEP_C = abs(float(Fit(TRANSFER).slope(Fit(TRANSFER).raw_anchor)))
 TEMPS = [round(27 + k * RAW_STEP_C / 8, 4) for k in range(8)]
 JOBS = 4
-STOP_US = 62.5
+STOP_US = 126.5
 # the first two codes, half a microsecond after each is ready
 SAMPLES_US = (0.5, 18.5)
 

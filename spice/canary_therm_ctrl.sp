@@ -5,7 +5,7 @@
 + A0 A1 A2 A3 A4 A5 A6 A7 A8
 + A0B A1B A2B A3B A4B A5B A6B A7B A8B
 + T0 T1 T2 T3 T4 T5
-+ SWAP SHORT
++ SWAP SHORT PD PDB
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 + RAW0 RAW1 RAW2 RAW3 RAW4 RAW5 RAW6 RAW7 RAW8
 + VALID
@@ -21,21 +21,21 @@ aincoming [%vd(CLK VSS) %vd(EN VSS) %vd(COMP VSS) %vd(OFF8 VSS)
 * each vector is listed leftmost bit first, as in canary_therm_cosim.
 alogic [clk_d en_d comp_d off8_d off7_d off6_d off5_d off4_d off3_d off2_d off1_d off0_d]
 + [a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
-+ t5_d t4_d t3_d t2_d t1_d t0_d swap_d short_d
++ t5_d t4_d t3_d t2_d t1_d t0_d swap_d short_d pd_d
 + code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + raw8_d raw7_d raw6_d raw5_d raw4_d raw3_d raw2_d raw1_d raw0_d valid_d] ctrl_logic
 
 * Drive the analog controls
 * Every control leaves through one kit inverter, so the bridges hand over both polarities
-aanalog [a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d]
+aanalog [a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d pd_d]
 + [%vd(a8_l VSS) %vd(a7_l VSS) %vd(a6_l VSS) %vd(a5_l VSS) %vd(a4_l VSS)
-+ %vd(a3_l VSS) %vd(a2_l VSS) %vd(a1_l VSS) %vd(a0_l VSS)] ctrl_drive
++ %vd(a3_l VSS) %vd(a2_l VSS) %vd(a1_l VSS) %vd(a0_l VSS) %vd(pd_l VSS)] ctrl_drive
 ainverted [a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
-+ t5_d t4_d t3_d t2_d t1_d t0_d swap_d short_d]
++ t5_d t4_d t3_d t2_d t1_d t0_d swap_d short_d pd_d]
 + [%vd(a8_n VSS) %vd(a7_n VSS) %vd(a6_n VSS) %vd(a5_n VSS) %vd(a4_n VSS)
 + %vd(a3_n VSS) %vd(a2_n VSS) %vd(a1_n VSS) %vd(a0_n VSS) %vd(t5_n VSS)
 + %vd(t4_n VSS) %vd(t3_n VSS) %vd(t2_n VSS) %vd(t1_n VSS) %vd(t0_n VSS)
-+ %vd(swap_n VSS) %vd(short_n VSS)] ctrl_drive_inverted
++ %vd(swap_n VSS) %vd(short_n VSS) %vd(pd_n VSS)] ctrl_drive_inverted
 
 * Drive the digital outputs
 aresult [code6_d code5_d code4_d code3_d code2_d code1_d code0_d
@@ -77,6 +77,10 @@ xtrim1 t1_n VSS VSS VDD VDD T1 sky130_fd_sc_hd__inv_1
 xtrim0 t0_n VSS VSS VDD VDD T0 sky130_fd_sc_hd__inv_1
 xswap swap_n VSS VSS VDD VDD SWAP sky130_fd_sc_hd__inv_1
 xshort short_n VSS VSS VDD VDD SHORT sky130_fd_sc_hd__inv_1
+
+* Power-down, both polarities
+xpowerdown pd_n VSS VSS VDD VDD PD sky130_fd_sc_hd__inv_1
+xpowerup pd_l VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1
 
 * Bridge models
 * Thresholds sit at half the supply with no band between them, because an

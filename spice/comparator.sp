@@ -1,5 +1,5 @@
 * canary-therm comparator
-.subckt comparator VDD VSS INA INB CLK SWAP SHORT TRIMP TRIMN BIAS OUT
+.subckt comparator VDD VSS INA INB CLK SWAP SHORT TRIMP TRIMN BIAS OUT PD
 
 * input switch control
 * gate A takes INA when SHORT or not SWAP, INB otherwise; gate B takes INA when SHORT or SWAP
@@ -31,17 +31,49 @@ XTD1 INA STRAIGHTB GATEB VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.4 ad=0.44 as=
 XTD2 INA STRAIGHT GATEB VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.4 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * bias
-* 1.25 Mohm in eight segments from VDD sets about 1 uA through the diode; the tails and
-* the trim units copy it, so the trim step follows the input pair's transconductance
-XRB1 VDD RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=168
-XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=168
-XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=168
-XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=168
-XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=0.35 l=168
-XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=0.35 l=168
-XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=0.35 l=168
-XRB8 RB7 BIAS VSS sky130_fd_pr__res_high_po w=0.35 l=168
+* 1.25 Mohm from VDD sets about 1 uA through the diode; the tails and the trim units copy it,
+* so the trim step follows the input pair's transconductance
+* Each of the eight 168 um segments is four 42 um bars in series, as the layout draws them, so
+* the schematic simulates the same contact heads as the extracted netlist.
+XRB1A RB0 RB1A VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB1B RB1A RB1B VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB1C RB1B RB1C VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB1D RB1C RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB2A RB1 RB2A VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB2B RB2A RB2B VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB2C RB2B RB2C VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB2D RB2C RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB3A RB2 RB3A VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB3B RB3A RB3B VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB3C RB3B RB3C VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB3D RB3C RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB4A RB3 RB4A VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB4B RB4A RB4B VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB4C RB4B RB4C VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB4D RB4C RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB5A RB4 RB5A VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB5B RB5A RB5B VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB5C RB5B RB5C VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB5D RB5C RB5 VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB6A RB5 RB6A VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB6B RB6A RB6B VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB6C RB6B RB6C VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB6D RB6C RB6 VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB7A RB6 RB7A VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB7B RB7A RB7B VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB7C RB7B RB7C VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB7D RB7C RB7 VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB8A RB7 RB8A VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB8B RB8A RB8B VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB8C RB8B RB8C VSS sky130_fd_pr__res_high_po w=0.35 l=42
+XRB8D RB8C BIAS VSS sky130_fd_pr__res_high_po w=0.35 l=42
 XMB BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* power-down
+* a pfet between VDD and the resistor opens with PD, and an nfet holds BIAS at VSS, so the
+* tails and the trim's units carry nothing; on, the pfet's few kilohms are under 0.3 % of the
+* resistor's 1.25 Mohm
+XPDR RB0 PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDB BIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * first stage tail, four copies of the bias diode
 * W/L = 4 keeps them in weak inversion, saturated at 0.15 V for 0.8 V common mode at ss, -20 C
@@ -128,24 +160,12 @@ XQB2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd
 XQB3 HOLDB HOLD STACKQB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQB4 STACKQB SET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* power-down clears the output latch, so OUT sits low; the latch clock is held low in the top,
+* which precharges every node of the StrongARM latch to VDD and leaves SET and RESET low
+XQPD HOLD PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * output driver
 XQO1 OUT HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQO2 OUT HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-CWGA GATEA VSS 5f
-CWGB GATEB VSS 5f
-CWTP TRIMP VSS 8f
-CWTN TRIMN VSS 8f
-CWAA AMPA VSS 4f
-CWAB AMPB VSS 4f
-CWT1 TAIL1 VSS 3f
-CWT2 TAIL2 VSS 2f
-CWLT LTAIL VSS 2f
-CWLA LNODEA VSS 1f
-CWLB LNODEB VSS 1f
-CWDA DECIDEA VSS 2f
-CWDB DECIDEB VSS 2f
-CWCK CLKD VSS 3f
-CWBI BIAS VSS 5f
 .ends comparator

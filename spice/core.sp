@@ -1,6 +1,6 @@
 * canary-therm temperature core
 
-.subckt core VDD VSS VA VB DUMP PG PGS VCASC STACK X
+.subckt core VDD VSS VA VB DUMP PG PGS VCASC STACK X VCASA
 
 * threshold stack
 * weak inversion at 16/1; MN1 sits in deep n-well with its body on its source, which
@@ -34,10 +34,11 @@ XMP3 STACK PGS VDD VDD sky130_fd_pr__pfet_01v8 w=20.16 l=20 nf=24 ad=5.85 as=5.8
 * mirror line follower
 * lifts X one nfet VGS above PG, so MN2 and its cascode keep headroom under the unit's 1.27 V VSG
 XMF FD X PG PG sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* supply of the follower, a short pfet on PG at about 4 I_T, limits how fast the follower can
+* supply of the follower, a short pfet on PG at about 8 I_T, limits how fast the follower can
 * lift PG; unlimited, a start-up overshoot lifted PG faster than the sink could bring it back
-* and the core fell back to zero current at ff and 100 C
-XMFL FD PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* and the core fell back to zero current at ff and 100 C. At 4 I_T the follower starved after
+* each start at ff and 100 C and the core took 100 us to settle
+XMFL FD PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * three long pfets held on, 0.1 to 0.3 uA, let the follower lift PG to VDD at zero current,
 * where the one above is off; without them a DC state at 2.7 uA with PG mid-rail hid from the
 * start-up sensor, and a single one at 0.9 uA outran the sink at ff and 100 C

@@ -38,6 +38,10 @@ XU5F BIT5 BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1
 * one fixed unit on TRIMP puts the zero exactly at code 32
 XC0 TRIMP BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* dummies
+* a unit finger at each end of every row and a row of ten above and below the units
+XDUM VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=15.12 l=13 nf=36 ad=4.385 as=4.385 pd=51.12 ps=51.12
+
 * steering switches
 * a set bit sinks its units from TRIMN, which acts as a lower V(INA) - V(INB)
 XS0P BIT0 T0B TRIMP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -52,15 +56,4 @@ XS4P BIT4 T4B TRIMP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=
 XS4N BIT4 T4 TRIMN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XS5P BIT5 T5B TRIMP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XS5N BIT5 T5 TRIMN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* wire estimates
-CWTP TRIMP VSS 10f
-CWTN TRIMN VSS 10f
-CWBI BIAS VSS 20f
-CWB0 BIT0 VSS 2f
-CWB1 BIT1 VSS 2f
-CWB2 BIT2 VSS 2f
-CWB3 BIT3 VSS 3f
-CWB4 BIT4 VSS 4f
-CWB5 BIT5 VSS 6f
 .ends offset_trim

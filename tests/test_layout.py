@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 import core_array  # noqa: E402
 import extract  # noqa: E402
+import offset_trim  # noqa: E402
 
 
 def test_plan_counts_every_unit_once():
@@ -116,3 +117,30 @@ def test_merged_extraction_keeps_the_half_unit_in_series(tmp_path, monkeypatch):
         assert words[2] == "PG"
         assert "w=0.84" in words and "l=19.43" in words
         assert not any(word.lower().startswith("m=") for word in words)
+
+
+# Offset trim
+
+def test_trim_plan_counts_every_unit_once():
+    plan = offset_trim.unit_plan()
+    counts = {}
+    for net in plan.values():
+        counts[net] = counts.get(net, 0) + 1
+    assert counts == {"BIT0": 1, "BIT1": 2, "BIT2": 4, "BIT3": 8, "BIT4": 16, "BIT5": 32, "TRIMP": 1}
+
+
+def test_trim_plan_is_point_symmetric_but_for_the_centre_places():
+    plan = offset_trim.unit_plan()
+    rows, columns = offset_trim.UNIT_ROWS, offset_trim.UNIT_COLUMNS
+    odd = [(r, c) for (r, c), net in plan.items() if plan[(rows - 1 - r, columns - 1 - c)] != net]
+    assert sorted(odd) == [(rows // 2 - 1, columns // 2 - 1), (rows // 2, columns // 2)]
+
+
+def test_trim_dummies_match_the_drawing():
+    places = offset_trim.ROWS * 2 * offset_trim.ISLANDS
+    nets = [offset_trim.finger_net(offset_trim.unit_plan(), row, finger)
+            for row in range(offset_trim.ROWS) for finger in range(2 * offset_trim.ISLANDS)]
+    path = os.path.join(ROOT, "spice", "offset_trim.sp")
+    words = next(line.split() for line in open(path) if line.startswith("XDUM "))
+    nf = int(next(word for word in words if word.startswith("nf="))[3:])
+    assert nets.count("DUMMY") == nf == places - 64

@@ -44,9 +44,9 @@ def test_sources_step_an_eighth_of_a_period():
 
     lines = sources(3).splitlines()
     assert len(lines) == 9
-    assert lines[0].startswith("vcentre ripple0 0 pulse(0 -0.025 169.3u")
-    assert "{169.3u + 0*41.6667n}" in lines[1] and "333.3333n 54)" in lines[1]
-    assert "{295.3u + 7*41.6667n}" in lines[8]
+    assert lines[0].startswith("vcentre ripple0 0 pulse(0 -0.025 155.3u")
+    assert "{155.3u + 0*41.6667n}" in lines[1] and "333.3333n 54)" in lines[1]
+    assert "{281.3u + 7*41.6667n}" in lines[8]
     assert "5n 5n 161.6667n" in lines[8]
 
 

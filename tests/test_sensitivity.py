@@ -20,7 +20,7 @@ CORE = """* core stand-in
 R1 A B 1k
 .ends helper
 
-.subckt core VDD VSS VA VB DUMP PG PGS VCASC STACK X
+.subckt core VDD VSS VA VB DUMP PG PGS VCASC STACK X VCASA
 * MN2 halves
 XMN2A D2 STACK M2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN2B M2 STACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5
@@ -81,7 +81,7 @@ def test_project_core_parses():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (".subckt core VDD VSS VA VB DUMP PG PGS VCASC STACK X", ".subckt core VDD VSS VA VB", "ports"),
+    (".subckt core VDD VSS VA VB DUMP PG PGS VCASC STACK X VCASA", ".subckt core VDD VSS VA VB", "ports"),
     (".ends core", "", "no .ends"),
     (".subckt core", ".subckt kernel", "0 definitions"),
     ("XQ7 DUMP", "MQ7 DUMP", "bare MOSFET"),

@@ -10,7 +10,7 @@ BY Y VGND V = v(VPWR, VGND) * u(v(VPWR, VGND) / 2 - v(A, VGND))
 BX X VGND V = v(VPWR, VGND) * u(v(A, VGND) - v(VPWR, VGND) / 2)
 .ends
 
-.subckt comparator VDD VSS INA INB CLK SWAP SHORT TRIMP TRIMN BIAS OUT
+.subckt comparator VDD VSS INA INB CLK SWAP SHORT TRIMP TRIMN BIAS OUT PD
 BA AMPA VSS V = 1 + 50 * (model_sign * v(INA, INB) - v(TRIMP, TRIMN) - model_offset)
 BB AMPB VSS V = 1
 RBIAS BIAS VSS 1meg

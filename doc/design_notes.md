@@ -479,3 +479,57 @@ Fix: both decks steer nine-bit code 256, the middle of the range, as code 128 wa
 
 Failure: at nine bits the model's transfer record, read at every degree, still listed 14 to 24 codes never reached at each corner, and up to two codes a step. A degree is wider than an output LSB of 0.9375 C, so the grid itself skipped codes.
 Fix: the record reads the model an eighth of a degree apart, finer than a raw code, and then finds no code left unreached at tt, ss, ff, sf or fs (`make model_transfer`, the blocks of commit 37a7778).
+
+## Power-down
+
+With en low the logic holds its synchronised enable low, and two kit inverters in the logic wrapper drive PD high and PDB low. The switches sit in the start-up block, beside the nodes that they hold. PG, X, VCASC and VCASA are pulled to VDD by pfets, so every pfet of the core and the array is off and the reservoirs between those lines and VDD hold no charge, and STACK and VA are pulled to VSS by nfets. The switches are 0.42/1, which keeps each one's leakage into its node at ff and 100 C under a thousandth of the core's current. VCASA became a port of the core for its switch. The start-up's pull-up from PG would otherwise hold SENSE high against the cleared stack and draw a few microamps through the injector, so its supply from PG opens with PD and an nfet holds SENSE at VSS. When PD falls, SENSE rises and the start-up kicks the core as it does on a power-up.
+
+In the comparator a pfet opens the bias resistor's path from VDD and an nfet holds BIAS at VSS, so the preamplifier's tails and the trim's units carry nothing. A kit NOR gate on CLK and PD replaces the latch clock's inverter, so power-down holds the latch in its precharge with every node at VDD while clk runs, and an nfet clears the output latch, so COMP sits low. Every other node sits on a diode to its rail or on a driven switch.
+
+With the scratch settle runs below, the core, array and start-up draw 0.45 nA at tt in power-down, 0.33 nA at ss and -20 C and 6.4 nA at ff and 100 C (schematic start-up, extracted core and array).
+
+## Restart after power-down and the settle count
+
+The settle phase now starts on the edge that releases the switches, so its count is the core's restart time. In scratch runs of the core, array and start-up released from power-down with the array at the crossing (schematic start-up, extracted core and array), VA - VB came within 0.1 mV of its final value 44 us after the release at tt, 39 us at ss and -20 C and 98 us at ff and 100 C. At ff and 100 C the follower's supply MFL ran out of current after the start-up's kick, so FD fell to PG and X drifted down in a damped relaxation of about 22 us a cycle. A longer or shorter injector (L = 8 and 2) and a weaker kick (L = 8) left 96 to 101 us. MFL at 8, 12 and 16 um wide brought it to 74.5, 74.7 and 69.7 us, with the same crossing to 0.1 uV (scratch runs, the drawn core with MFL's width edited).
+
+MFL is now 8 um, twice its former width. Its size was once set against a start-up overshoot that left the core at zero current at ff and 100 C, so the wider device was run through core_zero, core_ramp and the return map at three codes at tt, ss_cold and ff_hot, and through the start-up's own restart bench, before it was drawn (scratch configuration of the extracted blocks with MFL's width edited). Every row held, the loop gain stayed at 0.585 at ff_hot and 0.254 at ss_cold, and the core's current came within 1 % of its operating point 79, 25.5 and 30.8 us after the release at ff_hot, ss_cold and tt, against 103, 32 and 36 us at 4 um. At 16 um it took 74 us at ff_hot, so the smaller step was taken. The transfer does not see MFL, because it only sets the follower's drain.
+
+The settle count is 80 cycles, so the first search decision comes 86 us after the release, 11 us after the slowest corner has settled to 0.1 mV. The first code is valid on the 106th rising clock edge after en, 105.3 us after it. The restart bench reads the first code after 1 ms of power-down against the code converted from the operating point by the bench-only build.
+
+## The restart bench cost as much as five conversions
+
+Failure: the first restart bench took 430 CPU-s at ff_hot. ngspice caps its step at the 20 ns print step, so the millisecond of power-down cost as much as a conversion, although nothing moves in it but the clock.
+Fix: the bench lets the step grow to 1 us and holds its clock high for most of the power-down. It reads the power-down current over the last 42 us before en rises, after the clock has run again for 7 us. The bench then took 276 CPU-s at ff_hot.
+
+## The model run gave up before the first code
+
+Failure: with 96 settle cycles the model's single-conversion run, which waited 100 clocks for valid, stopped with no code, and the model-fit tests failed.
+Fix: it waits up to 200 clocks.
+
+## Layout of the start-up and the offset trim
+
+`layout/startup.py` draws the start-up as one row of nfets in a p-tap ring below a channel of 13 met1 tracks and one row of pfets in an n-well with an n-tap ring above it. The four pull-ups share one PDB gate bar, MSD shares its poly bar with the two pull-downs, and MPU carries the lvtn layer over its gate, grown 0.18 um as the kit's generator draws it. `layout/offset_trim.py` draws the trim's 64 unit fingers in eight rows of eight with a dummy at each end of every row and a dummy row above and below, point-symmetric about the array's centre, with bit 0 and the centre unit on opposite places of the four round the centre and bit 1 on the other two. Bits 2 to 5 are dealt out in pairs by weighted round robin, so their centroids lie on the common one and bit 0's and the centre unit's lie 7.0 and 2.8 um off it. The steering pairs and inverters sit in cells below the array.
+
+Failure: the first start-up drawing failed DRC three ways. A gate via over MPS's or MSD's 0.15 um gate met the strips' met1, MPS's two strips were 0.44 um apart against the 0.46 um that two met2 risers need, and the pfet row's SENSE riser landed 0.3 um from the nfet row's.
+Fix: MPS takes its gate out sideways, MPS's drain joins MPU's source on li so that PUS rises from MPU only, and the pfet row is shifted by 0.4 um.
+
+Failure: the first trim drawing had 49 unmatched nets in LVS, because the met1 columns of the lower rows' sources and dummies ran from the diffusion's bottom edge down to the tap and never covered its contacts.
+Fix: those columns run from the tap up to the top of the diffusion.
+
+Failure: with the restart bench of the start-up on the trapezoidal rule, a point-to-point ringing of about 1 % on the supply inductor's current read as a late restart (69 us at tt and 172 us at ss_cold on the schematic).
+Fix: the start-up's restart bench integrates with Gear's method, which gives 33 and 29 us there.
+
+The drawn trim's mean step is 0.519, 0.447 and 0.624 mV at tt, ss_cold and ff_hot, against 0.518, 0.528 and 0.552 mV on the schematic, with the centre step within 0.002 mV of the schematic's (trim_step, signoff sim, extracted trim, schematic comparator). The schematic's bits 1 to 4 are single devices of 2 to 16 fingers, while the drawing's bits are single-finger units, which the kit's model treats differently at ss and ff, as the mirror array's fingers showed. The extracted trim carries much more wiring than the old estimates: 345 fF on BIAS and 24 to 142 fF on BIT0 to BIT5, which hang on TRIMP or TRIMN through the switches, against 2 to 20 fF estimated.
+
+## Layout of the comparator
+
+`layout/comparator.py` draws the comparator as three groups, each an nfet row and a pfet row round a channel of met2 tracks, with the bias resistor beside them as 32 bars of res_high_po 0.35 x 42 um joined on li at alternate ends. The schematic's eight 168 um segments are split into four each, with the same total, so that the block is 49 um tall instead of about 172 um and the schematic has the drawing's contact heads. The split moves the trim step on the schematic by 0.08 %. The first stage's input pair is four 5/1 fingers a side in ABBAABBA with a dummy at each end, its loads are in common centroid with lvt dummies, and the second stage's pair is in ABBA. The StrongARM latch's nfet and pfet rows are mirrored about the second stage's axis, AMPA and AMPB rise on met3 straight to the latch's input gates with the latch clock's trunk on the axis between them, and INA and INB enter side by side on met2 tracks of one width and length, in mirror-image routes to the transmission gates.
+
+Failure: the first drawing decided wrong 12 times on the staircase, because the routing put 1.65 fF between AMPA and the latch clock against 0.11 fF on AMPB, and the clock's edge kicked a -6.8 mV preamplifier difference the wrong way. The general track packing also put DECIDEA beside LTAIL (2.17 fF against 0.12 fF on DECIDEB).
+Fix: mirrored met3 risers to the latch's gates with the clock between them, a hand-set track order in the latch's channel with rail shields beside DECIDEA and DECIDEB, and mirrored jogs.
+
+Failure: a residual input offset of -0.17 mV remained, from a single-sided gate contact on the tail's precharge device, clock tracks that crossed only AMPA's trunk and AMPA running 4 um farther than AMPB.
+Fix: both sides contacted, the clock buffers moved to the block's end, and mirror-image tracks for AMPA and AMPB. The extracted comparator's offset is -0.01 to -0.03 mV at the three corners (a ramp deck, scratch run), and the trim step at tt is 0.9 % larger than the schematic's.
+
+Failure: LVS found INA shorted to INB, where GATEB's met3 jog landed between the two input jogs.
+Fix: the input risers' places are reserved before any other jog is placed.

@@ -170,8 +170,12 @@ pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Sign-off of every configuration, then the open items
+# Four jobs at a time: with eight on eight cores the simulations slowed one another, and a
+# conversion at tt ran for 135 s within the run against 48 s alone
+SIGNOFF_JOBS ?= 4
+
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: all pytest signoff

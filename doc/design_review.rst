@@ -4,8 +4,8 @@ Design review
 The first table lists the findings of the design reviews of the plan (Design review of the
 canary-therm plan, sections 1 to 30) with the fix in this project and the test or run that covers
 each. The second lists the cases of the project's own second review. The sign-off rows named here
-simulate the drawn core and mirror array from their extracted layout and the other blocks on the
-schematic; the make targets run the schematic. Where a test is not built yet, the item is on the
+simulate all five drawn analog blocks from their extracted layout; the make targets name what they
+run. Where a test is not built yet, the item is on the
 pending list of the sign-off, ``signoff/pending``.
 
 Findings of the reviews
@@ -248,8 +248,8 @@ Cases of the second review
      - Only en low resets the logic. On silicon en can rise with the supply, so the flip-flops
        never see a reset while powered.
      - the README states an integration requirement (en low while VDD rises), and
-       ``make power_on`` shows that with en high from the start no code comes until en falls;
-       the choice is in the design notes
+       ``make power_on`` shows that with en high from the start no code comes by 108 us; the run
+       stops where en falls (pending: power_on_run); the choice is in the design notes
    * - 2
      - One clock of settling after a 64-code step leaves a few percent of the step.
      - changed by the new array: a step moves only VB, which settles in under 0.2 us at tt

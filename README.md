@@ -4,7 +4,7 @@ canary-therm is a direct temperature-to-digital converter IP for a SKY130 microc
 
 A five-transistor inverse-Widlar core sets a current I_T from thresholds and geometry. A fixed copy of I_T feeds a stack of two weak-inversion nfet_01v8 diodes, whose top is VA. A binary-weighted PMOS mirror array copies I_T with a gain M into a strong-inversion nfet_01v8 diode built of the core's own MN2 finger, whose top is VB. Its lowest bit is a half unit, so the 9-bit search counts half units. Every unit of the array stays on and steers its current to VB or to a dump, so the core never sees the code. VB rises with M, and the M at which VB crosses VA falls as temperature rises, because it is set by a thermal voltage against MN2's threshold-referenced overdrive. A successive-approximation search of the array finds that M. A comparator with a 6-bit offset trim, searched at power-up with its inputs shorted, makes each decision, and every conversion is a straight and a swapped search whose rounded mean is the raw code. The logic maps the raw code's distance from the part's own 27 C reading to the output code through a fixed correction taken from the typical corner.
 
-This revision adds a ninth search bit, a half unit in the array, so that the raw code moves about 0.72 C a code at -20 C and every output code from -20 to 100 C is reached. The supply and ripple rows read their figures in output LSB, and a batch row holds ten mismatch samples of the core and array within the specification's 3.0 C. MN2 and MB are built of three in series of three 0.5/10 fingers, so that each finger draws its own mismatch at the finger's W/L, MN2's cascode takes its gate from the stack, and every temperature error is read through the fixed correction without clipping at codes 0 and 127. The core and the mirror array are drawn, and the converter's rows simulate their extracted layout with the other blocks on the schematic. A real-number model, fitted at each corner from block simulations, carries the logic's bench and the records too long for CI, and the logic goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
+This revision powers the analog blocks down while en is low and restarts them from zero current at every rise of en, and it draws the start-up, the comparator and the offset trim, so the converter's rows simulate all five analog blocks from their extracted layout. The previous revision's ninth search bit, a half unit in the array, keeps the raw code at about 0.72 C a code at -20 C, so every output code from -20 to 100 C is reached. MN2 and MB are built of three in series of three 0.5/10 fingers, MN2's cascode takes its gate from the stack, the supply and ripple rows read their figures in output LSB, and a batch row holds ten mismatch samples of the core and array within the specification's 3.0 C. Every temperature error is read through the fixed correction without clipping at codes 0 and 127. A real-number model, fitted at each corner from block simulations, carries the logic's bench and the records too long for CI, and the logic goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -14,20 +14,22 @@ This revision adds a ninth search bit, a half unit in the array, so that the raw
    +-------------+--------------------------------+---------------------------+
    |             |                                |                           |
  startup --> core: MN5, MN1 (deep n-well), MN2 + cascode, MP3/MP4, follower   |
- (sensor,        |   PG (mirror line), VCASC (cascode bias)                   |
+ (sensor,        |   PG (mirror line), VCASC, VCASA (cascode biases)          |
   X kick,        |                                                            |
-  injector)      +--> VA copy (14 units + cascode) --> MA1 (deep n-well) / MA2 --> VA
+  injector,      +--> VA copy (14 units + cascode) --> MA1 (deep n-well) / MA2 --> VA
+  power-down
+  switches) <-- PD, PDB
                  +--> mirror array: fixed bank (27) + a half unit + bits of 1 to 128 units,
                       each unit steered by a pfet pair to MB or to the dump --> VB
                                                                                  |
              comparator: input switches (straight, swapped, shorted) <-----------+
                          two-stage preamplifier + offset_trim (6 bits, 32 = zero)
-                         StrongARM latch + output latch
+                         StrongARM latch + output latch, bias cut by PD
                  |
                  v  comp
-             canary_therm_ctrl (SystemVerilog): settle, trim search, one clock a
-             trial, 18-clock conversions, raw = rounded mean,
-             code = correction(raw - offset), valid
+             canary_therm_ctrl (SystemVerilog): power-down until the synchronised
+             enable, settle, trim search, one clock a trial, 18-clock conversions,
+             raw = rounded mean, code = correction(raw - offset), valid
                  |
    clk, en, offset[8:0] in        code[6:0], raw[8:0], valid out
 ```
@@ -36,12 +38,13 @@ This revision adds a ninth search bit, a half unit in the array, so that the raw
 |---|---|
 | `spice/core.sp` | MN5, MN1 in deep n-well, MN2 of three by three 0.5/10 fingers with its cascode, loop mirror MP3/MP4, follower, cascode biases, VA copy and stack, MB of sixteen such groups, dump |
 | `spice/mirror_array.sp` | fixed bank of 27 units, a half unit of two 0.84/19.43 fingers in series, bits of 1 to 128 units of pfet_01v8 0.84/20, steering pairs and their drivers |
-| `spice/startup.sp` | zero-current sensor, X kick and injector into the stack |
-| `spice/comparator.sp` | input switches, two-stage preamplifier, StrongARM latch, output latch |
+| `spice/startup.sp` | zero-current sensor, X kick and injector into the stack, and the power-down switches of the core and the array |
+| `spice/comparator.sp` | input switches, two-stage preamplifier, StrongARM latch, output latch, and the bias's power-down |
 | `spice/offset_trim.sp` | 6-bit current trim into the first preamplifier stage |
 | `spice/canary_therm.sp` | the top, with 18 pF of MOS decoupling and MIM plates that hold STACK and VA against supply ripple |
-| `spice/canary_therm_ctrl.sp` | the logic in ngspice through d_cosim, with kit inverters driving every control |
-| `layout/core_array.py` | the drawing of the core and the mirror array (gdstk); `layout/extract.py` extracts them with parallel fingers merged |
+| `spice/canary_therm_ctrl.sp` | the logic in ngspice through d_cosim, with kit inverters driving every control and PD and PDB |
+| `layout/core_array.py` | the drawing of the core and the mirror array (gdstk), and the shapes and helpers that the other drawings use |
+| `layout/startup.py`, `layout/comparator.py`, `layout/offset_trim.py` | the drawings of the start-up, the comparator and the offset trim; `layout/extract.py` extracts every block with parallel fingers merged |
 | `rtl/canary_therm_ctrl.sv` | the search logic; `rtl/canary_therm_correction.sv` is the fixed correction, generated by `scripts/correction.py` |
 
 ## Ports
@@ -50,45 +53,72 @@ This revision adds a ninth search bit, a half unit in the array, so that the raw
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the CPU's logic |
 | clk | in | 1 MHz conversion clock |
-| en | in | high to convert; low resets the logic and clears code, raw and valid |
+| en | in | high to convert; low resets the logic, clears code, raw and valid, and powers the analog blocks down |
 | offset[8:0] | in | the part's raw code at 27 C (one-point trim); 320 is the typical value |
 | code[6:0] | out | (T + 20 C) / 0.9375 C, rising with temperature, clipped to 0 and 127 |
 | raw[8:0] | out | the search result in half units of the array, before the trim and correction; it falls as temperature rises |
 | valid | out | high once a code is ready, low while en is low |
 
-After en rises the logic waits two synchroniser edges and 16 settle cycles, searches the trim in 6 clocks and then converts every 18 clocks, so the first code is valid on the 42nd clock edge after en (41.3 us in the logic smoke deck, `make ctrl_smoke`, schematic kit cells with the logic in Icarus).
+After en rises the logic releases the power-down on its second synchroniser edge, waits 80 settle cycles while the core restarts from zero current, searches the trim in 6 clocks and then converts every 18 clocks, so the first code is valid on the 106th clock edge after en (105.3 us in the logic smoke deck, `make ctrl_smoke`, schematic kit cells with the logic in Icarus).
 
 ## Integration
 
-en is the logic's only reset. You must hold en low while VDD rises and until VDD is within 1.62 to 1.98 V, for example by driving it from a CPU register that the die's power-on reset clears, and keep clk running while en is high. If en rises with the supply, the registers start at arbitrary values, and the IP can show a stale code with valid high, or stop in a search, until en falls. The `power_on` bench shows this case: with the supply up and en high from the start, no code comes (valid is still low at 44 us, where a reset logic gives its first code at 41.5 us), and after en falls and rises the first code comes 41.5 us later (`signoff sim signoff/canary_therm.toml power_on --corner tt`, extracted core and array, commit d14e725; no row uses it). Note that the analog blocks have no power-down input, so they draw their current whenever VDD is up, whatever the level of en.
+en is the logic's only reset and the analog blocks' power-down. You must hold en low while VDD rises and until VDD is within 1.62 to 1.98 V, for example by driving it from a CPU register that the die's power-on reset clears, and keep clk running while en is high. If en rises with the supply, the registers start at arbitrary values, and the IP can show a stale code with valid high, or stop in a search, until en falls. `make power_on` shows this case in part: with the supply up and en high from the start, valid is still low at 108 us, where a reset logic gives its first code at 105.3 us (tt, the blocks of commit ddab207, extracted). The run then stops on a time step too small at 109 us, where en falls and the logic leaves its unknown state, so the start after it is not shown there (pending: power_on_run); the restart bench shows a start after en falls and rises.
+
+While en is low the analog blocks draw next to nothing, so a CPU that reads the temperature now and then should drop en between readings. clk may run or stop while en is low. When en rises the core restarts from zero current, and the first code is ready on the 106th clock edge. Every code after a power-down is therefore a first code, and the restart bench compares it with the code converted from the operating point (Results). The mean current at one reading a millisecond, with en dropped after each first code, is in the table of Results.
+
+| pin state | analog blocks | logic outputs |
+|---|---|---|
+| en low | switched off: PG, X and both cascode lines at VDD, the stacks at VSS, the comparator's bias cut and its latch in precharge, COMP low | code, raw and valid cleared |
+| en rising | released on the second clk edge after en, then 80 clocks of settling | valid low until the first code |
+| en high | running | a new code every 18 clocks |
 
 Change offset only while en is low, because the logic reads it into the code register at every conversion without a synchroniser. Read code and raw in step with clk: they change together every 18 clocks with no handshake, so a reader on an unrelated clock can catch a mix of old and new bits. The reset test judges the outputs from the first rising clock edge with en low, because en is the logic's only reset.
 
 ## Layout
 
-`make layout` draws the core and the mirror array with `layout/core_array.py` into `build/gds` and extracts each with Magic, capacitance only, with parallel devices merged into one instance with a multiplier (`build/merged`). GDS and extracted netlists are built, never committed. The pictures are made by `make layout_plots` (KLayout) from the same GDS.
+`make layout` draws every analog block into `build/gds`, the core and the mirror array with `layout/core_array.py` and the start-up, comparator and offset trim each with its own script, and extracts each with Magic, capacitance only, with parallel devices merged into one instance with a multiplier (`build/merged`). GDS and extracted netlists are built, never committed. The pictures are made by `make layout_plots` (KLayout) from the same GDS.
+
+| block | size | area | transistors matched in LVS, merged | wiring capacitance |
+|---|---|---|---|---|
+| core | 169.03 x 106.25 um | 17,959 um2 | 34 | 2,777 fF |
+| mirror_array | 309.79 x 153.13 um | 47,439 um2 | 68 | 12,169 fF |
+| startup | 23.09 x 19.77 um | 456 um2 | 14 | 62 fF |
+| comparator | 70.41 x 49.01 um | 3,451 um2 | 106 | 303 fF |
+| offset_trim | 150.25 x 44.25 um | 6,648 um2 | 37 | 607 fF |
+| all five | | 75,953 um2 | | |
+
+The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the device counts and wiring capacitance are the sign-off's LVS and wiring figures, all from the clean-clone run described under Results (commit ddab207). The total is the sum of the blocks. The top's 18 pF of MOS decoupling (2,350 um2 of gate) and the wires between the blocks are not drawn, and the two MIM plates of the top sit over the core's devices.
 
 ![core](doc/core_layout.png)
 
 ![mirror array](doc/mirror_array_layout.png)
 
-| block | size | area | extracted transistors, merged | wiring capacitance |
-|---|---|---|---|---|
-| core | 169.03 x 106.25 um | 17,959 um2 | 29, and 2 MIM capacitors | 2,770 fF |
-| mirror_array | 309.79 x 153.13 um | 47,439 um2 | 68, and 1 MIM capacitor | 12,169 fF |
+![start-up](doc/startup_layout.png)
 
-The sizes and areas are those that `make layout` prints and the sign-off's area figures, and the wiring capacitance is the sign-off's wiring figure of each merged extraction, all from the clean-clone run described under Results.
+![comparator](doc/comparator_layout.png)
 
-The array's 282 units (27 fixed and bits of 1 to 128) and the half unit fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below. The half unit's two 0.84/19.43 fingers share one island at the centre of the matrix, with bit 1's unit and one fixed unit below them, and every other bit's centroid lies on the array's centre (bit 1's is 10.5 um and 3.6 um off, the half unit's 0.3 um and 3.6 um, the fixed bank's 0.36 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1, MF and MN2's cascode MNC in its own isolated p-well), MN2's nine fingers sit at the centre of the 0.5/10 matrix with MB's 48 three-finger chains around them and MD's fingers at the top and bottom, every series level on the common centroid, and VA and VB leave the block on adjacent tracks of one length. The design notes give the details.
+![offset trim](doc/offset_trim_layout.png)
 
-`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for both blocks, and holds one row on each block alone, on the merged extraction. In the clean-clone run of `.ci/run` on commit d14e725 described under Results, it gave SIGNOFF PASS:
+The array's 282 units (27 fixed and bits of 1 to 128) and the half unit fill 24 rows of 12 fingers of 0.84/20 in a point-symmetric plan, with a dummy finger at both ends of every row and a dummy row above and below. The half unit's two 0.84/19.43 fingers share one island at the centre of the matrix, with bit 1's unit and one fixed unit below them, and every other bit's centroid lies on the array's centre (bit 1's is 10.5 um and 3.6 um off, the half unit's 0.3 um and 3.6 um, the fixed bank's 0.36 um). The steering pairs and their drivers sit under the matrix, the VCASC reservoir over it, and a ring of p taps round the whole block. In the core, MP3, MP4 and MPA share one common-centroid matrix of pfet units with dummies all round, MN5 is interdigitated with MA2 and MN1 with MA1 (each of MN1, MA1, MF and MN2's cascode MNC in its own isolated p-well), MN2's nine fingers sit at the centre of the 0.5/10 matrix with MB's 48 three-finger chains around them and MD's fingers at the top and bottom, every series level on the common centroid, and VA and VB leave the block on adjacent tracks of one length.
+
+The comparator's first-stage input pair is four 5/1 fingers a side in ABBAABBA with a dummy at each end, its loads are in common centroid with lvt dummies, the second stage's pair is in ABBA, the StrongARM latch is mirrored about the second stage's axis, and INA and INB enter on side-by-side met2 tracks of one width and length in mirror-image routes. Its bias resistor is 32 bars of res_high_po beside the devices. The trim's 64 unit fingers sit in eight rows of eight with dummies round them, point-symmetric about the centre, so that bits 2 to 5 have their centroid on the common one and bit 0 and the centre unit sit 7.0 and 2.8 um off it on opposite sides. The start-up is one row of nfets and one of pfets round a channel. The design notes give the details.
+
+`signoff/canary_therm_layout.toml` (kind analog) requires zero DRC errors in KLayout (one thread) and in Magic's full rules and an LVS match in netgen for all five blocks, and holds rows on each block alone, on the merged extraction. In the clean-clone run described under Results it gave SIGNOFF PASS:
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | array_bit_error: largest error of a bit's current against its binary weight, array alone | 0.094 % | 0.387 % | 0.215 % | at most 1 % |
 | core_supply_sensitivity: change of VA for 0.1 V of supply ramped over 100 us, core alone | 0.396 mV/V | 0.79 mV/V | 1.12 mV/V | at most 5 mV/V |
+| startup_restart_error: the core's current after a release from power-down against its operating point, start-up with the core and array | 1.3e-04 % | 1.2e-04 % | 2.4e-05 % | at most 1 % |
+| startup_second_restart_error: the same after a second power-down | 1.3e-04 % | 1.2e-04 % | 2.4e-05 % | at most 1 % |
+| comparator_staircase: wrong decisions on a staircase of +-0.1 to +-1 mV at three common modes, trim at code 32 | 0 | 0 | 0 | none |
+| trim_step_size: mean step of the trim's input crossing from code 0 to 63 | 0.523 mV | 0.453 mV | 0.628 mV | 0.4 to 0.8 mV |
+| trim_centre_step: mean of the two steps about code 32 | 0.506 mV | 0.438 mV | 0.607 mV | 0.3 to 0.8 mV |
+| trim_zero: crossing at code 32 | -0.015 mV | -0.013 mV | -0.016 mV | -0.1 to 0.1 mV |
+| trim_range_low, trim_range_high: crossings at codes 0 and 63 | -16.8, +16.2 mV | -14.5, +14.0 mV | -20.1, +19.4 mV | -25 to -12 and 12 to 25 mV |
 
-Its two planted faults, in the table of the next section, are caught.
+Its planted faults, in the table of the next section, are caught.
 
 ## Model and logic
 
@@ -96,51 +126,58 @@ Its two planted faults, in the table of the next section, are caught.
 
 The sweep bench fits the model at its corner from block simulations: VA, and VB at 17 array codes from 0 to 511, of the core, array and start-up at its eight temperatures, and the comparator's input crossing at trim codes 31 to 33 (`model/fit.py`). It then runs the model in Icarus at the same temperatures, trimmed at 27 C with its own raw code, and prints model_error_lsb, the largest difference between the model's code and the transistors' at the seven temperatures.
 
-`benches/sar_tb.sv` is the logic's self-checking bench around the model (5589 checks): the trim search at 18 offsets from -40 to +40 steps, a crossing just inside each side of every code edge (1026 crossings) with the code through the correction at five offsets, straight and swapped searches split by residual offsets, and en dropped at seven points of the sequence with the next code on exactly the 42nd edge. `benches/sar_reset.sv` checks every output for unknown values over 173 samples from the first clock edge with en low through the first code. `make ctrl_smoke` runs the logic wrapper in ngspice against a comparator stand-in with a known pattern and checks raw, code, the array's nine trials and the trim. `flow/run_flow.py` runs the logic through the stock flow of `$FLOW_HOME` on sky130hd into `build/flow` and times the routed design in OpenROAD at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, each corner with its own RC extraction. The flow's own `make lvs` fails as installed and is not used.
+`benches/sar_tb.sv` is the logic's self-checking bench around the model (5642 checks): the trim search at 18 offsets from -40 to +40 steps, a crossing just inside each side of every code edge (1026 crossings) with the code through the correction at five offsets, straight and swapped searches split by residual offsets, en dropped at seven points of the sequence with the power-down set at once, released on exactly the second edge after en rises and the next code on exactly the 106th edge, and two pulses on en shorter than a clock that must leave the power-down set. `benches/sar_reset.sv` checks every output, the power-down included, for unknown values over 301 samples from the first clock edge with en low through the first code. `make ctrl_smoke` runs the logic wrapper in ngspice against a comparator stand-in with a known pattern and checks raw, code, the array's nine trials, the trim and both polarities of the power-down. `flow/run_flow.py` runs the logic through the stock flow of `$FLOW_HOME` on sky130hd into `build/flow` and times the routed design in OpenROAD at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, each corner with its own RC extraction. The flow's own `make lvs` fails as installed and is not used.
 
-The sign-off plants four faults in copies of the project, and each is caught:
+The sign-off plants five faults in copies of the project, and each is caught:
 
 | fault | patch | caught by |
 |---|---|---|
 | a bit-8 unit of the array with its drain via on the bit-7 track (layout) | `tests/faults/array_unit_on_wrong_track.patch` | LVS of the array |
+| a bit-5 unit of the offset trim with its drain on the bit-4 track (layout) | `tests/faults/trim_unit_on_wrong_bit.patch` | LVS of the trim |
 | the half unit's steering inputs crossed in the array's schematic and drawing alike (circuit) | `tests/faults/array_bit0_steering_crossed.patch` | array_bit_error, 200.6 % |
 | the VA copy sized at 12 units instead of 14 in the core's schematic and drawing alike (circuit) | `tests/faults/va_copy_twelve_units.patch` | convert_typical, 12.87 LSB; on the blocks of commit 4599ef1 the model fitted on a patched copy moved from raw 166 to 154 at 27 C and its largest error at tt from 1.38 to 3.12 C (`scripts/model_records.py transfer --corner tt`) |
 | the mean of the two searches rounded down (logic) | `tests/faults/mean_rounded_down.patch` | logic_bench, 52 failures |
 
 ## Results
 
-The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit d14e725 with an empty HOME and the shared lock beside it (8 cores). In every row that uses them, the core and the mirror array are their merged extraction, and the start-up, comparator, trim, top and logic wrapper are the schematic (signoff's table calls such a mixed netlist "schematic"). The models configuration gave SIGNOFF OPEN, because its one failure, supply_code_change at ss_cold and -20 C, is on the pending list, and the layout configuration gave SIGNOFF PASS; `.ci/run` exited 0. The other items of `signoff/pending` are the project's own rows, which the sign-off does not judge.
+The corner figures come from the whole `signoff run` in `.ci/run` on a clean clone of commit ddab207 with an empty HOME and the shared lock beside it (8 cores). In every row that uses them, all five analog blocks are their merged extraction, and the top's decoupling and wires, the logic wrapper and its kit cells are the schematic (signoff's table calls the benches that include kit cells "schematic"). The models configuration gave SIGNOFF OPEN, because its one failure, supply_code_change at ss_cold and -20 C, is on the pending list, and the layout configuration gave SIGNOFF PASS; `.ci/run` exited 0. The other items of `signoff/pending` are the project's own rows, which the sign-off does not judge.
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | convert_typical | 0.13 LSB (code 50, raw 320) | (tt only) | (tt only) | at most 8 LSB |
 | convert_valid | 1 | 1 | 1 | at least 1 |
-| temp_error, unclipped | 0.62 C (0.94 C clipped) | 0.94 C | 0.94 C | at most 3.0 C (stretch 2.0 C) |
+| temp_error, unclipped | 1.56 C (1.56 C clipped) | 0.94 C | 0.94 C | at most 3.0 C (stretch 2.0 C) |
 | supply_code_change, -20 and 100 C | 1, 1 LSB | 2, 1 LSB | 1, 1 LSB | at most 1 LSB |
-| ripple_code_shift | 0.07 LSB | 0.00 LSB | 0.19 LSB | at most 1 LSB |
+| ripple_code_shift | 0.00 LSB | 0.00 LSB | 0.23 LSB | at most 1 LSB |
 | supply_current | 30.2 uA | (tt only) | (tt only) | at most 60 uA |
-| first_code_time | 40.6 us | 40.5 us | 40.7 us | at most 150 us |
-| core_ramp_start | 1.7e-04 % | 1.2e-04 % | 1.2e-05 % | at most 1 % |
-| core_zero_start | 1.7e-04 % | 1.2e-04 % | 3.6e-05 % | at most 1 % |
+| first_code_time | 104.6 us | 104.5 us | 104.7 us | at most 150 us |
+| core_ramp_start | 1.3e-04 % | 1.2e-04 % | 8.7e-04 % | at most 1 % |
+| core_zero_start | 1.3e-04 % | 1.2e-04 % | 8.7e-04 % | at most 1 % |
 | return_map, codes 0, 128, 255 of the whole units (the half unit follows their lowest bit, so codes 0, 256 and 511) | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | exactly 1 |
 | core_loop_gain | 0.328 | 0.254 | 0.585 | at most 0.9 |
-| comparator_offset, 30 samples at tt (schematic) | largest 0.625 mV | | | at most 1.0 mV |
-| comparator_noise (stretch, an estimate from .noise, schematic) | 0.126 mV rms | 0.119 mV rms | 0.149 mV rms | at most 0.3 mV rms |
-| comparator_staircase (the project's own row, schematic) | 0 | 0 | 0 | no wrong decision |
+| comparator_offset, 30 samples at tt | largest 0.625 mV | | | at most 1.0 mV |
+| comparator_noise (stretch, an estimate from .noise) | 0.106 mV rms | 0.095 mV rms | 0.128 mV rms | at most 0.3 mV rms |
+| comparator_staircase (the project's own row) | 0 | 0 | 0 | no wrong decision |
+| restart_code (the project's own row: first raw code after 1 ms of power-down against the code from the operating point) | (not a row corner) | 0 raw code (raw 402) | 0 raw code (raw 116) | at most 1 raw code |
+| restart_time (the project's own row: first code after en rises from 1 ms of power-down) | 105.3 us | 105.3 us | 105.3 us | at most 150 us |
+| power_down_current (the project's own row: en low, clk running) | 0.0029 uA | 0.0011 uA (printed) | 0.578 uA (printed) | at most 0.1 uA at tt |
+| mean current at one reading a millisecond (printed, no row) | 3.17 uA | 3.92 uA | 2.48 uA | |
 | batch_error (the project's own row, ten fixed-seed samples at tt, ideal comparator) | largest 1.88 C | | | each at most 3.0 C (stretch 2.0 C) |
-| model_agreement (model against transistors) | 0 LSB | 1 LSB | 1 LSB | at most 1 LSB |
-| logic_bench (model, 5589 checks) | 0 failures | (no corners) | | none |
-| logic_reset (Icarus, 173 samples) | 0 unknown outputs | (no corners) | | none |
-| logic_route (stock OpenROAD flow, 537 cells, 12,466 um2 of core) | 0 violations | (no corners) | | none |
-| logic_slack_slow, logic_slack_fast (5 % derate) | 0.299 ns, 0.079 ns | (the flow's own corners) | | at least 0 |
+| model_agreement (model against transistors) | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
+| logic_bench (model, 5642 checks) | 0 failures | (no corners) | | none |
+| logic_reset (Icarus, 301 samples) | 0 unknown outputs | (no corners) | | none |
+| logic_route (stock OpenROAD flow, 591 cells, 12,722 um2 of core) | 0 violations | (no corners) | | none |
+| logic_slack_slow, logic_slack_fast (5 % derate) | 0.330 ns, 0.095 ns | (the flow's own corners) | | at least 0 |
 
-The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. Its figure reads the correction on past codes 0 and 127, because the clipped code hides a part that reads low at -20 C or high at 100 C, and the clipped figure is printed beside it (0.94, 0.94 and 0.94 C at tt, ss_cold and ff_hot). The raw codes run from 397 to 120 at tt, 402 to 120 at ss_cold and 392 to 116 at ff_hot, at least 109 codes from either end of 0 to 511 (raw_margin 114, 109 and 116).
+The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. Its figure reads the correction on past codes 0 and 127, because the clipped code hides a part that reads low at -20 C or high at 100 C, and the clipped figure is printed beside it (1.56, 0.94 and 0.94 C at tt, ss_cold and ff_hot). The raw codes run from 397 to 120 at tt, 402 to 120 at ss_cold and 392 to 116 at ff_hot, at least 109 codes from either end of 0 to 511 (raw_margin 114, 109 and 116). At tt the error is 1.56 C at 80 C, where the transistors read raw 192 against the model's 188: the search decides the trial at code 192 while VB is still settling from the trial before, and the drawn comparator recovers a little later than the schematic one (pending: trial_settling; design notes).
 
-The supply row's figure is the largest output-code change that the crossing's continuous move on op-points of the core and array can cause wherever the crossing sits inside a raw code (`benches/supply.py`): the move, -0.93, -1.14 and -0.77 raw code at -20 C at tt, ss_cold and ff_hot, is rounded up to whole raw codes and read through the fixed correction near where the part reads. At ss_cold and -20 C two raw codes can move the output by two codes, which misses the row (pending: supply_code_change); the whole converter's own transient changes the output code by 1, 0 and 2 (raw codes 397 to 396, 402 to 400 and 394 to 392; at ss_cold the default offset holds the code at 0) at -20 C at the three corners. The ripple row reads its mean raw shift through the correction's local slope where the part reads: 0.125, 0 and 0.625 raw code at tt, ss_cold and ff_hot.
+The supply row's figure is the largest output-code change that the crossing's continuous move on op-points of the core and array can cause wherever the crossing sits inside a raw code (`benches/supply.py`): the move, -0.93, -1.14 and -0.77 raw code at -20 C at tt, ss_cold and ff_hot, is rounded up to whole raw codes and read through the fixed correction near where the part reads. At ss_cold and -20 C two raw codes can move the output by two codes, which misses the row (pending: supply_code_change); the whole converter's own transient changes the output code by 1, 0 and 2 (raw codes 397 to 396, 402 to 400 and 394 to 392; at ss_cold the default offset holds the code at 0) at -20 C at the three corners. The ripple row reads its mean raw shift through the correction's local slope where the part reads: 0, 0 and 0.75 raw code at tt, ss_cold and ff_hot, with single phases within one, zero and two raw codes.
+
+The restart bench toggles en twice: it drops en in the middle of the first conversion after a start from power-down, holds it low for 1 ms, raises it, reads the first code and drops en again just after it. The first code after the millisecond equals the code that the bench-only build converts from the operating point at all three corners (raw 320, 402 and 116). The power-down current is read over the last 44 us of the millisecond with clk running, with the bench's own clock and enable drivers on a supply of their own, and the mean current adds the charge of one start, from en rising to 10 us after it falls, to the rest of the millisecond in power-down. The supply bench, ripple bench, sweep, convert and current benches start from the operating point with the bench-only logic build that holds the power-down off and settles for two cycles, so their figures are those of a running part. startup, restart and the core's ramp and zero benches start from zero current.
 
 The batch row finds the raw code at the sweep's eight temperatures for each of ten fixed-seed mismatch samples on op-points of the core, array and start-up, every array unit and every finger its own draw, with an ideal comparator, and reads the error after the one-point trim and the fixed correction without clipping. The largest of the ten is 1.88 C, and the ten read 1.88, 0.94, 0.94, 0.62, 0.94, 0.94, 0.94, 0.94, 0.94, 0.94 C.
 
-The run took 3851 CPU-seconds (64 CPU-minutes, the CPU time of `make test` that `.ci/run` prints) and 11.3 minutes of wall time on 8 cores with nothing else running, against the 90 CPU-minute budget. A later `.ci/run` on a clean clone of commit 777626c, which since commit d14e725 changes only documents, gave the same value in every row, the same verdicts and exit 0, in 4003 CPU-seconds (67 CPU-minutes: 3936 s user and 67 s system) and 11.5 minutes of wall time. The last, on a clean clone of commit 4a0f13c, which since then shares two script helpers, reads the array's INL in raw codes and prints the clipped 3 sigma beside the unclipped one, gave the same values (first_code_time and supply_current differ in the fifth digit), the same verdicts and exit 0, in 4019 CPU-seconds (67 CPU-minutes: 3952 s user and 67 s system) and 11.6 minutes of wall time. At nine bits the longest benches cost, per corner at tt, about 0.72 CPU-seconds a simulated microsecond for a conversion (convert, 62.5 us in 45 CPU-seconds), 0.73 for the supply ramp's start (startup, 48 us in 35 CPU-seconds) and 1.5 for the ripple bench (314.5 us in 471 CPU-seconds), whose 5 ns edges set its time step (`signoff sim` of each bench, timed). These were timed on the blocks of commit 37a7778, before the ripple plates. The ripple bench at three corners is about a third of the run, and the batch row about 7 CPU-minutes (two samples took 79 CPU-seconds in a timed `signoff sim`). The sweep and the supply bench start from the operating point with the logic built with two settle cycles; convert, startup and ripple run the product's logic with its 16 settle cycles, and startup and the core's ramp and zero benches must start from zero.
+The run time of this revision is recorded below once a whole run has been timed.
 
 ### Runs outside CI
 
@@ -184,7 +221,7 @@ Longer runs are make targets outside CI:
 
 | target | what it runs |
 |---|---|
-| `make layout_plots` | the pictures of the drawn core and array in `doc/`, from the GDS of `make layout` |
+| `make layout_plots` | the pictures of the five drawn blocks in `doc/`, from the GDS of `make layout` |
 | `make model_transfer` | the model's code an eighth of a degree apart from -20 to 100 C at tt, ss and ff, fitted from block simulations |
 | `make model_mismatch` | 200 fixed-seed samples of the core's shift (from `make mismatch`), the array's units and the comparator's offset on the model at tt, ss and ff |
 | `make datasheet_plots` | the datasheet's transfer and error curves in `doc/`, from the model records and a whole sign-off run |
@@ -200,6 +237,7 @@ Longer runs are make targets outside CI:
 | `make sensitivity` | every core transistor shifted by its own VGS sigma, one at a time, and the error it leaves at -20 and 100 C after the trim |
 | `make ripple_frequency` | the ripple bench at 3 and 27 MHz at tt, on the merged extraction |
 | `make ctrl_smoke` | the logic wrapper in ngspice against a comparator stand-in with a known pattern |
+| `make power_on` | the whole converter at tt with en high from the start and then dropped and raised, on the merged extraction |
 | `make crossings` | the shortest bench of each block (core_zero, comp_staircase, trim_step, convert) at ss, -20 C, 1.62 V, at ff, 100 C, 1.62 V, and at both with R and C at their other corner, on the merged extraction |
 
 ## Layout of the repository
@@ -208,10 +246,10 @@ Longer runs are make targets outside CI:
 - `rtl/`: the logic and its generated correction
 - `model/`: the real-number model, its run harness and its fit
 - `flow/`: the logic's OpenROAD flow configuration, constraints and script
-- `benches/`: the benches of the sign-off rows, the logic bench and reset test, the power-on bench, and the logic wrapper that moves the trim for `make trim_step_off`
+- `benches/`: the benches of the sign-off rows, the logic bench and reset test, the power-on deck, and the logic wrapper that moves the trim for `make trim_step_off`
 - `measure/`: the raw-file reader and the crossing, code, temperature, transfer and return-map measurements, with tests in `tests/`
-- `scripts/`: the transfer study and sweep, the correction generator, gm/ID tables, the headroom, settling, mismatch, crossing and trim-step runs, the model records, the datasheet curves, and the kit's model header
-- `layout/`: the drawing of the core and the array, their merged extraction and the picture script
+- `scripts/`: the transfer study and sweep, the correction generator, gm/ID tables, the headroom, settling, mismatch, crossing, trim-step and power-on runs, the model records, the datasheet curves, and the kit's model header
+- `layout/`: the drawings of the five analog blocks, their merged extraction and the picture script
 - `signoff/`: the sign-off configurations (the converter's rows, and the drawn blocks' DRC, LVS and rows), the locked limits (an unchanged copy) and the pending list
 - `tests/faults/`: the planted faults, each a patch that the sign-off applies to a copy
 - `doc/`: the datasheet with its curves, design notes, the design review table and the layout pictures

@@ -533,3 +533,13 @@ Fix: both sides contacted, the clock buffers moved to the block's end, and mirro
 
 Failure: LVS found INA shorted to INB, where GATEB's met3 jog landed between the two input jogs.
 Fix: the input risers' places are reserved before any other jog is placed.
+
+## The drawn comparator decided a trial before VB settled
+
+Failure: with every block drawn, the sweep at tt read raw 192 at 80 C against the model's 188, and the error after the trim rose from 0.62 C to 1.56 C (sweep bench, CI run of commit ddab207, extracted). Both searches kept the trial at code 192, which follows the trial at 128. VB steps by about 33 mV there and settles with a time constant of about 0.15 us, so half a clock later, when the latch decides, VA - VB is -0.7 mV against its settled -1.76 mV, and the preamplifier is still recovering from the previous trial's +31 mV. The drawn comparator's first stage lags the schematic's by about 20 ns, and its second stage still held +20 mV of the old sign at the decision, where the schematic's had crossed to -10 mV. A scratch rerun of the 80 C deck with one block at a time on the schematic read 188 with the schematic comparator and the drawn trim, and 192 with the drawn comparator and the schematic trim, so the comparator's own wiring tips it, but the margin was small on the schematic as well: the input crosses zero only 60 ns before the decision.
+Not fixed in this revision. A faster VB node needs MB's gate area or current changed in the core, and a later decision needs a clock phase that the 1 MHz clock does not give. The item stays open (trial_settling).
+
+## The power-on run stopped where the logic left its unknown state
+
+Failure: with the power-down built, `make power_on` stops with a time step too small at 109 us, where en falls for the first time after a start with en high (tt, extracted blocks of commit ddab207). Until then the logic's registers are unknown, d_cosim hands them to the analog side as low, so PD is low and the blocks run, and SHORT reads 2.4 V. When en falls, every control of the logic changes at once and PD rises. Gear's method stopped at the same time.
+Not fixed in this revision (pending: power_on_run). The run still shows that no code comes with en high from the start (valid low at 108 us, against a first code at 105.3 us after a reset), and the restart bench reads a start after en falls and rises at three corners.

@@ -15,15 +15,12 @@ REFERENCE_CONTROL = """
 .control
 set num_threads=1
 save raw_value valid
-tran 20n 48.5u
+tran 20n 30.5u
 meas tran valid_at when v(valid)=0.8 rise=1
 let first_at = valid_at + 0.5u
-let second_at = valid_at + 18.5u
 meas tran first_raw find raw_value at=first_at
-meas tran second_raw find raw_value at=second_at
 echo "valid_at = $&valid_at"
 echo "first_raw = $&first_raw"
-echo "second_raw = $&second_raw"
 .endc
 .end
 """
@@ -47,7 +44,7 @@ def reference(folder, header, netlist):
     text = "reference: convert from the operating point\n.include ../spice/canary_therm.sp\n"
     text += convert_fixture() + REFERENCE_CONTROL
     values = converter_run(folder, header, netlist, text, "canary_therm_cosim_settled.vvp", "reference")
-    found = numbers(values, ("valid_at", "first_raw", "second_raw"), "reference")
+    found = numbers(values, ("valid_at", "first_raw"), "reference")
     if not 29.4e-6 < found["valid_at"] < 29.6e-6:
         raise RuntimeError(f"valid did not rise at 29.5 us in the reference, see {folder / 'reference.log'}")
     return found
@@ -83,7 +80,7 @@ def main():
 
     # Compare the first code after the millisecond with the operating point's
     change = run["restart_raw"] - ref["first_raw"]
-    report(f"operating point: raw {ref['first_raw']:.0f} and {ref['second_raw']:.0f}")
+    report(f"operating point: raw {ref['first_raw']:.0f}")
     report(f"start after 1 ms of power-down: raw {run['restart_raw']:.0f} ({change:+.0f}) after "
            f"{run['restart_code_us']:.1f} us")
     print(f"restart_raw_change = {abs(change):.0f}")

@@ -47,13 +47,15 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     report(f"{os.environ.get('SIGNOFF_CORNER')} at {temp:g} C, {SUPPLIES[0]} to {SUPPLIES[1]} V")
 
-    # Run the whole converter beside the op-points
+    # Run the whole converter beside the op-points at the cold end, where the crossing moves;
+    # at the hot end it moves by hundredths of a raw code and the transient is left out
+    cold = temp < TRIM_C
     with ThreadPoolExecutor(2) as pool:
-        whole = pool.submit(transient, folder, header, netlist)
+        whole = pool.submit(transient, folder, header, netlist) if cold else None
         points = pool.submit(crossings, folder, header, netlist, temp, vdd)
         try:
             found = points.result()
-            codes = whole.result()
+            codes = whole.result() if cold else None
         except (RuntimeError, SearchError, TransferError) as error:
             report(str(error))
             return 1
@@ -74,13 +76,17 @@ def main():
            f"raw code, {distance:+.2f} from its {trim:.2f} at {TRIM_C:g} C and {vdd} V")
     report(f"up to {steps} whole raw codes, up to {change} output codes near there ({clipped_change} with the code "
            f"clipped)")
-    report(f"whole converter: codes {codes['low_code']:.0f} and {codes['high_code']:.0f}, raw {codes['low_raw']:.0f} "
-           f"and {codes['high_raw']:.0f}")
+    if codes:
+        report(f"whole converter: codes {codes['low_code']:.0f} and {codes['high_code']:.0f}, raw "
+               f"{codes['low_raw']:.0f} and {codes['high_raw']:.0f}")
+    else:
+        report("whole converter: not run at the hot end")
     print(f"crossing_move_raw = {abs(move):.4f}")
     print(f"code_change_lsb = {change}")
     print(f"code_change_clipped_lsb = {clipped_change}")
-    print(f"transient_code_change = {abs(codes['high_code'] - codes['low_code']):.0f}")
-    print(f"transient_raw_change = {abs(codes['high_raw'] - codes['low_raw']):.0f}")
+    if codes:
+        print(f"transient_code_change = {abs(codes['high_code'] - codes['low_code']):.0f}")
+        print(f"transient_raw_change = {abs(codes['high_raw'] - codes['low_raw']):.0f}")
     return 0
 
 

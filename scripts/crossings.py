@@ -17,6 +17,8 @@ sys.path.insert(0, str(ROOT))
 from scripts.kit import SPICEINIT, block_netlist, model_header, rooted_netlists, standard_cells  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "canary_therm.toml"
+# The drawn blocks' own benches, such as the comparator's staircase, are in the layout configuration
+LAYOUT_CONFIG = ROOT / "signoff" / "canary_therm_layout.toml"
 LOGIC_BUILD = ROOT / "build" / "rtl" / "canary_therm_cosim.vvp"
 BENCHES = ["core_zero", "comp_staircase", "trim_step", "convert"]
 # Command benches whose deck runs here as it is, with the logic build that their script gives it
@@ -55,11 +57,16 @@ def report(message):
     print(message, flush=True)
 
 
-def configuration(path=CONFIG):
-    """Deck of every bench and the leaf cells, as the sign-off configuration names them."""
+def configuration(path=CONFIG, layout_path=LAYOUT_CONFIG):
+    """Deck of every bench and the leaf cells, as the sign-off configurations name them."""
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
-    decks = {bench["name"]: ROOT / bench["deck"] for bench in config.get("bench", []) if "deck" in bench}
+    decks = {}
+    if layout_path is not None and Path(layout_path).is_file():
+        with open(layout_path, "rb") as handle:
+            decks = {bench["name"]: ROOT / bench["deck"] for bench in tomllib.load(handle).get("bench", [])
+                     if "deck" in bench}
+    decks.update({bench["name"]: ROOT / bench["deck"] for bench in config.get("bench", []) if "deck" in bench})
     named = {bench["name"] for bench in config.get("bench", [])}
     decks.update({name: ROOT / deck for name, (deck, _) in COMMAND_DECKS.items() if name in named})
     return decks, [block_netlist(cell) for cell in config["library"]["cells"]]

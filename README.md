@@ -157,11 +157,10 @@ The corner figures come from the whole `signoff run` in `.ci/run` on a clean clo
 | core_loop_gain | 0.328 | 0.254 | 0.585 | at most 0.9 |
 | comparator_offset, 30 samples at tt | largest 0.625 mV | | | at most 1.0 mV |
 | comparator_noise (stretch, an estimate from .noise) | 0.106 mV rms | 0.095 mV rms | 0.128 mV rms | at most 0.3 mV rms |
-| comparator_staircase (the project's own row) | 0 | 0 | 0 | no wrong decision |
 | restart_code (the project's own row: first raw code after 1 ms of power-down against the code from the operating point) | (not a row corner) | 0 raw code (raw 402) | 0 raw code (raw 116) | at most 1 raw code |
-| restart_time (the project's own row: first code after en rises from 1 ms of power-down) | 105.3 us | 105.3 us | 105.3 us | at most 150 us |
-| power_down_current (the project's own row: en low, clk running) | 0.0029 uA | 0.0011 uA (printed) | 0.578 uA (printed) | at most 0.1 uA at tt |
-| mean current at one reading a millisecond (printed, no row) | 3.17 uA | 3.92 uA | 2.48 uA | |
+| restart_time (the project's own row: first code after en rises from 1 ms of power-down) | (first_code_time) | 105.3 us | 105.3 us | at most 150 us |
+| power_down_current (the project's own row at tt, power bench: en low from the start, clk running, 40 to 60 us) | 0.0050 uA | 0.0011 uA (restart bench, printed) | 0.578 uA (restart bench, printed) | at most 0.1 uA at tt |
+| mean current at one reading a millisecond (restart bench, printed, no row) | 3.17 uA (commit ddab207) | 3.92 uA | 2.48 uA | |
 | batch_error (the project's own row, ten fixed-seed samples at tt, ideal comparator) | largest 1.88 C | | | each at most 3.0 C (stretch 2.0 C) |
 | model_agreement (model against transistors) | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
 | logic_bench (model, 5642 checks) | 0 failures | (no corners) | | none |
@@ -171,9 +170,9 @@ The corner figures come from the whole `signoff run` in `.ci/run` on a clean clo
 
 The sweep reads the raw code at -20, 0, 20, 40, 60, 80 and 100 C and at 27 C, and reads each through the design's fixed correction after a one-point trim at 27 C. Its figure reads the correction on past codes 0 and 127, because the clipped code hides a part that reads low at -20 C or high at 100 C, and the clipped figure is printed beside it (1.56, 0.94 and 0.94 C at tt, ss_cold and ff_hot). The raw codes run from 397 to 120 at tt, 402 to 120 at ss_cold and 392 to 116 at ff_hot, at least 109 codes from either end of 0 to 511 (raw_margin 114, 109 and 116). At tt the error is 1.56 C at 80 C, where the transistors read raw 192 against the model's 188: the search decides the trial at code 192 while VB is still settling from the trial before, and the drawn comparator recovers a little later than the schematic one (pending: trial_settling; design notes).
 
-The supply row's figure is the largest output-code change that the crossing's continuous move on op-points of the core and array can cause wherever the crossing sits inside a raw code (`benches/supply.py`): the move, -0.93, -1.14 and -0.77 raw code at -20 C at tt, ss_cold and ff_hot, is rounded up to whole raw codes and read through the fixed correction near where the part reads. At ss_cold and -20 C two raw codes can move the output by two codes, which misses the row (pending: supply_code_change); the whole converter's own transient changes the output code by 1, 0 and 2 (raw codes 397 to 396, 402 to 400 and 394 to 392; at ss_cold the default offset holds the code at 0) at -20 C at the three corners. The ripple row reads its mean raw shift through the correction's local slope where the part reads: 0, 0 and 0.75 raw code at tt, ss_cold and ff_hot, with single phases within one, zero and two raw codes.
+The supply row's figure is the largest output-code change that the crossing's continuous move on op-points of the core and array can cause wherever the crossing sits inside a raw code (`benches/supply.py`): the move, -0.93, -1.14 and -0.77 raw code at -20 C at tt, ss_cold and ff_hot, is rounded up to whole raw codes and read through the fixed correction near where the part reads. At ss_cold and -20 C two raw codes can move the output by two codes, which misses the row (pending: supply_code_change); the whole converter's own transient changes the output code by 1, 0 and 2 (raw codes 397 to 396, 402 to 400 and 394 to 392; at ss_cold the default offset holds the code at 0) at -20 C at the three corners. The transient runs at -20 C only, because at 100 C the crossing moves by hundredths of a raw code. The ripple row reads its mean raw shift through the correction's local slope where the part reads: 0, 0 and 0.75 raw code at tt, ss_cold and ff_hot, with single phases within one, zero and two raw codes.
 
-The restart bench toggles en twice: it drops en in the middle of the first conversion after a start from power-down, holds it low for 1 ms, raises it, reads the first code and drops en again just after it. The first code after the millisecond equals the code that the bench-only build converts from the operating point at all three corners (raw 320, 402 and 116). The power-down current is read over the last 44 us of the millisecond with clk running, with the bench's own clock and enable drivers on a supply of their own, and the mean current adds the charge of one start, from en rising to 10 us after it falls, to the rest of the millisecond in power-down. The supply bench, ripple bench, sweep, convert and current benches start from the operating point with the bench-only logic build that holds the power-down off and settles for two cycles, so their figures are those of a running part. startup, restart and the core's ramp and zero benches start from zero current.
+The restart bench toggles en twice: it drops en in the middle of the first conversion after a start from power-down, holds it low for 1 ms, raises it, reads the first code and drops en again just after it. It runs at ss_cold and ff_hot, where the core restarts slowest. The first code after the millisecond equals the code that the bench-only build converts from the operating point (raw 402 and 116), as it did at tt as well in the CI run of commit ddab207 (raw 320), when the bench also ran there. The power-down current is read over the last 44 us of the millisecond with clk running, with the bench's own clock and enable drivers on a supply of their own, and the mean current adds the charge of one start, from en rising to 10 us after it falls, to the rest of the millisecond in power-down. At tt the power bench reads the power-down current from 40 to 60 us with en low from the start, which still holds some of the blocks' decay and so reads above the current after a millisecond (0.0029 uA at tt in the restart bench of commit ddab207). The supply bench, ripple bench, sweep, convert and current benches start from the operating point with the bench-only logic build that holds the power-down off and settles for two cycles, so their figures are those of a running part. startup, restart and the core's ramp and zero benches start from zero current.
 
 The batch row finds the raw code at the sweep's eight temperatures for each of ten fixed-seed mismatch samples on op-points of the core, array and start-up, every array unit and every finger its own draw, with an ideal comparator, and reads the error after the one-point trim and the fixed correction without clipping. The largest of the ten is 1.88 C, and the ten read 1.88, 0.94, 0.94, 0.62, 0.94, 0.94, 0.94, 0.94, 0.94, 0.94 C.
 

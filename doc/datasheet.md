@@ -28,7 +28,7 @@ You must hold en low while VDD rises and until VDD is within its range, for exam
 | figure | value | source |
 |---|---|---|
 | first code after en | on the 106th rising clock edge | logic bench (`sar`, model) |
-| first code after en rises from 1 ms of power-down | 105.3 us at tt, ss_cold and ff_hot; at most 150 us | restart_time, CI run, extracted |
+| first code after en rises from 1 ms of power-down | 105.3 us at ss_cold and ff_hot, and at tt in the CI run of commit ddab207; at most 150 us | restart_time, CI run, extracted |
 | first code after a 1 us supply ramp reaches 1.62 V | 104.6 us (tt), 104.5 us (ss_cold), 104.7 us (ff_hot); at most 150 us | first_code_time, CI run, extracted |
 | conversion time | 18 clocks, 18 us | logic bench (model) |
 
@@ -73,8 +73,8 @@ The mismatch record draws each bit's error from a unit sigma of 1.45 %, the comp
 | the whole converter's own change of the code at -20 C | 1 (raw 1) | 0 (raw 2) | 2 (raw 2) | | supply bench, CI run, extracted |
 | mean code shift under 50 mV, 10 MHz ripple with 5 ns edges, in output LSB | 0.00 LSB | 0.00 LSB | 0.23 LSB | at most 1 LSB | ripple_code_shift, CI run, extracted |
 | supply current over a conversion | 30.2 uA | | | at most 60 uA | supply_current, CI run, extracted |
-| supply current with en low, clk running | 0.0029 uA | 0.0011 uA | 0.58 uA | at most 0.1 uA at tt (the project's own row) | power_down_current, restart bench, CI run, extracted |
-| mean supply current at one reading a millisecond, en dropped after each first code | 3.17 uA | 3.92 uA | 2.48 uA | | restart bench, CI run, extracted |
+| supply current with en low, clk running | 0.0050 uA (en low from the start, 40 to 60 us; 0.0029 uA after 1 ms in the CI run of commit ddab207) | 0.0011 uA | 0.58 uA | at most 0.1 uA at tt (power_down_current, the project's own row) | power bench (tt) and restart bench, CI run, extracted |
+| mean supply current at one reading a millisecond, en dropped after each first code | 3.17 uA (CI run of commit ddab207) | 3.92 uA | 2.48 uA | | restart bench, CI run, extracted |
 
 The supply row's figure is the largest change of the output code that the crossing's move on op-points can cause wherever the crossing sits inside a raw code: the move is rounded up to whole raw codes and read through the fixed correction near where the part reads. At ss_cold and -20 C the crossing moves 1.14 raw codes, which rounds up to two, and two raw codes there can move the output by two codes, so that row misses its limit. The whole converter's own conversions are printed beside it: at ss_cold the default offset holds the code at 0, and at ff_hot the rounded mean of the two searches adds a raw code to the move. At 100 C every move is under 0.02 raw code, which still rounds up to one. The ripple figure reads the mean shift of the raw code through the correction's local slope where the part reads. The ripple's shift at other frequencies at tt was a mean of 0.07 output LSB at 3 MHz and at 27 MHz on the blocks of commit d14e725, with the start-up, comparator and trim on the schematic (`make ripple_frequency`); it was not run on this revision. The power-down current is that of the whole IP, its kit drivers included, over the last 44 us of a millisecond with en low, and most of it at ff_hot is the kit cells' leakage. The mean current at one reading a millisecond adds one start's charge, 105 us of restart, trim search and first conversion, to the rest of the millisecond in power-down.
 

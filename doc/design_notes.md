@@ -543,3 +543,8 @@ Not fixed in this revision. A faster VB node needs MB's gate area or current cha
 
 Failure: with the power-down built, `make power_on` stops with a time step too small at 109 us, where en falls for the first time after a start with en high (tt, extracted blocks of commit ddab207). Until then the logic's registers are unknown, d_cosim hands them to the analog side as low, so PD is low and the blocks run, and SHORT reads 2.4 V. When en falls, every control of the logic changes at once and PD rises. Gear's method stopped at the same time.
 Not fixed in this revision (pending: power_on_run). The run still shows that no code comes with en high from the start (valid low at 108 us, against a first code at 105.3 us after a reset), and the restart bench reads a start after en falls and rises at three corners.
+
+## The sign-off run took 104 CPU-minutes
+
+Failure: the clean-clone `.ci/run` of commit ddab207 took 6226 CPU-seconds (104 CPU-minutes) against the 90 CPU-minute budget, and that of commit 4bdaf47, with four sign-off jobs at a time instead of eight, 5827 CPU-seconds. The restart bench added about 290 CPU-seconds a corner, the drawn comparator and trim made every conversion slower (the convert bench at tt took 48 CPU-seconds alone for 48.5 us, about 1 CPU-second a simulated microsecond against 0.72 on the schematic comparator and trim), and the ripple bench alone took about 540 seconds a corner.
+Fix: the sign-off runs four jobs at a time, because with eight the simulations slowed one another. The restart bench runs at ss_cold and ff_hot, where the core restarts slowest, and a short power bench reads the power-down current at tt. The restart bench's reference reads one code instead of two. The supply bench runs the whole converter's transient at -20 C only, where the crossing moves. The comparator's staircase row is held once, on the drawn comparator in the layout configuration. The convert and current benches start from the operating point on the bench-only build, as the restart bench converts after the product's own start.

@@ -549,3 +549,8 @@ Not fixed in this revision (pending: power_on_run). The run still shows that no 
 Failure: the clean-clone `.ci/run` of commit ddab207 took 6226 CPU-seconds (104 CPU-minutes) against the 90 CPU-minute budget, and that of commit 4bdaf47, with four sign-off jobs at a time instead of eight, 5827 CPU-seconds. The restart bench added about 290 CPU-seconds a corner, the drawn comparator and trim made every conversion slower (the convert bench at tt took 48 CPU-seconds alone for 48.5 us, about 1 CPU-second a simulated microsecond against 0.72 on the schematic comparator and trim), and the ripple bench alone took about 540 seconds a corner.
 Attempted fix, not enough: the sign-off runs four jobs at a time, because with eight the simulations slowed one another. The restart bench runs at ss_cold and ff_hot, where the core restarts slowest, and a short power bench reads the power-down current at tt. The restart bench's reference reads one code instead of two. The supply bench runs the whole converter's transient at -20 C only, where the crossing moves. The comparator's staircase row is held once, on the drawn comparator in the layout configuration. The convert and current benches start from the operating point on the bench-only build, as the restart bench converts after the product's own start.
 The clean-clone run of commit 5c4d966 with these changes took 6580 CPU-seconds, so the budget is still missed (pending: run_time).
+
+## The flow and the trim search missed the new power-down port
+
+Failure: the first sign-off run after the logic gained its power_down output failed the flow bench, because the constraints gave that port no output delay and the flow's timing script refuses an unconstrained endpoint, and every sample of comparator_offset gave no value, because the trim-search deck still gave the logic wrapper its old ports ("Too few parameters for subcircuit type canary_therm_ctrl").
+Fix: power_down has an output delay of half a period in `flow/canary_therm_ctrl.sdc`, and the trim-search deck connects PD and PDB. The routed logic then had a worst slack of 0.330 and 0.095 ns at the slow and fast corners (CI run of commit ddab207).

@@ -8,7 +8,7 @@ COSIM_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_cosim.sv rtl/ca
 SYNTH_SOURCES := rtl/canary_therm_correction.sv rtl/canary_therm_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout_plots model_transfer model_mismatch datasheet_plots flow rtl ctrl_smoke synth correction gmid transfer headroom settling trim_step_off crossings mismatch supply_move sensitivity ripple_frequency power_on pytest signoff test convert clean
+.PHONY: all layout implant layout_plots model_transfer model_mismatch datasheet_plots flow rtl ctrl_smoke synth correction gmid transfer headroom settling trim_step_off crossings mismatch supply_move sensitivity ripple_frequency power_on pytest signoff test convert clean
 
 all: rtl synth layout
 
@@ -31,6 +31,11 @@ build/gds/%.gds: layout/$$(LAYOUT_SCRIPT_$$*).py layout/core_array.py
 
 build/merged/%.spice: build/gds/%.gds layout/extract.py spice/%.sp
 	$(PYTHON) layout/extract.py build/gds build/merged $*
+
+# Implant enclosure of diffusion and tap in every drawn block (psd.5a and nsd.5a), which the
+# sign-off's KLayout DRC does not report
+implant: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
+	$(PYTHON) layout/implant_check.py build/gds $(LAYOUT_CELLS)
 
 # Pictures of the drawn blocks for the docs (KLayout's Python)
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
@@ -178,7 +183,7 @@ signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: all pytest signoff
+test: all implant pytest signoff
 
 # One conversion at the typical corner
 convert: rtl

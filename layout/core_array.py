@@ -117,9 +117,10 @@ class Block:
         sides = sides or [gate_side] * nf
         length = 2 * ends + nf * l + (nf - 1) * SD
         x1 = x + length
-        self.rect("diff", x, y, x1, y + w)
+        dx0, dy0, dx1, dy1 = self.rect("diff", x, y, x1, y + w)
+        # the implant is drawn round the diffusion as snapped, so it encloses it by IMPLANT exactly
         imp = "psdm" if kind == "p" else "nsdm"
-        self.rect(imp, x - IMPLANT, y - IMPLANT, x1 + IMPLANT, y + w + IMPLANT)
+        self.rect(imp, dx0 - IMPLANT, dy0 - IMPLANT, dx1 + IMPLANT, dy1 + IMPLANT)
         strips = []
         gates = []
         gx = x + ends
@@ -183,9 +184,9 @@ class Block:
 
     def tap(self, kind, x0, y0, x1, y1):
         """A substrate (kind p) or well (kind n) tap with li and met1 over it."""
-        self.rect("tap", x0, y0, x1, y1)
+        tx0, ty0, tx1, ty1 = self.rect("tap", x0, y0, x1, y1)
         imp = "psdm" if kind == "p" else "nsdm"
-        self.rect(imp, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+        self.rect(imp, tx0 - IMPLANT, ty0 - IMPLANT, tx1 + IMPLANT, ty1 + IMPLANT)
         self.cuts("licon", LICON, 0.17, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
         self.rect("li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
         self.rect("m1", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)

@@ -113,4 +113,4 @@ The total leaves out the top's 18 pF of MOS decoupling (2,350 um2 of gate) and t
 
 ![offset trim](offset_trim_layout.png)
 
-Every drawn block passes DRC in KLayout and Magic and LVS in netgen, and the routed logic has no routing violation and a worst slack of 0.330 ns at ss_100C_1v60 and 0.095 ns at ff_n40C_1v95 with a 5 % derate (CI run).
+Every drawn block passes DRC in KLayout and Magic, the implant enclosure rules psd.5a and nsd.5a, which the project checks in KLayout because the kit's KLayout deck does not, and LVS in netgen, and the routed logic has no routing violation and a worst slack of 0.330 ns at ss_100C_1v60 and 0.095 ns at ff_n40C_1v95 with a 5 % derate (CI run).

@@ -18,3 +18,5 @@ The bus holds 5 from 0.5 us, valid rises at 1 us, and the bus changes to 6 at 3 
 `mismatch_stub.sp` stands in for the core and the steered array in the mismatch script's tests. VB rises by 1 mV a code, and a bit counts only when its A source is high and its B source low. VA falls by 1 mV a degree, so the crossing sits at code 166.5 at 27 C, 93.5 at 100 C and 213.5 at -20 C.
 
 `typical_transfer.csv` is a fixed typical transfer (temperature, raw code in half units), the transistor sweep's crossings at tt of an earlier core, doubled from the eight-bit codes of that sweep. The correction, sweep and records tests read it in place of the design's own transfer, so their known answers do not move when the design's transfer is typed in again.
+
+`implant_cases.py` writes one GDS of 1 x 1 um diffusions and taps with their implants, each with a known answer for the implant check (`layout/implant_check.py`): 0.125 um all round and 0.25 um pass, 0.12 um on a p diffusion's top edge fails psd.5a, an n tap flush with its implant on one edge and an n diffusion with 0.06 um on one edge fail nsd.5a, and a p diffusion butting an n tap passes. The test writes it into build/test_cases at every run.

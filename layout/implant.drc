@@ -20,7 +20,7 @@ pdt = difftap & psdm
 ndt = difftap & nsdm
 butt = pdt.edges & ndt.edges
 
-puts("implant: difftap #{difftap.count} psdm #{psdm.count} nsdm #{nsdm.count}")
+puts("implant: difftap #{difftap.count}")
 
 psdm.enclosing(pdt, 0.125, euclidian).not_interacting(butt).output("psd.5a", "min. enclosure of diffusion or tap by psdm: 0.125 um")
 nsdm.enclosing(ndt, 0.125, euclidian).not_interacting(butt).output("nsd.5a", "min. enclosure of diffusion or tap by nsdm: 0.125 um")

@@ -20,7 +20,7 @@ RULES = ("psd.5a", "nsd.5a")
 NUMBER = r"-?\d+(?:\.\d+)?(?:e-?\d+)?"
 EDGE = rf"\(({NUMBER}),({NUMBER});({NUMBER}),({NUMBER})\)"
 EDGE_PAIR = re.compile(rf"^edge-pair: {EDGE}[/|]{EDGE}$")
-COUNTS = re.compile(r"^implant: difftap (\d+) psdm (\d+) nsdm (\d+)$", re.M)
+COUNT = re.compile(r"^implant: difftap (\d+)$", re.M)
 
 
 class CheckError(Exception):
@@ -61,24 +61,24 @@ def read_report(path, cell):
     return found
 
 
-def check(gds, cell, klayout="klayout"):
+def check(gds, cell):
     """{rule: [(x, y), ...]} of one cell's violations; raises CheckError if it cannot tell."""
     if not os.path.isfile(gds):
         raise CheckError(f"no layout {gds}")
     with tempfile.TemporaryDirectory() as tmp:
         report = os.path.join(tmp, f"{cell}.lyrdb")
-        cmd = [klayout, "-b", "-r", DECK, "-rd", f"input={os.path.abspath(gds)}",
+        cmd = ["klayout", "-b", "-r", DECK, "-rd", f"input={os.path.abspath(gds)}",
                "-rd", f"top_cell={cell}", "-rd", f"report={report}"]
         try:
-            run = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
-        except (OSError, subprocess.TimeoutExpired) as err:
+            run = subprocess.run(cmd, capture_output=True, text=True)
+        except OSError as err:
             raise CheckError(f"KLayout did not run on {gds}: {err}") from err
         if run.returncode != 0:
             raise CheckError(f"KLayout failed on {gds} {cell}: {run.stderr.strip() or run.stdout.strip()}")
-        counts = COUNTS.findall(run.stdout)
-        if len(counts) != 1:
-            raise CheckError(f"KLayout printed no shape counts for {cell}")
-        if int(counts[0][0]) == 0:
+        count = COUNT.findall(run.stdout)
+        if len(count) != 1:
+            raise CheckError(f"KLayout printed no shape count for {cell}")
+        if int(count[0]) == 0:
             raise CheckError(f"{cell} in {gds} has no diffusion or tap")
         return read_report(report, cell)
 

@@ -118,21 +118,22 @@ def boxes(block, layer):
     return [p.bounding_box() for p in block.cell.polygons if (p.layer, p.datatype) == (ly, dt)]
 
 
+def enclosure(block, inner, outer):
+    """Least distance from the one inner box's edges out to the one outer box's."""
+    (a0, a1), = boxes(block, inner)
+    (b0, b1), = boxes(block, outer)
+    return min(a0[0] - b0[0], a0[1] - b0[1], b1[0] - a1[0], b1[1] - a1[1])
+
+
 @pytest.mark.parametrize("kind, implant", [("p", "psdm"), ("n", "nsdm")])
 def test_mos_implant_encloses_an_off_grid_origin(kind, implant):
     # the fixed bank's cascode sits at steer_y - w / 2 = -16.4175 um, off the 5 nm grid
     block = core_array.Block("t")
     block.mos(kind, 0.0, -16.4175, 2.835, 0.15, 4)
-    (d0, d1), = boxes(block, "diff")
-    (i0, i1), = boxes(block, implant)
-    enclosure = min(d0[0] - i0[0], d0[1] - i0[1], i1[0] - d1[0], i1[1] - d1[1])
-    assert enclosure == pytest.approx(core_array.IMPLANT, abs=1e-6)
+    assert enclosure(block, "diff", implant) == pytest.approx(core_array.IMPLANT, abs=1e-6)
 
 
 def test_tap_implant_encloses_an_off_grid_box():
     block = core_array.Block("t")
     block.tap("p", 0.0025, -1.0025, 0.9975, -0.0025)
-    (t0, t1), = boxes(block, "tap")
-    (i0, i1), = boxes(block, "psdm")
-    enclosure = min(t0[0] - i0[0], t0[1] - i0[1], i1[0] - t1[0], i1[1] - t1[1])
-    assert enclosure == pytest.approx(core_array.IMPLANT, abs=1e-6)
+    assert enclosure(block, "tap", "psdm") == pytest.approx(core_array.IMPLANT, abs=1e-6)

@@ -113,4 +113,6 @@ The total leaves out the top's 18 pF of MOS decoupling (2,350 um2 of gate) and t
 
 ![offset trim](offset_trim_layout.png)
 
-Every drawn block passes DRC in KLayout and Magic, the implant enclosure rules psd.5a and nsd.5a, which the project checks in KLayout because the kit's KLayout deck does not, and LVS in netgen, and the routed logic has no routing violation and a worst slack of 0.330 ns at ss_100C_1v60 and 0.095 ns at ff_n40C_1v95 with a 5 % derate (CI run).
+Every drawn block passes DRC in KLayout and Magic and LVS in netgen, and the routed logic has no routing violation and a worst slack of 0.330 ns at ss_100C_1v60 and 0.095 ns at ff_n40C_1v95 with a 5 % derate (CI run).
+
+Every drawn block also meets the implant enclosure rules psd.5a and nsd.5a (0.125 um), which the project checks with its own KLayout script because the kit's KLayout deck does not hold them: no violation in any of the five drawn blocks (`make implant` in the clean-clone `.ci/run` of commit 67f8319).

@@ -554,3 +554,8 @@ The clean-clone run of commit 5c4d966 with these changes took 6580 CPU-seconds, 
 
 Failure: the first sign-off run after the logic gained its power_down output failed the flow bench, because the constraints gave that port no output delay and the flow's timing script refuses an unconstrained endpoint, and every sample of comparator_offset gave no value, because the trim-search deck still gave the logic wrapper its old ports ("Too few parameters for subcircuit type canary_therm_ctrl").
 Fix: power_down has an output delay of half a period in `flow/canary_therm_ctrl.sdc`, and the trim-search deck connects PD and PDB. The routed logic then had a worst slack of 0.330 and 0.095 ns at the slow and fast corners (CI run of commit ddab207).
+
+## The array's cascode implant fell 5 nm short
+
+Failure: psdm enclosed the fixed bank cascode's diffusion in the mirror array by 0.120 um at its top and bottom edges, against psd.5a's 0.125 um, at (1.025, -13.52) and (1.025, -16.48) um. The device starts at -16.4175 um, off the 5 nm grid, and the diffusion and its implant were rounded to the grid each on its own, in opposite directions. The kit's KLayout deck that the sign-off runs holds no psd.5a or nsd.5a rule, so the sign-off passed it.
+Fix: the drawing helpers draw every implant round the diffusion or tap as rounded, so it encloses it by 0.125 um wherever the device sits, and `make implant` checks psd.5a and nsd.5a on all five blocks in KLayout within `make test`. Only those two psdm edges moved, and the array's merged extraction is the same netlist (`make implant` and `make layout`, commit 67f8319).

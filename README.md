@@ -179,7 +179,7 @@ The restart bench toggles en twice: it drops en in the middle of the first conve
 
 The batch row finds the raw code at the sweep's eight temperatures for each of ten fixed-seed mismatch samples on op-points of the core, array and start-up, every array unit and every finger its own draw, with an ideal comparator, and reads the error after the one-point trim and the fixed correction without clipping. The largest of the ten is 1.88 C, and the ten read 1.88, 0.94, 0.94, 0.62, 0.94, 0.94, 0.94, 0.94, 0.94, 0.94 C.
 
-The clean-clone `.ci/run` of commit ddab207 took 6226 CPU-seconds (104 CPU-minutes: 6133 s user and 93 s system) and 15.6 minutes of wall time on 8 cores, that of commit 4bdaf47, with four sign-off jobs at a time, 5827 CPU-seconds and 23.3 minutes, and that of commit 5c4d966, which moves the restart bench to ss_cold and ff_hot and adds the power bench at tt, 6580 CPU-seconds (110 CPU-minutes: 6471 s user and 109 s system) and 26.5 minutes, with the same verdicts and exit 0 each time. That of commit 67f8319, which adds the implant check (14 CPU-seconds for `make implant` and 14 for its tests, each timed alone in the work tree on that commit), took 11049 CPU-seconds (184 CPU-minutes: 10918 s user and 131 s system) and 44.7 minutes of wall time on 8 cores, with the same verdicts and exit 0. On that run's machine the convert bench at tt alone (`signoff sim ... convert --corner tt`) took 91 CPU-seconds on a clone of commit ddab207, against the 48 recorded for that commit, and 118 on commit 67f8319, so the same simulation ran about 1.9 times slower there. Every one is over the 90 CPU-minute budget (pending: run_time). The ripple bench takes about 540 seconds a corner and the restart bench about 290.
+The clean-clone `.ci/run` of commit ddab207 took 6226 CPU-seconds (104 CPU-minutes: 6133 s user and 93 s system) and 15.6 minutes of wall time on 8 cores, that of commit 4bdaf47, with four sign-off jobs at a time, 5827 CPU-seconds and 23.3 minutes, and that of commit 5c4d966, which moves the restart bench to ss_cold and ff_hot and adds the power bench at tt, 6580 CPU-seconds (110 CPU-minutes: 6471 s user and 109 s system) and 26.5 minutes, with the same verdicts and exit 0 each time. That of commit 67f8319, which adds the implant check (14 CPU-seconds for `make implant` and 14 for its tests, each timed alone in the work tree on that commit), took 11049 CPU-seconds (184 CPU-minutes: 10918 s user and 131 s system) and 44.7 minutes of wall time on 8 cores, and that of commit 3ec32d7, which changes only the implant check's code and documents, 11929 CPU-seconds (199 CPU-minutes: 11790 s user and 139 s system) and 49.4 minutes, each with the same verdicts and exit 0. On that run's machine the convert bench at tt alone (`signoff sim ... convert --corner tt`) took 91 CPU-seconds on a clone of commit ddab207, against the 48 recorded for that commit, and 118 on commit 67f8319, so the same simulation ran about 1.9 times slower there. Every one is over the 90 CPU-minute budget (pending: run_time). The ripple bench takes about 540 seconds a corner and the restart bench about 290.
 
 ### Runs outside CI
 
